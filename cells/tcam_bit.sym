@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -80 -40 -60 -40 {}
+T {WL} -55 -46 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+T {WD} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+T {WDB} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+T {SL} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+T {SLB} -55 34 0 0 0.2 0.2 {}
+L 4 60 -40 80 -40 {}
+T {ML} 55 -46 0 1 0.2 0.2 {}
+L 4 60 -20 80 -20 {}
+T {VSS} 55 -26 0 1 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=WL dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=WD dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=WDB dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=SL dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=SLB dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=ML dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=VSS dir=inout}
+T {@symname} -50 -90 0 0 0.25 0.25 {}
+T {@name} -20 65 0 0 0.2 0.2 {}

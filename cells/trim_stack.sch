@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {trim_stack.sch  quarter-unit core with binary trim legs} -320 -420 0 0 0.4 0.4 {}
+T {One replica gain cell under an always-on core and three legs.
+Code 4 gives half a unit and the range is 0.25 to 0.69 unit.
+Lengths come from simulated current at tt against the 0.15/1.0 unit
+(0.25, 0.13 and 0.064 unit alone), not from drawn W/L.} -320 -380 0 0 0.25 0.25 {}
+T {quarter-unit core, gate on VDD} 120 -150 0 0 0.2 0.2 {}
+T {4/16 leg} 340 -150 0 0 0.2 0.2 {}
+T {2/16 leg} 560 -150 0 0 0.2 0.2 {}
+T {1/16 leg} 780 -150 0 0 0.2 0.2 {}
+C {ipin.sym} -280 -260 0 0 {name=p1 lab=WL}
+C {ipin.sym} -280 -230 0 0 {name=p2 lab=WBL}
+C {ipin.sym} -280 -200 0 0 {name=p3 lab=T0}
+C {ipin.sym} -280 -170 0 0 {name=p4 lab=T1}
+C {ipin.sym} -280 -140 0 0 {name=p5 lab=T2}
+C {iopin.sym} -280 -110 0 1 {name=p6 lab=LINE}
+C {iopin.sym} -280 -80 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -280 -50 0 1 {name=p8 lab=VSS}
+C {gain_cell.sym} -40 80 0 0 {name=xreplica}
+C {lab_pin.sym} -120 60 0 0 {name=l1 lab=WL}
+C {lab_pin.sym} -120 80 0 0 {name=l2 lab=WBL}
+C {lab_pin.sym} 40 60 0 1 {name=l3 lab=x}
+C {lab_pin.sym} 40 100 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=Mcore l=2.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 -90 0 1 {name=l5 lab=LINE}
+C {lab_pin.sym} 120 -60 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 160 -30 0 1 {name=l7 lab=x}
+C {lab_pin.sym} 160 -60 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=Mleg4 l=5.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -90 0 1 {name=l9 lab=LINE}
+C {lab_pin.sym} 340 -60 0 0 {name=l10 lab=T2}
+C {lab_pin.sym} 380 -30 0 1 {name=l11 lab=x}
+C {lab_pin.sym} 380 -60 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -60 0 0 {name=Mleg2 l=10.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -90 0 1 {name=l13 lab=LINE}
+C {lab_pin.sym} 560 -60 0 0 {name=l14 lab=T1}
+C {lab_pin.sym} 600 -30 0 1 {name=l15 lab=x}
+C {lab_pin.sym} 600 -60 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -60 0 0 {name=Mleg1 l=21.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -90 0 1 {name=l17 lab=LINE}
+C {lab_pin.sym} 780 -60 0 0 {name=l18 lab=T0}
+C {lab_pin.sym} 820 -30 0 1 {name=l19 lab=x}
+C {lab_pin.sym} 820 -60 0 1 {name=l20 lab=VSS}

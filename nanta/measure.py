@@ -1,0 +1,235 @@
+# ------------------------------------------------------------------------------
+# measure.py  waveform reading and the measurements of the benches
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A measurement that could not be made. Never read as a pass."""
+
+
+# ------------------------------------------------------------------------------
+# Waveform table
+# ------------------------------------------------------------------------------
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames. Returns {name: array}, with 'time' in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    with path.open() as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: header does not start with time")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    table = {"time": data[:, 0]}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        table[name] = data[:, header.index(name)]
+    return table
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"sample at {at:.4g} s lies outside the run")
+    return float(np.interp(at, time, values))
+
+
+def crossing(time, values, level, rising, after, before=None):
+    """First time after `after` (and before `before`) at which values cross
+    level in the given direction, linearly interpolated."""
+    end = time[-1] if before is None else before
+    start = max(int(np.searchsorted(time, after, side="right")) - 1, 0)
+    stop = min(int(np.searchsorted(time, end, side="left")) + 1, len(time))
+    if stop - start < 2:
+        raise MeasureError("crossing window holds fewer than two points")
+    above = values[start:stop] > level
+    if rising:
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    for hit in hits:
+        k = start + hit
+        t0, t1, v0, v1 = time[k], time[k + 1], values[k], values[k + 1]
+        when = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        if after <= when <= end:
+            return when
+    direction = "rising" if rising else "falling"
+    raise MeasureError(f"no {direction} crossing of {level:.4g} V after {after:.4g} s")
+
+
+def logic(value, vdd):
+    """A flag level read as 0 or 1; a level between 20 % and 80 % of VDD is
+    neither and raises."""
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise MeasureError(f"flag at {value:.3f} V is neither high nor low")
+
+
+def worst(values, pick):
+    """The worst of a non-empty list, with pick min or max."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a value that is not finite")
+    return pick(values)
+
+
+# ------------------------------------------------------------------------------
+# Search cycles
+# ------------------------------------------------------------------------------
+
+NS = 1e-9
+
+
+def compare_instant(table, search, vdd, clock="v(cpi)"):
+    """Time at which the latch clock crosses mid-supply for this search."""
+    return crossing(table["time"], table[clock], vdd / 2, True,
+                    after=(search.compare - 0.5) * NS, before=(search.compare + 2.0) * NS)
+
+
+def read_flag(table, search, vdd, node):
+    """Latched flag late in the cycle, before the compare clock falls."""
+    from .stimulus import COMPARE_FALL
+    return logic(value_at(table["time"], table[node], (search.start + COMPARE_FALL - 0.1) * NS), vdd)
+
+
+def flag_errors(table, searches, expected, vdd, node):
+    if len(searches) != len(expected):
+        raise MeasureError("searches and expected flags differ in number")
+    return sum(int(read_flag(table, search, vdd, node) != want)
+               for search, want in zip(searches, expected))
+
+
+def search_times(table, searches, expected, vdd, flag_node, start_node="v(ig)"):
+    """Interrogate edge to flag edge, in ns, for every search whose expected
+    flag differs from the one before it."""
+    times = []
+    previous = None
+    for search, want in zip(searches, expected):
+        if previous is not None and want != previous:
+            t_start = crossing(table["time"], table[start_node], vdd / 2, True,
+                               after=search.start * NS, before=(search.start + 5.0) * NS)
+            t_flag = crossing(table["time"], table[flag_node], vdd / 2, bool(want),
+                              after=t_start, before=(search.start + 10.0) * NS)
+            times.append((t_flag - t_start) / NS)
+        previous = want
+    if not times:
+        raise MeasureError("no search changes the flag, so no search time")
+    return times
+
+
+def differences(table, searches, vdd, plus, minus, clock="v(cpi)"):
+    """ML - RL at each compare instant, in volts."""
+    out = []
+    for search in searches:
+        at = compare_instant(table, search, vdd, clock)
+        out.append(value_at(table["time"], table[plus], at) - value_at(table["time"], table[minus], at))
+    return out
+
+
+def margins(diffs, expected):
+    """Signed margin: positive when ML - RL has the sign that gives the
+    expected flag."""
+    return [diff if want else -diff for diff, want in zip(diffs, expected)]
+
+
+def kickback(table, search, vdd, plus, minus, outputs, expected, clock="v(cpi)"):
+    """Largest movement of ML - RL against the expected decision, between the
+    compare instant and the moment the first latch output crosses mid-supply.
+    Movement that widens the difference counts as zero."""
+    time = table["time"]
+    at = compare_instant(table, search, vdd, clock)
+    ends = []
+    for node in outputs:
+        try:
+            ends.append(crossing(time, table[node], vdd / 2, False, after=at,
+                                 before=(search.compare + 4.0) * NS))
+        except MeasureError:
+            continue
+    if not ends:
+        raise MeasureError("neither latch output falls after the compare instant")
+    decided = min(ends)
+    window = (time >= at) & (time <= decided)
+    sign = 1.0 if expected else -1.0
+    signed = sign * (table[plus] - table[minus])
+    start = value_at(time, signed, at)
+    inside = signed[window]
+    if inside.size == 0:
+        return 0.0
+    return float(max(0.0, np.max(start - inside)))
+
+
+def levels_by_distance(table, searches, distances, vdd, node, clock="v(cpi)"):
+    """Line level at compare for the first search at each distance."""
+    levels = {}
+    for search, dist in zip(searches, distances):
+        if dist not in levels:
+            at = compare_instant(table, search, vdd, clock)
+            levels[dist] = value_at(table["time"], table[node], at)
+    return levels
+
+
+def steps(levels, count=4):
+    """V(D) - V(D+1) for D = 0 to count - 1, in volts."""
+    missing = [d for d in range(count + 1) if d not in levels]
+    if missing:
+        raise MeasureError(f"no level at distance {missing}")
+    return [levels[d] - levels[d + 1] for d in range(count)]
+
+
+def average_current(table, node, start, stop):
+    """Mean of a current column over [start, stop] seconds, by the trapezoid
+    rule on the solver's own time points."""
+    time = table["time"]
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("averaging window lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, table[node])
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def offset_from_ramp(inputs, decisions):
+    """Input-referred offset from a staircase of differential inputs and the
+    latch's decision at each: the midpoint between the last 0 and the first 1,
+    which must be the only change."""
+    if len(inputs) != len(decisions) or len(inputs) < 2:
+        raise MeasureError("offset staircase is empty or ragged")
+    order = np.argsort(inputs)
+    x = np.asarray(inputs, dtype=float)[order]
+    d = np.asarray(decisions)[order]
+    changes = np.nonzero(np.diff(d) != 0)[0]
+    if changes.size == 0:
+        raise MeasureError("the decision never changes over the staircase")
+    if changes.size > 1:
+        raise MeasureError("the decision changes more than once over the staircase")
+    k = changes[0]
+    if d[k] != 0 or d[k + 1] != 1:
+        raise MeasureError("the decision falls as the input rises: inputs swapped")
+    return float((x[k] + x[k + 1]) / 2)

@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# post.py  figures of the deck benches from their waveform files
+# ------------------------------------------------------------------------------
+"""Run as `python3 -m nanta.post BENCH` after the deck, in its run folder
+($SIGNOFF_DIR) or with --dir. Prints each figure as `name = value`."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import decks, measure
+from .measure import MeasureError
+from .stimulus import distance, flag
+
+NS = 1e-9
+
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
+    return value
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def slice_figures(directory, vdd):
+    case = decks.load_case("slice")
+    searches = decks.slice_schedule(case).searches()
+    expected = [int(flag(case["word"], s.key, s.dhr)) for s in searches]
+    dists = [distance(case["word"], s.key) for s in searches]
+    names = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
+             "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
+    table = measure.read_table(Path(directory) / "slice.dat", names)
+    ml, rl = "v(xword0.ml)", "v(xword0.rl)"
+
+    errors = measure.flag_errors(table, searches, expected, vdd, "v(flag0)")
+    times = measure.search_times(table, searches, expected, vdd, "v(flag0)")
+    levels = measure.levels_by_distance(table, searches, dists, vdd, ml)
+    step_values = measure.steps(levels)
+    diffs = measure.differences(table, searches, vdd, ml, rl)
+    signed = measure.margins(diffs, expected)
+    kicks = [measure.kickback(table, s, vdd, ml, rl, names[5:], want)
+             for s, want in zip(searches, expected)]
+
+    show("flag_errors", errors)
+    show("search_time_ns", measure.worst(times, max))
+    for index, step in enumerate(step_values):
+        show(f"step_{index}_mv", 1000 * step)
+    show("level_4_v", levels[4])
+    show("margin_mv", 1000 * measure.worst(signed, min))
+    show("kickback_mv", 1000 * measure.worst(kicks, max))
+
+
+def array_figures(directory, vdd, flag_table=False):
+    case = decks.load_case("array")
+    searches = decks.array_schedule(case).searches()
+    names = [f"v(flag{w})" for w in range(16)] + ["v(ig)"]
+    table = measure.read_table(Path(directory) / "array.dat", names)
+    errors = 0
+    rows = []
+    for word_line, word in enumerate(case["words"]):
+        expected = [int(flag(word, s.key, s.dhr)) for s in searches]
+        read = [measure.read_flag(table, s, vdd, f"v(flag{word_line})") for s in searches]
+        errors += sum(int(a != b) for a, b in zip(read, expected))
+        rows.append((word_line, word, distance(word, searches[0].key), read, expected))
+    if flag_table:
+        print("word  stored            distance  " + "  ".join(f"D_HR {s.dhr}" for s in searches))
+        for word_line, word, dist, read, expected in rows:
+            cells = "  ".join(f"{r}{'  ' if r == e else ' !'}   " for r, e in zip(read, expected))
+            print(f"{word_line:4d}  {word}  {dist:8d}  {cells}")
+        print("A ! marks a flag that differs from the expected one.")
+    show("flag_errors", errors)
+    show("flags_read", 16 * len(searches))
+
+
+def power_figures(directory, vdd):
+    case = decks.load_case("power")
+    searches = decks.power_schedule(case).searches()
+    if len(searches) < 2:
+        raise MeasureError("the power bench needs at least two searches")
+    table = measure.read_table(Path(directory) / "power.dat", ["i(vdd)", "v(ig)", "v(flag0)"])
+    start = searches[1].start * NS
+    stop = (searches[-1].start + 10.0) * NS
+    # ngspice gives a source's current flowing into its positive node
+    supply = -measure.average_current(table, "i(vdd)", start, stop)
+    show("idd_ma", 1000 * supply)
+    expected = [int(flag(case["word"], s.key, s.dhr)) for s in searches]
+    show("flag_errors", measure.flag_errors(table, searches, expected, vdd, "v(flag0)"))
+
+
+def retention_figures(directory, vdd):
+    case = decks.load_case("retention")
+    _, written, groups = decks.retention_schedule(case)
+    nodes = [f"v({node})" for node in decks.RETENTION_NODES]
+    names = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)"] + nodes
+    table = measure.read_table(Path(directory) / "retention.dat", names)
+    for wait_us, searches in groups:
+        expected = [int(flag(case["word"], s.key, s.dhr)) for s in searches]
+        show(f"errors_{wait_us}us", measure.flag_errors(table, searches, expected, vdd, "v(flag0)"))
+        diffs = measure.differences(table, searches, vdd, "v(xword0.ml)", "v(xword0.rl)")
+        show(f"margin_{wait_us}us_mv", 1000 * measure.worst(measure.margins(diffs, expected), min))
+        droops = [measure.value_at(table["time"], table[node], written * NS)
+                  - measure.value_at(table["time"], table[node], searches[0].start * NS) for node in nodes]
+        show(f"droop_{wait_us}us_mv", 1000 * measure.worst(droops, max))
+    show("stored_one_v", min(measure.value_at(table["time"], table[node], written * NS) for node in nodes))
+
+
+def latch_figures(directory, vdd):
+    from . import latch
+    latch.figures(directory, vdd)
+
+
+BENCHES = {"slice": slice_figures, "array": array_figures, "latch": latch_figures,
+           "power": power_figures, "retention": retention_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nanta.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--table", action="store_true", help="print the array's flag table")
+    args = parser.parse_args(argv)
+    try:
+        if args.table:
+            if args.bench != "array":
+                raise MeasureError("only the array bench has a flag table")
+            os.environ.setdefault("SIGNOFF_VDD", "1.2")
+            array_figures(args.dir, supply_voltage(), flag_table=True)
+        else:
+            BENCHES[args.bench](args.dir, supply_voltage())
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------------------
+# stimulus.py  pin schedules and PWL sources for the benches
+# ------------------------------------------------------------------------------
+"""Search and write cycles as pin levels over time.
+
+Words and keys are strings of 16 characters, bit 15 first. A stored word uses
+'0', '1' and 'X' (don't care); a key uses '0', '1' and 'X' (masked).
+"""
+
+from dataclasses import dataclass, field
+
+BITS = 16
+EDGE_NS = 0.1
+SOURCE_OHMS = 50
+
+# search cycle, ns from the cycle start
+SEARCH_NS = 10.0
+RESET_RISE = 0.0
+KEY_CHANGE = 0.2
+RESET_FALL = 1.5
+INTERROGATE_RISE = 2.0
+COMPARE_RISE = 5.0
+INTERROGATE_FALL = 6.0
+COMPARE_FALL = 9.5
+
+# write cycle
+WRITE_NS = 4.0
+WORD_LINE_RISE = 0.5
+WORD_LINE_FALL = 2.5
+DATA_RELEASE = 3.0
+
+
+def check_word(word, what="word"):
+    if len(word) != BITS or set(word) - set("01X"):
+        raise ValueError(f"{what} {word!r} is not {BITS} characters of 0, 1 and X")
+    return word
+
+
+def distance(word, key):
+    """Hamming distance, counting only bits that are stored and unmasked."""
+    check_word(word)
+    check_word(key, "key")
+    return sum(1 for w, k in zip(word, key) if w != "X" and k != "X" and w != k)
+
+
+def flag(word, key, dhr):
+    return distance(word, key) <= dhr
+
+
+def thermometer(dhr):
+    if dhr not in (0, 1, 2, 3):
+        raise ValueError(f"D_HR {dhr} is outside 0 to 3")
+    return [int(dhr >= 1), int(dhr >= 2), int(dhr >= 3)]
+
+
+def code_bits(code):
+    if not 0 <= code <= 7:
+        raise ValueError(f"trim code {code} is outside 0 to 7")
+    return [(code >> 0) & 1, (code >> 1) & 1, (code >> 2) & 1]
+
+
+def bit_levels(text):
+    """Per-bit (value line, complement line) levels, bit 0 first."""
+    pairs = []
+    for char in reversed(text):
+        if char == "X":
+            pairs.append((0, 0))
+        else:
+            value = int(char)
+            pairs.append((value, 1 - value))
+    return pairs
+
+
+@dataclass
+class Search:
+    key: str
+    dhr: int
+    code: int = 4
+    start: float = 0.0
+
+    @property
+    def compare(self):
+        return self.start + COMPARE_RISE
+
+    @property
+    def interrogate(self):
+        return self.start + INTERROGATE_RISE
+
+
+@dataclass
+class Write:
+    words: dict
+    start: float = 0.0
+
+
+@dataclass
+class Schedule:
+    """Pin levels, as (time ns, level) steps, for one bench run."""
+
+    word_lines: int = 1
+    events: dict = field(default_factory=dict)
+    operations: list = field(default_factory=list)
+    time: float = 0.0
+    key: str = "X" * BITS
+    dhr: int = 0
+    code: int = 4
+
+    def __post_init__(self):
+        for pin in self.pins():
+            self.events[pin] = [(0.0, 0)]
+        self.set(0.0, "RS", 1)
+        self._set_code(0.0, self.code)
+
+    def pins(self):
+        names = [f"WL{w}" for w in range(self.word_lines)]
+        names += [f"WD{b}" for b in range(BITS)] + [f"WDB{b}" for b in range(BITS)]
+        names += [f"SL{b}" for b in range(BITS)] + [f"SLB{b}" for b in range(BITS)]
+        names += ["RF1", "RF2", "RF3", "T0", "T1", "T2", "IG", "RS", "CP"]
+        return names
+
+    def set(self, time, pin, level):
+        steps = self.events[pin]
+        last_time, last_level = steps[-1]
+        if time < last_time:
+            raise ValueError(f"{pin} set at {time} ns, before its last change")
+        if time == last_time:
+            steps[-1] = (time, level)
+            if len(steps) > 1 and steps[-2][1] == level:
+                steps.pop()
+        elif time <= last_time + EDGE_NS:
+            raise ValueError(f"{pin} set at {time} ns, inside its last edge")
+        elif last_level != level:
+            steps.append((time, level))
+
+    def _set_code(self, time, code):
+        for index, level in enumerate(code_bits(code)):
+            self.set(time, f"T{index}", level)
+        self.code = code
+
+    def write(self, words):
+        """One write cycle; words maps a word line to its stored word."""
+        start = self.time
+        data = None
+        for line, word in words.items():
+            if not 0 <= line < self.word_lines:
+                raise ValueError(f"word line {line} does not exist")
+            check_word(word)
+            if data is not None and data != word:
+                raise ValueError("words written in one cycle share the data lines")
+            data = word
+        for bit, (value, complement) in enumerate(bit_levels(data)):
+            self.set(start, f"WD{bit}", value)
+            self.set(start, f"WDB{bit}", complement)
+        for line in words:
+            self.set(start + WORD_LINE_RISE, f"WL{line}", 1)
+            self.set(start + WORD_LINE_FALL, f"WL{line}", 0)
+        self.operations.append(Write(dict(words), start))
+        self.time = start + WRITE_NS
+        return self.operations[-1]
+
+    def hold_data(self, word):
+        """Drive the data lines with a word, for instance during a wait."""
+        check_word(word)
+        for bit, (value, complement) in enumerate(bit_levels(word)):
+            self.set(self.time, f"WD{bit}", value)
+            self.set(self.time, f"WDB{bit}", complement)
+
+    def hold_complement(self, word):
+        """Drive every data line to the opposite of what the word stored, so a
+        stored one sees a low bit line and a don't-care bit two high ones."""
+        check_word(word)
+        for bit, char in enumerate(reversed(word)):
+            value, complement = {"1": (0, 1), "0": (1, 0), "X": (1, 1)}[char]
+            self.set(self.time, f"WD{bit}", value)
+            self.set(self.time, f"WDB{bit}", complement)
+
+    def search(self, key, dhr, code=None):
+        start = self.time
+        check_word(key, "key")
+        if code is None:
+            code = self.code
+        self.set(start + RESET_RISE, "RS", 1)
+        for bit, (value, complement) in enumerate(bit_levels(key)):
+            self.set(start + KEY_CHANGE, f"SL{bit}", value)
+            self.set(start + KEY_CHANGE, f"SLB{bit}", complement)
+        for index, level in enumerate(thermometer(dhr)):
+            self.set(start + KEY_CHANGE, f"RF{index + 1}", level)
+        self._set_code(start + KEY_CHANGE, code)
+        self.set(start + RESET_FALL, "RS", 0)
+        self.set(start + INTERROGATE_RISE, "IG", 1)
+        self.set(start + COMPARE_RISE, "CP", 1)
+        self.set(start + INTERROGATE_FALL, "IG", 0)
+        self.set(start + COMPARE_FALL, "CP", 0)
+        self.operations.append(Search(key, dhr, code, start))
+        self.time = start + SEARCH_NS
+        return self.operations[-1]
+
+    def idle(self, duration):
+        """Reset held, key masked, pull-ups and latch clock off."""
+        for bit in range(BITS):
+            self.set(self.time, f"SL{bit}", 0)
+            self.set(self.time, f"SLB{bit}", 0)
+        self.set(self.time, "RS", 1)
+        self.time += duration
+
+    def searches(self):
+        return [op for op in self.operations if isinstance(op, Search)]
+
+    def pwl(self, pin, high):
+        """PWL points with EDGE_NS edges; high is the level's SPICE expression."""
+        points = []
+        for time, level in self.events[pin]:
+            value = high if level else "0"
+            if not points:
+                points.append(f"0 {value}")
+                last = value
+                continue
+            points.append(f"{time:.4f}n {last}")
+            points.append(f"{time + EDGE_NS:.4f}n {value}")
+            last = value
+        return " ".join(points)
+
+    def sources(self, high_of, node_of=str.lower):
+        """Voltage sources with their 50 ohm series resistors, one per pin."""
+        lines = []
+        for pin in self.pins():
+            node = node_of(pin)
+            text = self.pwl(pin, high_of(pin))
+            lines.append(f"V{node} {node}_src 0 PWL({text})")
+            lines.append(f"R{node} {node}_src {node} {SOURCE_OHMS}")
+        return lines

@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------------------
+* clock_drivers.spice  interrogate, reset and compare clock chains
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Inverter
+* ------------------------------------------------------------------------------
+.subckt clock_inverter A Y VDD VSS wn=0.3u wp=0.6u
+XMn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 m=1
+XMp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 m=1
+.ends clock_inverter
+
+* ------------------------------------------------------------------------------
+* Chains
+* ------------------------------------------------------------------------------
+.subckt clock_drivers IG RS CP IGB RSI CPI VDD VSS
+
+* IGB: three stages, inverting, into 32 pull-up gates (about 0.35 pF with wire)
+xig1 IG  ig1 VDD VSS clock_inverter wn=0.3u wp=0.6u
+xig2 ig1 ig2 VDD VSS clock_inverter wn=0.8u wp=1.6u
+xig3 ig2 IGB VDD VSS clock_inverter wn=2.0u wp=4.0u
+
+* RSI: two stages into 32 small reset gates
+xrs1 RS  rs1 VDD VSS clock_inverter wn=0.3u wp=0.6u
+xrs2 rs1 RSI VDD VSS clock_inverter wn=1.0u wp=2.0u
+
+* CPI: two stages into 16 latch tails and precharge gates
+xcp1 CP  cp1 VDD VSS clock_inverter wn=0.5u wp=1.0u
+xcp2 cp1 CPI VDD VSS clock_inverter wn=2.0u wp=4.0u
+
+.ends clock_drivers

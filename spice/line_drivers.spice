@@ -1,0 +1,73 @@
+* ------------------------------------------------------------------------------
+* line_drivers.spice  search, reference and trim buffers on the macro supply
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Buffer
+* ------------------------------------------------------------------------------
+* Each output drives 32 stack gates of 1.2 um2 (about 0.45 pF with its wire),
+* so the 1.5/3.0 output stage gives edges near 0.3 ns at ss.
+.subckt line_buffer A Y VDD VSS
+XMn1 mid A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMp1 mid A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMn2 Y mid VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 m=1
+XMp2 Y mid VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2 m=1
+.ends line_buffer
+
+* ------------------------------------------------------------------------------
+* Drivers
+* ------------------------------------------------------------------------------
+.subckt line_drivers SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ RF1 RF2 RF3 T0 T1 T2
++ SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
++ SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 VDD VSS
+
+* search lines
+xsl0   SL0 SLI0 VDD VSS line_buffer
+xsl1   SL1 SLI1 VDD VSS line_buffer
+xsl2   SL2 SLI2 VDD VSS line_buffer
+xsl3   SL3 SLI3 VDD VSS line_buffer
+xsl4   SL4 SLI4 VDD VSS line_buffer
+xsl5   SL5 SLI5 VDD VSS line_buffer
+xsl6   SL6 SLI6 VDD VSS line_buffer
+xsl7   SL7 SLI7 VDD VSS line_buffer
+xsl8   SL8 SLI8 VDD VSS line_buffer
+xsl9   SL9 SLI9 VDD VSS line_buffer
+xsl10  SL10 SLI10 VDD VSS line_buffer
+xsl11  SL11 SLI11 VDD VSS line_buffer
+xsl12  SL12 SLI12 VDD VSS line_buffer
+xsl13  SL13 SLI13 VDD VSS line_buffer
+xsl14  SL14 SLI14 VDD VSS line_buffer
+xsl15  SL15 SLI15 VDD VSS line_buffer
+
+* search complements
+xslb0  SLB0 SLBI0 VDD VSS line_buffer
+xslb1  SLB1 SLBI1 VDD VSS line_buffer
+xslb2  SLB2 SLBI2 VDD VSS line_buffer
+xslb3  SLB3 SLBI3 VDD VSS line_buffer
+xslb4  SLB4 SLBI4 VDD VSS line_buffer
+xslb5  SLB5 SLBI5 VDD VSS line_buffer
+xslb6  SLB6 SLBI6 VDD VSS line_buffer
+xslb7  SLB7 SLBI7 VDD VSS line_buffer
+xslb8  SLB8 SLBI8 VDD VSS line_buffer
+xslb9  SLB9 SLBI9 VDD VSS line_buffer
+xslb10 SLB10 SLBI10 VDD VSS line_buffer
+xslb11 SLB11 SLBI11 VDD VSS line_buffer
+xslb12 SLB12 SLBI12 VDD VSS line_buffer
+xslb13 SLB13 SLBI13 VDD VSS line_buffer
+xslb14 SLB14 SLBI14 VDD VSS line_buffer
+xslb15 SLB15 SLBI15 VDD VSS line_buffer
+
+* reference enables
+xrf1  RF1 RFI1 VDD VSS line_buffer
+xrf2  RF2 RFI2 VDD VSS line_buffer
+xrf3  RF3 RFI3 VDD VSS line_buffer
+
+* trim code
+xtr0  T0 TRI0 VDD VSS line_buffer
+xtr1  T1 TRI1 VDD VSS line_buffer
+xtr2  T2 TRI2 VDD VSS line_buffer
+
+.ends line_drivers

@@ -1,0 +1,86 @@
+* ------------------------------------------------------------------------------
+* word_slice.spice  one word: ML, RL, their stacks and the latch
+* ------------------------------------------------------------------------------
+
+.subckt word_slice WL WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
++ WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
++ SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
++ SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG VDD VSS
+
+* ------------------------------------------------------------------------------
+* Match line
+* ------------------------------------------------------------------------------
+xbit0     WL WD0 WDB0 SLI0 SLBI0 ML VSS tcam_bit
+xbit1     WL WD1 WDB1 SLI1 SLBI1 ML VSS tcam_bit
+xbit2     WL WD2 WDB2 SLI2 SLBI2 ML VSS tcam_bit
+xbit3     WL WD3 WDB3 SLI3 SLBI3 ML VSS tcam_bit
+xbit4     WL WD4 WDB4 SLI4 SLBI4 ML VSS tcam_bit
+xbit5     WL WD5 WDB5 SLI5 SLBI5 ML VSS tcam_bit
+xbit6     WL WD6 WDB6 SLI6 SLBI6 ML VSS tcam_bit
+xbit7     WL WD7 WDB7 SLI7 SLBI7 ML VSS tcam_bit
+xbit8     WL WD8 WDB8 SLI8 SLBI8 ML VSS tcam_bit
+xbit9     WL WD9 WDB9 SLI9 SLBI9 ML VSS tcam_bit
+xbit10    WL WD10 WDB10 SLI10 SLBI10 ML VSS tcam_bit
+xbit11    WL WD11 WDB11 SLI11 SLBI11 ML VSS tcam_bit
+xbit12    WL WD12 WDB12 SLI12 SLBI12 ML VSS tcam_bit
+xbit13    WL WD13 WDB13 SLI13 SLBI13 ML VSS tcam_bit
+xbit14    WL WD14 WDB14 SLI14 SLBI14 ML VSS tcam_bit
+xbit15    WL WD15 WDB15 SLI15 SLBI15 ML VSS tcam_bit
+
+* RF and trim stacks held off: their replicas are written to zero
+xref_ml1  WL VSS RFI1 ML VSS ref_stack
+xref_ml2  WL VSS RFI2 ML VSS ref_stack
+xref_ml3  WL VSS RFI3 ML VSS ref_stack
+xtrim_ml  WL VSS TRI0 TRI1 TRI2 ML VDD VSS trim_stack
+
+* ------------------------------------------------------------------------------
+* Reference line
+* ------------------------------------------------------------------------------
+xmirror0  SLI0 SLBI0 RL VSS mirror_bit
+xmirror1  SLI1 SLBI1 RL VSS mirror_bit
+xmirror2  SLI2 SLBI2 RL VSS mirror_bit
+xmirror3  SLI3 SLBI3 RL VSS mirror_bit
+xmirror4  SLI4 SLBI4 RL VSS mirror_bit
+xmirror5  SLI5 SLBI5 RL VSS mirror_bit
+xmirror6  SLI6 SLBI6 RL VSS mirror_bit
+xmirror7  SLI7 SLBI7 RL VSS mirror_bit
+xmirror8  SLI8 SLBI8 RL VSS mirror_bit
+xmirror9  SLI9 SLBI9 RL VSS mirror_bit
+xmirror10 SLI10 SLBI10 RL VSS mirror_bit
+xmirror11 SLI11 SLBI11 RL VSS mirror_bit
+xmirror12 SLI12 SLBI12 RL VSS mirror_bit
+xmirror13 SLI13 SLBI13 RL VSS mirror_bit
+xmirror14 SLI14 SLBI14 RL VSS mirror_bit
+xmirror15 SLI15 SLBI15 RL VSS mirror_bit
+
+* replicas written to one by the word's own WL
+xref_rl1  WL VDD RFI1 RL VSS ref_stack
+xref_rl2  WL VDD RFI2 RL VSS ref_stack
+xref_rl3  WL VDD RFI3 RL VSS ref_stack
+xtrim_rl  WL VDD TRI0 TRI1 TRI2 RL VDD VSS trim_stack
+
+* ------------------------------------------------------------------------------
+* Pull-ups, resets and latch
+* ------------------------------------------------------------------------------
+* 0.96/0.4 pull-up against the 0.15/1.0 unit stack: the widest that keeps
+* V(4) above 0.45 V at fs while the first step stays near 75 mV at sf
+XMpull_ml  ML IGB VDD VDD sg13_lv_pmos w=0.96u l=0.4u ng=1 m=1
+XMpull_rl  RL IGB VDD VDD sg13_lv_pmos w=0.96u l=0.4u ng=1 m=1
+
+* reset: 100 fF to ground well inside the 1.5 ns reset pulse
+XMreset_ml ML RSI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMreset_rl RL RSI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+xlatch ML RL CPI FLAG VDD VSS strongarm_latch
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Estimates, not extracted: about 120 um of Metal2 for each line along the
+* slice and of Metal3 for the word line, at 0.17 fF/um.
+Cwire_ml ML VSS 20f
+Cwire_rl RL VSS 20f
+Cwire_wl WL VSS 20f
+
+.ends word_slice

@@ -1,0 +1,100 @@
+# ------------------------------------------------------------------------------
+# test_decks.py  generated benches and the cases behind them
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from nanta import decks
+from nanta.stimulus import distance, flag
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_committed_decks_match_generator():
+    result = subprocess.run([sys.executable, "-m", "nanta.decks", "--check"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Array case
+# ------------------------------------------------------------------------------
+
+def array_distances():
+    case = decks.load_case("array")
+    keys = {search["key"] for search in case["search"]}
+    return case, keys, [[distance(word, key) for word in case["words"]] for key in keys]
+
+
+def test_array_has_sixteen_words_and_every_dhr():
+    case, _, _ = array_distances()
+    assert len(case["words"]) == 16
+    assert sorted(search["dhr"] for search in case["search"]) == [0, 1, 2, 3]
+
+
+def test_array_words_within_distance_four():
+    _, _, rows = array_distances()
+    for row in rows:
+        assert all(0 <= dist <= 4 for dist in row), row
+
+
+@pytest.mark.parametrize("dhr", [0, 1, 2, 3])
+def test_array_two_words_at_and_beyond_each_dhr(dhr):
+    case, _, _ = array_distances()
+    for search in case["search"]:
+        if search["dhr"] != dhr:
+            continue
+        counts = Counter(distance(word, search["key"]) for word in case["words"])
+        assert counts[dhr] >= 2 and counts[dhr + 1] >= 2, counts
+        flags = [flag(word, search["key"], dhr) for word in case["words"]]
+        assert 0 < sum(flags) < 16
+
+
+def test_array_uses_dont_care_and_masked_bits():
+    case, keys, _ = array_distances()
+    assert any("X" in word for word in case["words"])
+    assert all("X" in key for key in keys)
+
+
+# ------------------------------------------------------------------------------
+# Slice case
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dhr", [0, 1, 2, 3])
+def test_slice_covers_dhr_at_and_beyond(dhr):
+    case = decks.load_case("slice")
+    found = {distance(case["word"], search["key"]) for search in case["search"] if search["dhr"] == dhr}
+    assert {dhr, dhr + 1} <= found
+
+
+def test_slice_has_levels_for_every_distance():
+    case = decks.load_case("slice")
+    found = {distance(case["word"], search["key"]) for search in case["search"]}
+    assert found >= {0, 1, 2, 3, 4}
+
+
+# ------------------------------------------------------------------------------
+# Schedules of both benches
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench, build", [("slice", decks.slice_schedule), ("array", decks.array_schedule)])
+def test_bench_pwl_strictly_increasing(bench, build):
+    schedule = build(decks.load_case(bench))
+    for pin in schedule.pins():
+        times = [float(point.rstrip("n")) for point in schedule.pwl(pin, "1").split()[0::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), pin
+
+
+def test_array_writes_every_word_line_before_searching():
+    schedule = decks.array_schedule(decks.load_case("array"))
+    first_search = schedule.searches()[0].start
+    for line in range(16):
+        steps = schedule.events[f"WL{line}"]
+        assert [level for _, level in steps] == [0, 1, 0]
+        assert steps[1][0] == pytest.approx(1.0 + 4.0 * line + 0.5)
+        assert steps[2][0] < first_search

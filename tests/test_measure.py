@@ -1,0 +1,423 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the waveform measurements
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from nanta import measure
+from nanta.measure import MeasureError
+from nanta.stimulus import Search
+
+NS  = 1e-9
+VDD = 1.2
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def grid(stop_ns, step_ns=0.01):
+    return np.linspace(0.0, stop_ns, int(round(stop_ns / step_ns)) + 1)
+
+
+def wave(time_ns, points):
+    """Piecewise-linear waveform through (ns, V) points, flat outside them."""
+    times, values = zip(*points)
+    return np.interp(time_ns, times, values)
+
+
+def pulses(time_ns, spans, high=VDD, edge=0.1):
+    """High between each (rise, fall) pair, edges centred on the given times."""
+    points = [(-1.0, 0.0)]
+    for rise, fall in spans:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high),
+                   (fall - edge / 2, high), (fall + edge / 2, 0.0)]
+    return wave(time_ns, points + [(1e6, 0.0)])
+
+
+def per_cycle(time_ns, starts, levels):
+    """One level per search cycle, changing at each cycle start."""
+    index = np.searchsorted(starts, time_ns, side="right") - 1
+    return np.asarray(levels, dtype=float)[np.clip(index, 0, None)]
+
+
+def searches_at(starts):
+    return [Search("X" * 16, 0, start=start) for start in starts]
+
+
+def compare_clock(time_ns, starts):
+    return pulses(time_ns, [(start + 5.0, start + 9.5) for start in starts])
+
+
+def write_table(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(str(field) for field in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# read_table
+# ------------------------------------------------------------------------------
+
+def test_read_table_returns_named_columns(tmp_path):
+    path = write_table(tmp_path / "run.dat", ["time", "v(a)", "v(b)"],
+                       [[0.0, 0.1, 1.0], [1e-9, 0.2, 2.0], [2e-9, 0.3, 3.0]])
+    table = measure.read_table(path, ["v(b)"])
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(table["v(b)"]) == [1.0, 2.0, 3.0]
+
+
+def test_read_table_skips_blank_lines(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(a)\n0 1\n\n1e-9 2\n")
+    assert list(measure.read_table(path, ["v(a)"])["v(a)"]) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("header, rows", [
+    (["v(a)", "time"], [[0.0, 0.0], [1.0, 1e-9]]),
+    (["v(a)", "v(b)"], [[0.0, 0.0], [1e-9, 1.0]]),
+    (["time", "v(b)"], [[0.0, 0.0], [1e-9, 1.0]]),
+    (["time", "v(a)"], [[0.0, 0.0], [1e-9]]),
+    (["time", "v(a)"], [[0.0, 0.0], [1e-9, "0.5V"]]),
+    (["time", "v(a)"], [[0.0, 0.0], [1e-9, "nan"]]),
+    (["time", "v(a)"], [[0.0, 0.0], [1e-9, "inf"]]),
+    (["time", "v(a)"], [[0.0, 0.0], [0.0, 1.0]]),
+    (["time", "v(a)"], [[1e-9, 0.0], [0.0, 1.0]]),
+    (["time", "v(a)"], [[0.0, 0.0]]),
+], ids=["time-not-first", "no-time", "missing-column", "ragged-row", "non-numeric",
+        "nan", "inf", "time-repeats", "time-falls", "one-row"])
+def test_read_table_rejects_garbled_file(tmp_path, header, rows):
+    path = write_table(tmp_path / "run.dat", header, rows)
+    with pytest.raises(MeasureError):
+        measure.read_table(path, ["v(a)"])
+
+
+def test_read_table_rejects_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.dat", ["v(a)"])
+
+
+def test_read_table_rejects_empty_file(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_table(path, [])
+
+
+# ------------------------------------------------------------------------------
+# Samples, crossings, logic levels and worst cases
+# ------------------------------------------------------------------------------
+
+RAMP_TIME  = np.arange(11) * NS
+RAMP_VALUE = np.array([0.0, 0.25, 0.5, 0.75, 1.0, 0.75, 0.5, 0.25, 0.0, 0.5, 1.0])
+
+
+def test_value_at_interpolates():
+    assert measure.value_at(RAMP_TIME, RAMP_VALUE, 2.4 * NS) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("at", [-0.1 * NS, 10.1 * NS])
+def test_value_at_rejects_sample_outside_run(at):
+    with pytest.raises(MeasureError):
+        measure.value_at(RAMP_TIME, RAMP_VALUE, at)
+
+
+def test_crossing_rising():
+    assert measure.crossing(RAMP_TIME, RAMP_VALUE, 0.6, True, after=0.0) == pytest.approx(2.4 * NS, abs=1e-15)
+
+
+def test_crossing_falling():
+    assert measure.crossing(RAMP_TIME, RAMP_VALUE, 0.6, False, after=0.0) == pytest.approx(5.6 * NS, abs=1e-15)
+
+
+def test_crossing_window_skips_earlier_crossing():
+    assert measure.crossing(RAMP_TIME, RAMP_VALUE, 0.6, True, after=3 * NS) == pytest.approx(9.2 * NS, abs=1e-15)
+
+
+def test_crossing_window_end_excludes_later_crossing():
+    with pytest.raises(MeasureError):
+        measure.crossing(RAMP_TIME, RAMP_VALUE, 0.6, True, after=3 * NS, before=9 * NS)
+
+
+def test_crossing_rejects_level_never_reached():
+    with pytest.raises(MeasureError):
+        measure.crossing(RAMP_TIME, RAMP_VALUE, 1.5, True, after=0.0)
+
+
+def test_crossing_inside_segment_after_window_start():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.crossing(time, values, 0.5, True, after=1.2 * NS) == pytest.approx(1.5 * NS)
+
+
+def test_crossing_inside_segment_before_window_end():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    values = np.array([0.0, 0.0, 1.0, 1.0])
+    assert measure.crossing(time, values, 0.5, True, after=0.0, before=1.8 * NS) == pytest.approx(1.5 * NS)
+
+
+def test_logic_reads_high_and_low():
+    assert measure.logic(1.0, VDD) == 1
+    assert measure.logic(0.2, VDD) == 0
+
+
+@pytest.mark.parametrize("value", [0.6, 0.25, 0.95, float("nan")])
+def test_logic_rejects_level_between_rails(value):
+    with pytest.raises(MeasureError):
+        measure.logic(value, VDD)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1, 3], max) == 3
+    assert measure.worst([3, 1], max) == 3
+    assert measure.worst([1, 3], min) == 1
+    assert measure.worst([3, 1], min) == 1
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [float("inf"), 1.0]])
+def test_worst_rejects_empty_or_not_finite(values):
+    with pytest.raises(MeasureError):
+        measure.worst(values, max)
+
+
+# ------------------------------------------------------------------------------
+# Search cycles
+# ------------------------------------------------------------------------------
+
+STARTS = [0.0, 10.0, 20.0, 30.0]
+
+
+def flag_table(levels):
+    time_ns = grid(40.0)
+    return {"time": time_ns * NS, "v(flag)": per_cycle(time_ns, STARTS, levels)}
+
+
+def test_flag_errors_counts_wrong_flags():
+    table = flag_table([VDD, 0.0, VDD, 0.0])
+    searches = searches_at(STARTS)
+    assert measure.flag_errors(table, searches, [1, 0, 1, 0], VDD, "v(flag)") == 0
+    assert measure.flag_errors(table, searches, [1, 1, 1, 0], VDD, "v(flag)") == 1
+    assert measure.flag_errors(table, searches, [0, 1, 0, 1], VDD, "v(flag)") == 4
+
+
+def test_flag_errors_reads_late_in_cycle():
+    # flag correct only from 9 ns into each cycle, as a slow latch would give
+    time_ns = grid(40.0)
+    late = [VDD if (t % 10.0) > 9.0 else 0.0 for t in time_ns]
+    table = {"time": time_ns * NS, "v(flag)": np.array(late)}
+    assert measure.flag_errors(table, searches_at(STARTS), [1, 1, 1, 1], VDD, "v(flag)") == 0
+
+
+def test_flag_errors_rejects_mid_supply_flag():
+    table = flag_table([VDD, 0.0, VDD / 2, 0.0])
+    with pytest.raises(MeasureError):
+        measure.flag_errors(table, searches_at(STARTS), [1, 0, 1, 0], VDD, "v(flag)")
+
+
+def test_flag_errors_rejects_unequal_lists():
+    with pytest.raises(MeasureError):
+        measure.flag_errors(flag_table([0.0] * 4), searches_at(STARTS), [0, 0, 0], VDD, "v(flag)")
+
+
+def timing_table(flags, delays):
+    """IG rising 2 ns into each cycle and the flag moving `delay` ns later."""
+    time_ns = grid(40.0)
+    points = [(-1.0, VDD * flags[0])]
+    for start, before, after, delay in zip(STARTS[1:], flags, flags[1:], delays[1:]):
+        edge = start + 2.0 + delay
+        points += [(edge - 0.05, VDD * before), (edge + 0.05, VDD * after)]
+    return {"time": time_ns * NS,
+            "v(ig)": pulses(time_ns, [(start + 2.0, start + 6.0) for start in STARTS]),
+            "v(flag)": wave(time_ns, points + [(1e6, VDD * flags[-1])])}
+
+
+def test_search_times_only_where_flag_changes():
+    flags = [0, 1, 1, 0]
+    table = timing_table(flags, [0.0, 1.5, 0.0, 3.0])
+    times = measure.search_times(table, searches_at(STARTS), flags, VDD, "v(flag)")
+    assert times == pytest.approx([1.5, 3.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("delays", [[0.0, 3.0, 0.0, 1.5], [0.0, 1.5, 0.0, 3.0]], ids=["slow-first", "slow-last"])
+def test_worst_search_time_either_order(delays):
+    flags = [0, 1, 1, 0]
+    table = timing_table(flags, delays)
+    times = measure.search_times(table, searches_at(STARTS), flags, VDD, "v(flag)")
+    assert measure.worst(times, max) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_search_times_rejects_flag_moving_the_wrong_way():
+    table = timing_table([1, 0, 0, 0], [0.0, 1.5, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        measure.search_times(table, searches_at(STARTS), [0, 1, 1, 1], VDD, "v(flag)")
+
+
+def test_search_times_rejects_run_without_flag_change():
+    table = timing_table([1, 1, 1, 1], [0.0] * 4)
+    with pytest.raises(MeasureError):
+        measure.search_times(table, searches_at(STARTS), [1, 1, 1, 1], VDD, "v(flag)")
+
+
+def test_compare_instant_is_clock_midpoint():
+    time_ns = grid(40.0)
+    table = {"time": time_ns * NS, "v(cpi)": compare_clock(time_ns, STARTS)}
+    assert measure.compare_instant(table, searches_at(STARTS)[2], VDD) == pytest.approx(25.0 * NS, abs=1e-15)
+
+
+def test_compare_instant_rejects_missing_clock():
+    time_ns = grid(40.0)
+    table = {"time": time_ns * NS, "v(cpi)": np.zeros_like(time_ns)}
+    with pytest.raises(MeasureError):
+        measure.compare_instant(table, searches_at(STARTS)[0], VDD)
+
+
+def line_table(match, reference=None):
+    # lines droop 20 mV/ns in each cycle, so a sample away from compare is wrong
+    time_ns = grid(40.0)
+    droop = 0.02 * (time_ns - per_cycle(time_ns, STARTS, STARTS))
+    table = {"time": time_ns * NS, "v(cpi)": compare_clock(time_ns, STARTS),
+             "v(ml)": per_cycle(time_ns, STARTS, match) - droop}
+    if reference is not None:
+        table["v(rl)"] = per_cycle(time_ns, STARTS, reference) - droop
+    return table
+
+
+def test_levels_by_distance_takes_first_search_at_each_distance():
+    table = line_table([1.0, 0.9, 0.6, 0.8])
+    levels = measure.levels_by_distance(table, searches_at(STARTS), [0, 1, 0, 2], VDD, "v(ml)")
+    assert levels == {0: pytest.approx(0.9), 1: pytest.approx(0.8), 2: pytest.approx(0.7)}
+
+
+def test_differences_sign_follows_match_minus_reference():
+    table = line_table([0.90, 0.70, 0.80, 0.80], [0.85, 0.80, 0.80, 0.70])
+    diffs = measure.differences(table, searches_at(STARTS), VDD, "v(ml)", "v(rl)")
+    assert diffs == pytest.approx([0.05, -0.10, 0.0, 0.10], abs=1e-9)
+
+
+def test_margins_sign_by_expected_flag():
+    assert measure.margins([0.05, -0.04], [1, 0]) == [0.05, 0.04]
+    assert measure.margins([0.05, -0.04], [0, 1]) == [-0.05, -0.04]
+    assert measure.worst(measure.margins([0.05, -0.02], [1, 0]), min) == 0.02
+    assert measure.worst(measure.margins([-0.02, 0.05], [0, 1]), min) == 0.02
+
+
+def test_steps_between_adjacent_distances():
+    levels = {4: 0.60, 2: 0.75, 0: 1.00, 3: 0.65, 1: 0.90}
+    assert measure.steps(levels) == pytest.approx([0.10, 0.15, 0.10, 0.05])
+
+
+def test_steps_rejects_missing_distance():
+    with pytest.raises(MeasureError):
+        measure.steps({0: 1.0, 1: 0.9, 2: 0.8, 3: 0.7})
+
+
+# ------------------------------------------------------------------------------
+# Kickback
+# ------------------------------------------------------------------------------
+
+def kickback_table(output_falls):
+    """ML - RL is +100 mV at compare (5 ns), dips 30 mV at 5.3 ns and rises
+    40 mV at 5.6 ns. Larger moves before compare and after 5.8 ns lie outside
+    the window of a latch deciding at 5.8 ns."""
+    time_ns = grid(10.0)
+    bumps = [(4.5, -0.2), (5.3, -0.03), (5.6, 0.04), (6.0, -0.1), (6.3, 0.1)]
+    points = [(-1.0, 0.8)]
+    for centre, height in bumps:
+        points += [(centre - 0.1, 0.8), (centre, 0.8 + height), (centre + 0.1, 0.8)]
+    table = {"time": time_ns * NS, "v(cpi)": compare_clock(time_ns, [0.0]),
+             "v(ml)": wave(time_ns, points + [(1e6, 0.8)]), "v(rl)": np.full_like(time_ns, 0.7)}
+    for node, fall in output_falls.items():
+        table[node] = VDD - pulses(time_ns, [(fall, 9.6)])
+    return table
+
+
+def kick(table, expected):
+    return measure.kickback(table, Search("X" * 16, 0, start=0.0), VDD, "v(ml)", "v(rl)",
+                            ["v(outp)", "v(outn)"], expected)
+
+
+def test_kickback_against_match():
+    table = kickback_table({"v(outp)": 5.8, "v(outn)": 6.5})
+    assert kick(table, 1) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_kickback_against_mismatch():
+    table = kickback_table({"v(outp)": 5.8, "v(outn)": 6.5})
+    assert kick(table, 0) == pytest.approx(0.04, abs=1e-9)
+
+
+def test_kickback_ends_at_first_output_either_order():
+    table = kickback_table({"v(outp)": 6.5, "v(outn)": 5.8})
+    assert kick(table, 1) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_kickback_rejects_latch_that_never_decides():
+    table = kickback_table({})
+    table["v(outp)"] = table["v(outn)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError):
+        kick(table, 1)
+
+
+# ------------------------------------------------------------------------------
+# Supply current and latch offset
+# ------------------------------------------------------------------------------
+
+def square_current(amplitude=2e-3, periods=10):
+    """4 ns period, high from 1 ns to 2 ns of each, so a 25 % duty cycle."""
+    points = [(0.0, 0.0)]
+    for index in range(periods):
+        base = 4.0 * index
+        points += [(base + 1.0, 0.0), (base + 1.01, amplitude),
+                   (base + 2.0, amplitude), (base + 2.01, 0.0)]
+    points.append((4.0 * periods, 0.0))
+    time_ns, values = map(np.array, zip(*points))
+    return {"time": time_ns * NS, "i(vdd)": values}
+
+
+@pytest.mark.parametrize("start, stop, mean", [
+    (0.0, 40.0, 0.5e-3),
+    (0.5, 8.5, 0.5e-3),
+    (1.2, 1.8, 2e-3),
+    (2.5, 4.5, 0.0),
+])
+def test_average_current_of_square_wave(start, stop, mean):
+    result = measure.average_current(square_current(), "i(vdd)", start * NS, stop * NS)
+    assert result == pytest.approx(mean, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 10.0), (10.0, 41.0), (10.0, 10.0), (20.0, 10.0)])
+def test_average_current_rejects_bad_window(start, stop):
+    with pytest.raises(MeasureError):
+        measure.average_current(square_current(), "i(vdd)", start * NS, stop * NS)
+
+
+def shuffled(inputs, decisions):
+    order = np.random.default_rng(7).permutation(len(inputs))
+    return [inputs[i] for i in order], [decisions[i] for i in order]
+
+
+def test_offset_from_shuffled_staircase():
+    inputs, decisions = shuffled([-4e-3, -2e-3, 0.0, 2e-3, 4e-3, 6e-3], [0, 0, 0, 0, 1, 1])
+    assert inputs != sorted(inputs)
+    assert measure.offset_from_ramp(inputs, decisions) == pytest.approx(3e-3)
+
+
+def test_offset_from_staircase_below_zero():
+    inputs, decisions = shuffled([-6e-3, -4e-3, -2e-3, 0.0, 2e-3], [0, 1, 1, 1, 1])
+    assert measure.offset_from_ramp(inputs, decisions) == pytest.approx(-5e-3)
+
+
+@pytest.mark.parametrize("decisions", [[1, 1, 0, 0], [0, 0, 0, 0], [0, 1, 0, 1]],
+                         ids=["falling", "no-change", "two-changes"])
+def test_offset_rejects_bad_decisions(decisions):
+    inputs, decisions = shuffled([-2e-3, 0.0, 2e-3, 4e-3], decisions)
+    with pytest.raises(MeasureError):
+        measure.offset_from_ramp(inputs, decisions)
+
+
+@pytest.mark.parametrize("inputs, decisions", [([-2e-3, 0.0, 2e-3], [0, 1]), ([0.0], [1])],
+                         ids=["ragged", "single"])
+def test_offset_rejects_short_staircase(inputs, decisions):
+    with pytest.raises(MeasureError):
+        measure.offset_from_ramp(inputs, decisions)

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# test_post.py  bench figures from synthetic waveform files
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nanta import decks, post
+from nanta.measure import MeasureError
+from nanta.stimulus import distance, flag
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD  = 1.2
+
+NAMES = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
+         "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
+
+# match line level by distance, steps of 80, 90, 80 and 90 mV
+LEVELS = {0: 1.00, 1: 0.92, 2: 0.83, 3: 0.75, 4: 0.66}
+
+# searches given an unusual value, by index in tests/cases/slice.toml
+SLOW_FLAG   = 11
+NARROW      = 6
+HARD_KICK   = 3
+
+
+# ------------------------------------------------------------------------------
+# Synthetic slice run
+# ------------------------------------------------------------------------------
+
+def slice_run(directory, drop=None, wrong=()):
+    """Write slice.dat for the slice bench's own schedule. Every flag moves
+    0.8 ns after the interrogate edge (1.4 ns for SLOW_FLAG), every margin is
+    50 mV (35 mV for NARROW) and every kick 20 mV (25 mV for HARD_KICK).
+    Searches listed in `wrong` latch the wrong flag."""
+    case = decks.load_case("slice")
+    schedule = decks.slice_schedule(case)
+    time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.05)) + 1)
+
+    def pin(name):
+        fields = schedule.pwl(name, str(VDD)).split()
+        return np.interp(time_ns, [float(point.rstrip("n")) for point in fields[0::2]],
+                         [float(level) for level in fields[1::2]])
+
+    flag_points, match_points, reference_points, output_points = [(-1.0, 0.0)], [], [], [(-1.0, VDD)]
+    for index, search in enumerate(schedule.searches()):
+        start = search.start
+        want = int(flag(case["word"], search.key, search.dhr))
+        sense = 1 if want else -1
+        level = LEVELS[distance(case["word"], search.key)]
+        margin = 0.035 if index == NARROW else 0.05
+        kick = 0.025 if index == HARD_KICK else 0.02
+        latched = VDD * (1 - want if index in wrong else want)
+        edge = start + 2.05 + (1.4 if index == SLOW_FLAG else 0.8)
+
+        flag_points += [(edge - 0.05, flag_points[-1][1]), (edge + 0.05, latched)]
+        match_points += [(start, match_points[-1][1] if match_points else level), (start + 0.05, level),
+                         (start + 5.2, level), (start + 5.3, level - sense * kick), (start + 5.4, level)]
+        reference = level - sense * margin
+        reference_points += [(start, reference_points[-1][1] if reference_points else reference),
+                             (start + 0.05, reference)]
+        output_points += [(start + 5.45, VDD), (start + 5.55, 0.0), (start + 9.55, 0.0), (start + 9.65, VDD)]
+
+    def wave(points):
+        times, values = zip(*points)
+        return np.interp(time_ns, times, values)
+
+    columns = {"v(flag0)": wave(flag_points), "v(xword0.ml)": wave(match_points),
+               "v(xword0.rl)": wave(reference_points), "v(cpi)": pin("CP"), "v(ig)": pin("IG"),
+               "v(xword0.xlatch.outn)": wave(output_points),
+               "v(xword0.xlatch.outp)": np.full_like(time_ns, VDD)}
+    names = [name for name in NAMES if name != drop]
+    data = np.column_stack([time_ns * 1e-9] + [columns[name] for name in names])
+    np.savetxt(Path(directory) / "slice.dat", data, header=" ".join(["time"] + names), comments="")
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        out[name] = float(value)
+    return out
+
+
+def run_post(directory, vdd="1.2"):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, "-m", "nanta.post", "slice", "--dir", str(directory)],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def assert_failed(result):
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "measurement failed" in result.stderr
+    assert "measurement failed" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_slice_figures_of_synthetic_run(tmp_path, monkeypatch, capsys):
+    slice_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["slice", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    expected = {"flag_errors": 0, "search_time_ns": 1.4, "step_0_mv": 80, "step_1_mv": 90,
+                "step_2_mv": 80, "step_3_mv": 90, "level_4_v": 0.66, "margin_mv": 35,
+                "kickback_mv": 25}
+    assert result == {name: pytest.approx(value, abs=1e-3) for name, value in expected.items()}
+
+
+def test_slice_counts_wrong_flag(tmp_path, monkeypatch, capsys):
+    slice_run(tmp_path, wrong={9})
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["slice", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["flag_errors"] == 1
+
+
+def test_cli_prints_figures(tmp_path):
+    slice_run(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "margin_mv = 35" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled input
+# ------------------------------------------------------------------------------
+
+def test_cli_fails_without_waveform_file(tmp_path):
+    result = run_post(tmp_path)
+    assert_failed(result)
+
+
+@pytest.mark.parametrize("column", ["v(xword0.rl)", "v(flag0)", "v(cpi)"])
+def test_cli_fails_on_missing_column(tmp_path, column):
+    slice_run(tmp_path, drop=column)
+    result = run_post(tmp_path)
+    assert_failed(result)
+
+
+def test_cli_fails_on_ragged_file(tmp_path):
+    path = tmp_path / "slice.dat"
+    path.write_text("time " + " ".join(NAMES) + "\n0 0 0 0 0 0 0 0\n1e-9 0 0 0\n")
+    result = run_post(tmp_path)
+    assert_failed(result)
+
+
+@pytest.mark.parametrize("vdd", [None, "", "1.2V"], ids=["unset", "empty", "with-unit"])
+def test_cli_fails_without_numeric_supply(tmp_path, vdd):
+    slice_run(tmp_path)
+    result = run_post(tmp_path, vdd)
+    assert_failed(result)
+
+
+def test_supply_voltage_reads_number(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert post.supply_voltage() == 1.08
+
+
+def test_supply_voltage_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError):
+        post.supply_voltage()
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2V"])
+def test_supply_voltage_not_a_number(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(MeasureError):
+        post.supply_voltage()
+
+
+@pytest.mark.parametrize("text", ["nan", "inf"])
+def test_supply_voltage_not_finite(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(MeasureError):
+        post.supply_voltage()
