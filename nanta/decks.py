@@ -124,8 +124,8 @@ def slice_rig(words=1, supply="vdd", ground="vss", root="spice"):
 
 
 def array_rig():
-    ports = (bus("wl") + bus("wd") + bus("wdb") + bus("sl") + bus("slb")
-             + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "ig", "rs", "cp"] + bus("flag") + ["vdd", "vss"])
+    ports = (["vdd", "vss"] + bus("wl") + bus("wd") + bus("wdb") + bus("sl") + bus("slb")
+             + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "ig", "rs", "cp"] + bus("flag"))
     out = [".include spice/nanta_array.spice", ""]
     out += wrap(ports + ["nanta_array"], "xmacro ")
     out += [f"Cflag{w} flag{w} vss {FLAG_LOAD_FF}f" for w in range(16)]
@@ -133,11 +133,13 @@ def array_rig():
 
 
 def latch_start(paths):
-    """Latch state at t = 0, so no run starts metastable."""
-    nodes = []
+    """Latch state at t = 0, so no run starts metastable. The high side is
+    given as 1.0 V, below every corner's VDD, because ngspice leaves a brace
+    expression in .ic unevaluated."""
+    lines = []
     for path in paths:
-        nodes += [f"v({path}.xlatch.q)=0", f"v({path}.xlatch.qb)={{vdd}}"]
-    return wrap(nodes, ".ic ")
+        lines.append(f".ic v({path}.xlatch.q)=0 v({path}.xlatch.qb)=1.0")
+    return lines
 
 
 def control(saves, stop_ns, datafile, step_ps=100, extra=(), max_step_ns=None):
@@ -147,10 +149,12 @@ def control(saves, stop_ns, datafile, step_ps=100, extra=(), max_step_ns=None):
              "option numdgt=8"]
     lines += wrap(saves, "save ")
     lines += list(extra)
+    # Start discharged (uic): an operating point over hundreds of floating
+    # storage and stack nodes took minutes on the array.
     if max_step_ns is None:
-        lines.append(f"tran {step_ps}p {stop_ns:.1f}n")
+        lines.append(f"tran {step_ps}p {stop_ns:.1f}n uic")
     else:
-        lines.append(f"tran {step_ps}p {stop_ns:.1f}n 0 {max_step_ns}n")
+        lines.append(f"tran {step_ps}p {stop_ns:.1f}n 0 {max_step_ns}n uic")
     lines += wrap(saves, f"wrdata {datafile} ")
     lines += [".endc", ".end"]
     return lines
@@ -203,7 +207,7 @@ def array_deck():
     out += supply_lines() + array_rig() + [""] + sources(schedule) + [""]
     out += latch_start([f"xmacro.xword{w}" for w in range(16)]) + [""]
     saves = [f"v(flag{w})" for w in range(16)] + ["v(ig)"]
-    out += control(saves, schedule.time, "array.dat", step_ps=50)
+    out += control(saves, schedule.time, "array.dat")
     return out
 
 
@@ -227,7 +231,7 @@ def power_deck():
     out += supply_lines() + array_rig() + [""] + sources(schedule) + [""]
     out += latch_start([f"xmacro.xword{w}" for w in range(16)]) + [""]
     saves = ["i(vdd)", "v(ig)", "v(flag0)"]
-    out += control(saves, schedule.time, "power.dat", step_ps=50)
+    out += control(saves, schedule.time, "power.dat")
     return out
 
 

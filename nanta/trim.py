@@ -114,7 +114,8 @@ class Simulator:
 
     def schedule(self, word):
         schedule = Schedule(word_lines=self.words)
-        schedule.idle(1.0)
+        # The supply inductors start with no current, so give them time to settle.
+        schedule.idle(3.0 if self.supply_model else 1.0)
         schedule.write({line: word for line in range(self.words)})
         return schedule
 

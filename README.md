@@ -1,0 +1,65 @@
+# NANTA
+
+NANTA is a 16-word by 16-bit ternary content-addressable memory macro on the
+IHP SG13G2 open PDK. It flags every stored word whose Hamming distance to the
+search word is at most a programmable D_HR (0 to 3), once every 10 ns, for the
+lookup engine of a network switch. Each bit keeps its value and complement in
+two 2T gain cells with a MIM capacitor on the storage node. Each word has a
+ratioed NOR match line (ML) and its own symmetric reference line (RL), built
+from the same stacks, pull-up and reset, and a clocked StrongARM latch decides
+ML against RL at the compare instant.
+
+```
+ SL/SLB pins  RF pins  TRIM pins      IG RS CP pins
+      |          |         |               |
+ +----v----------v---------v---+    +------v--------+
+ | line_drivers (macro VDD)    |    | clock_drivers |
+ +----+----------+---------+---+    +--+----+----+--+
+      |          |         |         IGB  RSI  CPI
+ WL<w> WD WDB    |         |           |    |    |
+ +----v----------v---------v-----------v----v--+ |
+ | ML: 16 tcam_bit, RF and trim stacks held off | |
+ | RL: 16 mirror_bit, RF stacks, trim stack     | |
+ |     (replica cells written by WL<w>)         | |
+ +-----------+-----------------+---------------+  |
+             ML                RL                  |
+             +--> strongarm_latch <----------------+
+                        |
+                     FLAG<w>
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem cells and symbols: `gain_cell`, `tcam_bit`, `mirror_bit`, `ref_stack`, `trim_stack`, `strongarm_latch` |
+| `spice/` | hand-written levels above the cells: `word_slice`, `line_drivers`, `clock_drivers`, `nanta_array` |
+| `benches/` | ngspice decks; all but `latch.sp` are written by `nanta/decks.py` from `tests/cases/` |
+| `nanta/` | Python package: stimulus, deck writer, measurements, trim procedure |
+| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `tests/` | pytest tests, `cases/` (inputs the project writes) |
+| `doc/` | datasheet, design review, design notes |
+
+## Tools
+
+The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed
+on the machine. `signoff run` judges every row of the specification; its last
+line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`.
+
+## Commands
+
+Build every netlist and run the whole 16-word macro at the typical corner,
+printing its flag table:
+
+    make
+
+Run the tests and the sign-off on every configuration in `signoff/` (the
+command that CI runs):
+
+    make check
