@@ -204,6 +204,13 @@ def steps(levels, count=4):
     return [levels[d] - levels[d + 1] for d in range(count)]
 
 
+def droop(table, nodes, start, stop):
+    """Largest fall of any of the nodes from start to stop, in volts."""
+    time = table["time"]
+    return worst([value_at(time, table[node], start) - value_at(time, table[node], stop)
+                  for node in nodes], max)
+
+
 def average_current(table, node, start, stop):
     """Mean of a current column over [start, stop] seconds, by the trapezoid
     rule on the solver's own time points."""

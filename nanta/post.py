@@ -114,9 +114,7 @@ def retention_figures(directory, vdd):
         show(f"errors_{wait_us}us", measure.flag_errors(table, searches, expected, vdd, "v(flag0)"))
         diffs = measure.differences(table, searches, vdd, "v(xword0.ml)", "v(xword0.rl)")
         show(f"margin_{wait_us}us_mv", 1000 * measure.worst(measure.margins(diffs, expected), min))
-        droops = [measure.value_at(table["time"], table[node], written * NS)
-                  - measure.value_at(table["time"], table[node], searches[0].start * NS) for node in nodes]
-        show(f"droop_{wait_us}us_mv", 1000 * measure.worst(droops, max))
+        show(f"droop_{wait_us}us_mv", 1000 * measure.droop(table, nodes, written * NS, searches[0].start * NS))
     show("stored_one_v", min(measure.value_at(table["time"], table[node], written * NS) for node in nodes))
 
 

@@ -1,0 +1,157 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  NANTA ternary gain-cell CAM macro
+.. ----------------------------------------------------------------------------
+
+=========================================
+NANTA 16 x 16 ternary gain-cell CAM macro
+=========================================
+
+1 Description
+=============
+
+NANTA stores 16 ternary words of 16 bits and flags, in every 10 ns search
+cycle, each word whose Hamming distance to the search word is at most D_HR.
+D_HR runs from 0 to 3. Stored don't-care bits and masked search bits never
+count. It is built on the IHP SG13G2 PDK and runs from a 1.08 to 1.32 V supply
+between 0 and 85 C, with word lines at 2.5 V.
+
+Each bit holds its value and its complement in two 2T gain cells. A cell is a
+thick-oxide write device (sg13_hv_nmos, 0.3/0.6 um) onto the gate of a
+minimum-area storage device (sg13_lv_nmos, 0.15/0.13 um), with a 2 x 2 um MIM
+capacitor on the storage node. The storage device sits in series with a search
+device (0.15/1.0 um) on the word's match line (ML), so a stack conducts exactly
+on a mismatching bit. The ML is a ratioed NOR line: a clocked pMOS pull-up
+fights one conducting stack for every mismatching bit, so the level at the
+compare instant steps down with distance.
+
+Every word has its own reference line (RL) with the same pull-up, reset and
+stacks. A mirror of each bit's two stacks, with grounded storage gates, carries
+the same search channels as the ML for any mask. Three reference stacks enabled
+by the D_HR thermometer code RF1 to RF3, and an always-on trim stack, take
+their storage gate from replica gain cells that the word's own word line writes
+to one at every write. The ML carries the same reference and trim stacks on
+replicas written to zero. Both lines therefore rise alike and need no dummy
+capacitance (the symmetric NOR technique of the paper "Proposal of a Hamming
+Distance Search CAROM with Symmetric NOR-Architecture", Section 3.3). A clocked
+nMOS-input StrongARM latch compares ML with RL and a NAND SR latch holds the
+word's flag until the next compare.
+
+2 Pins
+======
+
+The macro pins are listed below. All logic levels are at VDD except the word
+lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 14 58
+
+   * - Pin
+     - Dir
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - core supply
+   * - SL0 to SL15, SLB0 to SLB15
+     - in
+     - VDD
+     - search value and complement; both low masks the bit
+   * - RF1, RF2, RF3
+     - in
+     - VDD
+     - D_HR thermometer code (000, 100, 110, 111 for D_HR 0 to 3)
+   * - T0, T1, T2
+     - in
+     - VDD
+     - reference trim code, shared by all words (T2 is the MSB)
+   * - WL0 to WL15
+     - in
+     - 0 to 2.5 V
+     - word lines
+   * - WD0 to WD15, WDB0 to WDB15
+     - in
+     - VDD
+     - write value and complement; both low writes don't care
+   * - RS, IG, CP
+     - in
+     - VDD
+     - reset, interrogate and compare pulses
+   * - FLAG0 to FLAG15
+     - out
+     - VDD
+     - high when the word's distance is at most D_HR
+
+In ``spice/nanta_array.spice`` VDD and VSS are the first two ports, followed by
+the word lines, data, search, RF, trim, clock and flag pins in the order of the
+table.
+
+3 Timing
+========
+
+A search cycle lasts 10 ns. The events below are at the pins, with 100 ps edges
+from 50 ohm sources, as every bench drives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Event
+     - Time (ns)
+   * - RS rises, ML and RL discharged
+     - 0.0
+   * - SL, SLB, RF and trim code change
+     - 0.2
+   * - RS falls
+     - 1.5
+   * - IG rises, pull-ups on
+     - 2.0
+   * - CP rises, latch decides
+     - 5.0
+   * - IG falls, pull-ups off
+     - 6.0
+   * - CP falls, latch precharges
+     - 9.5
+
+A write cycle lasts 4 ns. RS stays high, WD and WDB are set at 0.0 ns, one word
+line is high from 0.5 to 2.5 ns, and the data is held until 3.0 ns. Searches
+and writes use separate cycles. A word's flag is undefined until the word has
+been written once, because its replica cells hold no charge before that, and
+the flags are undefined until the first compare.
+
+4 Electrical characteristics
+============================
+
+The figures below come from schematic simulations (estimated wire loads, no
+extraction) made by ``signoff sim`` on the benches named in the table.
+
+CHARACTERISTICS_TABLE
+
+5 Trim
+======
+
+The reference is trimmed by a 3-bit code shared by all words. The trim stack on
+every RL has an always-on core and legs of nominally 1/16, 2/16 and 4/16 of a
+unit stack, so code 4 places the RL half a unit below the ML level at D_HR.
+The trim procedure (``make trim``, bench ``trim``) writes a test word, reads
+the ML at distances 0 to 4 and the RL at code 4 for every D_HR, steps the code
+from 0 to 7 at the D_HR with the smallest step, picks the code that centres the
+RL between the two ML levels there, and reads every D_HR at that code.
+
+TRIM_TABLE
+
+6 Refresh
+=========
+
+The storage nodes droop through the write devices and the storage gates. The
+retention bench writes a word, holds the data lines at its complement, and
+searches every D_HR 5 us and 50 us later at ff, 85 C.
+
+REFRESH_TEXT
+
+7 Open items
+============
+
+Every row of the specification that is not met yet, and every part that is not
+built yet, stands in ``signoff/pending`` with its reason.
