@@ -16,8 +16,10 @@ CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
 
 # Input load of one more slice on each shared line, in fF, from a 1 MHz AC probe
-# of word_slice at tt (gates at 0.6 V), rounded up. Estimates, not extracted.
-SLICE_LOAD_FF = {"sli": 6, "slbi": 6, "rfi": 6, "tri": 8, "igb": 21, "rsi": 2, "cpi": 15}
+# of word_slice at tt (gates at 0.6 V, everything else grounded), rounded up to
+# the inverted-channel gate capacitance where that is larger (search and trim
+# devices). Estimates, not extracted.
+SLICE_LOAD_FF = {"sli": 3, "slbi": 3, "rfi": 3, "tri": 50, "igb": 12, "rsi": 2, "cpi": 20}
 WIRE_FF = 40
 FLAG_LOAD_FF = 5
 
