@@ -12,7 +12,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
-.PHONY: all netlists decks array check test signoff trim clean
+.PHONY: all netlists decks array check test signoff trim plots clean
 
 # ------------------------------------------------------------------------------
 # Build and the whole macro at tt
@@ -55,7 +55,17 @@ signoff: netlists decks
 # ------------------------------------------------------------------------------
 
 trim: netlists
+	@mkdir -p build
 	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 | tee build/trim.txt
+
+# ------------------------------------------------------------------------------
+# Datasheet figures from the slice and trim benches at tt
+# ------------------------------------------------------------------------------
+
+plots: netlists
+	$(SIGNOFF) sim signoff/nanta.toml slice --corner tt --out build/plots/slice
+	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 --out build/plots/trim
+	$(PYTHON) -m nanta.plots build/plots/slice/spec/slice/tt build/plots/trim/spec/trim/tt doc
 
 clean:
 	rm -rf build

@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {trim_stack.sch  quarter-unit core with binary trim legs} -320 -420 0 0 0.4 0.4 {}
+T {trim_stack.sch  always-on core with binary trim legs} -320 -420 0 0 0.4 0.4 {}
 T {One replica gain cell under an always-on core and three legs.
-Code 4 gives half a unit and the range is 0.25 to 0.69 unit.
-Lengths come from simulated current at tt against the 0.15/1.0 unit
-(0.25, 0.13 and 0.064 unit alone), not from drawn W/L.} -320 -380 0 0 0.25 0.25 {}
-T {quarter-unit core, gate on VDD} 120 -150 0 0 0.2 0.2 {}
+Leg lengths come from simulated DC current at tt against the 0.15/1.0 unit
+(0.25, 0.13 and 0.064 unit alone), not from drawn W/L. The core is sized by
+the RL level at the compare instant instead, where the long devices give less
+than their DC share: L = 2.8 um puts code 4 within a code of the centre of the
+first step (trim bench at tt, schematic).} -320 -380 0 0 0.25 0.25 {}
+T {always-on core, gate on VDD} 120 -150 0 0 0.2 0.2 {}
 T {4/16 leg} 340 -150 0 0 0.2 0.2 {}
 T {2/16 leg} 560 -150 0 0 0.2 0.2 {}
 T {1/16 leg} 780 -150 0 0 0.2 0.2 {}

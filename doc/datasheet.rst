@@ -33,8 +33,8 @@ to one at every write. The ML carries the same reference and trim stacks on
 replicas written to zero. Both lines therefore rise alike and need no dummy
 capacitance (the symmetric NOR technique of the paper "Proposal of a Hamming
 Distance Search CAROM with Symmetric NOR-Architecture", Section 3.3). A clocked
-nMOS-input StrongARM latch compares ML with RL and a NAND SR latch holds the
-word's flag until the next compare.
+nMOS-input StrongARM latch compares ML with RL, and a NOR SR latch behind two
+inverters holds the word's flag until the next compare.
 
 2 Pins
 ======
@@ -126,7 +126,96 @@ the flags are undefined until the first compare.
 The figures below come from schematic simulations (estimated wire loads, no
 extraction) made by ``signoff sim`` on the benches named in the table.
 
-CHARACTERISTICS_TABLE
+The table below lists each row of the specification with its limit and the
+result at each corner. A dash marks a corner at which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Parameter (bench)
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Wrong flags, 16 x 16 macro (array)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Wrong flags, one slice (slice)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Search time, ns (slice)
+     - 5
+     - 3.91
+     - 4.84
+     - 3.60
+     - 4.06
+     - 4.28
+   * - Margin after trim, mV (trim)
+     - 30
+     - 54.9
+     - 40.8
+     - 56.5
+     - 39.9
+     - 35.6
+   * - Margin before trim, mV (trim, stretch)
+     - 30
+     - 48.7
+     - 36.1
+     - 53.5
+     - 36.0
+     - 51.9
+   * - Smallest step V(0) - V(1), mV (slice)
+     -
+     - 108
+     - 85
+     - 111
+     - 83
+     - 122
+   * - Wrong flags under supply steps (supply)
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+   * - Margin under supply steps, mV (supply)
+     - 15
+     - 12.9
+     - 6.9
+     - 29.2
+     - 28.7
+     - 4.7
+   * - Wrong flags after 5 us / 50 us (retention)
+     - 0
+     - \-
+     - \-
+     - 0 / 0
+     - \-
+     - \-
+   * - Supply current, mA (power)
+     - 2.5
+     - 1.10
+     - \-
+     - \-
+     - \-
+     - \-
+
+With mismatch, the smallest margin after trim over 16 samples at tt is
+46.0 mV against a 15 mV limit (trim bench). The latch offset sigma over 30
+mismatch samples at tt is 5.14 mV against a 6 mV limit (latch bench). The
+supply-step rows are not met and stand open.
+
 
 5 Trim
 ======
@@ -139,7 +228,57 @@ the ML at distances 0 to 4 and the RL at code 4 for every D_HR, steps the code
 from 0 to 7 at the D_HR with the smallest step, picks the code that centres the
 RL between the two ML levels there, and reads every D_HR at that code.
 
-TRIM_TABLE
+The RL level at each code, read at the D_HR with the smallest step, is given
+below for the trim bench at tt and ss. One code moves the RL by about 6 mV at
+tt and 4 mV at ss. The procedure chose code 3 at tt and ss, 5 at ff and fs,
+and 2 at sf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt, RL (V)
+     - 1.148
+     - 1.141
+     - 1.135
+     - 1.129
+     - 1.123
+     - 1.116
+     - 1.111
+     - 1.104
+   * - ss, RL (V)
+     - 1.044
+     - 1.040
+     - 1.033
+     - 1.030
+     - 1.021
+     - 1.020
+     - 1.012
+     - 1.009
+
+Between the ML levels of 1.185 V and 1.075 V at tt, code 3 leaves the RL
+1.2 mV from the midpoint. Note that the code sweep is not monotonic in equal
+steps at ss (code 4 to 5 moves 1.4 mV) and that at fs the procedure centred
+D_HR = 3 and left the margin lower after trim (35.6 mV) than before (51.9 mV).
+
+.. figure:: levels_tt.png
+
+   ML levels at compare against distance, and the RL against trim code at
+   D_HR = 0 (trim bench at tt, schematic).
+
+.. figure:: search_tt.png
+
+   ML, RL, compare clock and flag for four searches of the slice bench at tt
+   (schematic).
 
 6 Refresh
 =========
@@ -148,7 +287,11 @@ The storage nodes droop through the write devices and the storage gates. The
 retention bench writes a word, holds the data lines at its complement, and
 searches every D_HR 5 us and 50 us later at ff, 85 C.
 
-REFRESH_TEXT
+At ff and 85 C the largest storage-node droop is 6.1 mV in 5 us and 54 mV in
+50 us (retention bench, schematic), and every flag was right at both times,
+with 45 mV of margin at code 4. The plan's droop budget of 50 mV therefore
+allows a refresh interval of about 45 us at the fast corner. A refresh
+controller is later work.
 
 7 Open items
 ============

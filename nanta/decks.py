@@ -157,6 +157,7 @@ def control(saves, stop_ns, datafile, step_ps=100, extra=(), max_step_ns=None):
         lines.append(f"tran {step_ps}p {stop_ns:.1f}n uic")
     else:
         lines.append(f"tran {step_ps}p {stop_ns:.1f}n 0 {max_step_ns}n uic")
+    lines.append("rusage traniter tranpoints trantime")
     lines += wrap(saves, f"wrdata {datafile} ")
     lines += [".endc", ".end"]
     return lines

@@ -30,7 +30,29 @@ ML against RL at the compare instant.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the main figures of the first complete circuit. Every
+figure comes from a schematic simulation (estimated wire loads, no extracted
+layout), made by `signoff sim` on the bench named, at the corner given. The
+limits are the specification's. Rows marked open stand in `signoff/pending`.
+
+| Figure | Limit | Result | Bench | Corner |
+|---|---|---|---|---|
+| Wrong flags, whole 16 x 16 macro, D_HR 0 to 3 | 0 | 0 | array | tt, ss, ff, sf, fs |
+| Wrong flags, one slice, 14 searches | 0 | 0 | slice | tt, ss, ff, sf, fs |
+| Search time, interrogate to latched flag | 5 ns | 4.84 ns | slice | ss |
+| Margin at compare after trim | 30 mV | 35.6 mV (worst, fs) | trim | tt, ss, ff, sf, fs |
+| Margin at compare before trim (stretch) | 30 mV | 36.0 mV (worst, sf) | trim | tt, ss, ff, sf, fs |
+| Margin after trim with mismatch, 16 samples | 15 mV | 46.0 mV (smallest) | trim | tt |
+| Latch offset sigma, 30 samples | 6 mV | 5.14 mV | latch | tt |
+| Wrong flags 5 us after writing | 0 | 0 | retention | ff |
+| Wrong flags 50 us after writing (stretch) | 0 | 0 | retention | ff |
+| Storage-node droop in 5 us | | 6.1 mV | retention | ff |
+| Wrong flags under supply steps | 0 | 1 at ss and fs (open) | supply | tt, ss, ff, sf, fs |
+| Margin under supply steps | 15 mV | 4.7 mV at fs (open) | supply | tt, ss, ff, sf, fs |
+| Supply current, every word mismatching | 2.5 mA | 1.10 mA | power | tt |
+
+The model's agreement, the control logic and its flow, the slice layout and
+the planted faults are not built yet; see `signoff/pending`.
 
 ## Layout of the repository
 
