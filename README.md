@@ -69,8 +69,8 @@ the planted faults are not built yet; see `signoff/pending`.
 ## Tools
 
 The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed
-on the machine. `signoff run` judges every row of the specification; its last
+Python 3 with NumPy and pytest (and matplotlib for `make plots`), and
+`signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification; its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
