@@ -5,8 +5,10 @@
 * ------------------------------------------------------------------------------
 * Buffer
 * ------------------------------------------------------------------------------
-* Each output drives 32 stack gates of 1.2 um2 (about 0.45 pF with its wire),
-* so the 1.5/3.0 output stage gives edges near 0.3 ns at ss.
+* A search or RF output drives 32 stack gates of 0.15 um2 and about 40 fF of
+* wire (near 0.15 pF), well inside the 1.3 ns between key change and IG. A trim
+* output drives up to 0.8 pF of long trim-leg gates, but moves only with the
+* code. One size serves both.
 .subckt line_buffer A Y VDD VSS
 XMn1 mid A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMp1 mid A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
