@@ -8,8 +8,8 @@ T {gain_cell.sch  2T gain cell with MIM storage} -320 -340 0 0 0.4 0.4 {}
 T {Thick-oxide write device. L = 0.6 um holds off the 2.75 V word line at ff.} -100 -260 0 0 0.25 0.25 {}
 T {Minimum-area storage gate. Its tunnelling current scales with area,
 so the node capacitance comes from the MIM, not from this gate.} 140 -60 0 0 0.25 0.25 {}
-T {2 x 2 um MIM (about 6 fF) keeps the droop near 10 mV in 5 us at ff, 85 C,
-and damps the write-line and stack-node coupling.} 140 100 0 0 0.25 0.25 {}
+T {2 x 2 um MIM (about 6 fF) holds the droop to 6 mV in 5 us at ff, 85 C
+(retention bench, schematic) and damps the write-line and stack-node coupling.} 140 100 0 0 0.25 0.25 {}
 C {ipin.sym} -280 -240 0 0 {name=p1 lab=WL}
 C {iopin.sym} -280 -210 0 1 {name=p2 lab=WBL}
 C {iopin.sym} -280 -180 0 1 {name=p3 lab=X}
