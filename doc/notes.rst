@@ -85,9 +85,10 @@ sharp. The latch now has 6 um2 input devices and 2/1.0 um drain capacitors, and
 meets 5.1 mV against the 6 mV row and 4.84 ns against 5 ns at ss. The 4 mV
 offset budget of the plan is not met, and neither is its 0.45 V floor for
 V(4): at the compare instant V(4) is 0.42 V at ss and 0.39 V at fs (slice
-bench, schematic), because the lines have not settled. Note that L = 0.5 um input devices
-conduct 14 uA at 0.43 V and ss, 0 C, against 4.4 uA for a 0.13 um device of
-four times the W/L, because the short device has the higher threshold.
+bench, schematic), because the lines have not settled. Note that L = 0.5 um
+input devices conduct 14 uA at 0.43 V and ss, 0 C, against 4.4 uA for a
+0.13 um device of four times the W/L, because the short device has the higher
+threshold.
 
 1.7 Supply steps during interrogation
 -------------------------------------
