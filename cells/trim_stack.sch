@@ -9,7 +9,7 @@ T {One replica gain cell under an always-on core and three legs.
 Leg lengths come from simulated DC current at tt against the 0.15/1.0 unit
 (0.25, 0.13 and 0.064 unit alone), not from drawn W/L. The core is sized by
 the RL level at the compare instant instead, where the long devices give less
-than their DC share: L = 2.8 um puts code 4 within a code of the centre of the
+than their DC share: L = 2.8 um puts code 4 about one code from the centre of the
 first step (trim bench at tt, schematic).} -320 -380 0 0 0.25 0.25 {}
 T {always-on core, gate on VDD} 120 -150 0 0 0.2 0.2 {}
 T {4/16 leg} 340 -150 0 0 0.2 0.2 {}

@@ -230,7 +230,7 @@ RL between the two ML levels there, and reads every D_HR at that code.
 
 The RL level at each code, read at the D_HR with the smallest step, is given
 below for the trim bench at tt and ss. One code moves the RL by about 6 mV at
-tt and 4 mV at ss. The procedure chose code 3 at tt and ss, 5 at ff and fs,
+tt and 5 mV on average at ss. The procedure chose code 3 at tt and ss, 5 at ff and fs,
 and 2 at sf.
 
 .. list-table::
@@ -266,7 +266,7 @@ and 2 at sf.
      - 1.009
 
 Between the ML levels of 1.185 V and 1.075 V at tt, code 3 leaves the RL
-1.2 mV from the midpoint. Note that the code sweep is not monotonic in equal
+0.9 mV from the midpoint. Note that the code sweep is not monotonic in equal
 steps at ss (code 4 to 5 moves 1.4 mV) and that at fs the procedure centred
 D_HR = 3 and left the margin lower after trim (35.6 mV) than before (51.9 mV).
 

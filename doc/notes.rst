@@ -18,10 +18,11 @@ simulations.
 
 The first sizing used a 0.3/4 um search device, so that one long device set
 the unit current and matched well. In the slice bench at tt the ML reached only
-0.53 V at the compare instant for an exact match, and every flag that needed a
-high ML was wrong. The channel of every unmasked search device hangs on its
-line, and its capacitance per unit of current grows as L squared. Sixteen such
-channels added about 190 fF to each line. The search device is now 0.15/1.0 um
+0.53 V at the compare instant for an exact match, and three of the fourteen
+flags were wrong or undecided. The channel of every unmasked search device
+hangs on its line, and its capacitance per unit of current grows as L squared.
+The charging rate of the line put it near 240 fF, most of it in the channels
+of the sixteen 1.2 um2 search devices. The search device is now 0.15/1.0 um
 and the pull-up 0.96/0.4 um, chosen from DC sweeps of the levels at all five
 corners so that V(4) stays above 0.45 V while the first step stays near 75 mV.
 
@@ -41,7 +42,7 @@ trim bench at tt placed the RL at code 4 a third of the first step below ML(0)
 and picked code 7, the end of the range. The lines have not settled at the
 compare instant, and the long trim devices contribute less there than their DC
 current. The core was shortened to L = 2.8 um, so the same bench now picks
-code 3 and code 4 lies within one code of the centre.
+code 3 at tt and code 4 lies about one code from the centre.
 
 1.4 Supply ports renamed in the array
 -------------------------------------
@@ -95,7 +96,7 @@ threshold.
 
 The supply bench misses 15 mV at tt (12.9 mV), ss (6.9 mV) and fs (4.7 mV) and
 reads one wrong flag at ss and at fs. The lines are still rising at the compare
-instant (the slice bench plots show about 50 mV per ns at D = 3), so a step of
+instant (the slice bench at tt shows 40 to 100 mV per ns at D = 3), so a step of
 the pull-up supply 1 ns before compare shifts ML and RL by different amounts.
 Before the IG driver was strengthened, the same bench read -1.6 mV at tt, so
 the margin follows how far the lines have settled. The rows stand in
@@ -128,8 +129,10 @@ accepted. All three were mended and their tests stand.
 Each bench's CPU time was measured with ``/usr/bin/time`` on one
 ``signoff sim`` run at one corner, with one ngspice thread, on the schematic.
 Iterations come from ngspice's own count where the run printed it. The plan's
-estimate stands beside each. The table below gives the figures for the design
-as committed.
+estimate stands beside each. The slice, retention and latch figures are from
+the design as committed. The array, power, trim and supply figures are from
+runs made before the latch and clock drivers of section 1.6 were changed, and
+were not timed again.
 
 .. list-table::
    :header-rows: 1
