@@ -5,13 +5,12 @@ V {}
 S {}
 E {}
 T {trim_stack.sch  always-on core with binary trim legs} -320 -420 0 0 0.4 0.4 {}
-T {One replica gain cell under an always-on core and three legs.
-Leg lengths come from simulated DC current at tt against the 0.15/1.0 unit
-(0.25, 0.13 and 0.064 unit alone), not from drawn W/L. The core is sized by
-the RL level at the compare instant instead, where the long devices give less
-than their DC share: L = 2.8 um puts code 4 about one code from the centre of the
-first step (trim bench at tt, schematic).} -320 -380 0 0 0.25 0.25 {}
-T {always-on core, gate on VDD} 120 -150 0 0 0.2 0.2 {}
+T {One replica gain cell under an always-on core and three legs, each leg's gate on its trim bit.
+Lengths come from the RL level at every code in one run (trim bench, schematic), about
+8 mV a code at tt. A conducting leg keeps its channel at its source, so the RL load barely
+moves with the code. On the ML the stack is held off by its gates (ON and T tied to VSS),
+so the ML never sees the code and carries no floating core channel.} -320 -380 0 0 0.25 0.25 {}
+T {always-on core, gate on ON} 120 -150 0 0 0.2 0.2 {}
 T {4/16 leg} 340 -150 0 0 0.2 0.2 {}
 T {2/16 leg} 560 -150 0 0 0.2 0.2 {}
 T {1/16 leg} 780 -150 0 0 0.2 0.2 {}
@@ -21,16 +20,16 @@ C {ipin.sym} -280 -200 0 0 {name=p3 lab=T0}
 C {ipin.sym} -280 -170 0 0 {name=p4 lab=T1}
 C {ipin.sym} -280 -140 0 0 {name=p5 lab=T2}
 C {iopin.sym} -280 -110 0 1 {name=p6 lab=LINE}
-C {iopin.sym} -280 -80 0 1 {name=p7 lab=VDD}
+C {ipin.sym} -280 -80 0 0 {name=p7 lab=ON}
 C {iopin.sym} -280 -50 0 1 {name=p8 lab=VSS}
 C {gain_cell.sym} -40 80 0 0 {name=xreplica}
 C {lab_pin.sym} -120 60 0 0 {name=l1 lab=WL}
 C {lab_pin.sym} -120 80 0 0 {name=l2 lab=WBL}
 C {lab_pin.sym} 40 60 0 1 {name=l3 lab=x}
 C {lab_pin.sym} 40 100 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=Mcore l=2.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=Mcore l=4.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -90 0 1 {name=l5 lab=LINE}
-C {lab_pin.sym} 120 -60 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 120 -60 0 0 {name=l6 lab=ON}
 C {lab_pin.sym} 160 -30 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 160 -60 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=Mleg4 l=5.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname m=@m"
+template="name=x1 m=1"
 }
 V {}
 S {}
@@ -24,7 +24,7 @@ T {T2} -55 34 0 0 0.2 0.2 {}
 L 4 60 -40 80 -40 {}
 T {LINE} 55 -46 0 1 0.2 0.2 {}
 L 4 60 -20 80 -20 {}
-T {VDD} 55 -26 0 1 0.2 0.2 {}
+T {ON} 55 -26 0 1 0.2 0.2 {}
 L 4 60 0 80 0 {}
 T {VSS} 55 -6 0 1 0.2 0.2 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=WL dir=in}
@@ -33,7 +33,7 @@ B 5 -82.5 -2.5 -77.5 2.5 {name=T0 dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=T1 dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=T2 dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=LINE dir=inout}
-B 5 77.5 -22.5 82.5 -17.5 {name=VDD dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=ON dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=VSS dir=inout}
 T {@symname} -50 -90 0 0 0.25 0.25 {}
 T {@name} -20 65 0 0 0.2 0.2 {}

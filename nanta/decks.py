@@ -22,6 +22,7 @@ BENCHES = ROOT / "benches"
 SLICE_LOAD_FF = {"sli": 3, "slbi": 3, "rfi": 3, "tri": 50, "igb": 12, "rsi": 2, "cpi": 20}
 WIRE_FF = 40
 FLAG_LOAD_FF = 5
+WORDS = 16
 
 
 def load_case(name):
@@ -89,20 +90,33 @@ def driver_lines(supply="vdd", ground="vss"):
 
 def other_slices(words_present):
     """Plain capacitors for the input load of the slices a bench leaves out."""
-    missing = 16 - words_present
+    missing = WORDS - words_present
     lines = [f"* Input load of the {missing} slices left out, plus the shared-line wire.",
              "* Estimates from an AC probe of one slice, not extracted."]
-    nets = ([(n, "sli") for n in bus("sli")] + [(n, "slbi") for n in bus("slbi")]
-            + [(f"rfi{i}", "rfi") for i in (1, 2, 3)] + [(f"tri{i}", "tri") for i in (0, 1, 2)]
-            + [("igb", "igb"), ("rsi", "rsi"), ("cpi", "cpi")])
-    for net, kind in nets:
+    for net, kind in shared_nets():
         lines.append(f"Cload_{net} {net} vss {missing * SLICE_LOAD_FF[kind] + WIRE_FF}f")
     return lines
 
 
-def slice_rig(words=1, supply="vdd", ground="vss", root="spice"):
-    """DUT slices, drivers and estimated loads; nodes are the bench's pins.
-    With root=None the slice netlist comes from elsewhere (a command bench
+def shared_nets():
+    return ([(n, "sli") for n in bus("sli")] + [(n, "slbi") for n in bus("slbi")]
+            + [(f"rfi{i}", "rfi") for i in (1, 2, 3)] + [(f"tri{i}", "tri") for i in (0, 1, 2)]
+            + [("igb", "igb"), ("rsi", "rsi"), ("cpi", "cpi")])
+
+
+def copy_word(word):
+    """What the copy slice stores: the complement of the test word, with its
+    don't-care bits stored as one, so it mismatches on every bit where the
+    test word matches."""
+    return "".join({"0": "1", "1": "0", "X": "1"}[char] for char in word)
+
+
+def slice_rig(words=1, supply="vdd", ground="vss", root="spice", copy=True):
+    """DUT slices, drivers and the rest of the macro; nodes are the bench's
+    pins. With copy, one more word_slice with m = 16 - words, on word line
+    `words`, stands for the other words of the macro on the same drivers and
+    supplies. Without it, capacitors stand for their input load. With
+    root=None the slice netlist comes from elsewhere (a command bench
     includes signoff's), and the drivers are included from the project."""
     if root is None:
         out = [f".include {ROOT}/spice/line_drivers.spice",
@@ -118,10 +132,22 @@ def slice_rig(words=1, supply="vdd", ground="vss", root="spice"):
         ports[-2:] = [supply, ground]
         out += wrap(ports + ["word_slice"], f"xword{word} ")
         out.append(f"Cflag{word} flag{word} vss {FLAG_LOAD_FF}f")
+    if copy:
+        rest = WORDS - words
+        ports = slice_ports(f"wl{words}", "flag_copy")
+        ports[-2:] = [supply, ground]
+        out.append("")
+        out.append(f"* The other {rest} words: one slice with m = {rest}, so they share one mismatch draw.")
+        out += wrap(ports + ["word_slice", f"m={rest}"], "xcopy ")
+        out.append(f"Cflag_copy flag_copy vss {rest * FLAG_LOAD_FF}f")
     out.append("")
     out += driver_lines(supply, ground)
     out.append("")
-    out += other_slices(words)
+    if copy:
+        out.append("* Shared-line wire across the macro. An estimate, not extracted.")
+        out += [f"Cwire_{net} {net} vss {WIRE_FF}f" for net, _ in shared_nets()]
+    else:
+        out += other_slices(words)
     return out
 
 
@@ -172,12 +198,21 @@ def supply_lines():
 # ------------------------------------------------------------------------------
 
 def slice_schedule(case):
-    schedule = Schedule(word_lines=1)
+    """Write the word and the copy's complement, run every search, then repeat
+    each search with a late compare to give its settled ML - RL."""
+    schedule = Schedule(word_lines=2)
     schedule.idle(1.0)
     schedule.write({0: case["word"]})
-    for search in case["search"]:
-        schedule.search(search["key"], search["dhr"], search.get("code", 4))
+    schedule.write({1: copy_word(case["word"])})
+    for settled in (False, True):
+        for search in case["search"]:
+            schedule.search(search["key"], search["dhr"], search.get("code", 4), settled=settled)
     return schedule
+
+
+SLICE_NODES = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
+               "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)",
+               "v(xword0.xlatch.set)", "v(xword0.xlatch.reset)"]
 
 
 def slice_deck():
@@ -185,10 +220,8 @@ def slice_deck():
     schedule = slice_schedule(case)
     out = banner("slice.sp", "one word slice with its drivers: flags, levels, timing", "slice")
     out += supply_lines() + slice_rig(1) + [""] + sources(schedule) + [""]
-    out += latch_start(["xword0"]) + [""]
-    saves = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
-             "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
-    out += control(saves, schedule.time, "slice.dat")
+    out += latch_start(["xword0", "xcopy"]) + [""]
+    out += control(SLICE_NODES, schedule.time, "slice.dat")
     return out
 
 
@@ -260,7 +293,7 @@ def retention_deck():
     case = load_case("retention")
     schedule, _, _ = retention_schedule(case)
     out = banner("retention.sp", "searches 5 us and 50 us after one write", "retention")
-    out += supply_lines() + slice_rig(1) + [""] + sources(schedule) + [""]
+    out += supply_lines() + slice_rig(1, copy=False) + [""] + sources(schedule) + [""]
     out += latch_start(["xword0"]) + [""]
     saves = (["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)"]
              + [f"v({node})" for node in RETENTION_NODES])

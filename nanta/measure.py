@@ -116,8 +116,7 @@ def compare_instant(table, search, vdd, clock="v(cpi)"):
 
 def read_flag(table, search, vdd, node):
     """Latched flag late in the cycle, before the compare clock falls."""
-    from .stimulus import COMPARE_FALL
-    return logic(value_at(table["time"], table[node], (search.start + COMPARE_FALL - 0.1) * NS), vdd)
+    return logic(value_at(table["time"], table[node], (search.compare_fall - 0.1) * NS), vdd)
 
 
 def flag_errors(table, searches, expected, vdd, node):
@@ -127,22 +126,79 @@ def flag_errors(table, searches, expected, vdd, node):
                for search, want in zip(searches, expected))
 
 
-def search_times(table, searches, expected, vdd, flag_node, start_node="v(ig)"):
-    """Interrogate edge to flag edge, in ns, for every search whose expected
-    flag differs from the one before it."""
-    times = []
-    previous = None
+RAIL = 0.1
+
+
+def decision(table, search, vdd, outputs, budget_ns, clock="v(cpi)"):
+    """The StrongARM's decision: (ns from the compare instant, 1 if the first
+    output fell) once one output is within RAIL * VDD of ground while the
+    other is within RAIL * VDD of VDD. (None, None) when that does not happen
+    within budget_ns, which is an undecided or late latch."""
+    low, high = RAIL * vdd, (1 - RAIL) * vdd
+    time = table["time"]
+    at = compare_instant(table, search, vdd, clock)
+    window = (time >= at) & (time <= at + budget_ns * NS)
+    first, second = table[outputs[0]][window], table[outputs[1]][window]
+    done = ((first <= low) & (second >= high)) | ((second <= low) & (first >= high))
+    hits = np.nonzero(done)[0]
+    if hits.size == 0:
+        return None, None
+    k = hits[0]
+    return (time[window][k] - at) / NS, int(first[k] <= low)
+
+
+def search_errors(table, searches, expected, vdd, flag_node, outputs, budget_ns, clock="v(cpi)"):
+    """Wrong flags, counting a search as wrong when the StrongARM does not
+    decide within budget_ns, decides the wrong way, or the latched flag
+    differs from the expected one. Also returns the decision times."""
+    if len(searches) != len(expected):
+        raise MeasureError("searches and expected flags differ in number")
+    errors, times = 0, []
     for search, want in zip(searches, expected):
-        if previous is not None and want != previous:
-            t_start = crossing(table["time"], table[start_node], vdd / 2, True,
-                               after=search.start * NS, before=(search.start + 5.0) * NS)
-            t_flag = crossing(table["time"], table[flag_node], vdd / 2, bool(want),
-                              after=t_start, before=(search.start + 10.0) * NS)
-            times.append((t_flag - t_start) / NS)
-        previous = want
+        when, sense = decision(table, search, vdd, outputs, budget_ns, clock)
+        latched = read_flag(table, search, vdd, flag_node)
+        if when is None or sense != want or latched != want:
+            errors += 1
+        if when is not None:
+            times.append(when)
+    return errors, times
+
+
+def search_times(table, searches, vdd, flag_node, latch_inputs, start_node="v(ig)"):
+    """Interrogate edge to latched flag, in ns, for every search. Where the flag
+    changes, the flag's own edge ends the time. Where it repeats, the SR
+    latch input that holds it (latch_inputs: set, reset) rising through
+    mid-supply ends it."""
+    time = table["time"]
+    times = []
+    for search in searches:
+        t_start = crossing(time, table[start_node], vdd / 2, True,
+                           after=search.start * NS, before=(search.start + 5.0) * NS)
+        end = (search.compare_fall - 0.1) * NS
+        before = logic(value_at(time, table[flag_node], t_start), vdd)
+        after = logic(value_at(time, table[flag_node], end), vdd)
+        if after != before:
+            t_flag = crossing(time, table[flag_node], vdd / 2, bool(after), after=t_start, before=end)
+        else:
+            node = latch_inputs[0] if after else latch_inputs[1]
+            t_flag = crossing(time, table[node], vdd / 2, True, after=t_start, before=end)
+        times.append((t_flag - t_start) / NS)
     if not times:
-        raise MeasureError("no search changes the flag, so no search time")
+        raise MeasureError("no search to time")
     return times
+
+
+def settling(table, pairs, vdd, plus, minus, clock="v(cpi)"):
+    """|ML - RL| error at compare against the settled difference, in volts, for
+    each (search, settled repeat) pair of one run."""
+    out = []
+    for search, settled in pairs:
+        if not settled.settled or (search.key, search.dhr, search.code) != (settled.key, settled.dhr, settled.code):
+            raise MeasureError("a settled repeat must be the same search with a late compare")
+        now = differences(table, [search], vdd, plus, minus, clock)[0]
+        final = differences(table, [settled], vdd, plus, minus, clock)[0]
+        out.append(abs(now - final))
+    return out
 
 
 def differences(table, searches, vdd, plus, minus, clock="v(cpi)"):

@@ -38,32 +38,47 @@ def show(name, value):
 # Benches
 # ------------------------------------------------------------------------------
 
+DECISION_NS = 0.6
+
+
 def slice_figures(directory, vdd):
     case = decks.load_case("slice")
     searches = decks.slice_schedule(case).searches()
+    normal = [s for s in searches if not s.settled]
+    settled = [s for s in searches if s.settled]
     expected = [int(flag(case["word"], s.key, s.dhr)) for s in searches]
-    dists = [distance(case["word"], s.key) for s in searches]
-    names = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
-             "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
+    normal_expected = [int(flag(case["word"], s.key, s.dhr)) for s in normal]
+    dists = [distance(case["word"], s.key) for s in normal]
+    names = decks.SLICE_NODES
     table = measure.read_table(Path(directory) / "slice.dat", names)
     ml, rl = "v(xword0.ml)", "v(xword0.rl)"
+    outputs = ["v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
+    latch_inputs = ["v(xword0.xlatch.set)", "v(xword0.xlatch.reset)"]
 
-    errors = measure.flag_errors(table, searches, expected, vdd, "v(flag0)")
-    times = measure.search_times(table, searches, expected, vdd, "v(flag0)")
-    levels = measure.levels_by_distance(table, searches, dists, vdd, ml)
+    errors, _ = measure.search_errors(table, searches, expected, vdd, "v(flag0)", outputs, DECISION_NS)
+    decisions = [measure.decision(table, s, vdd, outputs, s.compare_fall - s.compare - 0.1)[0] for s in normal]
+    times = measure.search_times(table, normal, vdd, "v(flag0)", latch_inputs)
+    settle = measure.settling(table, list(zip(normal, settled)), vdd, ml, rl)
+    levels = measure.levels_by_distance(table, normal, dists, vdd, ml)
     step_values = measure.steps(levels)
-    diffs = measure.differences(table, searches, vdd, ml, rl)
-    signed = measure.margins(diffs, expected)
-    kicks = [measure.kickback(table, s, vdd, ml, rl, names[5:], want)
-             for s, want in zip(searches, expected)]
+    diffs = measure.differences(table, normal, vdd, ml, rl)
+    signed = measure.margins(diffs, normal_expected)
+    kicks = [measure.kickback(table, s, vdd, ml, rl, outputs, want)
+             for s, want, when in zip(normal, normal_expected, decisions) if when is not None]
 
     show("flag_errors", errors)
+    show("searches", len(searches))
     show("search_time_ns", measure.worst(times, max))
+    show("undecided", sum(1 for when in decisions if when is None))
+    if all(when is not None for when in decisions):
+        show("decision_ns", measure.worst(decisions, max))
+    show("settle_mv", 1000 * measure.worst(settle, max))
     for index, step in enumerate(step_values):
         show(f"step_{index}_mv", 1000 * step)
     show("level_4_v", levels[4])
     show("margin_mv", 1000 * measure.worst(signed, min))
-    show("kickback_mv", 1000 * measure.worst(kicks, max))
+    if kicks:
+        show("kickback_mv", 1000 * measure.worst(kicks, max))
 
 
 def array_figures(directory, vdd, flag_table=False):

@@ -23,6 +23,14 @@ COMPARE_RISE = 5.0
 INTERROGATE_FALL = 6.0
 COMPARE_FALL = 9.5
 
+# settled repeat of a search: IG held for 8 ns (over ten line time constants
+# at ss) before CP, so ML - RL at its compare instant is the settled
+# difference of the same key, D_HR and code
+SETTLED_NS = 15.0
+SETTLED_COMPARE_RISE = 10.0
+SETTLED_INTERROGATE_FALL = 11.0
+SETTLED_COMPARE_FALL = 14.5
+
 # write cycle
 WRITE_NS = 4.0
 WORD_LINE_RISE = 0.5
@@ -77,14 +85,27 @@ class Search:
     dhr: int
     code: int = 4
     start: float = 0.0
+    settled: bool = False
 
     @property
     def compare(self):
-        return self.start + COMPARE_RISE
+        return self.start + (SETTLED_COMPARE_RISE if self.settled else COMPARE_RISE)
+
+    @property
+    def compare_fall(self):
+        return self.start + (SETTLED_COMPARE_FALL if self.settled else COMPARE_FALL)
 
     @property
     def interrogate(self):
         return self.start + INTERROGATE_RISE
+
+    @property
+    def interrogate_fall(self):
+        return self.start + (SETTLED_INTERROGATE_FALL if self.settled else INTERROGATE_FALL)
+
+    @property
+    def length(self):
+        return SETTLED_NS if self.settled else SEARCH_NS
 
 
 @dataclass
@@ -174,11 +195,14 @@ class Schedule:
             self.set(self.time, f"WD{bit}", value)
             self.set(self.time, f"WDB{bit}", complement)
 
-    def search(self, key, dhr, code=None):
+    def search(self, key, dhr, code=None, settled=False):
+        """One search cycle. A settled search holds IG long before CP, so its
+        compare instant sees the lines' settled levels."""
         start = self.time
         check_word(key, "key")
         if code is None:
             code = self.code
+        search = Search(key, dhr, code, start, settled)
         self.set(start + RESET_RISE, "RS", 1)
         for bit, (value, complement) in enumerate(bit_levels(key)):
             self.set(start + KEY_CHANGE, f"SL{bit}", value)
@@ -187,13 +211,13 @@ class Schedule:
             self.set(start + KEY_CHANGE, f"RF{index + 1}", level)
         self._set_code(start + KEY_CHANGE, code)
         self.set(start + RESET_FALL, "RS", 0)
-        self.set(start + INTERROGATE_RISE, "IG", 1)
-        self.set(start + COMPARE_RISE, "CP", 1)
-        self.set(start + INTERROGATE_FALL, "IG", 0)
-        self.set(start + COMPARE_FALL, "CP", 0)
-        self.operations.append(Search(key, dhr, code, start))
-        self.time = start + SEARCH_NS
-        return self.operations[-1]
+        self.set(search.interrogate, "IG", 1)
+        self.set(search.compare, "CP", 1)
+        self.set(search.interrogate_fall, "IG", 0)
+        self.set(search.compare_fall, "CP", 0)
+        self.operations.append(search)
+        self.time = start + search.length
+        return search
 
     def idle(self, duration):
         """Reset held, key masked, pull-ups and latch clock off."""

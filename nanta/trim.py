@@ -96,7 +96,7 @@ class Simulator:
         """Simulate one schedule and return its waveform table."""
         lines = [f"* {name}", f".include {self.header}", f".include {self.netlist}", ""]
         lines += self.supply_lines(schedule, steps)
-        lines += decks.slice_rig(self.words, root=None) + [""]
+        lines += decks.slice_rig(self.words, root=None, copy=False) + [""]
         lines += decks.sources(schedule) + [""]
         lines += decks.latch_start([f"xword{w}" for w in range(self.words)]) + [""]
         datafile = f"{name}.dat"

@@ -11,68 +11,78 @@
 * ------------------------------------------------------------------------------
 * Match line
 * ------------------------------------------------------------------------------
-xbit0     WL WD0 WDB0 SLI0 SLBI0 ML VSS tcam_bit
-xbit1     WL WD1 WDB1 SLI1 SLBI1 ML VSS tcam_bit
-xbit2     WL WD2 WDB2 SLI2 SLBI2 ML VSS tcam_bit
-xbit3     WL WD3 WDB3 SLI3 SLBI3 ML VSS tcam_bit
-xbit4     WL WD4 WDB4 SLI4 SLBI4 ML VSS tcam_bit
-xbit5     WL WD5 WDB5 SLI5 SLBI5 ML VSS tcam_bit
-xbit6     WL WD6 WDB6 SLI6 SLBI6 ML VSS tcam_bit
-xbit7     WL WD7 WDB7 SLI7 SLBI7 ML VSS tcam_bit
-xbit8     WL WD8 WDB8 SLI8 SLBI8 ML VSS tcam_bit
-xbit9     WL WD9 WDB9 SLI9 SLBI9 ML VSS tcam_bit
-xbit10    WL WD10 WDB10 SLI10 SLBI10 ML VSS tcam_bit
-xbit11    WL WD11 WDB11 SLI11 SLBI11 ML VSS tcam_bit
-xbit12    WL WD12 WDB12 SLI12 SLBI12 ML VSS tcam_bit
-xbit13    WL WD13 WDB13 SLI13 SLBI13 ML VSS tcam_bit
-xbit14    WL WD14 WDB14 SLI14 SLBI14 ML VSS tcam_bit
-xbit15    WL WD15 WDB15 SLI15 SLBI15 ML VSS tcam_bit
+xbit0     WL WD0 WDB0 SLI0 SLBI0 ML VSS tcam_bit m=1
+xbit1     WL WD1 WDB1 SLI1 SLBI1 ML VSS tcam_bit m=1
+xbit2     WL WD2 WDB2 SLI2 SLBI2 ML VSS tcam_bit m=1
+xbit3     WL WD3 WDB3 SLI3 SLBI3 ML VSS tcam_bit m=1
+xbit4     WL WD4 WDB4 SLI4 SLBI4 ML VSS tcam_bit m=1
+xbit5     WL WD5 WDB5 SLI5 SLBI5 ML VSS tcam_bit m=1
+xbit6     WL WD6 WDB6 SLI6 SLBI6 ML VSS tcam_bit m=1
+xbit7     WL WD7 WDB7 SLI7 SLBI7 ML VSS tcam_bit m=1
+xbit8     WL WD8 WDB8 SLI8 SLBI8 ML VSS tcam_bit m=1
+xbit9     WL WD9 WDB9 SLI9 SLBI9 ML VSS tcam_bit m=1
+xbit10    WL WD10 WDB10 SLI10 SLBI10 ML VSS tcam_bit m=1
+xbit11    WL WD11 WDB11 SLI11 SLBI11 ML VSS tcam_bit m=1
+xbit12    WL WD12 WDB12 SLI12 SLBI12 ML VSS tcam_bit m=1
+xbit13    WL WD13 WDB13 SLI13 SLBI13 ML VSS tcam_bit m=1
+xbit14    WL WD14 WDB14 SLI14 SLBI14 ML VSS tcam_bit m=1
+xbit15    WL WD15 WDB15 SLI15 SLBI15 ML VSS tcam_bit m=1
 
-* RF and trim stacks held off: their replicas are written to zero
-xref_ml1  WL VSS RFI1 ML VSS ref_stack
-xref_ml2  WL VSS RFI2 ML VSS ref_stack
-xref_ml3  WL VSS RFI3 ML VSS ref_stack
-xtrim_ml  WL VSS TRI0 TRI1 TRI2 ML VDD VSS trim_stack
+* RF stacks held off by replicas written to zero: their floating channels
+* balance the RL mirrors' at D = D_HR. The trim stack is held off by its gates
+* instead, so the ML carries no floating core channel and never sees the code.
+xref_ml1  WL VSS RFI1 ML VSS ref_stack m=1
+xref_ml2  WL VSS RFI2 ML VSS ref_stack m=1
+xref_ml3  WL VSS RFI3 ML VSS ref_stack m=1
+xtrim_ml  WL VSS VSS VSS VSS ML VSS VSS trim_stack m=1
 
 * ------------------------------------------------------------------------------
 * Reference line
 * ------------------------------------------------------------------------------
-xmirror0  SLI0 SLBI0 RL VSS mirror_bit
-xmirror1  SLI1 SLBI1 RL VSS mirror_bit
-xmirror2  SLI2 SLBI2 RL VSS mirror_bit
-xmirror3  SLI3 SLBI3 RL VSS mirror_bit
-xmirror4  SLI4 SLBI4 RL VSS mirror_bit
-xmirror5  SLI5 SLBI5 RL VSS mirror_bit
-xmirror6  SLI6 SLBI6 RL VSS mirror_bit
-xmirror7  SLI7 SLBI7 RL VSS mirror_bit
-xmirror8  SLI8 SLBI8 RL VSS mirror_bit
-xmirror9  SLI9 SLBI9 RL VSS mirror_bit
-xmirror10 SLI10 SLBI10 RL VSS mirror_bit
-xmirror11 SLI11 SLBI11 RL VSS mirror_bit
-xmirror12 SLI12 SLBI12 RL VSS mirror_bit
-xmirror13 SLI13 SLBI13 RL VSS mirror_bit
-xmirror14 SLI14 SLBI14 RL VSS mirror_bit
-xmirror15 SLI15 SLBI15 RL VSS mirror_bit
+xmirror0  SLI0 SLBI0 RL VSS mirror_bit m=1
+xmirror1  SLI1 SLBI1 RL VSS mirror_bit m=1
+xmirror2  SLI2 SLBI2 RL VSS mirror_bit m=1
+xmirror3  SLI3 SLBI3 RL VSS mirror_bit m=1
+xmirror4  SLI4 SLBI4 RL VSS mirror_bit m=1
+xmirror5  SLI5 SLBI5 RL VSS mirror_bit m=1
+xmirror6  SLI6 SLBI6 RL VSS mirror_bit m=1
+xmirror7  SLI7 SLBI7 RL VSS mirror_bit m=1
+xmirror8  SLI8 SLBI8 RL VSS mirror_bit m=1
+xmirror9  SLI9 SLBI9 RL VSS mirror_bit m=1
+xmirror10 SLI10 SLBI10 RL VSS mirror_bit m=1
+xmirror11 SLI11 SLBI11 RL VSS mirror_bit m=1
+xmirror12 SLI12 SLBI12 RL VSS mirror_bit m=1
+xmirror13 SLI13 SLBI13 RL VSS mirror_bit m=1
+xmirror14 SLI14 SLBI14 RL VSS mirror_bit m=1
+xmirror15 SLI15 SLBI15 RL VSS mirror_bit m=1
 
 * replicas written to one by the word's own WL
-xref_rl1  WL VDD RFI1 RL VSS ref_stack
-xref_rl2  WL VDD RFI2 RL VSS ref_stack
-xref_rl3  WL VDD RFI3 RL VSS ref_stack
-xtrim_rl  WL VDD TRI0 TRI1 TRI2 RL VDD VSS trim_stack
+xref_rl1  WL VDD RFI1 RL VSS ref_stack m=1
+xref_rl2  WL VDD RFI2 RL VSS ref_stack m=1
+xref_rl3  WL VDD RFI3 RL VSS ref_stack m=1
+xtrim_rl  WL VDD TRI0 TRI1 TRI2 RL VDD VSS trim_stack m=1
 
 * ------------------------------------------------------------------------------
 * Pull-ups, resets and latch
 * ------------------------------------------------------------------------------
-* 0.96/0.4 pull-up against the 0.15/1.0 unit stack: the widest that keeps
-* V(4) above 0.45 V at fs while the first step stays near 75 mV at sf
-XMpull_ml  ML IGB VDD VDD sg13_lv_pmos w=0.96u l=0.4u ng=1 m=1
-XMpull_rl  RL IGB VDD VDD sg13_lv_pmos w=0.96u l=0.4u ng=1 m=1
+* Poly pull-up behind a pMOS switch: a linear pull-up against saturated stacks
+* gives nearly equal steps, V(D) = VDD - D * Iunit * R. 28 squares of rppd
+* (7.3 kohm) put the first step near 105 mV at ss and V(4) near 0.67 V, with a
+* line time constant of about 0.6 ns. 28 um2 keeps the ML - RL level mismatch
+* under 1 mV at D_HR = 3.
+XRpull_ml  pull_ml ML VSS rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRpull_rl  pull_rl RL VSS rppd w=1.0e-6 l=28e-6 m=1 b=0
+
+* switch: 2/0.13 drops about 40 mV at five units at ss, so its mismatch stays
+* a small share of the level
+XMpull_ml  pull_ml IGB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
+XMpull_rl  pull_rl IGB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
 
 * reset: 100 fF to ground well inside the 1.5 ns reset pulse
 XMreset_ml ML RSI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMreset_rl RL RSI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-xlatch ML RL CPI FLAG VDD VSS strongarm_latch
+xlatch ML RL CPI FLAG VDD VSS strongarm_latch m=1
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

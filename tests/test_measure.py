@@ -220,43 +220,176 @@ def test_flag_errors_rejects_unequal_lists():
         measure.flag_errors(flag_table([0.0] * 4), searches_at(STARTS), [0, 0, 0], VDD, "v(flag)")
 
 
-def timing_table(flags, delays):
-    """IG rising 2 ns into each cycle and the flag moving `delay` ns later."""
+def timing_table(flags, delays, initial=0):
+    """IG rising 2 ns into each cycle. Where the flag changes it moves `delay`
+    ns after IG; where it repeats, the SR input that holds it (set for a one,
+    reset for a zero) pulses `delay` ns after IG."""
     time_ns = grid(40.0)
-    points = [(-1.0, VDD * flags[0])]
-    for start, before, after, delay in zip(STARTS[1:], flags, flags[1:], delays[1:]):
+    points = [(-1.0, VDD * initial)]
+    set_spans, reset_spans = [], []
+    previous = initial
+    for start, want, delay in zip(STARTS, flags, delays):
         edge = start + 2.0 + delay
-        points += [(edge - 0.05, VDD * before), (edge + 0.05, VDD * after)]
+        if want != previous:
+            points += [(edge - 0.05, VDD * previous), (edge + 0.05, VDD * want)]
+        (set_spans if want else reset_spans).append((edge - 0.1, edge + 0.3))
+        previous = want
     return {"time": time_ns * NS,
             "v(ig)": pulses(time_ns, [(start + 2.0, start + 6.0) for start in STARTS]),
-            "v(flag)": wave(time_ns, points + [(1e6, VDD * flags[-1])])}
+            "v(flag)": wave(time_ns, points + [(1e6, VDD * flags[-1])]),
+            "v(set)": pulses(time_ns, set_spans) if set_spans else np.zeros_like(time_ns),
+            "v(reset)": pulses(time_ns, reset_spans) if reset_spans else np.zeros_like(time_ns)}
 
 
-def test_search_times_only_where_flag_changes():
-    flags = [0, 1, 1, 0]
-    table = timing_table(flags, [0.0, 1.5, 0.0, 3.0])
-    times = measure.search_times(table, searches_at(STARTS), flags, VDD, "v(flag)")
-    assert times == pytest.approx([1.5, 3.0], abs=1e-6)
+def times_of(table):
+    return measure.search_times(table, searches_at(STARTS), VDD, "v(flag)", ["v(set)", "v(reset)"])
 
 
-@pytest.mark.parametrize("delays", [[0.0, 3.0, 0.0, 1.5], [0.0, 1.5, 0.0, 3.0]], ids=["slow-first", "slow-last"])
+def test_search_times_every_search_repeated_flags_included():
+    table = timing_table([1, 1, 0, 0], [1.5, 2.5, 3.0, 0.7])
+    # repeated flags end at the SR input's mid-supply crossing, 0.1 ns early
+    assert times_of(table) == pytest.approx([1.5, 2.4, 3.0, 0.6], abs=1e-6)
+
+
+@pytest.mark.parametrize("delays", [[1.0, 3.5, 1.0, 1.5], [1.0, 1.5, 1.0, 3.5]], ids=["slow-first", "slow-last"])
 def test_worst_search_time_either_order(delays):
-    flags = [0, 1, 1, 0]
-    table = timing_table(flags, delays)
-    times = measure.search_times(table, searches_at(STARTS), flags, VDD, "v(flag)")
-    assert measure.worst(times, max) == pytest.approx(3.0, abs=1e-6)
+    table = timing_table([1, 1, 0, 1], delays)
+    assert measure.worst(times_of(table), max) == pytest.approx(3.5 - (0.1 if delays[1] == 3.5 else 0.0), abs=1e-6)
 
 
-def test_search_times_rejects_flag_moving_the_wrong_way():
-    table = timing_table([1, 0, 0, 0], [0.0, 1.5, 0.0, 0.0])
+def test_search_times_reject_a_repeated_flag_whose_latch_input_never_fires():
+    table = timing_table([1, 1, 0, 0], [1.5, 2.5, 3.0, 0.7])
+    table["v(set)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
-        measure.search_times(table, searches_at(STARTS), [0, 1, 1, 1], VDD, "v(flag)")
+        times_of(table)
 
 
-def test_search_times_rejects_run_without_flag_change():
-    table = timing_table([1, 1, 1, 1], [0.0] * 4)
+def test_search_times_reject_flag_left_between_rails():
+    table = timing_table([1, 0, 1, 0], [1.0] * 4)
+    table["v(flag)"] = np.full_like(table["time"], VDD / 2)
     with pytest.raises(MeasureError):
-        measure.search_times(table, searches_at(STARTS), [1, 1, 1, 1], VDD, "v(flag)")
+        times_of(table)
+
+
+# ------------------------------------------------------------------------------
+# Decision of the StrongARM
+# ------------------------------------------------------------------------------
+
+def decision_table(falls, recovers=None):
+    """Compare at 5 ns in one cycle. Each output in `falls` ramps from VDD to
+    ground over 0.2 ns ending at the given time; an output in `recovers` dips
+    to mid-supply and comes back by the given time."""
+    time_ns = grid(10.0)
+    table = {"time": time_ns * NS, "v(cpi)": compare_clock(time_ns, [0.0])}
+    for node in ("v(outn)", "v(outp)"):
+        if node in falls:
+            end = falls[node]
+            table[node] = wave(time_ns, [(-1.0, VDD), (end - 0.2, VDD), (end, 0.0), (9.5, 0.0), (9.6, VDD), (1e6, VDD)])
+        elif recovers and node in recovers:
+            end = recovers[node]
+            table[node] = wave(time_ns, [(-1.0, VDD), (5.05, VDD), (5.2, VDD / 2), (end, VDD), (1e6, VDD)])
+        else:
+            table[node] = np.full_like(time_ns, VDD)
+    return table
+
+
+def decide(table, budget=0.6):
+    return measure.decision(table, Search("X" * 16, 0, start=0.0), VDD, ["v(outn)", "v(outp)"], budget)
+
+
+def test_decision_time_and_side():
+    when, sense = decide(decision_table({"v(outn)": 5.4}))
+    assert sense == 1
+    assert when == pytest.approx(0.4 - 0.2 * RAIL_SHARE, abs=0.011)
+    when, sense = decide(decision_table({"v(outp)": 5.3}))
+    assert sense == 0
+    assert when == pytest.approx(0.3 - 0.2 * RAIL_SHARE, abs=0.011)
+
+
+def test_decision_waits_for_the_loser_to_return_to_the_rail():
+    when, sense = decide(decision_table({"v(outn)": 5.3}, recovers={"v(outp)": 5.5}))
+    assert sense == 1
+    # the loser climbs from VDD / 2 at 5.2 ns to VDD at 5.5 ns, so it is back
+    # within 10 % of VDD at 5.44 ns, after the winner reached ground
+    assert when == pytest.approx(0.44, abs=0.011)
+
+
+def test_late_or_missing_decision_is_none():
+    assert decide(decision_table({"v(outn)": 5.9})) == (None, None)
+    assert decide(decision_table({})) == (None, None)
+
+
+RAIL_SHARE = measure.RAIL
+
+
+def errors_table():
+    """Four cycles: decided high, decided low, undecided, decided high late."""
+    time_ns = grid(40.0)
+    table = {"time": time_ns * NS, "v(cpi)": compare_clock(time_ns, STARTS)}
+    outn = [(-1.0, VDD)]
+    outp = [(-1.0, VDD)]
+    for start, node, end in ((0.0, outn, 5.3), (10.0, outp, 15.3), (30.0, outn, 36.0)):
+        node += [(end - 0.2, VDD), (end, 0.0), (start + 9.5, 0.0), (start + 9.6, VDD)]
+    table["v(outn)"] = wave(time_ns, outn + [(1e6, VDD)])
+    table["v(outp)"] = wave(time_ns, outp + [(1e6, VDD)])
+    table["v(flag)"] = per_cycle(time_ns, STARTS, [VDD, 0.0, 0.0, VDD])
+    return table
+
+
+def test_search_errors_count_undecided_and_late_latches():
+    table = errors_table()
+    errors, times = measure.search_errors(table, searches_at(STARTS), [1, 0, 0, 1], VDD, "v(flag)",
+                                          ["v(outn)", "v(outp)"], 0.6)
+    assert errors == 2
+    assert len(times) == 2
+
+
+def test_search_errors_count_a_decision_against_the_latched_flag():
+    table = errors_table()
+    errors, _ = measure.search_errors(table, searches_at(STARTS), [0, 0, 0, 1], VDD, "v(flag)",
+                                      ["v(outn)", "v(outp)"], 2.0)
+    # search 0 decided high against an expected low; search 2 stays undecided
+    assert errors == 2
+
+
+# ------------------------------------------------------------------------------
+# Settling against a settled repeat
+# ------------------------------------------------------------------------------
+
+def settling_table(at_compare, settled):
+    """ML - RL of `at_compare` volts at the first compare (5 ns) and `settled`
+    volts at the settled repeat's compare, which starts at 10 ns."""
+    first, repeat = settle_pair()[0]
+    time_ns = grid(10.0 + repeat.length)
+    clock = pulses(time_ns, [(first.compare, first.compare_fall), (repeat.compare, repeat.compare_fall)])
+    ml = wave(time_ns, [(-1.0, 0.8), (4.0, 0.8 + at_compare), (5.5, 0.8 + at_compare), (6.0, 0.8),
+                        (repeat.compare - 2.0, 0.8 + settled), (1e6, 0.8 + settled)])
+    return {"time": time_ns * NS, "v(cpi)": clock, "v(ml)": ml, "v(rl)": np.full_like(time_ns, 0.8)}
+
+
+def settle_pair(key="X" * 16):
+    return [(Search(key, 1, 4, start=0.0), Search(key, 1, 4, start=10.0, settled=True))]
+
+
+@pytest.mark.parametrize("now, final, error", [(0.050, 0.053, 0.003), (-0.040, -0.046, 0.006), (0.02, -0.02, 0.04)])
+def test_settling_is_the_difference_to_the_settled_value(now, final, error):
+    table = settling_table(now, final)
+    got = measure.settling(table, settle_pair(), VDD, "v(ml)", "v(rl)")
+    assert got == pytest.approx([error], abs=2e-4)
+
+
+def test_settling_rejects_a_repeat_of_another_search():
+    table = settling_table(0.05, 0.05)
+    pairs = [(Search("X" * 16, 1, 4, start=0.0), Search("X" * 16, 2, 4, start=10.0, settled=True))]
+    with pytest.raises(MeasureError):
+        measure.settling(table, pairs, VDD, "v(ml)", "v(rl)")
+
+
+def test_settling_rejects_a_repeat_that_is_not_settled():
+    table = settling_table(0.05, 0.05)
+    pairs = [(Search("X" * 16, 1, 4, start=0.0), Search("X" * 16, 1, 4, start=10.0))]
+    with pytest.raises(MeasureError):
+        measure.settling(table, pairs, VDD, "v(ml)", "v(rl)")
 
 
 def test_compare_instant_is_clock_midpoint():

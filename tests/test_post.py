@@ -17,63 +17,91 @@ from nanta.stimulus import distance, flag
 ROOT = Path(__file__).resolve().parents[1]
 VDD  = 1.2
 
-NAMES = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
-         "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
+NAMES = decks.SLICE_NODES
 
 # match line level by distance, steps of 80, 90, 80 and 90 mV
 LEVELS = {0: 1.00, 1: 0.92, 2: 0.83, 3: 0.75, 4: 0.66}
 
 # searches given an unusual value, by index in tests/cases/slice.toml
 SLOW_FLAG   = 11
+SLOW_REPEAT = 10
 NARROW      = 6
 HARD_KICK   = 3
+UNSETTLED   = 5
+LATE        = 2
 
 
 # ------------------------------------------------------------------------------
 # Synthetic slice run
 # ------------------------------------------------------------------------------
 
-def slice_run(directory, drop=None, wrong=()):
-    """Write slice.dat for the slice bench's own schedule. Every flag moves
-    0.8 ns after the interrogate edge (1.4 ns for SLOW_FLAG), every margin is
-    50 mV (35 mV for NARROW) and every kick 20 mV (25 mV for HARD_KICK).
-    Searches listed in `wrong` latch the wrong flag."""
+def slice_run(directory, drop=None, wrong=(), undecided=(), late=()):
+    """Write slice.dat for the slice bench's own schedule. Every flag, or the
+    SR input that holds a repeated flag, moves 0.8 ns after the interrogate
+    edge (1.4 ns for SLOW_FLAG, 1.6 ns for SLOW_REPEAT, whose flag repeats).
+    Every margin is 50 mV (35 mV for NARROW), every kick 20 mV (25 mV for
+    HARD_KICK), and the settled repeat of each search sees the same margin
+    but 2.5 mV more for UNSETTLED. The StrongARM decides 0.45 ns after the
+    compare edge. Searches listed in `wrong` latch the wrong flag, those in
+    `undecided` leave both outputs high, those in `late` decide 0.9 ns late."""
     case = decks.load_case("slice")
     schedule = decks.slice_schedule(case)
-    time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.05)) + 1)
+    time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.025)) + 1)
+    searches = schedule.searches()
+    count = len(searches) // 2
 
     def pin(name):
         fields = schedule.pwl(name, str(VDD)).split()
         return np.interp(time_ns, [float(point.rstrip("n")) for point in fields[0::2]],
                          [float(level) for level in fields[1::2]])
 
-    flag_points, match_points, reference_points, output_points = [(-1.0, 0.0)], [], [], [(-1.0, VDD)]
-    for index, search in enumerate(schedule.searches()):
+    flag_points, match_points, reference_points = [(-1.0, 0.0)], [], []
+    outn_points, outp_points = [(-1.0, VDD)], [(-1.0, VDD)]
+    set_spans, reset_spans = [], []
+    for number, search in enumerate(searches):
+        index = number % count
         start = search.start
         want = int(flag(case["word"], search.key, search.dhr))
         sense = 1 if want else -1
         level = LEVELS[distance(case["word"], search.key)]
         margin = 0.035 if index == NARROW else 0.05
-        kick = 0.025 if index == HARD_KICK else 0.02
-        latched = VDD * (1 - want if index in wrong else want)
-        edge = start + 2.05 + (1.4 if index == SLOW_FLAG else 0.8)
-
-        flag_points += [(edge - 0.05, flag_points[-1][1]), (edge + 0.05, latched)]
+        if search.settled and index == UNSETTLED:
+            margin += 0.0025
+        kick = 0.025 if index == HARD_KICK and not search.settled else 0.02
+        latched = 1 - want if index in wrong else want
+        delay = {SLOW_FLAG: 1.4, SLOW_REPEAT: 1.6}.get(index, 0.8)
+        edge = start + 2.05 + delay
+        if latched != (flag_points[-1][1] > VDD / 2):
+            flag_points += [(edge - 0.05, flag_points[-1][1]), (edge + 0.05, VDD * latched)]
+        (set_spans if latched else reset_spans).append((edge, edge + 0.4))
+        compare = search.compare
         match_points += [(start, match_points[-1][1] if match_points else level), (start + 0.05, level),
-                         (start + 5.2, level), (start + 5.3, level - sense * kick), (start + 5.4, level)]
+                         (compare + 0.2, level), (compare + 0.3, level - sense * kick), (compare + 0.4, level)]
         reference = level - sense * margin
         reference_points += [(start, reference_points[-1][1] if reference_points else reference),
                              (start + 0.05, reference)]
-        output_points += [(start + 5.45, VDD), (start + 5.55, 0.0), (start + 9.55, 0.0), (start + 9.65, VDD)]
+        if index not in undecided:
+            falls = compare + (0.9 if index in late else 0.0) + 0.45
+            side = outn_points if latched else outp_points
+            side += [(falls - 0.05, VDD), (falls + 0.05, 0.0),
+                     (search.compare_fall + 0.05, 0.0), (search.compare_fall + 0.15, VDD)]
 
     def wave(points):
         times, values = zip(*points)
         return np.interp(time_ns, times, values)
 
-    columns = {"v(flag0)": wave(flag_points), "v(xword0.ml)": wave(match_points),
-               "v(xword0.rl)": wave(reference_points), "v(cpi)": pin("CP"), "v(ig)": pin("IG"),
-               "v(xword0.xlatch.outn)": wave(output_points),
-               "v(xword0.xlatch.outp)": np.full_like(time_ns, VDD)}
+    def pulses(spans):
+        points = [(-1.0, 0.0)]
+        for rise, fall in spans:
+            points += [(rise - 0.05, 0.0), (rise + 0.05, VDD), (fall - 0.05, VDD), (fall + 0.05, 0.0)]
+        return wave(points + [(1e6, 0.0)])
+
+    columns = {"v(flag0)": wave(flag_points + [(1e6, flag_points[-1][1])]),
+               "v(xword0.ml)": wave(match_points), "v(xword0.rl)": wave(reference_points),
+               "v(cpi)": pin("CP"), "v(ig)": pin("IG"),
+               "v(xword0.xlatch.outn)": wave(outn_points + [(1e6, VDD)]),
+               "v(xword0.xlatch.outp)": wave(outp_points + [(1e6, VDD)]),
+               "v(xword0.xlatch.set)": pulses(set_spans), "v(xword0.xlatch.reset)": pulses(reset_spans)}
     names = [name for name in NAMES if name != drop]
     data = np.column_stack([time_ns * 1e-9] + [columns[name] for name in names])
     np.savetxt(Path(directory) / "slice.dat", data, header=" ".join(["time"] + names), comments="")
@@ -111,17 +139,30 @@ def test_slice_figures_of_synthetic_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["slice", "--dir", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
-    expected = {"flag_errors": 0, "search_time_ns": 1.4, "step_0_mv": 80, "step_1_mv": 90,
+    expected = {"flag_errors": 0, "searches": 28, "search_time_ns": 1.6, "undecided": 0,
+                "decision_ns": 0.45, "settle_mv": 2.5, "step_0_mv": 80, "step_1_mv": 90,
                 "step_2_mv": 80, "step_3_mv": 90, "level_4_v": 0.66, "margin_mv": 35,
                 "kickback_mv": 25}
-    assert result == {name: pytest.approx(value, abs=1e-3) for name, value in expected.items()}
+    assert result == {name: pytest.approx(value, abs=0.011 if name == "decision_ns" else 1e-3)
+                      for name, value in expected.items()}
 
 
 def test_slice_counts_wrong_flag(tmp_path, monkeypatch, capsys):
     slice_run(tmp_path, wrong={9})
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["slice", "--dir", str(tmp_path)]) == 0
-    assert figures(capsys.readouterr().out)["flag_errors"] == 1
+    # search 9 and its settled repeat
+    assert figures(capsys.readouterr().out)["flag_errors"] == 2
+
+
+def test_slice_counts_undecided_and_late_latches_as_wrong(tmp_path, monkeypatch, capsys):
+    slice_run(tmp_path, undecided={4}, late={LATE})
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["slice", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["flag_errors"] == 4
+    assert result["undecided"] == 1
+    assert "decision_ns" not in result
 
 
 def test_cli_prints_figures(tmp_path):
@@ -140,7 +181,7 @@ def test_cli_fails_without_waveform_file(tmp_path):
     assert_failed(result)
 
 
-@pytest.mark.parametrize("column", ["v(xword0.rl)", "v(flag0)", "v(cpi)"])
+@pytest.mark.parametrize("column", ["v(xword0.rl)", "v(flag0)", "v(cpi)", "v(xword0.xlatch.set)", "v(xword0.xlatch.outp)"])
 def test_cli_fails_on_missing_column(tmp_path, column):
     slice_run(tmp_path, drop=column)
     result = run_post(tmp_path)
@@ -149,7 +190,7 @@ def test_cli_fails_on_missing_column(tmp_path, column):
 
 def test_cli_fails_on_ragged_file(tmp_path):
     path = tmp_path / "slice.dat"
-    path.write_text("time " + " ".join(NAMES) + "\n0 0 0 0 0 0 0 0\n1e-9 0 0 0\n")
+    path.write_text("time " + " ".join(NAMES) + "\n" + " ".join(["0"] * (len(NAMES) + 1)) + "\n1e-9 0 0 0\n")
     result = run_post(tmp_path)
     assert_failed(result)
 
