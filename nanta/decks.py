@@ -197,16 +197,17 @@ def supply_lines():
 # Benches
 # ------------------------------------------------------------------------------
 
-def slice_schedule(case):
-    """Write the word and the copy's complement, run every search, then repeat
-    each search with a late compare to give its settled ML - RL."""
+def slice_schedule(case, settled=False):
+    """Write the word and the copy's complement and run every search. With
+    settled, repeat each search with a late compare to give its settled
+    ML - RL."""
     schedule = Schedule(word_lines=2)
     schedule.idle(1.0)
     schedule.write({0: case["word"]})
     schedule.write({1: copy_word(case["word"])})
-    for settled in (False, True):
+    for repeat in ((False, True) if settled else (False,)):
         for search in case["search"]:
-            schedule.search(search["key"], search["dhr"], search.get("code", 4), settled=settled)
+            schedule.search(search["key"], search["dhr"], search.get("code", 4), settled=repeat)
     return schedule
 
 
@@ -215,13 +216,16 @@ SLICE_NODES = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
                "v(xword0.xlatch.set)", "v(xword0.xlatch.reset)"]
 
 
-def slice_deck():
+def slice_deck(settled=False):
     case = load_case("slice")
-    schedule = slice_schedule(case)
-    out = banner("slice.sp", "one word slice with its drivers: flags, levels, timing", "slice")
+    schedule = slice_schedule(case, settled)
+    if settled:
+        out = banner("settle.sp", "slice searches, then each again with a late compare", "slice")
+    else:
+        out = banner("slice.sp", "one word slice with its drivers: flags, levels, timing", "slice")
     out += supply_lines() + slice_rig(1) + [""] + sources(schedule) + [""]
     out += latch_start(["xword0", "xcopy"]) + [""]
-    out += control(SLICE_NODES, schedule.time, "slice.dat")
+    out += control(SLICE_NODES, schedule.time, "settle.dat" if settled else "slice.dat")
     return out
 
 
@@ -236,14 +240,17 @@ def array_schedule(case):
     return schedule
 
 
+ARRAY_NODES = ([f"v(flag{w})" for w in range(16)] + ["v(ig)", "v(xmacro.cpi)"]
+               + [f"v(xmacro.xword{w}.xlatch.{side})" for w in range(16) for side in ("outn", "outp")])
+
+
 def array_deck():
     case = load_case("array")
     schedule = array_schedule(case)
     out = banner("array.sp", "whole 16 x 16 macro: writes and searches a pattern", "array")
     out += supply_lines() + array_rig() + [""] + sources(schedule) + [""]
     out += latch_start([f"xmacro.xword{w}" for w in range(16)]) + [""]
-    saves = [f"v(flag{w})" for w in range(16)] + ["v(ig)"]
-    out += control(saves, schedule.time, "array.dat")
+    out += control(ARRAY_NODES, schedule.time, "array.dat")
     return out
 
 
@@ -301,7 +308,7 @@ def retention_deck():
     return out
 
 
-DECKS = {"slice": slice_deck, "array": array_deck, "power": power_deck, "retention": retention_deck}
+DECKS = {"slice": slice_deck, "settle": lambda: slice_deck(settled=True), "array": array_deck, "power": power_deck, "retention": retention_deck}
 
 
 def render(name):

@@ -41,24 +41,29 @@ def show(name, value):
 DECISION_NS = 0.6
 
 
-def slice_figures(directory, vdd):
+def slice_figures(directory, vdd, settled=False):
     case = decks.load_case("slice")
-    searches = decks.slice_schedule(case).searches()
+    searches = decks.slice_schedule(case, settled).searches()
     normal = [s for s in searches if not s.settled]
-    settled = [s for s in searches if s.settled]
     expected = [int(flag(case["word"], s.key, s.dhr)) for s in searches]
     normal_expected = [int(flag(case["word"], s.key, s.dhr)) for s in normal]
     dists = [distance(case["word"], s.key) for s in normal]
-    names = decks.SLICE_NODES
-    table = measure.read_table(Path(directory) / "slice.dat", names)
+    table = measure.read_table(Path(directory) / ("settle.dat" if settled else "slice.dat"), decks.SLICE_NODES)
     ml, rl = "v(xword0.ml)", "v(xword0.rl)"
     outputs = ["v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
     latch_inputs = ["v(xword0.xlatch.set)", "v(xword0.xlatch.reset)"]
 
     errors, _ = measure.search_errors(table, searches, expected, vdd, "v(flag0)", outputs, DECISION_NS)
-    decisions = [measure.decision(table, s, vdd, outputs, s.compare_fall - s.compare - 0.1)[0] for s in normal]
+    show("flag_errors", errors)
+    show("searches", len(searches))
+    if settled:
+        repeats = [s for s in searches if s.settled]
+        settle = measure.settling(table, list(zip(normal, repeats)), vdd, ml, rl)
+        show("settle_mv", 1000 * measure.worst(settle, max))
+        return
+
     times = measure.search_times(table, normal, vdd, "v(flag0)", latch_inputs)
-    settle = measure.settling(table, list(zip(normal, settled)), vdd, ml, rl)
+    decisions = [measure.decision(table, s, vdd, outputs, s.compare_fall - s.compare - 0.1)[0] for s in normal]
     levels = measure.levels_by_distance(table, normal, dists, vdd, ml)
     step_values = measure.steps(levels)
     diffs = measure.differences(table, normal, vdd, ml, rl)
@@ -66,13 +71,10 @@ def slice_figures(directory, vdd):
     kicks = [measure.kickback(table, s, vdd, ml, rl, outputs, want)
              for s, want, when in zip(normal, normal_expected, decisions) if when is not None]
 
-    show("flag_errors", errors)
-    show("searches", len(searches))
     show("search_time_ns", measure.worst(times, max))
     show("undecided", sum(1 for when in decisions if when is None))
     if all(when is not None for when in decisions):
         show("decision_ns", measure.worst(decisions, max))
-    show("settle_mv", 1000 * measure.worst(settle, max))
     for index, step in enumerate(step_values):
         show(f"step_{index}_mv", 1000 * step)
     show("level_4_v", levels[4])
@@ -81,24 +83,32 @@ def slice_figures(directory, vdd):
         show("kickback_mv", 1000 * measure.worst(kicks, max))
 
 
+def settle_figures(directory, vdd):
+    slice_figures(directory, vdd, settled=True)
+
+
 def array_figures(directory, vdd, flag_table=False):
     case = decks.load_case("array")
     searches = decks.array_schedule(case).searches()
-    names = [f"v(flag{w})" for w in range(16)] + ["v(ig)"]
-    table = measure.read_table(Path(directory) / "array.dat", names)
+    table = measure.read_table(Path(directory) / "array.dat", decks.ARRAY_NODES)
     errors = 0
     rows = []
     for word_line, word in enumerate(case["words"]):
         expected = [int(flag(word, s.key, s.dhr)) for s in searches]
+        outputs = [f"v(xmacro.xword{word_line}.xlatch.{side})" for side in ("outn", "outp")]
+        wrong, _ = measure.search_errors(table, searches, expected, vdd, f"v(flag{word_line})",
+                                         outputs, DECISION_NS, clock="v(xmacro.cpi)")
+        errors += wrong
         read = [measure.read_flag(table, s, vdd, f"v(flag{word_line})") for s in searches]
-        errors += sum(int(a != b) for a, b in zip(read, expected))
-        rows.append((word_line, word, distance(word, searches[0].key), read, expected))
+        decided = [measure.decision(table, s, vdd, outputs, DECISION_NS, "v(xmacro.cpi)")[0] is not None
+                   for s in searches]
+        rows.append((word_line, word, distance(word, searches[0].key), read, expected, decided))
     if flag_table:
         print("word  stored            distance  " + "  ".join(f"D_HR {s.dhr}" for s in searches))
-        for word_line, word, dist, read, expected in rows:
-            cells = "  ".join(f"{r}{'  ' if r == e else ' !'}   " for r, e in zip(read, expected))
+        for word_line, word, dist, read, expected, decided in rows:
+            cells = "  ".join(f"{r}{' ' if r == e and d else ' !'}    " for r, e, d in zip(read, expected, decided))
             print(f"{word_line:4d}  {word}  {dist:8d}  {cells}")
-        print("A ! marks a flag that differs from the expected one.")
+        print("A ! marks a flag that differs from the expected one or whose latch did not decide in time.")
     show("flag_errors", errors)
     show("flags_read", 16 * len(searches))
 
@@ -138,7 +148,7 @@ def latch_figures(directory, vdd):
     latch.figures(directory, vdd)
 
 
-BENCHES = {"slice": slice_figures, "array": array_figures, "latch": latch_figures,
+BENCHES = {"slice": slice_figures, "settle": settle_figures, "array": array_figures, "latch": latch_figures,
            "power": power_figures, "retention": retention_figures}
 
 

@@ -35,7 +35,7 @@ LATE        = 2
 # Synthetic slice run
 # ------------------------------------------------------------------------------
 
-def slice_run(directory, drop=None, wrong=(), undecided=(), late=()):
+def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=False):
     """Write slice.dat for the slice bench's own schedule. Every flag, or the
     SR input that holds a repeated flag, moves 0.8 ns after the interrogate
     edge (1.4 ns for SLOW_FLAG, 1.6 ns for SLOW_REPEAT, whose flag repeats).
@@ -45,10 +45,10 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=()):
     compare edge. Searches listed in `wrong` latch the wrong flag, those in
     `undecided` leave both outputs high, those in `late` decide 0.9 ns late."""
     case = decks.load_case("slice")
-    schedule = decks.slice_schedule(case)
+    schedule = decks.slice_schedule(case, settled)
     time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.025)) + 1)
     searches = schedule.searches()
-    count = len(searches) // 2
+    count = len(case["search"])
 
     def pin(name):
         fields = schedule.pwl(name, str(VDD)).split()
@@ -104,7 +104,8 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=()):
                "v(xword0.xlatch.set)": pulses(set_spans), "v(xword0.xlatch.reset)": pulses(reset_spans)}
     names = [name for name in NAMES if name != drop]
     data = np.column_stack([time_ns * 1e-9] + [columns[name] for name in names])
-    np.savetxt(Path(directory) / "slice.dat", data, header=" ".join(["time"] + names), comments="")
+    name = "settle.dat" if settled else "slice.dat"
+    np.savetxt(Path(directory) / name, data, header=" ".join(["time"] + names), comments="")
 
 
 def figures(text):
@@ -139,8 +140,8 @@ def test_slice_figures_of_synthetic_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["slice", "--dir", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
-    expected = {"flag_errors": 0, "searches": 28, "search_time_ns": 1.6, "undecided": 0,
-                "decision_ns": 0.45, "settle_mv": 2.5, "step_0_mv": 80, "step_1_mv": 90,
+    expected = {"flag_errors": 0, "searches": 14, "search_time_ns": 1.6, "undecided": 0,
+                "decision_ns": 0.45, "step_0_mv": 80, "step_1_mv": 90,
                 "step_2_mv": 80, "step_3_mv": 90, "level_4_v": 0.66, "margin_mv": 35,
                 "kickback_mv": 25}
     assert result == {name: pytest.approx(value, abs=0.011 if name == "decision_ns" else 1e-3)
@@ -151,8 +152,16 @@ def test_slice_counts_wrong_flag(tmp_path, monkeypatch, capsys):
     slice_run(tmp_path, wrong={9})
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["slice", "--dir", str(tmp_path)]) == 0
-    # search 9 and its settled repeat
-    assert figures(capsys.readouterr().out)["flag_errors"] == 2
+    assert figures(capsys.readouterr().out)["flag_errors"] == 1
+
+
+def test_settle_reads_each_search_against_its_settled_repeat(tmp_path, monkeypatch, capsys):
+    slice_run(tmp_path, settled=True, wrong={9})
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["settle", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    # search 9 and its settled repeat latch the wrong flag
+    assert result == {"flag_errors": 2, "searches": 28, "settle_mv": pytest.approx(2.5, abs=1e-3)}
 
 
 def test_slice_counts_undecided_and_late_latches_as_wrong(tmp_path, monkeypatch, capsys):
@@ -160,7 +169,7 @@ def test_slice_counts_undecided_and_late_latches_as_wrong(tmp_path, monkeypatch,
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["slice", "--dir", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
-    assert result["flag_errors"] == 4
+    assert result["flag_errors"] == 2
     assert result["undecided"] == 1
     assert "decision_ns" not in result
 

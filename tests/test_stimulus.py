@@ -196,7 +196,7 @@ def test_search_objects_carry_start_and_compare():
 def test_search_reset_interrogate_and_compare_edges():
     schedule, _, _ = two_searches()
     assert schedule.events["RS"] == [(0.0, 1), (2.5, 0), (11.0, 1), (12.5, 0)]
-    assert schedule.events["IG"] == [(0.0, 0), (3.0, 1), (7.0, 0), (13.0, 1), (17.0, 0)]
+    assert schedule.events["IG"] == [(0.0, 0), (3.0, 1), (6.6, 0), (13.0, 1), (16.6, 0)]
     assert schedule.events["CP"] == [(0.0, 0), (6.0, 1), (10.5, 0), (16.0, 1), (20.5, 0)]
 
 
@@ -229,7 +229,7 @@ def test_pwl_edges_of_one_search():
     schedule = Schedule()
     schedule.idle(1.0)
     schedule.search(KEY, 0)
-    assert schedule.pwl("IG", "{vdd}") == "0 0 3.0000n 0 3.1000n {vdd} 7.0000n {vdd} 7.1000n 0"
+    assert schedule.pwl("IG", "{vdd}") == "0 0 3.0000n 0 3.1000n {vdd} 6.6000n {vdd} 6.7000n 0"
     assert schedule.pwl("RS", "{vdd}") == "0 {vdd} 2.5000n {vdd} 2.6000n 0"
 
 
