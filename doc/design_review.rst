@@ -6,8 +6,8 @@
 NANTA design review
 =====================
 
-1 Findings
-==========
+1 Review of the plan
+====================
 
 The plan was reviewed before any circuit was designed. Each finding below was
 shown with a failing case and fixed in the plan before the first circuit. The
@@ -103,6 +103,165 @@ that covers it now.
      - Kind ``models`` runs no DRC, LVS or extraction, so the drawn slice's rows
        would be judged on the schematic.
      - Slice rows never judged on layout
-     - ``signoff/word_slice.toml`` of kind ``analog`` once the slice is drawn.
-     - Open: the slice is not drawn yet, and the ``layout`` item stands in
-       ``signoff/pending``.
+     - ``signoff/word_slice.toml`` of kind ``analog``: the drawn slice, its DRC
+       and LVS, and the locked ``flags`` row on the extracted slice at tt, ss
+       and ff.
+     - ``signoff/word_slice.toml``; the slice's layout key in
+       ``signoff/nanta.toml`` puts the extracted slice in every bench that
+       holds one.
+
+2 Review of the first circuit
+=============================
+
+The first circuit's netlists, benches and the waveforms of a clean-clone CI
+run were read as at a design review, and the plan was read a second time for
+cases that no bench applied. The table gives each failing case, its severity,
+the fix of the second stage and the row or run that covers it. Case P1 belongs
+to the control logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim bench read ML from the code-4 run and RL from the chosen code's
+       run. In one run at code 3 the long trim legs on the ML moved it by up to
+       96 mV, and the true margin at D_HR = 3 at tt was 29.6 mV, not the
+       printed 54.9 mV.
+     - Margin not shown
+     - One run with TRIM stepped between searches and the code found by
+       bisection. The ML's trim stack is held off by its gates, so the ML
+       never sees the code.
+     - ``trim`` bench in one ngspice run; rows ``margin``,
+       ``margin_mismatch`` and ``ml_code_shift`` (at most 2 mV).
+   * - R2
+     - Line time constant about 2 ns at ss with 190 fF a line, 80 fF of it the
+       latch input, so CP came with ML 90 mV and RL 138 mV short.
+     - Every margin rests on dynamics
+     - Poly pull-ups against saturated stacks, a preamplifier in front of the
+       StrongARM, and the ML's trim stack held off by its gates so both lines
+       carry the same floating channels.
+     - Row ``settle`` (at most 3 mV at ss, ``settle`` bench with a settled
+       repeat of every search).
+   * - R3
+     - Kickback of 33 to 68 mV, the latch undecided when IG fell at ss, and
+       the offset measured at one common mode.
+     - Flags and offset not shown
+     - Preamplifier isolates the lines from the StrongARM; the latch bench
+       measures the offset at the worst common mode and at both ends.
+     - Rows ``kickback``, ``latch_offset``, ``latch_offset_low`` and
+       ``latch_offset_high``; every search's decision in the ``slice`` and
+       ``array`` benches.
+   * - R4
+     - Search time was timed only where the flag changed, and an undecided
+       StrongARM left the old flag, so a repeated flag passed undecided.
+     - Flags and search time not shown
+     - Every search's StrongARM outputs must both reach a rail within 0.6 ns
+       of the compare instant, or the search counts as a wrong flag. Every
+       search is timed, a repeated flag to its SR latch input.
+     - Rows ``flags``, ``function`` and ``search_time``.
+   * - R5, P2
+     - One slice behind the supply impedance that feeds sixteen, and shared
+       drivers loaded by one slice.
+     - Supply rows and search time optimistic
+     - The supply and slice benches hold the measured slice and a second
+       ``word_slice`` with m = 15 on the same supplies and drivers; the
+       macro carries its own damped decoupling.
+     - Rows ``supply_flags``, ``supply_margin``, ``flags`` and
+       ``search_time``.
+   * - P3
+     - Every supply step ended before CP, so a step crossing the decision was
+       never run.
+     - Supply rows optimistic
+     - The step start is swept from IG to the latched flag once
+       (``make supply-sweep``); CI runs the worst start, 0.25 ns either side
+       and one step across CP, in both directions.
+     - Rows ``supply_flags`` and ``supply_margin``.
+   * - P4
+     - Latch offset measured at one easy common mode, while D_HR = 0 decides
+       near VDD and D_HR = 3 near 0.65 V.
+     - Offset row optimistic
+     - Common-mode sweep once (``make latch-sweep``); CI holds the row at the
+       worst common mode and prints both ends.
+     - Rows ``latch_offset``, ``latch_offset_low`` and ``latch_offset_high``.
+   * - P1
+     - A synchronous block that changes WD at the edge that ends the word
+       select writes the next word's data into the word just written, and a
+       write that returns WD and WDB low leaves the word all don't care.
+     - Corrupts stored words
+     - A write must take three clocks in ``nanta_ctrl`` (data set, select
+       high, data held with select low), and the logic bench must check WD
+       and WDB setup and hold around every select pulse.
+     - Not built yet: the control logic stands under ``logic`` in
+       ``signoff/pending`` with this rule.
+
+3 Review of the second-stage sensing path
+=========================================
+
+The new sensing path (poly pull-ups, the ML's trim stack held off by its gates,
+a preamplifier in front of the StrongARM, IG falling 0.6 ns after CP, damped
+decoupling) was given with the specification and the plan to one reviewer who
+had no part in it, before it was built. The reviewer worked each case with
+short schematic runs of a slice harness at the kit's corners, the crossing at
+ff, 1.08 V and 85 C, and the kit's non-quasi-static MOS model. The five
+findings below were fixed as shown. Decision time (0.46 ns at ss), kickback
+(at most 4.5 mV), headroom (V(4) 0.61 V at the ff crossing), supply current
+(1.45 mA at tt) and matching-stack leakage at ff and 85 C were checked there
+and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Thin-oxide trim legs of 10.6 and 21.5 um are slow to charge and lie
+       beyond the model's 10 um: at ss, D_HR = 3, code 7, ML - RL at IG +
+       3.0 ns was 12.5 mV off its settled value with the non-quasi-static
+       model, and it depended on the previous code.
+     - Settling budget at high codes, margin rows
+     - Thick-oxide legs of 1, 2 and 4 um give the same weights at tt with a
+       tenth of the gate charge; every trim device is 4.5 um or shorter.
+     - Row ``settle``: the ``settle`` bench includes searches at codes 0 and
+       7 on the first and the lowest reference.
+   * - N2
+     - The trim LSB is 7 to 10 mV at tt and ff, so half an LSB exceeds the
+       3 mV residual budget.
+     - Residual budget
+     - The LSB is a sixteenth of a step by design, and the steps grew with
+       the linear pull-up (105 mV at ss, 145 mV at tt). The residual is held
+       as a share of the step (at most 1/32) rather than in mV; the margin
+       rows carry it.
+     - ``trim`` bench prints the RL level at each probed code; rows
+       ``margin`` and ``margin_mismatch``.
+   * - N3
+     - A preamplifier of 25 kohm and 20 uA gains only 2 to 4, and a short
+       switch tail collapses its output above a 0.85 V input, so the
+       StrongARM's offset is not divided enough: 5.95 mV at fs with a 3/1
+       pair.
+     - Offset row
+     - Wide short input pair, a long tail device in saturation, and a
+       StrongARM sized for its own offset at the preamplifier's output level.
+     - Rows ``latch_offset``, ``latch_offset_low``, ``latch_offset_high``.
+   * - N4
+     - A 10 fF stand-in understated the sense amplifier's load on the lines:
+       with the real pair, 2.5 mV at ss and 4.7 mV at the ff crossing.
+     - Settling margin
+     - Settling judged with the real sense amplifier in every bench.
+     - Row ``settle``; crossings table in ``doc/notes.rst``.
+   * - N5
+     - With the m = 15 copy in every slice-holding bench and settled repeats
+       at every corner, CI needed about 210 CPU minutes.
+     - CI time
+     - Settled repeats in their own bench at ss only; the trim bench keeps
+       capacitor loads for the other words.
+     - CPU table in ``doc/notes.rst``; CI time.

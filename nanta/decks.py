@@ -205,8 +205,9 @@ def slice_schedule(case, settled=False):
     schedule.idle(1.0)
     schedule.write({0: case["word"]})
     schedule.write({1: copy_word(case["word"])})
+    searches = case["search"] + (case["code_search"] if settled else [])
     for repeat in ((False, True) if settled else (False,)):
-        for search in case["search"]:
+        for search in searches:
             schedule.search(search["key"], search["dhr"], search.get("code", 4), settled=repeat)
     return schedule
 

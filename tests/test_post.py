@@ -48,7 +48,7 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=Fal
     schedule = decks.slice_schedule(case, settled)
     time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.025)) + 1)
     searches = schedule.searches()
-    count = len(case["search"])
+    count = len(searches) // 2 if settled else len(searches)
 
     def pin(name):
         fields = schedule.pwl(name, str(VDD)).split()
@@ -161,7 +161,7 @@ def test_settle_reads_each_search_against_its_settled_repeat(tmp_path, monkeypat
     assert post.main(["settle", "--dir", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
     # search 9 and its settled repeat latch the wrong flag
-    assert result == {"flag_errors": 2, "searches": 28, "settle_mv": pytest.approx(2.5, abs=1e-3)}
+    assert result == {"flag_errors": 2, "searches": 36, "settle_mv": pytest.approx(2.5, abs=1e-3)}
 
 
 def test_slice_counts_undecided_and_late_latches_as_wrong(tmp_path, monkeypatch, capsys):

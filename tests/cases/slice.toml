@@ -56,3 +56,22 @@ dhr = 1
 [[search]]
 key = "1001011011001010"
 dhr = 3
+
+# Settle bench only: the ends of the trim range, where the most and the
+# fewest legs conduct, on the first and the lowest reference
+[[code_search]]
+key = "1X01011001X0X101"
+dhr = 0
+code = 0
+[[code_search]]
+key = "1X01011001X0X101"
+dhr = 0
+code = 7
+[[code_search]]
+key = "1X01011011X0X010"
+dhr = 3
+code = 0
+[[code_search]]
+key = "1X01011011X0X010"
+dhr = 3
+code = 7
