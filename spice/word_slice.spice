@@ -84,13 +84,4 @@ XMreset_rl RL RSI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 xlatch ML RL CPI FLAG VDD VSS strongarm_latch m=1
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Estimates, not extracted: about 120 um of Metal2 for each line along the
-* slice and of Metal3 for the word line, at 0.17 fF/um.
-Cwire_ml ML VSS 20f
-Cwire_rl RL VSS 20f
-Cwire_wl WL VSS 20f
-
 .ends word_slice
