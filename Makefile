@@ -6,13 +6,14 @@ export PDK   := ihp-sg13g2
 PYTHON       ?= python3
 SIGNOFF      ?= signoff
 XSCHEM       := xschem -n -s -q -x --rcfile xschemrc
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS        := gain_cell tcam_bit mirror_bit ref_stack trim_stack strongarm_latch
 NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
-.PHONY: all netlists decks array check test signoff trim plots clean
+.PHONY: all netlists decks array layout layout-png check test signoff trim plots clean
 
 # ------------------------------------------------------------------------------
 # Build and the whole macro at tt
@@ -44,11 +45,29 @@ check: test signoff
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists decks
+signoff: netlists decks layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# ------------------------------------------------------------------------------
+# Drawn word slice and its picture
+# ------------------------------------------------------------------------------
+
+# Magic carries on after a Tcl error, so the script's last line is the proof
+# that it ran to its end
+layout:
+	rm -rf build/layout
+	@mkdir -p build
+	$(MAGIC) layout/word_slice.tcl </dev/null >build/layout.log 2>&1 || true
+	@grep -q "^word_slice: " build/layout.log && test -s build/layout/word_slice.gds \
+	  || { grep -i "error" build/layout.log; echo "layout: Magic did not finish, see build/layout.log"; exit 1; }
+	@grep "^word_slice: " build/layout.log
+
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/word_slice.gds \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/word_slice_layout.png
 
 # ------------------------------------------------------------------------------
 # Trim procedure at tt, recorded in build/trim

@@ -1,0 +1,662 @@
+# ------------------------------------------------------------------------------
+# word_slice.tcl  draws one NANTA word slice in Magic
+# ------------------------------------------------------------------------------
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir $build
+cd $build
+
+# ------------------------------------------------------------------------------
+# Drawing helpers (um)
+# ------------------------------------------------------------------------------
+
+proc fmt {value} { format %.3f $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
+               [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Horizontal or vertical wire between two points, extended by half its width
+proc wire {layer x1 y1 x2 y2 {width 0.16}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Vias from metal lo up to metal hi, with pads that meet the minimum areas
+# (M1 0.09 um2, M2 to M5 0.144 um2)
+proc stack {x y lo hi} {
+    for {set level $lo} {$level <= $hi} {incr level} {
+        square metal$level $x $y [expr {$level == 1 ? 0.30 : 0.38}]
+        if {$level < $hi} { square via$level $x $y 0.21 }
+    }
+}
+
+# Metal1 onto a Metal2 line or rail, landing on it without a pad
+proc line_tie {x y} {
+    square metal1 $x $y 0.30
+    square via1 $x $y 0.21
+}
+
+# Metal5 plate onto a Metal2 rail, landing on the rail without a pad
+proc plate_tie {x y} {
+    square via2 $x $y 0.21
+    stack $x $y 3 5
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Terminal of a placed device: the point of its generator's label
+proc term {name terminal} {
+    findlabel $name/$terminal
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# Place a kit device so that terminal ref lands on (x, y). orient lists the
+# flips (sideways, upsidedown) applied before the move.
+proc device {name type params x y {orient {}} {ref D}} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$params
+    select cell $name
+    foreach flip $orient { $flip }
+    lassign [term $name $ref] rx ry
+    select cell $name
+    lassign [box values] lx ly
+    move to [fmt [expr {$x - ($rx - $lx)}]] [fmt [expr {$y - ($ry - $ly)}]]
+    select clear
+}
+
+proc flips {sign base} {
+    if {$sign > 0} { return $base }
+    return [concat $base upsidedown]
+}
+
+set plain     {guard 0 viasrc 0 viadrn 0 viagate 0 nf 1}
+set gate_up   [concat $plain {topc 1 botc 0}]
+set gate_down [concat $plain {topc 0 botc 1}]
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+# ML lies above the axis y = 0 and RL below it, each with a VSS shield on its
+# outer side, so both lines have the same neighbours. Everything that loads a
+# line is drawn above the axis for ML and mirrored below it for RL.
+
+set bits      16
+set pitch     6.6
+set ml_y      0.50
+set shield_y  1.00
+set line_w    0.21
+set row_y     1.70
+set write_y   3.30
+set wl_y      3.67
+set island_y  4.75
+set mim_y     2.48
+set plate_lo  0.70
+set plate_hi  4.08
+set tap_y     -2.65
+set rail_y    5.30
+set strip_y   5.85
+set top_y     6.10
+
+cellname create word_slice
+load word_slice
+catch {cellname delete "(UNNAMED)"}
+
+# ------------------------------------------------------------------------------
+# Stack row
+# ------------------------------------------------------------------------------
+# Value storage and search device, then the complement's mirrored, so both
+# search drains meet at the column centre and share one drop to the line.
+# With complement 0 the right-hand search device is left out and the storage
+# device's drain is turned outwards, as the trim stack uses it.
+
+proc search_stacks {prefix x0 sign {complement 1}} {
+    global row_y shield_y ml_y gate_up
+    set y [expr {$sign * $row_y}]
+    set search [concat $gate_up {w 0.15 l 1.0}]
+    set store  [concat $gate_up {w 0.15 l 0.13}]
+    device ${prefix}_search_v sg13_lv_nmos $search [expr {$x0 + 2.92}] $y [flips $sign sideways]
+    device ${prefix}_store_v  sg13_lv_nmos $store  [expr {$x0 + 0.885}] $y [flips $sign sideways]
+    wire metal1 [expr {$x0 + 0.885}] $y [expr {$x0 + 1.48}] $y
+    set sources [list [expr {$x0 + 0.315}]]
+    stack [expr {$x0 + 2.2}] [expr {$sign * 2.005}] 1 3
+
+    if {$complement} {
+        device ${prefix}_search_c sg13_lv_nmos $search [expr {$x0 + 3.68}] $y [flips $sign {}]
+        device ${prefix}_store_c  sg13_lv_nmos $store  [expr {$x0 + 5.715}] $y [flips $sign {}]
+        wire metal1 [expr {$x0 + 5.12}] $y [expr {$x0 + 5.715}] $y
+        wire metal1 [expr {$x0 + 2.92}] $y [expr {$x0 + 3.68}] $y
+        lappend sources [expr {$x0 + 6.285}]
+        stack [expr {$x0 + 4.4}] [expr {$sign * 2.005}] 1 3
+    } else {
+        device ${prefix}_store_c  sg13_lv_nmos $store  [expr {$x0 + 6.285}] $y [flips $sign sideways]
+        wire metal1 [expr {$x0 + 2.92}] $y [expr {$x0 + 3.3}] $y
+        lappend sources [expr {$x0 + 5.715}]
+    }
+
+    # drains to the line
+    set line [expr {$sign * $ml_y}]
+    wire metal1 [expr {$x0 + 3.3}] $y [expr {$x0 + 3.3}] $line
+    line_tie [expr {$x0 + 3.3}] $line
+
+    # sources to the shield
+    set shield [expr {$sign * $shield_y}]
+    foreach x $sources {
+        wire metal1 $x $y $x $shield
+        line_tie $x $shield
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Gain cell
+# ------------------------------------------------------------------------------
+# Write device above the stack row, storage node taken up to a Metal5 island
+# and across on TopMetal1 to the MIM top plate. The MIM bottom plates form
+# one Metal5 plate on VSS. side 1 is the value cell, -1 the complement.
+
+proc gain_cell {name x0 sign side} {
+    global write_y wl_y island_y mim_y gate_up
+    set mid [expr {$x0 + 3.3}]
+    set at  [list apply {{mid side d} { expr {$mid - $side * $d} }} $mid $side]
+    set sy  [list apply {{sign y} { expr {$sign * $y} }} $sign]
+    set write [concat $gate_up {w 0.3 l 0.6}]
+    device ${name}_write sg13_hv_nmos $write [{*}$at 2.63] [{*}$sy $write_y] \
+        [flips $sign [expr {$side > 0 ? {} : "sideways"}]]
+
+    # write gate onto WL
+    stack [{*}$at 2.14] [{*}$sy $wl_y] 1 2
+
+    # write drain to a Metal3 landing
+    rect metal1 [{*}$at 2.48] [{*}$sy 2.85] [{*}$at 2.78] [{*}$sy $write_y]
+    stack [{*}$at 2.63] [{*}$sy 3.0] 1 3
+
+    # storage node: write source, storage gate and MIM top plate
+    set sn [{*}$at 1.6]
+    rect metal1 [{*}$at 2.78] [{*}$sy 2.0] [{*}$at 2.62] [{*}$sy 2.58]
+    rect metal1 [{*}$at 2.78] [{*}$sy 2.42] [expr {$sn + $side * 0.08}] [{*}$sy 2.58]
+    rect metal1 [expr {$sn - 0.08}] [{*}$sy 2.42] [expr {$sn + 0.08}] [{*}$sy [expr {$island_y + 0.15}]]
+    stack $sn [{*}$sy $island_y] 1 5
+    square via5 $sn [{*}$sy $island_y] 0.62
+
+    set mim [{*}$at 1.65]
+    set low [expr {$sign > 0 ? $mim_y - 1.6 : -$mim_y - 1.6}]
+    box values [fmt [expr {$mim - 1.6}]] [fmt $low] [fmt [expr {$mim - 1.6}]] [fmt $low]
+    magic::gencell sg13g2::cap_cmim ${name}_mim w 2.0 l 2.0
+    rect metal6 [expr {$mim - 0.82}] [{*}$sy [expr {$mim_y - 0.82}]] [expr {$mim + 0.82}] [{*}$sy [expr {$island_y + 0.63}]]
+}
+
+# ------------------------------------------------------------------------------
+# Bit array
+# ------------------------------------------------------------------------------
+# Each column holds the tcam_bit above the axis and its mirror_bit below it.
+
+for {set k 0} {$k < $bits} {incr k} {
+    set x0 [expr {$k * $pitch}]
+    search_stacks bit$k $x0 1
+    search_stacks mirror$k $x0 -1
+    gain_cell bit${k}_value $x0 1 1
+    gain_cell bit${k}_complement $x0 1 -1
+
+    # mirror storage gates to the tap rail, which is tied to the bottom strip
+    foreach x [list [expr {$x0 + 0.6}] [expr {$x0 + 6.0}]] {
+        wire metal1 $x -2.07 $x $tap_y
+    }
+    wire metal1 $x0 $tap_y $x0 -$strip_y 0.30
+
+    # column lines
+    foreach {name x} [list WD$k 0.67 SLBI$k 2.2 SLI$k 4.4 WDB$k 5.93] {
+        set x [expr {$x0 + $x}]
+        pin $name metal3 [expr {$x - 0.1}] -$top_y [expr {$x + 0.1}] $top_y
+    }
+
+    # plates to the shields
+    plate_tie [expr {$x0 + 3.3}] $shield_y
+    plate_tie [expr {$x0 + 3.3}] -$shield_y
+}
+
+set array_end [expr {$bits * $pitch}]
+rect psubdiff 0 [expr {$tap_y - 0.17}] [expr {$array_end - 0.3}] [expr {$tap_y + 0.17}]
+rect psc 0.1 [expr {$tap_y - 0.08}] [expr {$array_end - 0.4}] [expr {$tap_y + 0.08}]
+rect metal1 0 [expr {$tap_y - 0.15}] [expr {$array_end - 0.3}] [expr {$tap_y + 0.15}]
+
+# ------------------------------------------------------------------------------
+# Reference and trim replicas
+# ------------------------------------------------------------------------------
+# Two columns drawn as the bit columns but mirrored whole, gain cells
+# included: RF1 and RF2 in the first, RF3 and the trim stack's replica cell
+# in the second. Replicas on ML are written from VSS, those on RL from VDD,
+# through the rail on their own side.
+
+set ref_end [expr {$array_end + 2 * $pitch}]
+foreach column {1 2} {
+    set x0 [expr {$array_end + ($column - 1) * $pitch}]
+    foreach sign {1 -1} line {ml rl} {
+        search_stacks ref${column}_$line $x0 $sign [expr {$column == 1}]
+        gain_cell ref${column}_${line}_value $x0 $sign 1
+        gain_cell ref${column}_${line}_complement $x0 $sign -1
+        foreach x [list [expr {$x0 + 0.67}] [expr {$x0 + 5.93}]] {
+            wire metal3 $x [expr {$sign * 3.0}] $x [expr {$sign * $rail_y}] 0.2
+            stack $x [expr {$sign * $rail_y}] 2 3
+        }
+        plate_tie [expr {$x0 + 3.3}] [expr {$sign * $shield_y}]
+    }
+
+    # word line down to the RL replicas
+    wire metal3 [expr {$x0 + 1.2}] $wl_y [expr {$x0 + 1.2}] -$wl_y 0.2
+    stack [expr {$x0 + 1.2}] $wl_y 2 3
+    stack [expr {$x0 + 1.2}] -$wl_y 2 3
+}
+pin RFI1 metal3 [expr {$array_end + 2.1}] -$top_y [expr {$array_end + 2.3}] $top_y
+pin RFI2 metal3 [expr {$array_end + 4.3}] -$top_y [expr {$array_end + 4.5}] $top_y
+pin RFI3 metal3 [expr {$array_end + $pitch + 2.1}] -$top_y [expr {$array_end + $pitch + 2.3}] $top_y
+
+# ------------------------------------------------------------------------------
+# Trim legs
+# ------------------------------------------------------------------------------
+# Row A holds the 1/16 leg, row B the core and the 4/16 and 2/16 legs, all in
+# parallel between the line and the replica's storage drain. On ML every gate
+# goes to the shield; on RL the core gate goes to VDD and the legs to TRI.
+
+set legs_x $ref_end
+foreach sign {1 -1} line {ml rl} {
+    set x0 $legs_x
+    set row_a [expr {$sign * 1.7}]
+    set row_b [expr {$sign * 2.7}]
+    device trim_${line}_leg1 sg13_lv_nmos [concat $gate_up {w 0.15 l 21.5 polycov 20}] \
+        [expr {$x0 + 0.6}] $row_a [flips $sign sideways] S
+    device trim_${line}_core sg13_lv_nmos [concat $gate_up {w 0.15 l 4.5 polycov 20}] \
+        [expr {$x0 + 0.6}] $row_b [flips $sign sideways] S
+    device trim_${line}_leg4 sg13_lv_nmos [concat $gate_up {w 0.15 l 5.0 polycov 20}] \
+        [expr {$x0 + 6.14}] $row_b [flips $sign {}] D
+    device trim_${line}_leg2 sg13_lv_nmos [concat $gate_up {w 0.15 l 10.6 polycov 20}] \
+        [expr {$x0 + 12.18}] $row_b [flips $sign sideways] S
+
+    # storage drain to every leg
+    wire metal1 [expr {$x0 - 0.315}] $row_a [expr {$x0 + 0.6}] $row_a
+    wire metal1 [expr {$x0 + 0.6}] $row_a [expr {$x0 + 0.6}] $row_b
+    wire metal1 [expr {$x0 + 11.58}] $row_b [expr {$x0 + 12.18}] $row_b
+    stack [expr {$x0 + 0.6}] $row_b 1 2
+    stack [expr {$x0 + 11.88}] $row_b 1 2
+    wire metal2 [expr {$x0 + 0.6}] $row_b [expr {$x0 + 11.88}] $row_b 0.3
+
+    # drains to the line
+    set target [expr {$sign * $ml_y}]
+    wire metal1 [expr {$x0 + 5.54}] $row_b [expr {$x0 + 6.14}] $row_b
+    wire metal1 [expr {$x0 + 22.54}] $row_a [expr {$x0 + 23.22}] $row_a
+    foreach x [list [expr {$x0 + 5.84}] [expr {$x0 + 23.22}]] {
+        wire metal1 $x $row_b $x $target
+        line_tie $x $target
+    }
+
+    set gates [list [expr {$x0 + 11.57}] 2.005 [expr {$x0 + 3.07}] 3.005 \
+                    [expr {$x0 + 8.86}] 3.005 [expr {$x0 + 17.7}] 3.005]
+    foreach {x y} $gates {
+        set y [expr {$sign * $y}]
+        if {$sign > 0} {
+            wire metal1 $x $y $x $shield_y
+            line_tie $x $shield_y
+        } elseif {$y == -2.005} {
+            stack $x $y 1 3
+        } else {
+            wire metal1 $x $y $x -3.45
+            stack $x -3.45 1 3
+        }
+    }
+}
+pin TRI0 metal3 [expr {$legs_x + 11.47}] -$top_y [expr {$legs_x + 11.67}] $top_y
+pin TRI1 metal3 [expr {$legs_x + 17.6}] -$top_y [expr {$legs_x + 17.8}] $top_y
+pin TRI2 metal3 [expr {$legs_x + 8.76}] -$top_y [expr {$legs_x + 8.96}] $top_y
+wire metal3 [expr {$legs_x + 3.07}] -3.45 [expr {$legs_x + 3.07}] -$rail_y 0.2
+stack [expr {$legs_x + 3.07}] -$rail_y 2 3
+
+# ------------------------------------------------------------------------------
+# Resets and pull-ups
+# ------------------------------------------------------------------------------
+# Each pull-up is a 28 um rppd along the line behind its pMOS switch. The
+# kit's GDS writer leaves EXTBlock off rppd, so its outline is kept and given
+# to the EXTBLOCK mask hints at the end.
+
+set pull_x [expr {$legs_x + 24.0}]
+set resistors {}
+foreach sign {1 -1} line {ml rl} {
+    set x0 $pull_x
+    set y [expr {$sign * $row_y}]
+    device reset_$line sg13_lv_nmos [concat $gate_up {w 0.5 l 0.13}] [expr {$x0 + 0.4}] $y [flips $sign {}]
+    wire metal1 [expr {$x0 + 0.4}] $y [expr {$x0 + 0.4}] [expr {$sign * $ml_y}]
+    line_tie [expr {$x0 + 0.4}] [expr {$sign * $ml_y}]
+    wire metal1 [expr {$x0 + 0.91}] $y [expr {$x0 + 0.91}] [expr {$sign * $shield_y}]
+    line_tie [expr {$x0 + 0.91}] [expr {$sign * $shield_y}]
+    rect metal1 [expr {$x0 + 0.525}] [expr {$sign * 2.17}] [expr {$x0 + 0.785}] [expr {$sign * 2.5}]
+    stack [expr {$x0 + 0.655}] [expr {$sign * 2.5}] 1 3
+
+    # resistor, line end on the left
+    set y [expr {$sign * 2.6}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd pull_$line w 1.0 l 28 bar 0 guard 0 vias 0
+    select cell pull_$line
+    clockwise 90
+    if {$sign < 0} { upsidedown }
+    lassign [term pull_$line R2] rx ry
+    select cell pull_$line
+    lassign [box values] lx ly
+    move to [fmt [expr {$x0 + 2.0 - ($rx - $lx)}]] [fmt [expr {$y - ($ry - $ly)}]]
+    lappend resistors {*}[box values]
+    select clear
+    set far [lindex [term pull_$line R1] 0]
+    wire metal1 [expr {$x0 + 2.0}] $y [expr {$x0 + 2.0}] [expr {$sign * $ml_y}]
+    line_tie [expr {$x0 + 2.0}] [expr {$sign * $ml_y}]
+
+    # switch in its well, tied to VDD beside it
+    set switch [expr {$far + 0.84}]
+    device switch_$line sg13_lv_pmos [concat $gate_up {w 2.0 l 0.13}] $switch $y [flips $sign {}]
+    wire metal1 $far $y $switch $y
+    set source [expr {$switch + 0.51}]
+    set tie [expr {$switch + 1.2}]
+    rect nwell [expr {$switch - 0.5}] [expr {$sign * 1.2}] [expr {$tie + 0.5}] [expr {$sign * 4.3}]
+    square nsubdiff $tie $y 0.36
+    square nsc $tie $y 0.16
+    wire metal1 $source $y $tie $y 0.3
+    set gate_y [expr {$sign * (2.6 + 1.22)}]
+    rect metal1 [expr {$switch + 0.125}] $gate_y [expr {$switch + 0.385}] [expr {$sign * 4.2}]
+    stack [expr {$switch + 0.255}] [expr {$sign * 4.2}] 1 2
+    wire metal2 [expr {$switch + 0.255}] [expr {$sign * 4.2}] [expr {$switch - 0.4}] [expr {$sign * 4.2}] 0.3
+    stack [expr {$switch - 0.4}] [expr {$sign * 4.2}] 2 3
+    stack $tie $y 1 3
+}
+pin RSI metal3 [expr {$pull_x + 0.555}] -$top_y [expr {$pull_x + 0.755}] $top_y
+pin IGB metal3 [expr {$switch - 0.5}] -$top_y [expr {$switch - 0.3}] $top_y
+wire metal3 $tie 2.6 $tie -$rail_y 0.2
+stack $tie -$rail_y 2 3
+set latch_x [expr {$tie + 1.5}]
+
+# ------------------------------------------------------------------------------
+# Sense amplifier
+# ------------------------------------------------------------------------------
+# strongarm_latch as single-finger units in one row on each side of the axis,
+# ML's half above it and RL's mirrored below, wide devices split into units
+# that LVS merges back. Each unit terminal rises on Metal3 to its net's track
+# on its own side (Metal2, Metal4 or a rail), and nets on both sides are
+# joined by Metal3 bridges in gap columns. The input pair sits on the line
+# ends with dummies at both ends of each row. Redraw this section alone when
+# the sense amplifier changes.
+
+set tracks(1)  {tail {2 3.40} di_p {2 3.82} outn {2 4.24} outp {2 4.66} CPI {4 3.40}
+                set {4 3.82} q {4 4.24} qb {4 4.66} VDD {4 5.08} VSS {rail 5.30}}
+set tracks(-1) {tail {2 3.40} di_n {2 3.82} outp {2 4.24} outn {2 4.66} CPI {4 3.40}
+                reset {4 3.82} q {4 4.24} qb {4 4.66} VSS {4 5.08} VDD {rail 5.30}}
+
+proc track {sign net} {
+    global tracks
+    lassign [dict get $tracks($sign) $net] metal y
+    return [list $metal [expr {$sign * $y}]]
+}
+
+# Metal3 from (x, y) to the net's track, with the via that lands on it
+proc reach {x y sign net} {
+    global spans
+    lassign [track $sign $net] metal ty
+    rect metal3 [expr {$x - 0.1}] [expr {min($y, $ty) - 0.16}] [expr {$x + 0.1}] [expr {max($y, $ty) + 0.16}]
+    square [expr {$metal == 4 ? "via3" : "via2"}] $x $ty 0.21
+    lappend spans($sign,$net) $x
+}
+
+proc sd_pin {x y sign net} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    square via1 $x $y 0.21
+    rect metal2 [expr {$x - 0.11}] [expr {$y + $sign * 0.15}] [expr {$x + 0.11}] [expr {$y - $sign * 0.55}]
+    square via2 $x $y 0.21
+    reach $x $y $sign $net
+}
+
+# Gate contact lifted 0.2 um off the device, then on Metal2 to the pin column
+proc gate_pin {x y sign pin net} {
+    set lift [expr {$y + $sign * 0.2}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - $sign * 0.05}] [expr {$x + 0.13}] [expr {$lift + $sign * 0.2}]
+    square via1 $x $lift 0.21
+    if {$pin == $x} {
+        rect metal2 [expr {$x - 0.15}] [expr {$lift - $sign * 0.45}] [expr {$x + 0.15}] [expr {$lift + $sign * 0.1}]
+    } else {
+        rect metal2 [expr {min($x, $pin) - 0.15}] [expr {$lift - 0.1}] [expr {max($x, $pin) + 0.15}] [expr {$lift + 0.1}]
+    }
+    square via2 $pin $lift 0.21
+    reach $pin $lift $sign $net
+}
+
+# One single-finger unit with its left column at x; returns the x where the
+# next unit's left column may start. A net of - is joined by a jumper instead.
+proc unit {name type w l x sign left gate right} {
+    global gate_up gate_down placed ml_y
+    set input [expr {$gate in {ML RL}}]
+    set params [concat [expr {$input ? $gate_down : $gate_up}] [list w $w l $l]]
+    set y [expr {$sign * ($input ? $ml_y + 1.22 : 1.55)}]
+    device $name sg13_lv_[expr {$type eq "p" ? "pmos" : "nmos"}] $params $x $y [flips $sign {}]
+    set other [expr {$x + $l + 0.38}]
+    lassign [term $name G] gx gy
+    set placed($name) [list $x $other $y]
+    foreach {at net} [list $x $left $other $right] {
+        if {$net ne "-"} { sd_pin $at $y $sign $net }
+    }
+    if {$input} {
+        rect metal1 [expr {$gx - 0.2}] [expr {$gy - 0.105}] [expr {$gx + 0.2}] [expr {$gy + 0.105}]
+        square via1 $gx $gy 0.21
+        return [expr {$other + 0.55}]
+    }
+    set pin [expr {$l < 0.5 ? $other + 0.45 : $gx}]
+    gate_pin $gx $gy $sign $pin $gate
+    return [expr {max($other + 0.55, $pin + 0.5)}]
+}
+
+proc ntap {x sign net} {
+    set y [expr {$sign * 1.55}]
+    square nsubdiff $x $y 0.36
+    square nsc $x $y 0.16
+    sd_pin $x $y $sign $net
+    return [expr {$x + 0.75}]
+}
+
+proc bridge {x net} {
+    global spans
+    lassign [track 1 $net] top_metal top
+    lassign [track -1 $net] bottom_metal bottom
+    rect metal3 [expr {$x - 0.1}] [expr {$bottom - 0.16}] [expr {$x + 0.1}] [expr {$top + 0.16}]
+    square [expr {$top_metal == 4 ? "via3" : "via2"}] $x $top 0.21
+    square [expr {$bottom_metal == 4 ? "via3" : "via2"}] $x $bottom 0.21
+    lappend spans(1,$net) $x
+    lappend spans(-1,$net) $x
+}
+
+# Columns left to right: a unit above and below the axis (- for none), or a
+# gap with the nets bridged in it. Units: name type w l left gate right.
+set columns {
+    {d1 n 2 0.5 VSS VSS VSS}            {d3 n 2 0.5 VSS VSS VSS}
+    {in_p1 n 2 0.5 di_p ML tail}        {in_n1 n 2 0.5 di_n RL tail}
+    {in_p2 n 2 0.5 tail ML di_p}        {in_n2 n 2 0.5 tail RL di_n}
+    {in_p3 n 2 0.5 di_p ML tail}        {in_n3 n 2 0.5 di_n RL tail}
+    {in_p4 n 2 0.5 tail ML di_p}        {in_n4 n 2 0.5 tail RL di_n}
+    {in_p5 n 2 0.5 di_p ML tail}        {in_n5 n 2 0.5 di_n RL tail}
+    {in_p6 n 2 0.5 tail ML di_p}        {in_n6 n 2 0.5 tail RL di_n}
+    {d2 n 2 0.5 VSS VSS VSS}            {d4 n 2 0.5 VSS VSS VSS}
+    gap {tail CPI}
+    {tail_p n 2 0.13 tail CPI VSS}      {tail_n n 2 0.13 tail CPI VSS}
+    {cap_p n 2 1.0 VSS di_p VSS}        {cap_n n 2 1.0 VSS di_n VSS}
+    {latch_np1 n 2 0.5 outn outp di_p}  {latch_nn1 n 2 0.5 outp outn di_n}
+    {latch_np2 n 2 0.5 di_p outp outn}  {latch_nn2 n 2 0.5 di_n outn outp}
+    {latch_np3 n 2 0.5 outn outp di_p}  {latch_nn3 n 2 0.5 outp outn di_n}
+    gap {outn outp}
+    well {}
+    {latch_pp1 p 2 0.3 outn outp VDD}   {latch_pn1 p 2 0.3 outp outn VDD}
+    {latch_pp2 p 2 0.3 VDD outp outn}   {latch_pn2 p 2 0.3 VDD outn outp}
+    {latch_pp3 p 2 0.3 outn outp VDD}   {latch_pn3 p 2 0.3 outp outn VDD}
+    {latch_pp4 p 2 0.3 VDD outp outn}   {latch_pn4 p 2 0.3 VDD outn outp}
+    {pre_outn p 0.5 0.13 outn CPI VDD}  {pre_outp p 0.5 0.13 outp CPI VDD}
+    {pre_dip p 0.5 0.13 di_p CPI VDD}   {pre_din p 0.5 0.13 di_n CPI VDD}
+    tap VDD
+    well {}
+    gap {VDD VSS}
+    {buf_nn n 0.5 0.13 set outn VSS}    {buf_pn n 0.5 0.13 reset outp VSS}
+    {set_n n 0.5 0.13 qb set VSS}       {reset_n n 0.5 0.13 q reset VSS}
+    {set_fb n 0.5 0.13 qb q VSS}        {reset_fb n 0.5 0.13 q qb VSS}
+    {out_n n 0.5 0.13 VSS qb -}         -
+    gap {q qb FLAG}
+    well {}
+    {out_p p 1.0 0.13 - qb VDD}         -
+    {buf_np p 1.0 0.13 set outn VDD}    {buf_pp p 1.0 0.13 reset outp VDD}
+    {set_p p 0.5 0.13 VDD set -}        {reset_p p 0.5 0.13 VDD reset -}
+    {set_fbp p 0.5 0.13 - q qb}         {reset_fbp p 0.5 0.13 - qb q}
+    tap VDD
+    well {}
+}
+
+proc draw_latch {x0} {
+    global columns placed spans top_y
+    set x [expr {$x0 + 0.65}]
+    set wells {}
+    set gaps {}
+    foreach {upper lower} $columns {
+        switch -- $upper {
+            gap {
+                foreach net $lower { lappend gaps $x $net; set x [expr {$x + 0.6}] }
+            }
+            well {
+                lappend wells [expr {[llength $wells] % 2 ? $x - 0.2 : $x}]
+                set x [expr {$x + 0.5}]
+            }
+            tap {
+                ntap $x 1 $lower
+                set x [ntap $x -1 $lower]
+            }
+            default {
+                set next $x
+                foreach spec [list $upper $lower] sign {1 -1} {
+                    if {$spec eq "-"} continue
+                    set next [expr {max($next, [unit {*}[lrange $spec 0 3] $x $sign {*}[lrange $spec 4 6]])}]
+                }
+                set x $next
+            }
+        }
+    }
+
+    foreach {left right} $wells {
+        rect nwell $left -3.1 $right 3.1
+    }
+    foreach {at net} $gaps {
+        if {$net eq "CPI"} {
+            pin CPI metal3 [expr {$at - 0.1}] -$top_y [expr {$at + 0.1}] $top_y
+            foreach sign {1 -1} {
+                square via3 $at [expr {$sign * 3.40}] 0.21
+                lappend spans($sign,CPI) $at
+            }
+        } elseif {$net eq "FLAG"} {
+            set flag $at
+        } else {
+            bridge $at $net
+        }
+    }
+
+    # jumpers between neighbouring units
+    foreach {a b} {out_n out_p set_p set_fbp reset_p reset_fbp} {
+        lassign $placed($a) - right y
+        lassign $placed($b) left
+        wire metal1 $right $y $left $y
+    }
+    lassign $placed(out_n) - right y
+    stack $flag $y 1 3
+    pin FLAG metal3 [expr {$flag - 0.1}] $y [expr {$flag + 0.1}] $top_y
+
+    # tracks
+    foreach key [array names spans] {
+        lassign [split $key ,] sign net
+        lassign [track $sign $net] metal y
+        if {$metal eq "rail"} continue
+        set xs [lsort -real $spans($key)]
+        rect metal$metal [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.1}]
+    }
+    return $x
+}
+
+set latch_end [draw_latch $latch_x]
+set line_end [expr {[lindex $placed(in_p6) 1] + 0.3}]
+
+# ------------------------------------------------------------------------------
+# Lines, rails and plates
+# ------------------------------------------------------------------------------
+
+set slice_end [expr {$latch_end + 0.5}]
+set half [expr {$line_w / 2.0}]
+foreach sign {1 -1} {
+    rect metal2 0 [expr {$sign * $ml_y - $half}] $line_end [expr {$sign * $ml_y + $half}]
+    rect metal2 0 [expr {$sign * $shield_y - $half}] [expr {$latch_x - 0.5}] [expr {$sign * $shield_y + $half}]
+}
+rect metal2 0 [expr {$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {$wl_y + 0.15}]
+rect metal2 $array_end [expr {-$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {-$wl_y + 0.15}]
+
+# MIM bottom plates, with a plate over the mirror row as well so that both
+# lines see the same Metal5 above them
+rect metal5 -0.1 $plate_lo [expr {$ref_end + 0.1}] $plate_hi
+rect metal5 -0.1 -$plate_hi [expr {$ref_end + 0.1}] -$plate_lo
+
+# VSS above and VDD below on Metal2, substrate strips on both edges
+rect metal2 0 [expr {$rail_y - 0.15}] $slice_end [expr {$rail_y + 0.15}]
+rect metal2 $array_end [expr {-$rail_y - 0.15}] $slice_end [expr {-$rail_y + 0.15}]
+foreach sign {1 -1} {
+    set y [expr {$sign * $strip_y}]
+    rect psubdiff 0 [expr {$y - 0.17}] $slice_end [expr {$y + 0.17}]
+    rect psc 0.1 [expr {$y - 0.08}] [expr {$slice_end - 0.1}] [expr {$y + 0.08}]
+    rect metal1 0 [expr {$y - 0.15}] $slice_end [expr {$y + 0.15}]
+}
+# shields, rail and strips joined at the left end and after the bit array
+foreach x [list -0.3 $array_end] {
+    rect metal3 [expr {$x - 0.1}] -$strip_y [expr {$x + 0.1}] [expr {$rail_y + 0.16}]
+    foreach y [list $shield_y -$shield_y $rail_y] { square via2 $x $y 0.21 }
+    stack $x -$strip_y 1 3
+}
+rect metal2 -0.6 [expr {$rail_y - 0.15}] 0 [expr {$rail_y + 0.15}]
+foreach sign {1 -1} {
+    rect metal2 -0.6 [expr {$sign * $shield_y - $half}] 0 [expr {$sign * $shield_y + $half}]
+    rect metal1 -0.6 [expr {$sign * $strip_y - 0.15}] 0 [expr {$sign * $strip_y + 0.15}]
+}
+
+for {set x 3.3} {$x < $slice_end} {set x [expr {$x + $pitch}]} {
+    if {$x > $ref_end && $x < $slice_end} break
+    rect metal1 [expr {$x - 0.15}] [expr {$rail_y - 0.15}] [expr {$x + 0.15}] $strip_y
+    square via1 $x $rail_y 0.21
+}
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+
+box values 0 [fmt [expr {$wl_y - 0.15}]] 0.6 [fmt [expr {$wl_y + 0.15}]]
+label WL c metal2
+port make
+box values 0 [fmt [expr {$rail_y - 0.15}]] 1.0 [fmt [expr {$rail_y + 0.15}]]
+label VSS c metal2
+port make
+box values [fmt $array_end] [fmt [expr {-$rail_y - 0.15}]] [fmt [expr {$array_end + 1.0}]] [fmt [expr {-$rail_y + 0.15}]]
+label VDD c metal2
+port make
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+property MASKHINTS_EXTBLOCK [join [lmap value $resistors { fmt $value }]]
+writeall force
+gds write word_slice.gds
+puts "word_slice: [fmt $slice_end] x [fmt [expr {2 * $top_y}]] um"
+quit -noprompt
