@@ -46,10 +46,23 @@ def read_table(path, names):
         raise MeasureError(f"{path}: time does not increase")
     table = {"time": data[:, 0]}
     for name in names:
-        if name not in header:
-            raise MeasureError(f"{path}: no column {name}")
-        table[name] = data[:, header.index(name)]
+        table[name] = data[:, header.index(column(path, header, name))]
     return table
+
+
+def column(path, header, name):
+    """The header entry for a node named as in the schematic. An extracted
+    cell is flat, so its inner node x1.x2.n is x1.x2_n and the deck that
+    probes it writes the flat name; either form is taken, never both."""
+    if name in header:
+        return name
+    head, _, rest = name.partition("(")
+    parts = rest.rstrip(")").split(".")
+    found = [f"{head}({'.'.join(parts[:keep])}.{'_'.join(parts[keep:])})" for keep in range(1, len(parts) - 1)]
+    found = [entry for entry in found if entry in header]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: no column {name}" + (f" (and {len(found)} flat forms)" if found else ""))
+    return found[0]
 
 
 def value_at(time, values, at):

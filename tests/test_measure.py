@@ -93,6 +93,26 @@ def test_read_table_rejects_garbled_file(tmp_path, header, rows):
         measure.read_table(path, ["v(a)"])
 
 
+def test_read_table_takes_the_flat_name_of_an_extracted_cell(tmp_path):
+    path = write_table(tmp_path / "run.dat", ["time", "v(xword0.xlatch_outn)", "v(xmacro.xword3.xlatch_q)"],
+                       [[0.0, 0.1, 1.0], [1e-9, 0.2, 2.0]])
+    table = measure.read_table(path, ["v(xword0.xlatch.outn)", "v(xmacro.xword3.xlatch.q)"])
+    assert list(table["v(xword0.xlatch.outn)"]) == [0.1, 0.2]
+    assert list(table["v(xmacro.xword3.xlatch.q)"]) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("header, name", [
+    (["time", "v(xword0.xlatch_outp)"], "v(xword0.xlatch.outn)"),
+    (["time", "v(xword0_xlatch_outn)"], "v(xword0.xlatch.outn)"),
+    (["time", "v(xmacro.xword0.xlatch_q)", "v(xmacro.xword0_xlatch_q)"], "v(xmacro.xword0.xlatch.q)"),
+])
+def test_read_table_rejects_missing_or_ambiguous_flat_name(tmp_path, header, name):
+    rows = [[0.0] * len(header), [1e-9] + [1.0] * (len(header) - 1)]
+    path = write_table(tmp_path / "run.dat", header, rows)
+    with pytest.raises(MeasureError):
+        measure.read_table(path, [name])
+
+
 def test_read_table_rejects_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "absent.dat", ["v(a)"])
