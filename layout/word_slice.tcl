@@ -394,10 +394,13 @@ set latch_x [expr {$tie + 1.5}]
 # ends with dummies at both ends of each row. Redraw this section alone when
 # the sense amplifier changes.
 
-set tracks(1)  {tail {2 3.40} di_p {2 3.82} outn {2 4.24} outp {2 4.66} CPI {4 3.40}
-                set {4 3.82} q {4 4.24} qb {4 4.66} VDD {4 5.08} VSS {rail 5.30}}
-set tracks(-1) {tail {2 3.40} di_n {2 3.82} outp {2 4.24} outn {2 4.66} CPI {4 3.40}
-                reset {4 3.82} q {4 4.24} qb {4 4.66} VSS {4 5.08} VDD {rail 5.30}}
+# outn and outp lie on different metals and far apart, because their
+# coupling slows the regeneration (11 fF side by side on Metal2 took the
+# decision from 0.64 to 0.81 ns at tt).
+set tracks(1)  {outn {2 3.40} set {2 3.82} di_p {2 4.24} q {2 4.66}
+                tail {4 3.40} CPI {4 3.82} qb {4 4.24} VDD {4 4.66} outp {4 5.08} VSS {rail 5.30}}
+set tracks(-1) {outp {2 3.40} reset {2 3.82} di_n {2 4.24} qb {2 4.66}
+                tail {4 3.40} CPI {4 3.82} q {4 4.24} VSS {4 4.66} outn {4 5.08} VDD {rail 5.30}}
 
 proc track {sign net} {
     global tracks
@@ -496,7 +499,7 @@ set columns {
     {latch_np1 n 2 0.5 outn outp di_p}  {latch_nn1 n 2 0.5 outp outn di_n}
     {latch_np2 n 2 0.5 di_p outp outn}  {latch_nn2 n 2 0.5 di_n outn outp}
     {latch_np3 n 2 0.5 outn outp di_p}  {latch_nn3 n 2 0.5 outp outn di_n}
-    gap {outn outp}
+    gap {outn VSS}
     well {}
     {latch_pp1 p 2 0.3 outn outp VDD}   {latch_pn1 p 2 0.3 outp outn VDD}
     {latch_pp2 p 2 0.3 VDD outp outn}   {latch_pn2 p 2 0.3 VDD outn outp}
@@ -506,7 +509,7 @@ set columns {
     {pre_dip p 0.5 0.13 di_p CPI VDD}   {pre_din p 0.5 0.13 di_n CPI VDD}
     tap VDD
     well {}
-    gap {VDD VSS}
+    gap {outp VDD}
     {buf_nn n 0.5 0.13 set outn VSS}    {buf_pn n 0.5 0.13 reset outp VSS}
     {set_n n 0.5 0.13 qb set VSS}       {reset_n n 0.5 0.13 q reset VSS}
     {set_fb n 0.5 0.13 qb q VSS}        {reset_fb n 0.5 0.13 q qb VSS}
@@ -557,7 +560,7 @@ proc draw_latch {x0} {
         if {$net eq "CPI"} {
             pin CPI metal3 [expr {$at - 0.1}] -$top_y [expr {$at + 0.1}] $top_y
             foreach sign {1 -1} {
-                square via3 $at [expr {$sign * 3.40}] 0.21
+                square via3 $at [lindex [track $sign CPI] 1] 0.21
                 lappend spans($sign,CPI) $at
             }
         } elseif {$net eq "FLAG"} {
