@@ -42,7 +42,7 @@ proc stack {x y lo hi} {
 
 # Metal1 onto a Metal2 line or rail, landing on it without a pad
 proc line_tie {x y} {
-    square metal1 $x $y 0.30
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
     square via1 $x $y 0.21
 }
 
@@ -91,14 +91,15 @@ set gate_down [concat $plain {topc 0 botc 1}]
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# ML lies above the axis y = 0 and RL below it, each with a VSS shield on its
-# outer side, so both lines have the same neighbours. Everything that loads a
-# line is drawn above the axis for ML and mirrored below it for RL.
+# ML lies above the axis y = 0 and RL below it, with VSS shields on the axis
+# and on their outer sides, so both lines have the same neighbours and do
+# not couple to each other. Everything that loads a line is drawn above the
+# axis for ML and mirrored below it for RL.
 
 set bits      16
 set pitch     6.6
-set ml_y      0.50
-set shield_y  1.00
+set ml_y      0.60
+set shield_y  1.30
 set line_w    0.21
 set row_y     1.70
 set write_y   3.30
@@ -156,7 +157,7 @@ proc search_stacks {prefix x0 sign {complement 1}} {
     # sources to the shield
     set shield [expr {$sign * $shield_y}]
     foreach x $sources {
-        wire metal1 $x $y $x $shield
+        rect metal1 [expr {$x - 0.15}] $shield [expr {$x + 0.15}] [expr {$y + $sign * 0.08}]
         line_tie $x $shield
     }
 }
@@ -338,7 +339,7 @@ foreach sign {1 -1} line {ml rl} {
     device reset_$line sg13_lv_nmos [concat $gate_up {w 0.5 l 0.13}] [expr {$x0 + 0.4}] $y [flips $sign {}]
     wire metal1 [expr {$x0 + 0.4}] $y [expr {$x0 + 0.4}] [expr {$sign * $ml_y}]
     line_tie [expr {$x0 + 0.4}] [expr {$sign * $ml_y}]
-    wire metal1 [expr {$x0 + 0.91}] $y [expr {$x0 + 0.91}] [expr {$sign * $shield_y}]
+    rect metal1 [expr {$x0 + 0.76}] [expr {$sign * $shield_y}] [expr {$x0 + 1.06}] [expr {$y + $sign * 0.18}]
     line_tie [expr {$x0 + 0.91}] [expr {$sign * $shield_y}]
     rect metal1 [expr {$x0 + 0.525}] [expr {$sign * 2.17}] [expr {$x0 + 0.785}] [expr {$sign * 2.5}]
     stack [expr {$x0 + 0.655}] [expr {$sign * 2.5}] 1 3
@@ -602,7 +603,9 @@ set slice_end [expr {$latch_end + 0.5}]
 set half [expr {$line_w / 2.0}]
 foreach sign {1 -1} {
     rect metal2 0 [expr {$sign * $ml_y - $half}] $line_end [expr {$sign * $ml_y + $half}]
-    rect metal2 0 [expr {$sign * $shield_y - $half}] [expr {$latch_x - 0.5}] [expr {$sign * $shield_y + $half}]
+}
+foreach y [list $shield_y 0 -$shield_y] {
+    rect metal2 0 [expr {$y - $half}] [expr {$latch_x - 0.5}] [expr {$y + $half}]
 }
 rect metal2 0 [expr {$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {$wl_y + 0.15}]
 rect metal2 $array_end [expr {-$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {-$wl_y + 0.15}]
@@ -624,12 +627,14 @@ foreach sign {1 -1} {
 # shields, rail and strips joined at the left end and after the bit array
 foreach x [list -0.3 $array_end] {
     rect metal3 [expr {$x - 0.1}] -$strip_y [expr {$x + 0.1}] [expr {$rail_y + 0.16}]
-    foreach y [list $shield_y -$shield_y $rail_y] { square via2 $x $y 0.21 }
+    foreach y [list $shield_y 0 -$shield_y $rail_y] { square via2 $x $y 0.21 }
     stack $x -$strip_y 1 3
 }
 rect metal2 -0.6 [expr {$rail_y - 0.15}] 0 [expr {$rail_y + 0.15}]
+foreach y [list $shield_y 0 -$shield_y] {
+    rect metal2 -0.6 [expr {$y - $half}] 0 [expr {$y + $half}]
+}
 foreach sign {1 -1} {
-    rect metal2 -0.6 [expr {$sign * $shield_y - $half}] 0 [expr {$sign * $shield_y + $half}]
     rect metal1 -0.6 [expr {$sign * $strip_y - 0.15}] 0 [expr {$sign * $strip_y + 0.15}]
 }
 
