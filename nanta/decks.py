@@ -151,11 +151,43 @@ def slice_rig(words=1, supply="vdd", ground="vss", root="spice", copy=True):
     return out
 
 
+def macro_body():
+    """Port names and body lines of spice/nanta_array.spice's nanta_array."""
+    lines, ports, body, inside = [], None, [], False
+    for raw in (ROOT / "spice" / "nanta_array.spice").read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "nanta_array"]:
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and not line.startswith("*"):
+            body += wrap(words, "")
+    if ports is None or not body:
+        raise ValueError("spice/nanta_array.spice holds no nanta_array subcircuit")
+    return ports, body
+
+
 def array_rig():
-    ports = (["vdd", "vss"] + bus("wl") + bus("wd") + bus("wdb") + bus("sl") + bus("slb")
-             + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "ig", "rs", "cp"] + bus("flag"))
-    out = [".include spice/nanta_array.spice", ""]
-    out += wrap(ports + ["nanta_array"], "xmacro ")
+    """The body of nanta_array, read from its own file and written at the top
+    level, so its slices are instances of the deck. signoff renames the inner
+    probes of an extracted cell that the deck instantiates, but not of one
+    inside an included parent."""
+    ports, body = macro_body()
+    pins = (["vdd", "vss"] + bus("wl") + bus("wd") + bus("wdb") + bus("sl") + bus("slb")
+            + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "ig", "rs", "cp"] + bus("flag"))
+    if ports != pins:
+        raise ValueError("nanta_array's ports are not the bench's pins in order")
+    out = [".include spice/word_slice.spice",
+           ".include spice/line_drivers.spice",
+           ".include spice/clock_drivers.spice",
+           "",
+           "* nanta_array, flattened one level from spice/nanta_array.spice"]
+    out += body
     out += [f"Cflag{w} flag{w} vss {FLAG_LOAD_FF}f" for w in range(16)]
     return out
 
@@ -241,8 +273,8 @@ def array_schedule(case):
     return schedule
 
 
-ARRAY_NODES = ([f"v(flag{w})" for w in range(16)] + ["v(ig)", "v(xmacro.cpi)"]
-               + [f"v(xmacro.xword{w}.xlatch.{side})" for w in range(16) for side in ("outn", "outp")])
+ARRAY_NODES = ([f"v(flag{w})" for w in range(16)] + ["v(ig)", "v(cpi)"]
+               + [f"v(xword{w}.xlatch.{side})" for w in range(16) for side in ("outn", "outp")])
 
 
 def array_deck():
@@ -250,7 +282,7 @@ def array_deck():
     schedule = array_schedule(case)
     out = banner("array.sp", "whole 16 x 16 macro: writes and searches a pattern", "array")
     out += supply_lines() + array_rig() + [""] + sources(schedule) + [""]
-    out += latch_start([f"xmacro.xword{w}" for w in range(16)]) + [""]
+    out += latch_start([f"xword{w}" for w in range(16)]) + [""]
     out += control(ARRAY_NODES, schedule.time, "array.dat")
     return out
 
@@ -273,7 +305,7 @@ def power_deck():
     schedule = power_schedule(case)
     out = banner("power.sp", "supply current with every word mismatching", "power")
     out += supply_lines() + array_rig() + [""] + sources(schedule) + [""]
-    out += latch_start([f"xmacro.xword{w}" for w in range(16)]) + [""]
+    out += latch_start([f"xword{w}" for w in range(16)]) + [""]
     saves = ["i(vdd)", "v(ig)", "v(flag0)"]
     out += control(saves, schedule.time, "power.dat")
     return out

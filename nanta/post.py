@@ -95,12 +95,12 @@ def array_figures(directory, vdd, flag_table=False):
     rows = []
     for word_line, word in enumerate(case["words"]):
         expected = [int(flag(word, s.key, s.dhr)) for s in searches]
-        outputs = [f"v(xmacro.xword{word_line}.xlatch.{side})" for side in ("outn", "outp")]
+        outputs = [f"v(xword{word_line}.xlatch.{side})" for side in ("outn", "outp")]
         wrong, _ = measure.search_errors(table, searches, expected, vdd, f"v(flag{word_line})",
-                                         outputs, DECISION_NS, clock="v(xmacro.cpi)")
+                                         outputs, DECISION_NS)
         errors += wrong
         read = [measure.read_flag(table, s, vdd, f"v(flag{word_line})") for s in searches]
-        decided = [measure.decision(table, s, vdd, outputs, DECISION_NS, "v(xmacro.cpi)")[0] is not None
+        decided = [measure.decision(table, s, vdd, outputs, DECISION_NS)[0] is not None
                    for s in searches]
         rows.append((word_line, word, distance(word, searches[0].key), read, expected, decided))
     if flag_table:
