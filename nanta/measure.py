@@ -129,33 +129,42 @@ def flag_errors(table, searches, expected, vdd, node):
 RAIL = 0.1
 
 
-def decision(table, search, vdd, outputs, budget_ns, clock="v(cpi)"):
+def decision(table, search, vdd, outputs, budget_ns, clock="v(cpi)", rails=None):
     """The StrongARM's decision: (ns from the compare instant, 1 if the first
     output fell) once one output is within RAIL * VDD of ground while the
     other is within RAIL * VDD of VDD. (None, None) when that does not happen
-    within budget_ns, which is an undecided or late latch."""
-    low, high = RAIL * vdd, (1 - RAIL) * vdd
+    within budget_ns, which is an undecided or late latch. With rails, a
+    pair of supply and ground columns, both limits follow the latch's own
+    moving supply instead."""
     time = table["time"]
     at = compare_instant(table, search, vdd, clock)
     window = (time >= at) & (time <= at + budget_ns * NS)
+    if rails is None:
+        low, high = RAIL * vdd, (1 - RAIL) * vdd
+    else:
+        top, bottom = table[rails[0]][window], table[rails[1]][window]
+        if np.any(top - bottom < 0.5 * vdd):
+            raise MeasureError(f"the latch supply falls below half of {vdd:.3g} V")
+        low, high = bottom + RAIL * (top - bottom), top - RAIL * (top - bottom)
     first, second = table[outputs[0]][window], table[outputs[1]][window]
     done = ((first <= low) & (second >= high)) | ((second <= low) & (first >= high))
     hits = np.nonzero(done)[0]
     if hits.size == 0:
         return None, None
     k = hits[0]
-    return (time[window][k] - at) / NS, int(first[k] <= low)
+    return (time[window][k] - at) / NS, int(first[k] <= np.broadcast_to(low, first.shape)[k])
 
 
-def search_errors(table, searches, expected, vdd, flag_node, outputs, budget_ns, clock="v(cpi)"):
+def search_errors(table, searches, expected, vdd, flag_node, outputs, budget_ns, clock="v(cpi)", rails=None):
     """Wrong flags, counting a search as wrong when the StrongARM does not
     decide within budget_ns, decides the wrong way, or the latched flag
-    differs from the expected one. Also returns the decision times."""
+    differs from the expected one. Also returns the decision times. rails
+    is passed to decision."""
     if len(searches) != len(expected):
         raise MeasureError("searches and expected flags differ in number")
     errors, times = 0, []
     for search, want in zip(searches, expected):
-        when, sense = decision(table, search, vdd, outputs, budget_ns, clock)
+        when, sense = decision(table, search, vdd, outputs, budget_ns, clock, rails)
         latched = read_flag(table, search, vdd, flag_node)
         if when is None or sense != want or latched != want:
             errors += 1

@@ -322,6 +322,48 @@ def test_late_or_missing_decision_is_none():
 RAIL_SHARE = measure.RAIL
 
 
+def moved_rails(table, top, bottom):
+    """Latch outputs on a supply of top to bottom volts from 4 ns on."""
+    time_ns = table["time"] / NS
+    moved = dict(table)
+    for node in ("v(outn)", "v(outp)"):
+        share = np.clip(time_ns - 4.0, 0.0, 1.0)
+        moved[node] = table[node] / VDD * ((VDD + (top - VDD) * share) - bottom * share) + bottom * share
+    moved["v(vdd)"] = VDD + (top - VDD) * np.clip(time_ns - 4.0, 0.0, 1.0)
+    moved["v(vss)"] = bottom * np.clip(time_ns - 4.0, 0.0, 1.0)
+    return moved
+
+
+def test_decision_on_a_lowered_supply_follows_its_rails():
+    # VDD 150 mV down and ground 50 mV up: the loser sits at 1.05 V, which the
+    # fixed limits never count as decided
+    table = moved_rails(decision_table({"v(outn)": 5.4}), 1.05, 0.05)
+    assert decide(table) == (None, None)
+    when, sense = measure.decision(table, Search("X" * 16, 0, start=0.0), VDD, ["v(outn)", "v(outp)"],
+                                   0.6, rails=("v(vdd)", "v(vss)"))
+    assert sense == 1
+    assert when == pytest.approx(0.4 - 0.2 * RAIL_SHARE, abs=0.011)
+
+
+def test_decision_on_a_raised_supply_waits_for_its_rails():
+    # VDD up 200 mV: the loser sits at the old VDD, short of the new one
+    table = decision_table({"v(outp)": 5.3})
+    table["v(vdd)"] = np.full_like(table["time"], VDD + 0.2)
+    table["v(vss)"] = np.full_like(table["time"], -0.05)
+    rails = ("v(vdd)", "v(vss)")
+    assert measure.decision(table, Search("X" * 16, 0, start=0.0), VDD, ["v(outn)", "v(outp)"],
+                            0.6, rails=rails) == (None, None)
+
+
+def test_decision_refuses_a_collapsed_supply():
+    table = decision_table({"v(outn)": 5.4})
+    table["v(vdd)"] = np.full_like(table["time"], 0.4)
+    table["v(vss)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        measure.decision(table, Search("X" * 16, 0, start=0.0), VDD, ["v(outn)", "v(outp)"],
+                         0.6, rails=("v(vdd)", "v(vss)"))
+
+
 def errors_table():
     """Four cycles: decided high, decided low, undecided, decided high late."""
     time_ns = grid(40.0)
