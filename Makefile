@@ -12,7 +12,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
-.PHONY: all netlists decks array check test signoff trim plots clean
+.PHONY: all netlists decks array check test signoff trim supply supply-sweep plots clean
 
 # ------------------------------------------------------------------------------
 # Build and the whole macro at tt
@@ -57,6 +57,29 @@ signoff: netlists decks
 trim: netlists
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 | tee build/trim.txt
+
+# ------------------------------------------------------------------------------
+# Supply steps at ss, and the step-start sweep at every corner
+# ------------------------------------------------------------------------------
+# The sweep runs once, outside CI: ten runs of about ten CPU minutes each, two
+# at a time with make -j2. Its table sets SUPPLY_STARTS in nanta/trim.py.
+
+CORNERS      := tt ss ff sf fs
+SWEEP        := build/supply_sweep
+SWEEP_RUNS   := $(foreach corner,$(CORNERS),$(foreach direction,down up,$(SWEEP)/$(corner)-$(direction)/done))
+
+supply: netlists
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/nanta.toml supply --corner ss --out build/supply | tee build/supply.txt
+
+supply-sweep: $(SWEEP_RUNS)
+	$(PYTHON) -m nanta.trim table $(SWEEP) | tee $(SWEEP)/table.txt
+
+$(SWEEP)/%/done: | netlists
+	@mkdir -p $(SWEEP)
+	$(SIGNOFF) sim signoff/nanta.toml sweep_$(lastword $(subst -, ,$*)) \
+	  --corner $(firstword $(subst -, ,$*)) --out $(SWEEP)/$* > $(SWEEP)/$*.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Datasheet figures from the slice and trim benches at tt
