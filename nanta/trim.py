@@ -47,7 +47,12 @@ STEP_RELEASE = 7.5
 # with 0.25 ns either side, and one step whose edge spans CP (5.0 ns).
 SUPPLY_STARTS = {"down": [3.25, 3.5, 3.75, 4.5], "up": [3.25, 3.5, 3.75, 4.5]}
 SWEEP_STARTS = [2.0 + 0.25 * k for k in range(17)]
+
+# The sweep takes the D_HR with the highest and the lowest line levels, which
+# halves its cost; CI runs every D_HR at the starts that it picks.
+SWEEP_DHR = (0, 3)
 DIRECTIONS = {"down": 1, "up": -1}
+RAILS = ("v(vdd)", "v(vss)")
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 FAILED = re.compile(r"^\s*(stdout|stderr)?\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
@@ -412,7 +417,7 @@ class Bench:
         for word in range(self.words):
             nodes += [f"v(xword{word}.ml)", f"v(xword{word}.rl)"]
         if self.supply is not None:
-            nodes += ["v(flag0)", "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)", "v(vdd)", "v(vss)"]
+            nodes += ["v(flag0)", "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)", *RAILS]
         return nodes
 
     def deck(self):
@@ -574,9 +579,9 @@ def trim_bench():
 # Supply benches
 # ------------------------------------------------------------------------------
 
-def supply_run(name, starts):
-    """Trim at a quiet supply, then every D_HR at distance D_HR and D_HR + 1
-    under each step of starts ({direction: [ns into the cycle]})."""
+def supply_run(name, starts, dhrs=range(4)):
+    """Trim at a quiet supply, then each D_HR of dhrs at distance D_HR and
+    D_HR + 1 under each step of starts ({direction: [ns into the cycle]})."""
     folder, header, netlist, vdd = environment()
     word, keys = load_test_word()
     schedule = Schedule(word_lines=2)
@@ -589,7 +594,7 @@ def supply_run(name, starts):
     steps, expected = [], []
     for direction, times in starts.items():
         for start in times:
-            for dhr in range(4):
+            for dhr in dhrs:
                 for d in (dhr, dhr + 1):
                     search = schedule.search(keys[d], dhr, MID_CODE)
                     steps.append((search, DIRECTIONS[direction], start))
@@ -601,48 +606,89 @@ def supply_run(name, starts):
     bench.set_code(steps[0][0], result.code, math.inf)
     table = bench.finish()
 
+    np.savez_compressed(folder / f"{name}.npz", **table)
+
     searches = [search for search, _, _ in steps]
     outputs = ["v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
     diffs = measure.differences(table, searches, vdd, "v(xword0.ml)", "v(xword0.rl)")
     signed = measure.margins(diffs, expected)
-    wrong = [measure.search_errors(table, [search], [want], vdd, "v(flag0)", outputs, DECISION_NS)[0]
-             for search, want in zip(searches, expected)]
-    return bench, result, steps, signed, wrong
+    wrong = []
+    for search, want in zip(searches, expected):
+        if measure.search_errors(table, [search], [want], vdd, "v(flag0)", outputs, DECISION_NS, rails=RAILS)[0]:
+            wrong.append(failure(table, search, want, vdd, outputs))
+        else:
+            wrong.append("")
+    rails = rail_figures(table, vdd, levels[0].start, slots[-1][-1].start + 10.0, steps)
+    return bench, result, steps, signed, wrong, rails
+
+
+def failure(table, search, want, vdd, outputs):
+    """Why a search counts as a wrong flag: the latch decided late, never,
+    the wrong way, or latched a flag against its decision."""
+    latched = measure.read_flag(table, search, vdd, "v(flag0)")
+    window = search.compare_fall - search.compare - 0.1
+    when, sense = measure.decision(table, search, vdd, outputs, window, rails=RAILS)
+    if when is None:
+        return "no decision before CP falls"
+    if sense != want:
+        return f"decided the wrong way at {when:.2f} ns"
+    if latched != want:
+        return "latched the wrong flag"
+    return f"decided at {when:.2f} ns, after the {DECISION_NS} ns budget"
+
+
+def rail_figures(table, vdd, quiet_start, quiet_stop, steps):
+    """The macro's own supply span (VDD less VSS) in volts: its largest
+    departure from the source's VDD over the quiet searches, and its largest
+    excursion past the stepped level while each step is held."""
+    time = table["time"] / NS
+    span = table[RAILS[0]] - table[RAILS[1]]
+    quiet = (time >= quiet_start) & (time <= quiet_stop)
+    noise = measure.worst(np.abs(span[quiet] - vdd), max)
+    excursions = []
+    for search, direction, start in steps:
+        held = (time >= search.start + start + STEP_EDGE) & (time <= search.start + STEP_RELEASE)
+        target = vdd - direction * (VDD_STEP + GROUND_STEP)
+        excursions.append(max(0.0, float(np.max(direction * (target - span[held])))))
+    return noise, measure.worst(excursions, max)
 
 
 def describe(steps, signed, wrong):
     word, _ = load_test_word()
     names = {1: "down", -1: "up"}
-    for (search, direction, start), margin, errors in zip(steps, signed, wrong):
-        if errors:
+    for (search, direction, start), margin, why in zip(steps, signed, wrong):
+        if why:
             print(f"wrong flag: VDD {names[direction]} at {start:.2f} ns, D_HR {search.dhr}, "
-                  f"distance {distance(word, search.key)}, ML - RL {1000 * margin:+.1f} mV against the flag")
+                  f"distance {distance(word, search.key)}, margin {1000 * margin:+.1f} mV, {why}")
 
 
-def supply_bench():
-    bench, result, steps, signed, wrong = supply_run("supply", SUPPLY_STARTS)
+def show_supply(result, steps, signed, wrong, rails):
     describe(steps, signed, wrong)
-    show("flag_errors", sum(wrong))
+    show("flag_errors", sum(1 for why in wrong if why))
     show("margin_mv", 1000 * measure.worst(signed, min))
     show("code", result.code)
     show("margin_quiet_mv", 1000 * result.after[0])
     show("ml_code_shift_mv", 1000 * result.shift)
     show("step_searches", len(steps))
+    show("rail_quiet_mv", 1000 * rails[0])
+    show("rail_excursion_mv", 1000 * rails[1])
+
+
+def supply_bench():
+    bench, *figures = supply_run("supply", SUPPLY_STARTS)
+    show_supply(*figures)
     show_cost(bench)
 
 
 def sweep_bench(direction):
-    bench, result, steps, signed, wrong = supply_run(f"sweep_{direction}", {direction: SWEEP_STARTS})
-    describe(steps, signed, wrong)
+    bench, result, steps, signed, wrong, rails = supply_run(f"sweep_{direction}", {direction: SWEEP_STARTS},
+                                                             SWEEP_DHR)
     for start in SWEEP_STARTS:
         chosen = [k for k, step in enumerate(steps) if step[2] == start]
         label = f"{round(start * 100):03d}"
-        show(f"errors_{label}", sum(wrong[k] for k in chosen))
+        show(f"errors_{label}", sum(1 for k in chosen if wrong[k]))
         show(f"margin_{label}_mv", 1000 * min(signed[k] for k in chosen))
-    show("flag_errors", sum(wrong))
-    show("margin_mv", 1000 * measure.worst(signed, min))
-    show("code", result.code)
-    show("margin_quiet_mv", 1000 * result.after[0])
+    show_supply(result, steps, signed, wrong, rails)
     show_cost(bench)
 
 

@@ -5,6 +5,7 @@
 .include word_slice.spice
 .include line_drivers.spice
 .include clock_drivers.spice
+.include macro_decap.spice
 
 * VDD and VSS come first: ngspice renames a port that shares its name with a
 * parameter (here the corner's vdd) once a subcircuit has about 100 ports.
@@ -25,6 +26,8 @@ xlines SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 VDD VSS line_drivers
 
 xclocks IG RS CP IGB RSI CPI VDD VSS clock_drivers
+
+xdecap VDD VSS macro_decap
 
 * ------------------------------------------------------------------------------
 * Words
