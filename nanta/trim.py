@@ -298,7 +298,7 @@ class CodeSource:
     def change(self, time_ns, code):
         code_bits(code)
         if time_ns < self.changes[-1][0] + EDGE_NS or time_ns < self.horizon:
-            raise MeasureError(f"code change at {time_ns} ns comes after time already simulated")
+            raise MeasureError(f"code change at {time_ns} ns falls in time already simulated")
         self.changes.append((time_ns, code))
 
     def code_at(self, time_ns):
@@ -352,7 +352,7 @@ def load_test_word():
     return word, keys
 
 
-def code_sources(vdd):
+def code_sources():
     lines = []
     for bit in range(3):
         lines += [f"Vt{bit} t{bit}_src 0 dc 0 external", f"Rt{bit} t{bit}_src t{bit} 50"]
@@ -405,7 +405,7 @@ class Bench:
     vdd: float
     words: int
     schedule: Schedule
-    supply: list = None
+    stepped: bool = False
     steps: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -416,13 +416,13 @@ class Bench:
         nodes = ["v(cpi)"]
         for word in range(self.words):
             nodes += [f"v(xword{word}.ml)", f"v(xword{word}.rl)"]
-        if self.supply is not None:
+        if self.stepped:
             nodes += ["v(flag0)", "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)", *RAILS]
         return nodes
 
     def deck(self):
         lines = [f"* {self.name}", f".include {self.header}", f".include {self.netlist}"]
-        if self.supply is None:
+        if not self.stepped:
             lines += decks.supply_lines()
             lines += decks.slice_rig(self.words, root=None, copy=False)
             lines += decks.latch_start([f"xword{w}" for w in range(self.words)])
@@ -433,7 +433,7 @@ class Bench:
             lines += decks.latch_start(["xword0", "xcopy"])
             lines += [f".ic v(vdd)={self.vdd:.4f} v(xdecap.top)={self.vdd:.4f}"]
         lines += pin_sources(self.schedule)
-        lines += code_sources(self.vdd)
+        lines += code_sources()
         return lines + [".end"]
 
     def start(self):
@@ -600,7 +600,7 @@ def supply_run(name, starts, dhrs=range(4)):
                     steps.append((search, DIRECTIONS[direction], start))
                     expected.append(int(flag(word, keys[d], dhr)))
 
-    bench = Bench(name, folder, header, netlist, vdd, 1, schedule, supply=[], steps=steps)
+    bench = Bench(name, folder, header, netlist, vdd, 1, schedule, stepped=True, steps=steps)
     bench.start()
     result = trim(bench, levels, slots, steps[0][0].start + KEY_CHANGE)
     bench.set_code(steps[0][0], result.code, math.inf)
