@@ -518,6 +518,9 @@ def trim(bench, levels, slots, next_change):
         for w in words:
             rl_by_code[w][code] = {s.dhr: at_compare(bench, table, s, f"v(xword{w}.rl)") for s in slot}
             probed[w].append({s.dhr: at_compare(bench, table, s, f"v(xword{w}.ml)") for s in slot})
+            moves = {d: 1000 * (level - ml[w][d]) for d, level in probed[w][-1].items()}
+            print(f"ML against code 4, word {w}, slot {index + 1} at code {code}: "
+                  + ", ".join(f"distance {d} {move:+.2f} mV" for d, move in sorted(moves.items())))
         readings[code] = balance(ml[0], rl_by_code[0][code])
         check_falling(rl_by_code[0])
 
