@@ -152,8 +152,9 @@ def slice_rig(words=1, supply="vdd", ground="vss", root="spice", copy=True):
 
 
 def macro_body():
-    """Port names and body lines of spice/nanta_array.spice's nanta_array."""
-    lines, ports, body, inside = [], None, [], False
+    """Includes, port names and body lines of spice/nanta_array.spice's
+    nanta_array."""
+    lines, ports, body, inside, includes = [], None, [], False, []
     for raw in (ROOT / "spice" / "nanta_array.spice").read_text().splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
@@ -161,7 +162,9 @@ def macro_body():
             lines.append(raw)
     for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", "nanta_array"]:
+        if words[:1] == [".include"] and not inside:
+            includes.append(f".include spice/{words[1]}")
+        elif words[:2] == [".subckt", "nanta_array"]:
             ports, inside = [word.lower() for word in words[2:]], True
         elif inside and words[:1] == [".ends"]:
             inside = False
@@ -169,7 +172,7 @@ def macro_body():
             body += wrap(words, "")
     if ports is None or not body:
         raise ValueError("spice/nanta_array.spice holds no nanta_array subcircuit")
-    return ports, body
+    return includes, ports, body
 
 
 def array_rig():
@@ -177,16 +180,12 @@ def array_rig():
     level, so its slices are instances of the deck. signoff renames the inner
     probes of an extracted cell that the deck instantiates, but not of one
     inside an included parent."""
-    ports, body = macro_body()
+    includes, ports, body = macro_body()
     pins = (["vdd", "vss"] + bus("wl") + bus("wd") + bus("wdb") + bus("sl") + bus("slb")
             + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "ig", "rs", "cp"] + bus("flag"))
     if ports != pins:
         raise ValueError("nanta_array's ports are not the bench's pins in order")
-    out = [".include spice/word_slice.spice",
-           ".include spice/line_drivers.spice",
-           ".include spice/clock_drivers.spice",
-           "",
-           "* nanta_array, flattened one level from spice/nanta_array.spice"]
+    out = includes + ["", "* nanta_array, flattened one level from spice/nanta_array.spice"]
     out += body
     out += [f"Cflag{w} flag{w} vss {FLAG_LOAD_FF}f" for w in range(16)]
     return out
