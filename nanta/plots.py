@@ -52,26 +52,40 @@ def search_waveforms(slice_run, out, vdd=1.2, shown=(0, 1, 6, 7)):
     figure.savefig(Path(out) / "search_tt.png", dpi=80)
 
 
+RL_AT_CODE = re.compile(r"^rl_(\d)_code_(\d)_v$")
+
+
 def levels(trim_run, out):
+    """ML against distance, and each D_HR's RL about the midpoint of its two
+    ML levels at every code the trim procedure probed."""
     values = read_figures(Path(trim_run) / "command.log")
     try:
         ml = [values[f"ml_{d}_v"] for d in range(5)]
-        rl = [values[f"rl_code_{c}_v"] for c in range(8)]
-        code, dhr = int(values["code"]), int(values["trim_dhr"])
+        code = int(values["code"])
     except KeyError as missing:
         raise MeasureError(f"trim run lacks {missing}") from None
+    probed = {}
+    for name, value in values.items():
+        match = RL_AT_CODE.match(name)
+        if match:
+            probed.setdefault(int(match.group(1)), {})[int(match.group(2))] = value
+    if sorted(probed) != [0, 1, 2, 3]:
+        raise MeasureError("trim run lacks an RL level for every D_HR")
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.0))
     left.plot(range(5), ml, "o-", label="ML at compare")
     left.set_xlabel("distance")
     left.set_ylabel("V")
     left.set_title("Match line levels", fontsize=9)
     left.grid(alpha=0.3)
-    right.plot(range(8), rl, "s-", label="RL")
-    right.axhline(ml[dhr], color="C0", linestyle="--", label=f"ML({dhr})")
-    right.axhline(ml[dhr + 1], color="C0", linestyle=":", label=f"ML({dhr + 1})")
-    right.axvline(code, color="0.6", linewidth=0.8)
+    for dhr, by_code in sorted(probed.items()):
+        codes = sorted(by_code)
+        middle = (ml[dhr] + ml[dhr + 1]) / 2
+        right.plot(codes, [1000 * (by_code[c] - middle) for c in codes], "s-", label=f"D_HR {dhr}")
+    right.axhline(0.0, color="0.6", linewidth=0.8)
+    right.axvline(code, color="0.6", linewidth=0.8, linestyle="--")
     right.set_xlabel("trim code")
-    right.set_title(f"RL against trim code, D_HR {dhr}", fontsize=9)
+    right.set_ylabel("mV")
+    right.set_title("RL about the midpoint of its ML levels", fontsize=9)
     right.legend(fontsize=7)
     right.grid(alpha=0.3)
     figure.tight_layout()
