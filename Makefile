@@ -12,7 +12,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
-.PHONY: all netlists decks array check test signoff trim plots clean
+.PHONY: all netlists decks array check test signoff trim latch-sweep plots clean
 
 # ------------------------------------------------------------------------------
 # Build and the whole macro at tt
@@ -57,6 +57,17 @@ signoff: netlists decks
 trim: netlists
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 | tee build/trim.txt
+
+# ------------------------------------------------------------------------------
+# Latch offset sigma over the line levels at tt, recorded in build
+# ------------------------------------------------------------------------------
+# V(4), the RL levels of D_HR 3 to 0, and 15 mV below VDD
+SWEEP_CM     := 0.66,0.71,0.84,0.98,1.125,1.185
+
+latch-sweep: netlists
+	@mkdir -p build
+	@$(SIGNOFF) sim -j 2 signoff/nanta.toml latch_sweep --corner tt --samples 30 --at cm=$(SWEEP_CM) \
+	  > build/latch_sweep.txt; status=$$?; cat build/latch_sweep.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Datasheet figures from the slice and trim benches at tt

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# latch.py  offset and decision time of the latch bench
+# latch.py  offsets and decision time of the latch benches
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -11,15 +11,27 @@ from .measure import MeasureError
 
 NS = 1e-9
 
-CYCLES     = 40
+CYCLES     = 30
 CYCLE_NS   = 10.0
 COMPARE_NS = 5.0
 FLAG_NS    = 9.4
-RESOLVE_V  = 0.030
+RESOLVE_V  = 0.020
+RAIL       = 0.1
 
-INP, INN, CLK, FLAG = "v(inp)", "v(inn)", "v(clk)", "v(flag)"
-OUTN, OUTP = "v(xlatch.outn)", "v(xlatch.outp)"
-NODES = [INP, INN, CLK, FLAG, OUTN, OUTP]
+CLK = "v(clk)"
+
+# latch instance and the figure that its offset is printed as
+LATCHES = {"mid": "offset_mv", "low": "offset_low_mv", "high": "offset_high_mv"}
+SWEEP = {"sweep": "offset_mv"}
+
+
+def nodes(latch):
+    return {"inp": f"v(inp_{latch})", "inn": f"v(inn_{latch})", "flag": f"v(flag_{latch})",
+            "outn": f"v(x{latch}.outn)", "outp": f"v(x{latch}.outp)"}
+
+
+def columns(latches):
+    return [CLK] + [node for latch in latches for node in nodes(latch).values()]
 
 
 # ------------------------------------------------------------------------------
@@ -37,45 +49,43 @@ def compare_instants(table, vdd, cycles=CYCLES):
     return instants
 
 
-def inputs_at(table, instants):
-    """INP - INN at each compare instant, in volts."""
-    time = table["time"]
-    return [measure.value_at(time, table[INP], at) - measure.value_at(time, table[INN], at)
+def inputs_at(table, latch, instants):
+    """INP - INN of one latch at each compare instant, in volts."""
+    time, node = table["time"], nodes(latch)
+    return [measure.value_at(time, table[node["inp"]], at) - measure.value_at(time, table[node["inn"]], at)
             for at in instants]
 
 
-def decisions(table, vdd, cycles=CYCLES):
+def decisions(table, latch, vdd, cycles=CYCLES):
     """FLAG late in each cycle, before CLK falls, as 0 or 1."""
-    return [measure.logic(measure.value_at(table["time"], table[FLAG],
-                                           (cycle * CYCLE_NS + FLAG_NS) * NS), vdd)
+    flag = table[nodes(latch)["flag"]]
+    return [measure.logic(measure.value_at(table["time"], flag, (cycle * CYCLE_NS + FLAG_NS) * NS), vdd)
             for cycle in range(cycles)]
 
 
-def decision_time(table, vdd, at, cycle):
-    """Compare instant to the moment the latch outputs stand half a supply
-    apart, in ns.
-
-    Near the top of the input range the losing output dips with the winner,
-    to about mid-supply at ss, so a lone mid-supply crossing can be that
-    common-mode dip. When the loser stays at VDD the two instants agree."""
-    apart = np.abs(table[OUTN] - table[OUTP])
-    try:
-        end = measure.crossing(table["time"], apart, vdd / 2, True, after=at,
-                               before=(cycle * CYCLE_NS + FLAG_NS) * NS)
-    except MeasureError:
-        raise MeasureError(f"cycle {cycle}: the latch outputs never stand half a supply apart") from None
-    return (end - at) / NS
+def decision_time(table, latch, vdd, at, cycle):
+    """Compare instant to the first sample at which one StrongARM output is
+    within RAIL * VDD of ground and the other within RAIL * VDD of VDD, in
+    ns. This is the slice bench's definition of a decision."""
+    time, node = table["time"], nodes(latch)
+    window = (time >= at) & (time <= (cycle * CYCLE_NS + FLAG_NS) * NS)
+    outn, outp = table[node["outn"]][window], table[node["outp"]][window]
+    low, high = RAIL * vdd, (1 - RAIL) * vdd
+    done = np.nonzero(((outn <= low) & (outp >= high)) | ((outp <= low) & (outn >= high)))[0]
+    if done.size == 0:
+        raise MeasureError(f"{latch}, cycle {cycle}: the StrongARM outputs never reach opposite rails")
+    return (time[window][done[0]] - at) / NS
 
 
-def resolve_times(table, vdd, instants, inputs):
+def resolve_times(table, latch, vdd, instants, inputs):
     """Decision time of every cycle whose input is at least RESOLVE_V either
     way. Cycles nearer the offset approach metastability and say nothing about
     speed, so they are left out."""
-    times = [decision_time(table, vdd, at, cycle)
+    times = [decision_time(table, latch, vdd, at, cycle)
              for cycle, (at, value) in enumerate(zip(instants, inputs))
              if abs(value) >= RESOLVE_V]
     if not times:
-        raise MeasureError(f"no cycle has an input of {1000 * RESOLVE_V:.0f} mV or more")
+        raise MeasureError(f"{latch}: no cycle has an input of {1000 * RESOLVE_V:.0f} mV or more")
     return times
 
 
@@ -83,12 +93,21 @@ def resolve_times(table, vdd, instants, inputs):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(directory, vdd):
-    table = measure.read_table(Path(directory) / "latch.dat", NODES)
+def figures(directory, vdd, latches=LATCHES, name="latch.dat"):
+    table = measure.read_table(Path(directory) / name, columns(latches))
     instants = compare_instants(table, vdd)
-    inputs = inputs_at(table, instants)
-    offset = measure.offset_from_ramp(inputs, decisions(table, vdd))
-    times = resolve_times(table, vdd, instants, inputs)
-
-    print(f"offset_mv = {1000 * offset:.6g}")
+    times = []
+    for latch, figure in latches.items():
+        inputs = inputs_at(table, latch, instants)
+        try:
+            offset = measure.offset_from_ramp(inputs, decisions(table, latch, vdd))
+        except MeasureError as error:
+            raise MeasureError(f"{latch}: {error}") from None
+        times += resolve_times(table, latch, vdd, instants, inputs)
+        print(f"{figure} = {1000 * offset:.6g}")
     print(f"decision_ns = {measure.worst(times, max):.6g}")
+
+
+def sweep_figures(directory, vdd):
+    figures(directory, vdd, SWEEP, "latch_sweep.dat")
+

@@ -82,7 +82,7 @@ XMpull_rl  pull_rl IGB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
 XMreset_ml ML RSI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMreset_rl RL RSI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-xlatch ML RL CPI FLAG VDD VSS strongarm_latch m=1
+xlatch ML RL CPI IGB FLAG VDD VSS strongarm_latch m=1
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
