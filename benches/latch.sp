@@ -8,11 +8,15 @@ Vss vss 0 0
 * Compare clock and preamplifier enable
 * ------------------------------------------------------------------------------
 * Slice timing in every 10 ns cycle: ENB (the slice's IGB) low from 2.0 to
-* 5.6 ns, CLK high from 5.0 to 9.5 ns.
+* 5.6 ns, CLK high from 5.0 to 9.5 ns. The capacitors stand for the CPI and
+* IGB nets of the macro. Without them a bare 50 ohm source drove a few gates,
+* and a near-balanced sample stopped with "timestep too small" at clk.
 Vclk clk_src 0 PULSE(0 {vdd} 5n 100p 100p 4.4n 10n)
 Rclk clk_src clk 50
+Cclk clk vss 300f
 Venb enb_src 0 PULSE({vdd} 0 2n 100p 100p 3.5n 10n)
 Renb enb_src enb 50
+Cenb enb vss 200f
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -21,56 +25,59 @@ Renb enb_src enb 50
 * symmetrically about each latch's common mode. Each input comes through a
 * line-like source (28 squares of rppd, 7.3 kohm, and 100 fF), so the
 * preamplifier's kickback lands on the impedance of a real line. The common
-* modes are the one with the largest sigma in the latch sweep, V(4) at tt
-* (0.66 V), and the top of the line range, 15 mV below VDD so that neither
-* input passes the rail.
-.param span   = 0.060
-.param stop   = 300n
-.param cm_mid = 1.19
-.param cm_low = 0.66
+* modes are the one with the largest sigma in make latch-sweep (1.185 V, 15 mV
+* below VDD at tt, where the preamplifier gain is lowest), V(4) at tt
+* (0.66 V), and VDD, the level of an unloaded ML.
+.param span     = 0.060
+.param stop     = 300n
+.param cm_worst = 1.185
+.param cm_low   = 0.66
 
-Vinp_mid inp_mid_src 0 PWL(0 {cm_mid-span/4} {stop} {cm_mid+span/4})
-Vinn_mid inn_mid_src 0 PWL(0 {cm_mid+span/4} {stop} {cm_mid-span/4})
-Vinp_low inp_low_src 0 PWL(0 {cm_low-span/4} {stop} {cm_low+span/4})
-Vinn_low inn_low_src 0 PWL(0 {cm_low+span/4} {stop} {cm_low-span/4})
-Vinp_high inp_high_src 0 PWL(0 {vdd-0.015-span/4} {stop} {vdd-0.015+span/4})
-Vinn_high inn_high_src 0 PWL(0 {vdd-0.015+span/4} {stop} {vdd-0.015-span/4})
+Vinp_worst  inp_worst_src   0 PWL(0 {cm_worst-span/4} {stop} {cm_worst+span/4})
+Vinn_worst  inn_worst_src   0 PWL(0 {cm_worst+span/4} {stop} {cm_worst-span/4})
+Vinp_low    inp_low_src     0 PWL(0 {cm_low-span/4} {stop} {cm_low+span/4})
+Vinn_low    inn_low_src     0 PWL(0 {cm_low+span/4} {stop} {cm_low-span/4})
+Vinp_high   inp_high_src    0 PWL(0 {vdd-span/4} {stop} {vdd+span/4})
+Vinn_high   inn_high_src    0 PWL(0 {vdd+span/4} {stop} {vdd-span/4})
 
-XRinp_mid  inp_mid_src  inp_mid  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
-XRinn_mid  inn_mid_src  inn_mid  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
-XRinp_low  inp_low_src  inp_low  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
-XRinn_low  inn_low_src  inn_low  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
-XRinp_high inp_high_src inp_high vss rppd w=1.0e-6 l=28e-6 m=1 b=0
-XRinn_high inn_high_src inn_high vss rppd w=1.0e-6 l=28e-6 m=1 b=0
-Cinp_mid  inp_mid  vss 100f
-Cinn_mid  inn_mid  vss 100f
-Cinp_low  inp_low  vss 100f
-Cinn_low  inn_low  vss 100f
-Cinp_high inp_high vss 100f
-Cinn_high inn_high vss 100f
+XRinp_worst  inp_worst_src   inp_worst  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinn_worst  inn_worst_src   inn_worst  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinp_low    inp_low_src     inp_low    vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinn_low    inn_low_src     inn_low    vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinp_high   inp_high_src    inp_high   vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinn_high   inn_high_src    inn_high   vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+Cinp_worst  inp_worst  vss 100f
+Cinn_worst  inn_worst  vss 100f
+Cinp_low    inp_low    vss 100f
+Cinn_low    inn_low    vss 100f
+Cinp_high   inp_high   vss 100f
+Cinn_high   inn_high   vss 100f
 
 * ------------------------------------------------------------------------------
 * Latches, each with its own mismatch draw
 * ------------------------------------------------------------------------------
-xmid  inp_mid  inn_mid  clk enb flag_mid  vdd vss strongarm_latch m=1
-xlow  inp_low  inn_low  clk enb flag_low  vdd vss strongarm_latch m=1
-xhigh inp_high inn_high clk enb flag_high vdd vss strongarm_latch m=1
-Cflag_mid  flag_mid  vss 5f
-Cflag_low  flag_low  vss 5f
-Cflag_high flag_high vss 5f
+xworst inp_worst  inn_worst  clk enb flag_worst vdd vss strongarm_latch m=1
+xlow   inp_low    inn_low    clk enb flag_low   vdd vss strongarm_latch m=1
+xhigh  inp_high   inn_high   clk enb flag_high  vdd vss strongarm_latch m=1
+Cflag_worst flag_worst vss 5f
+Cflag_low   flag_low   vss 5f
+Cflag_high  flag_high  vss 5f
 
-.ic v(xmid.q)=0 v(xmid.qb)=1.0 v(xlow.q)=0 v(xlow.qb)=1.0 v(xhigh.q)=0 v(xhigh.qb)=1.0
+.ic v(xworst.q)=0 v(xworst.qb)=1.0 v(xlow.q)=0 v(xlow.qb)=1.0 v(xhigh.q)=0 v(xhigh.qb)=1.0
 
+* reltol is tighter than the project's 1e-3, at which near-balanced samples
+* stopped with "timestep too small"
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(clk) v(inp_mid) v(inn_mid) v(flag_mid) v(xmid.outn) v(xmid.outp)
+option reltol=1e-4
+save v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp)
 + v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp)
 + v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp)
 tran 100p 300n
 rusage traniter tranpoints trantime
-wrdata latch.dat v(clk) v(inp_mid) v(inn_mid) v(flag_mid) v(xmid.outn) v(xmid.outp)
+wrdata latch.dat v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp)
 + v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp)
 + v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp)
 .endc

@@ -7,11 +7,13 @@ Vss vss 0 0
 * ------------------------------------------------------------------------------
 * Compare clock and preamplifier enable
 * ------------------------------------------------------------------------------
-* Slice timing, as in latch.sp
+* Slice timing and clock loads, as in latch.sp
 Vclk clk_src 0 PULSE(0 {vdd} 5n 100p 100p 4.4n 10n)
 Rclk clk_src clk 50
+Cclk clk vss 300f
 Venb enb_src 0 PULSE({vdd} 0 2n 100p 100p 3.5n 10n)
 Renb enb_src enb 50
+Cenb enb vss 200f
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -33,10 +35,13 @@ Cflag_sweep flag_sweep vss 5f
 
 .ic v(xsweep.q)=0 v(xsweep.qb)=1.0
 
+* reltol is tighter than the project's 1e-3, at which near-balanced samples
+* stopped with "timestep too small"
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+option reltol=1e-4
 save v(clk) v(inp_sweep) v(inn_sweep) v(flag_sweep) v(xsweep.outn) v(xsweep.outp)
 tran 100p 300n
 rusage traniter tranpoints trantime

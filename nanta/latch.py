@@ -21,7 +21,7 @@ RAIL       = 0.1
 CLK = "v(clk)"
 
 # latch instance and the figure that its offset is printed as
-LATCHES = {"mid": "offset_mv", "low": "offset_low_mv", "high": "offset_high_mv"}
+LATCHES = {"worst": "offset_mv", "low": "offset_low_mv", "high": "offset_high_mv"}
 SWEEP = {"sweep": "offset_mv"}
 
 

@@ -75,7 +75,7 @@ def bench_table(offsets, delays=None, dip_cycles=(), cycles=latch.CYCLES):
     return table
 
 
-OFFSETS = {"mid": 6.3, "low": -8.5, "high": 0.4}
+OFFSETS = {"worst": 6.3, "low": -8.5, "high": 0.4}
 
 
 def write_dat(path, table, names=None, file="latch.dat"):
@@ -131,7 +131,7 @@ def test_inputs_sampled_at_the_compare_edge(tmp_path):
     table = bench_table(OFFSETS)
     instants = latch.compare_instants(table, VDD)
     assert instants[3] == pytest.approx(35.05e-9, abs=2e-12)
-    assert 1000 * np.array(latch.inputs_at(table, "mid", instants)) == pytest.approx(
+    assert 1000 * np.array(latch.inputs_at(table, "worst", instants)) == pytest.approx(
         [staircase_mv(cycle) for cycle in range(latch.CYCLES)], abs=1e-6)
 
 
@@ -144,7 +144,7 @@ def test_inputs_sampled_at_the_compare_edge(tmp_path):
 def test_decision_time_takes_the_slowest_cycle(tmp_path, capsys, slow, fast, slow_cycle):
     # cycle 15 sits next to the offset and is slower still, but is not counted
     delays = {slow: {slow_cycle: 0.5, 15: 2.0}, fast: {29 - slow_cycle: 0.3}}
-    write_dat(tmp_path, bench_table({"mid": 1.0, "low": 1.0, "high": 1.0}, delays))
+    write_dat(tmp_path, bench_table({"worst": 1.0, "low": 1.0, "high": 1.0}, delays))
     printed = figures(tmp_path, capsys)
     # the winner reaches 10 % of VDD 0.18 ns after it starts to fall
     assert printed["decision_ns"] == pytest.approx(0.68, abs=0.011)
@@ -152,7 +152,7 @@ def test_decision_time_takes_the_slowest_cycle(tmp_path, capsys, slow, fast, slo
 
 def test_losing_output_must_be_back_near_vdd(tmp_path, capsys):
     # the loser is back at 90 % of VDD 0.333 ns after the winner starts to fall
-    write_dat(tmp_path, bench_table(OFFSETS, {"mid": {2: 0.4}}, dip_cycles=(2,)))
+    write_dat(tmp_path, bench_table(OFFSETS, {"worst": {2: 0.4}}, dip_cycles=(2,)))
     printed = figures(tmp_path, capsys)
     assert printed["decision_ns"] == pytest.approx(0.733, abs=0.011)
 
@@ -201,7 +201,7 @@ def test_short_run_fails(tmp_path):
 
 def test_flag_between_levels_fails(tmp_path):
     table = bench_table(OFFSETS)
-    table[latch.nodes("mid")["flag"]][:] = VDD / 2
+    table[latch.nodes("worst")["flag"]][:] = VDD / 2
     write_dat(tmp_path, table)
     with pytest.raises(MeasureError, match="neither high nor low"):
         latch.figures(tmp_path, VDD)
