@@ -2,12 +2,16 @@
 # latch.py  offsets and decision time of the latch benches
 # ------------------------------------------------------------------------------
 
+import argparse
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from .measure import MeasureError
+from .post import supply_voltage
 
 NS = 1e-9
 
@@ -111,3 +115,26 @@ def figures(directory, vdd, latches=LATCHES, name="latch.dat"):
 def sweep_figures(directory, vdd):
     figures(directory, vdd, SWEEP, "latch_sweep.dat")
 
+
+
+# ------------------------------------------------------------------------------
+# Sweep bench post step
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    """Run as `python3 -m nanta.latch sweep` after the sweep deck, in its run
+    folder ($SIGNOFF_DIR) or with --dir."""
+    parser = argparse.ArgumentParser(prog="nanta.latch")
+    parser.add_argument("bench", choices=["sweep"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        sweep_figures(args.dir, supply_voltage())
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

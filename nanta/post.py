@@ -148,13 +148,8 @@ def latch_figures(directory, vdd):
     latch.figures(directory, vdd)
 
 
-def latch_sweep_figures(directory, vdd):
-    from . import latch
-    latch.sweep_figures(directory, vdd)
-
-
 BENCHES = {"slice": slice_figures, "settle": settle_figures, "array": array_figures, "latch": latch_figures,
-           "latch_sweep": latch_sweep_figures, "power": power_figures, "retention": retention_figures}
+           "power": power_figures, "retention": retention_figures}
 
 
 def main(argv=None):

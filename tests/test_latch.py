@@ -112,6 +112,19 @@ def test_sweep_offset(tmp_path, capsys):
     assert printed["offset_mv"] == pytest.approx(-12.0, abs=0.05)
 
 
+def test_sweep_post_step(tmp_path, capsys, monkeypatch):
+    write_dat(tmp_path, bench_table({"sweep": 3.1}), file="latch_sweep.dat")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert latch.main(["sweep", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "offset_mv = 4"
+
+
+def test_sweep_post_step_fails_without_waveforms(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert latch.main(["sweep", "--dir", str(tmp_path)]) == 1
+    assert "no waveform file" in capsys.readouterr().err
+
+
 def test_swapped_inputs_fail(tmp_path):
     table = bench_table(OFFSETS)
     nodes = latch.nodes("low")
