@@ -13,7 +13,7 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
-.PHONY: all netlists decks array layout layout-png check test signoff trim supply supply-sweep plots clean
+.PHONY: all netlists decks array layout layout-png check test signoff trim supply supply-sweep latch-sweep plots clean
 
 # ------------------------------------------------------------------------------
 # Build and the whole macro at tt
@@ -99,6 +99,17 @@ $(SWEEP)/%/done: | netlists
 	$(SIGNOFF) sim signoff/nanta.toml sweep_$(lastword $(subst -, ,$*)) \
 	  --corner $(firstword $(subst -, ,$*)) --out $(SWEEP)/$* > $(SWEEP)/$*.txt
 	@touch $@
+
+# ------------------------------------------------------------------------------
+# Latch offset sigma over the line levels at tt, recorded in build
+# ------------------------------------------------------------------------------
+# V(4), the RL levels of D_HR 3 to 0, and 15 mV below VDD
+SWEEP_CM     := 0.66,0.71,0.84,0.98,1.125,1.185
+
+latch-sweep: netlists
+	@mkdir -p build
+	@$(SIGNOFF) sim -j 2 signoff/nanta.toml latch_sweep --corner tt --samples 30 --at cm=$(SWEEP_CM) \
+	  > build/latch_sweep.txt; status=$$?; cat build/latch_sweep.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Datasheet figures from the slice and trim benches at tt

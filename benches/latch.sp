@@ -1,49 +1,84 @@
-* latch.sp  strongarm_latch offset and decision time
+* latch.sp  strongarm_latch offset at three input common modes
 * ------------------------------------------------------------------------------
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-xlatch inp inn clk flag vdd vss strongarm_latch
-Cflag flag vss 5f
-
 * ------------------------------------------------------------------------------
-* Compare clock
+* Compare clock and preamplifier enable
 * ------------------------------------------------------------------------------
-* rises at 5.0 ns and falls at 9.5 ns of every 10 ns cycle
+* Slice timing in every 10 ns cycle: ENB (the slice's IGB) low from 2.0 to
+* 5.6 ns, CLK high from 5.0 to 9.5 ns. The capacitors stand for the CPI and
+* IGB nets of the macro. Without them a bare 50 ohm source drove a few gates,
+* and a near-balanced sample stopped with "timestep too small" at clk.
 Vclk clk_src 0 PULSE(0 {vdd} 5n 100p 100p 4.4n 10n)
 Rclk clk_src clk 50
+Cclk clk vss 300f
+Venb enb_src 0 PULSE({vdd} 0 2n 100p 100p 3.5n 10n)
+Renb enb_src enb 50
+Cenb enb vss 200f
 
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* INN is held at VDD less 70 mV, where the D_HR 0 reference sits. The slice
-* bench at tt (schematic) put it at 1.14 V, between V(0) at 1.18 V and V(1) at
-* 1.07 V. That is the smallest step of the line, and the input pair has its
-* largest overdrive there, so the latch's own pairs weigh most in the offset.
-*
-* Each line is a pMOS pull-up against nMOS stacks. About 5 kohm with 100 fF is
-* taken as its stand-in, an estimate and not a figure from a run, so the
-* kickback lands on a line of about the right impedance.
-*
-* INP ramps from INN - 40 mV to INN + 40 mV over the 40 cycles, 2 mV a cycle,
-* so the line lags the ramp by about 0.1 mV and each compare sees a known input.
-Vinn inn_src 0 {vdd-0.07}
-Rinn inn_src inn 5k
-Cinn inn vss 100f
+* INP - INN ramps from -30 mV to +30 mV over the 30 cycles, 2 mV a cycle,
+* symmetrically about each latch's common mode. Each input comes through a
+* line-like source (28 squares of rppd, 7.3 kohm, and 100 fF), so the
+* preamplifier's kickback lands on the impedance of a real line. The common
+* modes are the one with the largest sigma in make latch-sweep (1.185 V, 15 mV
+* below VDD at tt, where the preamplifier gain is lowest), V(4) at tt
+* (0.66 V), and VDD, the level of an unloaded ML.
+.param span     = 0.060
+.param stop     = 300n
+.param cm_worst = 1.185
+.param cm_low   = 0.66
 
-Vinp inp_src 0 PWL(0 {vdd-0.11} 400n {vdd-0.03})
-Rinp inp_src inp 5k
-Cinp inp vss 100f
+Vinp_worst  inp_worst_src   0 PWL(0 {cm_worst-span/4} {stop} {cm_worst+span/4})
+Vinn_worst  inn_worst_src   0 PWL(0 {cm_worst+span/4} {stop} {cm_worst-span/4})
+Vinp_low    inp_low_src     0 PWL(0 {cm_low-span/4} {stop} {cm_low+span/4})
+Vinn_low    inn_low_src     0 PWL(0 {cm_low+span/4} {stop} {cm_low-span/4})
+Vinp_high   inp_high_src    0 PWL(0 {vdd-span/4} {stop} {vdd+span/4})
+Vinn_high   inn_high_src    0 PWL(0 {vdd+span/4} {stop} {vdd-span/4})
 
-.ic v(xlatch.q)=0 v(xlatch.qb)=1.0
+XRinp_worst  inp_worst_src   inp_worst  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinn_worst  inn_worst_src   inn_worst  vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinp_low    inp_low_src     inp_low    vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinn_low    inn_low_src     inn_low    vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinp_high   inp_high_src    inp_high   vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+XRinn_high   inn_high_src    inn_high   vss rppd w=1.0e-6 l=28e-6 m=1 b=0
+Cinp_worst  inp_worst  vss 100f
+Cinn_worst  inn_worst  vss 100f
+Cinp_low    inp_low    vss 100f
+Cinn_low    inn_low    vss 100f
+Cinp_high   inp_high   vss 100f
+Cinn_high   inn_high   vss 100f
 
+* ------------------------------------------------------------------------------
+* Latches, each with its own mismatch draw
+* ------------------------------------------------------------------------------
+xworst inp_worst  inn_worst  clk enb flag_worst vdd vss strongarm_latch m=1
+xlow   inp_low    inn_low    clk enb flag_low   vdd vss strongarm_latch m=1
+xhigh  inp_high   inn_high   clk enb flag_high  vdd vss strongarm_latch m=1
+Cflag_worst flag_worst vss 5f
+Cflag_low   flag_low   vss 5f
+Cflag_high  flag_high  vss 5f
+
+.ic v(xworst.q)=0 v(xworst.qb)=1.0 v(xlow.q)=0 v(xlow.qb)=1.0 v(xhigh.q)=0 v(xhigh.qb)=1.0
+
+* reltol is tighter than the project's 1e-3, at which near-balanced samples
+* stopped with "timestep too small"
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(inp) v(inn) v(clk) v(flag) v(xlatch.outn) v(xlatch.outp)
-tran 100p 400n
-wrdata latch.dat v(inp) v(inn) v(clk) v(flag) v(xlatch.outn) v(xlatch.outp)
+option reltol=1e-4
+save v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp)
++ v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp)
++ v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp)
+tran 100p 300n
+rusage traniter tranpoints trantime
+wrdata latch.dat v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp)
++ v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp)
++ v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp)
 .endc
 .end
