@@ -191,13 +191,34 @@ def array_rig():
     return out
 
 
-def latch_start(paths):
+def is_flat(netlist):
+    """True when the word_slice in this netlist file is an extraction: flat,
+    with its inner nets named x1_x2_n, so that a deck probing it must write
+    xword0.x1_n for the schematic's xword0.x1.n."""
+    text = Path(netlist).read_text().lower()
+    start = text.find(".subckt word_slice ")
+    if start < 0:
+        raise ValueError(f"{netlist} holds no word_slice")
+    body = text[start:text.find(".ends", start)]
+    return " strongarm_latch" not in body
+
+
+def inner(path, flat):
+    """A probe path below a word_slice instance, as the netlist names it."""
+    if not flat:
+        return path
+    top, _, rest = path.partition(".")
+    return f"{top}.{rest.replace('.', '_')}" if rest else path
+
+
+def latch_start(paths, flat=False):
     """Latch state at t = 0, so no run starts metastable. The high side is
     given as 1.0 V, below every corner's VDD, because ngspice leaves a brace
     expression in .ic unevaluated."""
     lines = []
     for path in paths:
-        lines.append(f".ic v({path}.xlatch.q)=0 v({path}.xlatch.qb)=1.0")
+        q, qb = inner(f"{path}.xlatch.q", flat), inner(f"{path}.xlatch.qb", flat)
+        lines.append(f".ic v({q})=0 v({qb})=1.0")
     return lines
 
 

@@ -412,6 +412,14 @@ class Bench:
     def __post_init__(self):
         self.code = CodeSource(self.vdd)
         self.spice = None
+        try:
+            self.flat = decks.is_flat(self.netlist)
+        except ValueError as error:
+            raise MeasureError(str(error)) from None
+
+    def probe(self, name):
+        """v(xword0.x.n) as the netlist names it: x_n inside an extraction."""
+        return f"v({decks.inner(name[2:-1], self.flat)})"
 
     def nodes(self):
         nodes = ["v(cpi)"]
@@ -426,12 +434,12 @@ class Bench:
         if not self.stepped:
             lines += decks.supply_lines()
             lines += decks.slice_rig(self.words, root=None, copy=False)
-            lines += decks.latch_start([f"xword{w}" for w in range(self.words)])
+            lines += decks.latch_start([f"xword{w}" for w in range(self.words)], self.flat)
         else:
             lines += step_sources(self.steps, self.vdd)
             lines += decks.slice_rig(1, root=None, copy=True)
             lines += [f".include {decks.ROOT}/spice/macro_decap.spice", "xdecap vdd vss macro_decap"]
-            lines += decks.latch_start(["xword0", "xcopy"])
+            lines += decks.latch_start(["xword0", "xcopy"], self.flat)
             lines += [f".ic v(vdd)={self.vdd:.4f} v(xdecap.top)={self.vdd:.4f}"]
         lines += pin_sources(self.schedule)
         lines += code_sources()
@@ -444,7 +452,7 @@ class Bench:
         for bit in range(3):
             self.spice.sources[f"vt{bit}"] = lambda time, bit=bit: self.code.level(bit, time)
         self.spice.load(self.deck())
-        self.spice.command("save " + " ".join(self.nodes()))
+        self.spice.command("save " + " ".join(self.probe(node) for node in self.nodes()))
 
     def set_code(self, search, code, horizon):
         """Code from this search's key change on, decided up to horizon (ns)."""
@@ -456,8 +464,11 @@ class Bench:
         self.code.horizon = horizon
 
     def run_to(self, time_ns):
+        """The run continued to time_ns, as a table under the schematic's
+        probe names."""
         self.spice.advance(time_ns, self.schedule.time)
-        return self.spice.table(self.nodes())
+        raw = self.spice.table([self.probe(node) for node in self.nodes()])
+        return {"time": raw["time"], **{node: raw[self.probe(node)] for node in self.nodes()}}
 
     def finish(self):
         self.code.horizon = math.inf

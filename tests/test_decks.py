@@ -98,3 +98,42 @@ def test_array_writes_every_word_line_before_searching():
         assert [level for _, level in steps] == [0, 1, 0]
         assert steps[1][0] == pytest.approx(1.0 + 4.0 * line + 0.5)
         assert steps[2][0] < first_search
+
+
+# ------------------------------------------------------------------------------
+# Extracted slices
+# ------------------------------------------------------------------------------
+
+SCHEMATIC_SLICE = """.subckt word_slice WL FLAG VDD VSS
+xbit0 WL WD0 WDB0 SLI0 SLBI0 ML VSS tcam_bit m=1
+xlatch ML RL CPI IGB FLAG VDD VSS strongarm_latch m=1
+.ends
+"""
+
+EXTRACTED_SLICE = """* word_slice, extracted by Magic
+.subckt word_slice WL FLAG VDD VSS
+X0 VDD CPI xlatch_outn VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends
+"""
+
+
+def test_an_extracted_slice_is_flat_and_a_schematic_is_not(tmp_path):
+    schematic, extracted = tmp_path / "schematic.spice", tmp_path / "extracted.spice"
+    schematic.write_text(SCHEMATIC_SLICE)
+    extracted.write_text(EXTRACTED_SLICE)
+    assert decks.is_flat(extracted) is True
+    assert decks.is_flat(schematic) is False
+
+
+def test_is_flat_needs_a_word_slice(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt gain_cell WL WBL X VSS\n.ends\n")
+    with pytest.raises(ValueError):
+        decks.is_flat(other)
+
+
+def test_inner_names_follow_the_netlist():
+    assert decks.inner("xword0.xlatch.q", flat=False) == "xword0.xlatch.q"
+    assert decks.inner("xword0.xlatch.q", flat=True) == "xword0.xlatch_q"
+    assert decks.inner("xword1.ml", flat=True) == "xword1.ml"
+    assert decks.latch_start(["xcopy"], flat=True) == [".ic v(xcopy.xlatch_q)=0 v(xcopy.xlatch_qb)=1.0"]
