@@ -60,24 +60,24 @@ C {sg13g2_pr/rppd.sym} 20 320 0 0 {name=Rload_p w=1e-6 l=96e-6 model=rppd body=V
 C {lab_pin.sym} 20 290 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 350 0 1 {name=l24 lab=amp_p}
 T {load, 96 squares of rppd (25 kohm): the 0.2 to 0.3 V drop keeps the pair saturated up to 1.24 V at ff} -20 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mtail l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 340 0 0 {name=Mtail l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 310 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 400 340 0 0 {name=l26 lab=CLK}
 C {lab_pin.sym} 440 370 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 440 340 0 1 {name=l28 lab=VSS}
-T {StrongARM tail, 2/0.13: decision in 0.4 ns at ss; a stronger tail buys speed, not offset} 400 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 340 0 0 {name=Min_p l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {StrongARM tail, 4/0.13: full swing in 0.44 ns at ss with the rails 0.93 V apart (a supply step), where 2/0.13 took 0.58} 400 385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 340 0 0 {name=Min_p l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 310 0 1 {name=l29 lab=di_p}
 C {lab_pin.sym} 820 340 0 0 {name=l30 lab=amp_p}
 C {lab_pin.sym} 860 370 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 860 340 0 1 {name=l32 lab=VSS}
-T {StrongARM input, 0.5 um2: larger devices kick the preamplifier outputs harder and gain no offset} 820 385 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Min_n l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {StrongARM input, 4/0.15 (0.6 um2): short and wide for drive at 0.93 V; larger areas kick the preamplifier outputs harder and gain no offset} 820 385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=Min_n l=0.15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=l33 lab=di_n}
 C {lab_pin.sym} -20 510 0 0 {name=l34 lab=amp_n}
 C {lab_pin.sym} 20 540 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 20 510 0 1 {name=l36 lab=VSS}
-T {StrongARM input, 0.5 um2: larger devices kick the preamplifier outputs harder and gain no offset} -20 555 0 0 0.15 0.15 {}
+T {StrongARM input, 4/0.15 (0.6 um2): short and wide for drive at 0.93 V; larger areas kick the preamplifier outputs harder and gain no offset} -20 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 510 0 0 {name=Mlatch_np l=0.25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 480 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} 400 510 0 0 {name=l38 lab=outp}
