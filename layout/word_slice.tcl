@@ -95,23 +95,27 @@ set gate_down [concat $plain {topc 0 botc 1}]
 # and on their outer sides, so both lines have the same neighbours and do
 # not couple to each other. Everything that loads a line is drawn above the
 # axis for ML and mirrored below it for RL.
+#
+# Each line runs halfway between its shields, 1.04 um from either. At 0.39 um
+# the shields took 44.5 fF of the 49 fF on each line; the wider channel costs
+# 2.4 um of slice height.
 
 set bits      16
 set pitch     6.6
-set ml_y      0.60
-set shield_y  1.30
+set ml_y      1.25
+set shield_y  2.50
 set line_w    0.21
-set row_y     1.70
-set write_y   3.30
-set wl_y      3.67
-set island_y  4.75
-set mim_y     2.48
-set plate_lo  0.70
-set plate_hi  4.08
-set tap_y     -2.65
-set rail_y    5.30
-set strip_y   5.85
-set top_y     6.10
+set row_y     2.90
+set write_y   4.50
+set wl_y      4.87
+set island_y  5.95
+set mim_y     3.68
+set plate_lo  [expr {$mim_y - 1.6}]
+set plate_hi  [expr {$mim_y + 1.6}]
+set tap_y     -3.85
+set rail_y    6.50
+set strip_y   7.05
+set top_y     7.30
 
 cellname create word_slice
 load word_slice
@@ -123,7 +127,8 @@ catch {cellname delete "(UNNAMED)"}
 # Value storage and search device, then the complement's mirrored, so both
 # search drains meet at the column centre and share one drop to the line.
 # With complement 0 the right-hand search device is left out and the storage
-# device's drain is turned outwards, as the trim stack uses it.
+# device's drain is turned outwards, as the trim stack uses it. swap exchanges
+# the search gates' columns (SLBI and SLI).
 
 proc search_stacks {prefix x0 sign {complement 1}} {
     global row_y shield_y ml_y gate_up
@@ -134,7 +139,7 @@ proc search_stacks {prefix x0 sign {complement 1}} {
     device ${prefix}_store_v  sg13_lv_nmos $store  [expr {$x0 + 0.885}] $y [flips $sign sideways]
     wire metal1 [expr {$x0 + 0.885}] $y [expr {$x0 + 1.48}] $y
     set sources [list [expr {$x0 + 0.315}]]
-    stack [expr {$x0 + 2.2}] [expr {$sign * 2.005}] 1 3
+    stack [expr {$x0 + 2.2}] [expr {$sign * ($row_y + 0.305)}] 1 3
 
     if {$complement} {
         device ${prefix}_search_c sg13_lv_nmos $search [expr {$x0 + 3.68}] $y [flips $sign {}]
@@ -142,7 +147,7 @@ proc search_stacks {prefix x0 sign {complement 1}} {
         wire metal1 [expr {$x0 + 5.12}] $y [expr {$x0 + 5.715}] $y
         wire metal1 [expr {$x0 + 2.92}] $y [expr {$x0 + 3.68}] $y
         lappend sources [expr {$x0 + 6.285}]
-        stack [expr {$x0 + 4.4}] [expr {$sign * 2.005}] 1 3
+        stack [expr {$x0 + 4.4}] [expr {$sign * ($row_y + 0.305)}] 1 3
     } else {
         device ${prefix}_store_c  sg13_lv_nmos $store  [expr {$x0 + 6.285}] $y [flips $sign sideways]
         wire metal1 [expr {$x0 + 2.92}] $y [expr {$x0 + 3.3}] $y
@@ -170,7 +175,7 @@ proc search_stacks {prefix x0 sign {complement 1}} {
 # one Metal5 plate on VSS. side 1 is the value cell, -1 the complement.
 
 proc gain_cell {name x0 sign side} {
-    global write_y wl_y island_y mim_y gate_up
+    global row_y write_y wl_y island_y mim_y gate_up
     set mid [expr {$x0 + 3.3}]
     set at  [list apply {{mid side d} { expr {$mid - $side * $d} }} $mid $side]
     set sy  [list apply {{sign y} { expr {$sign * $y} }} $sign]
@@ -182,20 +187,22 @@ proc gain_cell {name x0 sign side} {
     stack [{*}$at 2.14] [{*}$sy $wl_y] 1 2
 
     # write drain to a Metal3 landing
-    rect metal1 [{*}$at 2.48] [{*}$sy 2.85] [{*}$at 2.78] [{*}$sy $write_y]
-    stack [{*}$at 2.63] [{*}$sy 3.0] 1 3
+    rect metal1 [{*}$at 2.48] [{*}$sy [expr {$write_y - 0.45}]] [{*}$at 2.78] [{*}$sy $write_y]
+    stack [{*}$at 2.63] [{*}$sy [expr {$write_y - 0.3}]] 1 3
 
     # storage node: write source, storage gate and MIM top plate
     set sn [{*}$at 1.6]
-    rect metal1 [{*}$at 2.78] [{*}$sy 2.0] [{*}$at 2.62] [{*}$sy 2.58]
-    rect metal1 [{*}$at 2.78] [{*}$sy 2.42] [expr {$sn + $side * 0.08}] [{*}$sy 2.58]
-    rect metal1 [expr {$sn - 0.08}] [{*}$sy 2.42] [expr {$sn + 0.08}] [{*}$sy [expr {$island_y + 0.15}]]
+    set low  [expr {$row_y + 0.72}]
+    set high [expr {$row_y + 0.88}]
+    rect metal1 [{*}$at 2.78] [{*}$sy [expr {$row_y + 0.3}]] [{*}$at 2.62] [{*}$sy $high]
+    rect metal1 [{*}$at 2.78] [{*}$sy $low] [expr {$sn + $side * 0.08}] [{*}$sy $high]
+    rect metal1 [expr {$sn - 0.08}] [{*}$sy $low] [expr {$sn + 0.08}] [{*}$sy [expr {$island_y + 0.15}]]
     stack $sn [{*}$sy $island_y] 1 5
     square via5 $sn [{*}$sy $island_y] 0.62
 
     set mim [{*}$at 1.65]
-    set low [expr {$sign > 0 ? $mim_y - 1.6 : -$mim_y - 1.6}]
-    box values [fmt [expr {$mim - 1.6}]] [fmt $low] [fmt [expr {$mim - 1.6}]] [fmt $low]
+    set bottom [expr {$sign > 0 ? $mim_y - 1.6 : -$mim_y - 1.6}]
+    box values [fmt [expr {$mim - 1.6}]] [fmt $bottom] [fmt [expr {$mim - 1.6}]] [fmt $bottom]
     magic::gencell sg13g2::cap_cmim ${name}_mim w 2.0 l 2.0
     rect metal6 [expr {$mim - 0.82}] [{*}$sy [expr {$mim_y - 0.82}]] [expr {$mim + 0.82}] [{*}$sy [expr {$island_y + 0.63}]]
 }
@@ -214,7 +221,7 @@ for {set k 0} {$k < $bits} {incr k} {
 
     # mirror storage gates to the tap rail, which is tied to the bottom strip
     foreach x [list [expr {$x0 + 0.6}] [expr {$x0 + 6.0}]] {
-        wire metal1 $x -2.07 $x $tap_y
+        wire metal1 $x [expr {-$row_y - 0.37}] $x $tap_y
     }
     wire metal1 $x0 $tap_y $x0 -$strip_y 0.30
 
@@ -250,7 +257,7 @@ foreach column {1 2} {
         gain_cell ref${column}_${line}_value $x0 $sign 1
         gain_cell ref${column}_${line}_complement $x0 $sign -1
         foreach x [list [expr {$x0 + 0.67}] [expr {$x0 + 5.93}]] {
-            wire metal3 $x [expr {$sign * 3.0}] $x [expr {$sign * $rail_y}] 0.2
+            wire metal3 $x [expr {$sign * ($write_y - 0.3)}] $x [expr {$sign * $rail_y}] 0.2
             stack $x [expr {$sign * $rail_y}] 2 3
         }
         plate_tie [expr {$x0 + 3.3}] [expr {$sign * $shield_y}]
@@ -266,63 +273,74 @@ pin RFI2 metal3 [expr {$array_end + 4.3}] -$top_y [expr {$array_end + 4.5}] $top
 pin RFI3 metal3 [expr {$array_end + $pitch + 2.1}] -$top_y [expr {$array_end + $pitch + 2.3}] $top_y
 
 # ------------------------------------------------------------------------------
-# Trim legs
+# Trim stack
 # ------------------------------------------------------------------------------
-# Row A holds the 1/16 leg, row B the core and the 4/16 and 2/16 legs, all in
-# parallel between the line and the replica's storage drain. On ML every gate
-# goes to the shield; on RL the core gate goes to VDD and the legs to TRI.
+# The core lies in row A, next to the line, and the three legs in row B
+# beyond it, all from the line to the replica's storage drain. The legs are
+# thick-oxide devices; Magic's thick-oxide marker closes gaps under 0.86 um,
+# so no thin device may sit beside them in their row. On ML every gate goes
+# to the shield; on RL the core gate goes to VDD and the legs to TRI.
 
 set legs_x $ref_end
 foreach sign {1 -1} line {ml rl} {
     set x0 $legs_x
-    set row_a [expr {$sign * 1.7}]
-    set row_b [expr {$sign * 2.7}]
-    device trim_${line}_leg1 sg13_lv_nmos [concat $gate_up {w 0.15 l 21.5 polycov 20}] \
-        [expr {$x0 + 0.6}] $row_a [flips $sign sideways] S
+    set row_a [expr {$sign * $row_y}]
+    set row_b [expr {$sign * ($row_y + 1.2)}]
     device trim_${line}_core sg13_lv_nmos [concat $gate_up {w 0.15 l 4.5 polycov 20}] \
+        [expr {$x0 + 0.6}] $row_a [flips $sign sideways] S
+    device trim_${line}_leg4 sg13_hv_nmos [concat $gate_up {w 0.15 l 1.0}] \
         [expr {$x0 + 0.6}] $row_b [flips $sign sideways] S
-    device trim_${line}_leg4 sg13_lv_nmos [concat $gate_up {w 0.15 l 5.0 polycov 20}] \
-        [expr {$x0 + 6.14}] $row_b [flips $sign {}] D
-    device trim_${line}_leg2 sg13_lv_nmos [concat $gate_up {w 0.15 l 10.6 polycov 20}] \
-        [expr {$x0 + 12.18}] $row_b [flips $sign sideways] S
+    device trim_${line}_leg2 sg13_hv_nmos [concat $gate_up {w 0.15 l 2.0}] \
+        [expr {$x0 + 2.84}] $row_b [flips $sign {}] D
+    device trim_${line}_leg1 sg13_hv_nmos [concat $gate_up {w 0.15 l 4.0 polycov 20}] \
+        [expr {$x0 + 6.08}] $row_b [flips $sign sideways] S
 
-    # storage drain to every leg
+    # storage drain to the core and every leg, on Metal2 below row B
+    set far [lindex [term trim_${line}_leg2 S] 0]
+    set strap [expr {$row_b - $sign * 0.3}]
     wire metal1 [expr {$x0 - 0.315}] $row_a [expr {$x0 + 0.6}] $row_a
     wire metal1 [expr {$x0 + 0.6}] $row_a [expr {$x0 + 0.6}] $row_b
-    wire metal1 [expr {$x0 + 11.58}] $row_b [expr {$x0 + 12.18}] $row_b
-    stack [expr {$x0 + 0.6}] $row_b 1 2
-    stack [expr {$x0 + 11.88}] $row_b 1 2
-    wire metal2 [expr {$x0 + 0.6}] $row_b [expr {$x0 + 11.88}] $row_b 0.3
+    wire metal1 $far $row_b [expr {$x0 + 6.08}] $row_b
+    wire metal1 $far $row_b $far $strap
+    foreach x [list [expr {$x0 + 0.6}] $far] {
+        rect metal1 [expr {$x - 0.15}] $strap [expr {$x + 0.15}] $row_b
+        stack $x $strap 1 2
+    }
+    wire metal2 [expr {$x0 + 0.6}] $strap $far $strap 0.3
 
     # drains to the line
     set target [expr {$sign * $ml_y}]
-    wire metal1 [expr {$x0 + 5.54}] $row_b [expr {$x0 + 6.14}] $row_b
-    wire metal1 [expr {$x0 + 22.54}] $row_a [expr {$x0 + 23.22}] $row_a
-    foreach x [list [expr {$x0 + 5.84}] [expr {$x0 + 23.22}]] {
-        wire metal1 $x $row_b $x $target
+    set joint [lindex [term trim_${line}_leg4 D] 0]
+    wire metal1 [lindex [term trim_${line}_leg4 D] 0] $row_b [expr {$x0 + 2.84}] $row_b
+    foreach {x y} [list $joint $row_b [lindex [term trim_${line}_core D] 0] $row_a \
+                        [lindex [term trim_${line}_leg1 D] 0] $row_b] {
+        wire metal1 $x $y $x $target
         line_tie $x $target
     }
 
-    set gates [list [expr {$x0 + 11.57}] 2.005 [expr {$x0 + 3.07}] 3.005 \
-                    [expr {$x0 + 8.86}] 3.005 [expr {$x0 + 17.7}] 3.005]
-    foreach {x y} $gates {
-        set y [expr {$sign * $y}]
+    # gates
+    foreach device {core leg4 leg2 leg1} {
+        lassign [term trim_${line}_$device G] x y
+        set trim_gate($device) $x
         if {$sign > 0} {
             wire metal1 $x $y $x $shield_y
             line_tie $x $shield_y
-        } elseif {$y == -2.005} {
+        } elseif {$device eq "core"} {
             stack $x $y 1 3
         } else {
-            wire metal1 $x $y $x -3.45
-            stack $x -3.45 1 3
+            set out [expr {$y - 0.45}]
+            wire metal1 $x $y $x $out
+            stack $x $out 1 3
         }
     }
 }
-pin TRI0 metal3 [expr {$legs_x + 11.47}] -$top_y [expr {$legs_x + 11.67}] $top_y
-pin TRI1 metal3 [expr {$legs_x + 17.6}] -$top_y [expr {$legs_x + 17.8}] $top_y
-pin TRI2 metal3 [expr {$legs_x + 8.76}] -$top_y [expr {$legs_x + 8.96}] $top_y
-wire metal3 [expr {$legs_x + 3.07}] -3.45 [expr {$legs_x + 3.07}] -$rail_y 0.2
-stack [expr {$legs_x + 3.07}] -$rail_y 2 3
+foreach {name device} {TRI0 leg1 TRI1 leg2 TRI2 leg4} {
+    pin $name metal3 [expr {$trim_gate($device) - 0.1}] -$top_y [expr {$trim_gate($device) + 0.1}] $top_y
+}
+lassign [term trim_rl_core G] x y
+wire metal3 $x $y $x -$rail_y 0.2
+stack $x -$rail_y 2 3
+set trim_end [expr {[lindex [term trim_ml_leg1 D] 0] + 0.6}]
 
 # ------------------------------------------------------------------------------
 # Resets and pull-ups
@@ -331,7 +349,7 @@ stack [expr {$legs_x + 3.07}] -$rail_y 2 3
 # kit's GDS writer leaves EXTBlock off rppd, so its outline is kept and given
 # to the EXTBLOCK mask hints at the end.
 
-set pull_x [expr {$legs_x + 24.0}]
+set pull_x [expr {$trim_end + 0.6}]
 set resistors {}
 foreach sign {1 -1} line {ml rl} {
     set x0 $pull_x
@@ -341,11 +359,11 @@ foreach sign {1 -1} line {ml rl} {
     line_tie [expr {$x0 + 0.4}] [expr {$sign * $ml_y}]
     rect metal1 [expr {$x0 + 0.76}] [expr {$sign * $shield_y}] [expr {$x0 + 1.06}] [expr {$y + $sign * 0.18}]
     line_tie [expr {$x0 + 0.91}] [expr {$sign * $shield_y}]
-    rect metal1 [expr {$x0 + 0.525}] [expr {$sign * 2.17}] [expr {$x0 + 0.785}] [expr {$sign * 2.5}]
-    stack [expr {$x0 + 0.655}] [expr {$sign * 2.5}] 1 3
+    rect metal1 [expr {$x0 + 0.525}] [expr {$sign * ($row_y + 0.47)}] [expr {$x0 + 0.785}] [expr {$sign * ($row_y + 0.8)}]
+    stack [expr {$x0 + 0.655}] [expr {$sign * ($row_y + 0.8)}] 1 3
 
     # resistor, line end on the left
-    set y [expr {$sign * 2.6}]
+    set y [expr {$sign * ($row_y + 0.9)}]
     box values 0 0 0 0
     magic::gencell sg13g2::rppd pull_$line w 1.0 l 28 bar 0 guard 0 vias 0
     select cell pull_$line
@@ -367,41 +385,51 @@ foreach sign {1 -1} line {ml rl} {
     wire metal1 $far $y $switch $y
     set source [expr {$switch + 0.51}]
     set tie [expr {$switch + 1.2}]
-    rect nwell [expr {$switch - 0.5}] [expr {$sign * 1.2}] [expr {$tie + 0.5}] [expr {$sign * 4.3}]
+    rect nwell [expr {$switch - 0.5}] [expr {$sign * ($row_y - 0.5)}] [expr {$tie + 0.5}] [expr {$sign * ($row_y + 2.6)}]
     square nsubdiff $tie $y 0.36
     square nsc $tie $y 0.16
     wire metal1 $source $y $tie $y 0.3
-    set gate_y [expr {$sign * (2.6 + 1.22)}]
-    rect metal1 [expr {$switch + 0.125}] $gate_y [expr {$switch + 0.385}] [expr {$sign * 4.2}]
-    stack [expr {$switch + 0.255}] [expr {$sign * 4.2}] 1 2
-    wire metal2 [expr {$switch + 0.255}] [expr {$sign * 4.2}] [expr {$switch - 0.4}] [expr {$sign * 4.2}] 0.3
-    stack [expr {$switch - 0.4}] [expr {$sign * 4.2}] 2 3
+    set gate_y [expr {$y + $sign * 1.22}]
+    set turn [expr {$sign * ($row_y + 2.5)}]
+    rect metal1 [expr {$switch + 0.125}] $gate_y [expr {$switch + 0.385}] $turn
+    stack [expr {$switch + 0.255}] $turn 1 2
+    wire metal2 [expr {$switch + 0.255}] $turn [expr {$switch - 0.4}] $turn 0.3
+    stack [expr {$switch - 0.4}] $turn 2 3
     stack $tie $y 1 3
 }
+set igb_x [expr {$switch - 0.4}]
 pin RSI metal3 [expr {$pull_x + 0.555}] -$top_y [expr {$pull_x + 0.755}] $top_y
-pin IGB metal3 [expr {$switch - 0.5}] -$top_y [expr {$switch - 0.3}] $top_y
-wire metal3 $tie 2.6 $tie -$rail_y 0.2
+pin IGB metal3 [expr {$igb_x - 0.1}] -$top_y [expr {$igb_x + 0.1}] $top_y
+wire metal3 $tie [expr {$row_y + 0.9}] $tie -$rail_y 0.2
 stack $tie -$rail_y 2 3
 set latch_x [expr {$tie + 1.5}]
 
 # ------------------------------------------------------------------------------
 # Sense amplifier
 # ------------------------------------------------------------------------------
-# strongarm_latch as single-finger units in one row on each side of the axis,
-# ML's half above it and RL's mirrored below, wide devices split into units
-# that LVS merges back. Each unit terminal rises on Metal3 to its net's track
-# on its own side (Metal2, Metal4 or a rail), and nets on both sides are
-# joined by Metal3 bridges in gap columns. The input pair sits on the line
-# ends with dummies at both ends of each row. Redraw this section alone when
-# the sense amplifier changes.
+# The preamplifier and StrongARM input pairs are rows of single-finger units
+# centred on the axis, common-centroid (ABBAABBA and ABBA) with a dummy at
+# each end. A units take their gate contact above the row, B units below, so
+# each line or preamplifier output reaches its gates along a Metal2 track on
+# its own side. The load resistors follow as a common-centroid block, and the
+# rest of the latch is drawn as single-finger units in one row on each side
+# of the axis, wide devices split into units that LVS merges back. Each unit
+# terminal rises on Metal3 to its net's track on its own side (Metal2, Metal4
+# or a rail), and nets on both sides are joined by Metal3 bridges in gap
+# columns.
+
+set unit_y 2.75
 
 # outn and outp lie on different metals and far apart, because their
 # coupling slows the regeneration (11 fF side by side on Metal2 took the
-# decision from 0.64 to 0.81 ns at tt).
-set tracks(1)  {outn {2 3.40} set {2 3.82} di_p {2 4.24} q {2 4.66}
-                tail {4 3.40} CPI {4 3.82} qb {4 4.24} VDD {4 4.66} outp {4 5.08} VSS {rail 5.30}}
-set tracks(-1) {outp {2 3.40} reset {2 3.82} di_n {2 4.24} qb {2 4.66}
-                tail {4 3.40} CPI {4 3.82} q {4 4.24} VSS {4 4.66} outn {4 5.08} VDD {rail 5.30}}
+# decision from 0.64 to 0.81 ns at tt). en and IGB share the heights of set
+# and qb to the left of them.
+set tracks(1)  {outn {2 4.60} set {2 5.02} di_p {2 5.44} q {2 5.86}
+                tail {4 4.60} CPI {4 5.02} qb {4 5.44} VDD {4 5.86} outp {4 6.28}
+                VSS {rail 6.50} en {2 5.02} IGB {4 5.44}}
+set tracks(-1) {outp {2 4.60} reset {2 5.02} di_n {2 5.44} qb {2 5.86}
+                tail {4 4.60} CPI {4 5.02} q {4 5.44} VSS {4 5.86} outn {4 6.28}
+                VDD {rail 6.50}}
 
 proc track {sign net} {
     global tracks
@@ -418,11 +446,17 @@ proc reach {x y sign net} {
     lappend spans($sign,$net) $x
 }
 
-proc sd_pin {x y sign net} {
+# Source or drain column up to Metal3; the Metal2 pad is narrow so that
+# neighbouring columns 0.55 um apart keep their spacing
+proc sd_via {x y {above 0.15} {below 0.55}} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     square via1 $x $y 0.21
-    rect metal2 [expr {$x - 0.11}] [expr {$y + $sign * 0.15}] [expr {$x + 0.11}] [expr {$y - $sign * 0.55}]
+    rect metal2 [expr {$x - 0.11}] [expr {$y - $below}] [expr {$x + 0.11}] [expr {$y + $above}]
     square via2 $x $y 0.21
+}
+
+proc sd_pin {x y sign net} {
+    if {$sign > 0} { sd_via $x $y 0.15 0.55 } else { sd_via $x $y 0.55 0.15 }
     reach $x $y $sign $net
 }
 
@@ -440,24 +474,232 @@ proc gate_pin {x y sign pin net} {
     reach $pin $lift $sign $net
 }
 
+# Gate contact onto a Metal2 track that runs over it, its pad grown away
+# from the device to the minimum Metal1 area
+proc gate_tap {x y} {
+    set out [expr {$y > 0 ? 0.2 : -0.2}]
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.105}] [expr {$x + 0.2}] [expr {$y + 0.105}]
+    rect metal1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + $out}]
+    square via1 $x $y 0.21
+}
+
+# Source or drain column onto a Metal2 track that runs over it
+proc column_tap {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    square via1 $x $y 0.21
+}
+
+# ------------------------------------------------------------------------------
+# Matched rows on the axis
+# ------------------------------------------------------------------------------
+# One row of single-finger units with their drains at y = 0. Each unit is
+# {name side left gate right}: side up puts the gate contact above the row.
+# A dummy has every terminal on VSS. Returns the x after the row.
+
+proc axis_row {prefix x w l pitch units} {
+    global gate_up gate_down row_units
+    foreach spec $units {
+        lassign $spec name side left gate right
+        set params [concat [expr {$side eq "up" ? $gate_up : $gate_down}] [list w $w l $l]]
+        device ${prefix}_$name sg13_lv_nmos $params $x 0
+        lassign [term ${prefix}_$name G] gx gy
+        lappend row_units [list $x [expr {$x + $l + 0.38}] $gx $gy $left $gate $right]
+        set x [expr {$x + $pitch}]
+    }
+    return $x
+}
+
+# Dummy: gate and both columns joined by Metal1 over the device
+proc dummy_tie {left right gy} {
+    rect metal1 [expr {$left - 0.13}] [expr {min($gy, 0) - 0.105}] [expr {$right + 0.13}] [expr {max($gy, 0) + 0.105}]
+}
+
+# ------------------------------------------------------------------------------
+# Preamplifier input pair
+# ------------------------------------------------------------------------------
+# Mamp_p (A, gate ML) and Mamp_n (B, gate RL), four 3/0.3 fingers each. The
+# lines step out from their channel to gate tracks above and below the row,
+# and the drains and sources meet Metal2 tracks inside it: amp_p above the
+# axis, amp_tail on it, amp_n below.
+
+set amp_y   0.72
+set gate_y  1.72
+set jog_x   [expr {$latch_x - 0.6}]
+set row_units {}
+set amp_units {}
+foreach {name side left right} {
+    d1 up VSS VSS   a1 up amp_n amp_tail   b1 down amp_p amp_tail
+    b2 down amp_tail amp_p   a2 up amp_tail amp_n   a3 up amp_n amp_tail
+    b3 down amp_p amp_tail   b4 down amp_tail amp_p   a4 up amp_tail amp_n
+    d2 up VSS VSS
+} {
+    set gate [expr {$left eq "VSS" ? "VSS" : ($side eq "up" ? "ML" : "RL")}]
+    lappend amp_units [list $name $side $left $gate $right]
+}
+set amp_end [axis_row amp $latch_x 3.0 0.3 1.23 $amp_units]
+
+set tail_y  -0.2
+set taps [dict create amp_p $amp_y amp_tail $tail_y amp_n -$amp_y]
+set gates_x {}
+foreach unit $row_units {
+    lassign $unit left right gx gy left_net gate right_net
+    if {$gate eq "VSS"} {
+        dummy_tie $left $right $gy
+        if {$left == $latch_x} {
+            stack $left 0 1 3
+            reach $left 0 1 VSS
+        } else {
+            stack $gx $gy 1 3
+            reach $gx $gy 1 VSS
+        }
+        continue
+    }
+    foreach x [list $left $right] net [list $left_net $right_net] {
+        column_tap $x [dict get $taps $net]
+    }
+    gate_tap $gx $gy
+    lappend gates_x $gx
+}
+set gates_end [expr {[tcl::mathfunc::max {*}$gates_x] + 0.3}]
+set first_tap [expr {$latch_x + 1.23 - 0.16}]
+
+# line ends: steps to the gate tracks
+foreach sign {1 -1} {
+    wire metal2 $jog_x [expr {$sign * $ml_y}] $jog_x [expr {$sign * $gate_y}] $line_w
+    rect metal2 [expr {$jog_x - $line_w / 2.0}] [expr {$sign * $gate_y - $line_w / 2.0}] \
+                $gates_end [expr {$sign * $gate_y + $line_w / 2.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Preamplifier tail
+# ------------------------------------------------------------------------------
+# On the axis after the pair, drain on the amp_tail track. Its gate rises
+# past the amp_p track to the en track. The amp_tail track and the source
+# via sit 0.2 um below the axis, clear of the gate contact.
+
+set tail_x [expr {$amp_end + 0.3}]
+device amp_tail sg13_lv_nmos [concat $gate_up {w 0.15 l 0.87}] $tail_x 0
+column_tap $tail_x $tail_y
+lassign [term amp_tail G] gx gy
+lassign [term amp_tail S] sx
+wire metal1 $gx $gy $gx 1.3
+stack $gx 1.3 1 3
+reach $gx 1.3 1 en
+stack $sx $tail_y 1 3
+reach $sx $tail_y 1 VSS
+rect metal2 $first_tap [expr {$tail_y - 0.1}] [expr {$tail_x + 0.16}] [expr {$tail_y + 0.1}]
+
+# ------------------------------------------------------------------------------
+# StrongARM input pair
+# ------------------------------------------------------------------------------
+# Min_p (A, gate amp_p above) and Min_n (B, gate amp_n below), two 1/0.25
+# fingers each. Drains and sources rise to the latch tracks: di_p and the A
+# sources above, di_n and the B sources below.
+
+set row_units {}
+set pair_x [expr {$sx + 0.85}]
+set pair_end [axis_row in $pair_x 1.0 0.25 1.18 {
+    {d1 up VSS VSS VSS}             {p1 up di_p amp_p tail}
+    {n1 down di_n amp_n tail}       {n2 down tail amp_n di_n}
+    {p2 up tail amp_p di_p}         {d2 up VSS VSS VSS}
+}]
+foreach unit $row_units {
+    lassign $unit left right gx gy left_net gate right_net
+    if {$gate eq "VSS"} {
+        dummy_tie $left $right $gy
+        foreach x [list $left $right] {
+            sd_via $x 0 0.35 0.35
+            reach $x 0 1 VSS
+        }
+        continue
+    }
+    set sign [expr {$gy > 0 ? 1 : -1}]
+    foreach x [list $left $right] net [list $left_net $right_net] {
+        sd_via $x 0 0.35 0.35
+        reach $x 0 $sign $net
+    }
+    gate_tap $gx $gy
+}
+
+# ------------------------------------------------------------------------------
+# Load resistors
+# ------------------------------------------------------------------------------
+# Rload_p and Rload_n, 1 x 96 um each, as two 48 um segments in series in
+# four strips BAAB from the top, joined at their right ends: the inner pair
+# (Rload_p) on Metal1, the outer pair (Rload_n) on Metal3. amp_p lands on the
+# upper inner strip, amp_n steps down to the lower outer strip, and the other
+# two left ends go to VDD.
+
+set load_x [expr {$pair_end + 2.2}]
+set block {}
+foreach {name y} {load_n1 1.98 load_p1 0.68 load_p2 -0.68 load_n2 -1.98} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 1.0 l 48 bar 0 guard 0 vias 0
+    select cell $name
+    clockwise 90
+    lassign [term $name R2] rx ry
+    select cell $name
+    lassign [box values] lx ly
+    move to [fmt [expr {$load_x - ($rx - $lx)}]] [fmt [expr {$y - ($ry - $ly)}]]
+    lappend block {*}[box values]
+    select clear
+    set head($name) [lindex [term $name R1] 0]
+}
+
+# one EXTBlock outline for the four strips, whose gaps are under its
+# 0.31 um spacing
+lassign [lrange $block 0 1] left bottom
+lassign [lrange $block end-1 end] right top
+foreach {x1 y1 x2 y2} $block {
+    set bottom [expr {min($bottom, $y1)}]
+    set top [expr {max($top, $y2)}]
+}
+lappend resistors $left $bottom $right $top
+set load_end $head(load_p1)
+
+# series joints
+wire metal1 $load_end 0.68 $load_end -0.68 0.3
+stack $load_end 1.98 1 3
+stack $load_end -1.98 1 3
+wire metal3 $load_end 1.98 $load_end -1.98 0.2
+
+# outputs
+rect metal2 $first_tap [expr {$amp_y - 0.1}] [expr {$load_x + 0.16}] [expr {$amp_y + 0.1}]
+gate_tap $load_x $amp_y
+set step_x [expr {$load_x - 1.5}]
+rect metal2 $first_tap [expr {-$amp_y - 0.1}] [expr {$step_x + 0.1}] [expr {-$amp_y + 0.1}]
+wire metal2 $step_x -$amp_y $step_x -1.98 0.2
+rect metal2 [expr {$step_x - 0.1}] -2.08 [expr {$load_x + 0.2}] -1.88
+gate_tap $load_x -1.98
+
+# supply ends
+set vdd_x [expr {$load_x - 0.7}]
+foreach y {1.98 -0.68} {
+    wire metal1 $vdd_x $y $load_x $y 0.3
+    stack $vdd_x $y 1 3
+}
+rect metal3 [expr {$vdd_x - 0.1}] [expr {-$rail_y - 0.16}] [expr {$vdd_x + 0.1}] 1.98
+square via2 $vdd_x -$rail_y 0.21
+
+# ------------------------------------------------------------------------------
+# Latch, buffers and flag
+# ------------------------------------------------------------------------------
+
 # One single-finger unit with its left column at x; returns the x where the
 # next unit's left column may start. A net of - is joined by a jumper instead.
 proc unit {name type w l x sign left gate right} {
-    global gate_up gate_down placed ml_y
-    set input [expr {$gate in {ML RL}}]
-    set params [concat [expr {$input ? $gate_down : $gate_up}] [list w $w l $l]]
-    set y [expr {$sign * ($input ? $ml_y + 1.22 : 1.55)}]
+    global gate_up placed unit_y
+    set params [concat $gate_up [list w $w l $l]]
+    set y [expr {$sign * $unit_y}]
     device $name sg13_lv_[expr {$type eq "p" ? "pmos" : "nmos"}] $params $x $y [flips $sign {}]
     set other [expr {$x + $l + 0.38}]
     lassign [term $name G] gx gy
     set placed($name) [list $x $other $y]
+
+    # below 0.5 um the gate contact comes within reach of the column pads
+    set pad_y [expr {$w < 0.5 ? $y - $sign * 0.1 : $y}]
     foreach {at net} [list $x $left $other $right] {
-        if {$net ne "-"} { sd_pin $at $y $sign $net }
-    }
-    if {$input} {
-        rect metal1 [expr {$gx - 0.2}] [expr {$gy - 0.105}] [expr {$gx + 0.2}] [expr {$gy + 0.105}]
-        square via1 $gx $gy 0.21
-        return [expr {$other + 0.55}]
+        if {$net ne "-"} { sd_pin $at $pad_y $sign $net }
     }
     set pin [expr {$l < 0.5 ? $other + 0.45 : $gx}]
     gate_pin $gx $gy $sign $pin $gate
@@ -465,7 +707,8 @@ proc unit {name type w l x sign left gate right} {
 }
 
 proc ntap {x sign net} {
-    set y [expr {$sign * 1.55}]
+    global unit_y
+    set y [expr {$sign * $unit_y}]
     square nsubdiff $x $y 0.36
     square nsc $x $y 0.16
     sd_pin $x $y $sign $net
@@ -486,39 +729,32 @@ proc bridge {x net} {
 # Columns left to right: a unit above and below the axis (- for none), or a
 # gap with the nets bridged in it. Units: name type w l left gate right.
 set columns {
-    {d1 n 2 0.5 VSS VSS VSS}            {d3 n 2 0.5 VSS VSS VSS}
-    {in_p1 n 2 0.5 di_p ML tail}        {in_n1 n 2 0.5 di_n RL tail}
-    {in_p2 n 2 0.5 tail ML di_p}        {in_n2 n 2 0.5 tail RL di_n}
-    {in_p3 n 2 0.5 di_p ML tail}        {in_n3 n 2 0.5 di_n RL tail}
-    {in_p4 n 2 0.5 tail ML di_p}        {in_n4 n 2 0.5 tail RL di_n}
-    {in_p5 n 2 0.5 di_p ML tail}        {in_n5 n 2 0.5 di_n RL tail}
-    {in_p6 n 2 0.5 tail ML di_p}        {in_n6 n 2 0.5 tail RL di_n}
-    {d2 n 2 0.5 VSS VSS VSS}            {d4 n 2 0.5 VSS VSS VSS}
+    {en_n n 0.3 0.13 en IGB VSS}        -
+    well {}
+    {en_p p 0.6 0.13 en IGB VDD}        -
+    tap VDD
+    well {}
     gap {tail CPI}
-    {tail_p n 2 0.13 tail CPI VSS}      {tail_n n 2 0.13 tail CPI VSS}
-    {cap_p n 2 1.0 VSS di_p VSS}        {cap_n n 2 1.0 VSS di_n VSS}
-    {latch_np1 n 2 0.5 outn outp di_p}  {latch_nn1 n 2 0.5 outp outn di_n}
-    {latch_np2 n 2 0.5 di_p outp outn}  {latch_nn2 n 2 0.5 di_n outn outp}
-    {latch_np3 n 2 0.5 outn outp di_p}  {latch_nn3 n 2 0.5 outp outn di_n}
+    {tail_p n 1.0 0.13 tail CPI VSS}    {tail_n n 1.0 0.13 tail CPI VSS}
+    {latch_np1 n 2 0.25 outn outp di_p} {latch_nn1 n 2 0.25 outp outn di_n}
+    {latch_np2 n 2 0.25 di_p outp outn} {latch_nn2 n 2 0.25 di_n outn outp}
     gap {outn VSS}
     well {}
-    {latch_pp1 p 2 0.3 outn outp VDD}   {latch_pn1 p 2 0.3 outp outn VDD}
-    {latch_pp2 p 2 0.3 VDD outp outn}   {latch_pn2 p 2 0.3 VDD outn outp}
-    {latch_pp3 p 2 0.3 outn outp VDD}   {latch_pn3 p 2 0.3 outp outn VDD}
-    {latch_pp4 p 2 0.3 VDD outp outn}   {latch_pn4 p 2 0.3 VDD outn outp}
+    {latch_pp1 p 2 0.13 outn outp VDD}  {latch_pn1 p 2 0.13 outp outn VDD}
+    {latch_pp2 p 2 0.13 VDD outp outn}  {latch_pn2 p 2 0.13 VDD outn outp}
     {pre_outn p 0.5 0.13 outn CPI VDD}  {pre_outp p 0.5 0.13 outp CPI VDD}
     {pre_dip p 0.5 0.13 di_p CPI VDD}   {pre_din p 0.5 0.13 di_n CPI VDD}
     tap VDD
     well {}
     gap {outp VDD}
-    {buf_nn n 0.5 0.13 set outn VSS}    {buf_pn n 0.5 0.13 reset outp VSS}
+    {buf_nn n 1.5 0.13 set outn VSS}    {buf_pn n 1.5 0.13 reset outp VSS}
     {set_n n 0.5 0.13 qb set VSS}       {reset_n n 0.5 0.13 q reset VSS}
     {set_fb n 0.5 0.13 qb q VSS}        {reset_fb n 0.5 0.13 q qb VSS}
     {out_n n 0.5 0.13 VSS qb -}         -
     gap {q qb FLAG}
     well {}
     {out_p p 1.0 0.13 - qb VDD}         -
-    {buf_np p 1.0 0.13 set outn VDD}    {buf_pp p 1.0 0.13 reset outp VDD}
+    {buf_np p 0.3 0.13 set outn VDD}    {buf_pp p 0.3 0.13 reset outp VDD}
     {set_p p 0.5 0.13 VDD set -}        {reset_p p 0.5 0.13 VDD reset -}
     {set_fbp p 0.5 0.13 - q qb}         {reset_fbp p 0.5 0.13 - qb q}
     tap VDD
@@ -526,7 +762,7 @@ set columns {
 }
 
 proc draw_latch {x0} {
-    global columns placed spans top_y
+    global columns placed spans top_y unit_y
     set x [expr {$x0 + 0.65}]
     set wells {}
     set gaps {}
@@ -554,8 +790,9 @@ proc draw_latch {x0} {
         }
     }
 
+    set reach [expr {$unit_y + 1.55}]
     foreach {left right} $wells {
-        rect nwell $left -3.1 $right 3.1
+        rect nwell $left -$reach $right $reach
     }
     foreach {at net} $gaps {
         if {$net eq "CPI"} {
@@ -580,20 +817,32 @@ proc draw_latch {x0} {
     lassign $placed(out_n) - right y
     stack $flag $y 1 3
     pin FLAG metal3 [expr {$flag - 0.1}] $y [expr {$flag + 0.1}] $top_y
-
-    # tracks
-    foreach key [array names spans] {
-        lassign [split $key ,] sign net
-        lassign [track $sign $net] metal y
-        if {$metal eq "rail"} continue
-        set xs [lsort -real $spans($key)]
-        rect metal$metal [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.1}]
-    }
     return $x
 }
 
-set latch_end [draw_latch $latch_x]
-set line_end [expr {[lindex $placed(in_p6) 1] + 0.3}]
+# IGB from its pin at the pull-up switches
+square via3 $igb_x [lindex [track 1 IGB] 1] 0.21
+lappend spans(1,IGB) $igb_x
+
+set latch_end [draw_latch [expr {$load_end + 0.6}]]
+
+# tracks, each checked against the others at its height
+set drawn {}
+foreach key [lsort [array names spans]] {
+    lassign [split $key ,] sign net
+    lassign [track $sign $net] metal y
+    if {$metal eq "rail"} continue
+    set xs [lsort -real $spans($key)]
+    set lo [expr {[lindex $xs 0] - 0.16}]
+    set hi [expr {[lindex $xs end] + 0.16}]
+    foreach {other olo ohi} [dict get [dict merge [dict create $metal,$y {}] $drawn] $metal,$y] {
+        if {$lo < $ohi + 0.3 && $olo < $hi + 0.3} {
+            error "tracks $net and $other overlap on metal$metal at $y"
+        }
+    }
+    dict lappend drawn $metal,$y $net $lo $hi
+    rect metal$metal $lo [expr {$y - 0.1}] $hi [expr {$y + 0.1}]
+}
 
 # ------------------------------------------------------------------------------
 # Lines, rails and plates
@@ -602,10 +851,10 @@ set line_end [expr {[lindex $placed(in_p6) 1] + 0.3}]
 set slice_end [expr {$latch_end + 0.5}]
 set half [expr {$line_w / 2.0}]
 foreach sign {1 -1} {
-    rect metal2 0 [expr {$sign * $ml_y - $half}] $line_end [expr {$sign * $ml_y + $half}]
+    rect metal2 0 [expr {$sign * $ml_y - $half}] $jog_x [expr {$sign * $ml_y + $half}]
 }
 foreach y [list $shield_y 0 -$shield_y] {
-    rect metal2 0 [expr {$y - $half}] [expr {$latch_x - 0.5}] [expr {$y + $half}]
+    rect metal2 0 [expr {$y - $half}] [expr {$jog_x - 0.5}] [expr {$y + $half}]
 }
 rect metal2 0 [expr {$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {$wl_y + 0.15}]
 rect metal2 $array_end [expr {-$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {-$wl_y + 0.15}]
@@ -638,8 +887,7 @@ foreach sign {1 -1} {
     rect metal1 -0.6 [expr {$sign * $strip_y - 0.15}] 0 [expr {$sign * $strip_y + 0.15}]
 }
 
-for {set x 3.3} {$x < $slice_end} {set x [expr {$x + $pitch}]} {
-    if {$x > $ref_end && $x < $slice_end} break
+for {set x 3.3} {$x < $ref_end} {set x [expr {$x + $pitch}]} {
     rect metal1 [expr {$x - 0.15}] [expr {$rail_y - 0.15}] [expr {$x + 0.15}] $strip_y
     square via1 $x $rail_y 0.21
 }
