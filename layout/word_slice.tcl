@@ -127,8 +127,7 @@ catch {cellname delete "(UNNAMED)"}
 # Value storage and search device, then the complement's mirrored, so both
 # search drains meet at the column centre and share one drop to the line.
 # With complement 0 the right-hand search device is left out and the storage
-# device's drain is turned outwards, as the trim stack uses it. swap exchanges
-# the search gates' columns (SLBI and SLI).
+# device's drain is turned outwards, as the trim stack uses it.
 
 proc search_stacks {prefix x0 sign {complement 1}} {
     global row_y shield_y ml_y gate_up
