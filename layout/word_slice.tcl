@@ -410,24 +410,27 @@ set latch_x [expr {$tie + 1.5}]
 # centred on the axis, common-centroid (ABBAABBA and ABBA) with a dummy at
 # each end. A units take their gate contact above the row, B units below, so
 # each line or preamplifier output reaches its gates along a Metal2 track on
-# its own side. The load resistors follow as a common-centroid block, and the
-# rest of the latch is drawn as single-finger units in one row on each side
-# of the axis, wide devices split into units that LVS merges back. Each unit
-# terminal rises on Metal3 to its net's track on its own side (Metal2, Metal4
-# or a rail), and nets on both sides are joined by Metal3 bridges in gap
-# columns.
+# its own side. The load resistors sit between the two pairs as a
+# common-centroid block. The rest of the latch is drawn as single-finger
+# units in one row on each side of the axis, with their diffusion tops in
+# line and their gate contacts outwards. Nets of the StrongARM and the SR
+# latch run on Metal2 tracks between the rows and the axis, reached from the
+# columns on Metal1; supplies, clock and buffer outputs run beyond the rows
+# on Metal2 and Metal4, reached on Metal3. Nets on both sides are joined by
+# Metal3 bridges in gap columns.
 
-set unit_y 2.75
+set unit_top 4.30
 
-# outn and outp lie on different metals and far apart, because their
-# coupling slows the regeneration (11 fF side by side on Metal2 took the
-# decision from 0.64 to 0.81 ns at tt). en and IGB share the heights of set
-# and qb to the left of them.
-set tracks(1)  {outn {2 4.60} set {2 5.02} di_p {2 5.44} q {2 5.86}
-                tail {4 4.60} CPI {4 5.02} qb {4 5.44} VDD {4 5.86} outp {4 6.28}
-                VSS {rail 6.50} en {2 5.02} IGB {4 5.44}}
-set tracks(-1) {outp {2 4.60} reset {2 5.02} di_n {2 5.44} qb {2 5.86}
-                tail {4 4.60} CPI {4 5.02} q {4 5.44} VSS {4 5.86} outn {4 6.28}
+# Track heights on each side: up to 1.9 um the inner tracks, from 5.15 um the
+# outer ones. Nets share a height where their spans do not overlap. outn and
+# outp keep 1 um apart, because their coupling slows the regeneration.
+set tracks(1)  {outn {2 0.70} qb {2 0.70} di_p {2 1.30} q {2 1.30}
+                tail {2 1.90} outp {2 1.90}
+                set {2 5.15} en {2 5.15} CPI {4 5.15} VDD {4 5.60} IGB {4 6.05}
+                VSS {rail 6.50}}
+set tracks(-1) {outp {2 0.70} q {2 0.70} di_n {2 1.30} qb {2 1.30}
+                tail {2 1.90} outn {2 1.90}
+                reset {2 5.15} CPI {4 5.15} VSS {4 5.60}
                 VDD {rail 6.50}}
 
 proc track {sign net} {
@@ -454,7 +457,16 @@ proc sd_via {x y {above 0.15} {below 0.55}} {
     square via2 $x $y 0.21
 }
 
+# A column reaches an inner track on Metal1 and an outer one on Metal3
 proc sd_pin {x y sign net} {
+    global spans
+    lassign [track $sign $net] metal ty
+    if {$metal == 2 && abs($ty) < abs($y)} {
+        rect metal1 [expr {$x - 0.13}] [expr {min($y, $ty - 0.2)}] [expr {$x + 0.13}] [expr {max($y, $ty + 0.2)}]
+        square via1 $x $ty 0.21
+        lappend spans($sign,$net) $x
+        return
+    }
     if {$sign > 0} { sd_via $x $y 0.15 0.55 } else { sd_via $x $y 0.55 0.15 }
     reach $x $y $sign $net
 }
@@ -512,6 +524,88 @@ proc axis_row {prefix x w l pitch units} {
 proc dummy_tie {left right gy} {
     rect metal1 [expr {$left - 0.13}] [expr {min($gy, 0) - 0.105}] [expr {$right + 0.13}] [expr {max($gy, 0) + 0.105}]
 }
+
+# ------------------------------------------------------------------------------
+# Latch units
+# ------------------------------------------------------------------------------
+
+# One single-finger unit with its left column at x; returns the x where the
+# next unit's left column may start. A net of - is joined by a jumper instead.
+proc unit {name type w l x sign left gate right} {
+    global gate_up placed unit_top
+    set params [concat $gate_up [list w $w l $l]]
+    set y [expr {$sign * ($unit_top - $w / 2.0)}]
+    device $name sg13_lv_[expr {$type eq "p" ? "pmos" : "nmos"}] $params $x $y [flips $sign {}]
+    set other [expr {$x + $l + 0.38}]
+    lassign [term $name G] gx gy
+    set placed($name) [list $x $other]
+
+    # Pads for the outer tracks sit near the diffusion top, clear of the
+    # inner tracks under wide units; below 0.5 um the gate contact comes
+    # within reach of them, so they move down.
+    set centre [expr {$unit_top - $w / 2.0 - ($w < 0.5 ? 0.1 : 0)}]
+    set pad_y [expr {$sign * max($centre, $unit_top - 0.35)}]
+    foreach {at net} [list $x $left $other $right] {
+        if {$net ne "-"} { sd_pin $at $pad_y $sign $net }
+    }
+    set pin [expr {$l < 0.5 ? $other + 0.45 : $gx}]
+    gate_pin $gx $gy $sign $pin $gate
+    return [expr {max($other + 0.55, $pin + 0.5)}]
+}
+
+proc ntap {x sign net} {
+    global unit_top
+    set y [expr {$sign * ($unit_top - 0.5)}]
+    square nsubdiff $x $y 0.36
+    square nsc $x $y 0.16
+    sd_pin $x $y $sign $net
+    return [expr {$x + 0.75}]
+}
+
+proc bridge {x net} {
+    global spans
+    lassign [track 1 $net] top_metal top
+    lassign [track -1 $net] bottom_metal bottom
+    rect metal3 [expr {$x - 0.1}] [expr {$bottom - 0.16}] [expr {$x + 0.1}] [expr {$top + 0.16}]
+    square [expr {$top_metal == 4 ? "via3" : "via2"}] $x $top 0.21
+    square [expr {$bottom_metal == 4 ? "via3" : "via2"}] $x $bottom 0.21
+    lappend spans(1,$net) $x
+    lappend spans(-1,$net) $x
+}
+
+# Columns left to right: a unit above and below the axis (- for none), a well
+# edge, a well tap, or a gap with the nets bridged in it. Units: name type w l
+# left gate right. Wells and gaps are collected and drawn once all columns
+# are placed.
+proc draw_columns {x columns} {
+    global wells gaps
+    foreach {upper lower} $columns {
+        switch -- $upper {
+            gap {
+                foreach net $lower { lappend gaps $x $net; set x [expr {$x + 0.6}] }
+            }
+            well {
+                lappend wells [expr {[llength $wells] % 2 ? $x - 0.2 : $x}]
+                set x [expr {$x + 0.5}]
+            }
+            tap {
+                ntap $x 1 $lower
+                set x [ntap $x -1 $lower]
+            }
+            default {
+                set next $x
+                foreach spec [list $upper $lower] sign {1 -1} {
+                    if {$spec eq "-"} continue
+                    set next [expr {max($next, [unit {*}[lrange $spec 0 3] $x $sign {*}[lrange $spec 4 6]])}]
+                }
+                set x $next
+            }
+        }
+    }
+    return $x
+}
+set wells {}
+set gaps {}
 
 # ------------------------------------------------------------------------------
 # Preamplifier input pair
@@ -589,47 +683,17 @@ reach $sx $tail_y 1 VSS
 rect metal2 $first_tap [expr {$tail_y - 0.1}] [expr {$tail_x + 0.16}] [expr {$tail_y + 0.1}]
 
 # ------------------------------------------------------------------------------
-# StrongARM input pair
-# ------------------------------------------------------------------------------
-# Min_p (A, gate amp_p above) and Min_n (B, gate amp_n below), two 1/0.25
-# fingers each. Drains and sources rise to the latch tracks: di_p and the A
-# sources above, di_n and the B sources below.
-
-set row_units {}
-set pair_x [expr {$sx + 0.85}]
-set pair_end [axis_row in $pair_x 1.0 0.25 1.18 {
-    {d1 up VSS VSS VSS}             {p1 up di_p amp_p tail}
-    {n1 down di_n amp_n tail}       {n2 down tail amp_n di_n}
-    {p2 up tail amp_p di_p}         {d2 up VSS VSS VSS}
-}]
-foreach unit $row_units {
-    lassign $unit left right gx gy left_net gate right_net
-    if {$gate eq "VSS"} {
-        dummy_tie $left $right $gy
-        foreach x [list $left $right] {
-            sd_via $x 0 0.35 0.35
-            reach $x 0 1 VSS
-        }
-        continue
-    }
-    set sign [expr {$gy > 0 ? 1 : -1}]
-    foreach x [list $left $right] net [list $left_net $right_net] {
-        sd_via $x 0 0.35 0.35
-        reach $x 0 $sign $net
-    }
-    gate_tap $gx $gy
-}
-
-# ------------------------------------------------------------------------------
 # Load resistors
 # ------------------------------------------------------------------------------
 # Rload_p and Rload_n, 1 x 96 um each, as two 48 um segments in series in
 # four strips BAAB from the top, joined at their right ends: the inner pair
 # (Rload_p) on Metal1, the outer pair (Rload_n) on Metal3. amp_p lands on the
 # upper inner strip, amp_n steps down to the lower outer strip, and the other
-# two left ends go to VDD.
+# two left ends go to VDD. On their way on to the StrongARM pair the amp_p
+# and amp_n tracks pass the block on Metal4, 0.5 um clear of its outer
+# strips, so that neither couples into the other's load.
 
-set load_x [expr {$pair_end + 2.2}]
+set load_x [expr {$sx + 4.0}]
 set block {}
 foreach {name y} {load_n1 1.98 load_p1 0.68 load_p2 -0.68 load_n2 -1.98} {
     box values 0 0 0 0
@@ -680,150 +744,126 @@ foreach y {1.98 -0.68} {
 rect metal3 [expr {$vdd_x - 0.1}] [expr {-$rail_y - 0.16}] [expr {$vdd_x + 0.1}] 1.98
 square via2 $vdd_x -$rail_y 0.21
 
+# amp_p and amp_n over the block
+set hop_in  [expr {$load_x - 2.5}]
+set hop_out [expr {$load_end + 1.0}]
+foreach sign {1 -1} {
+    set low [expr {$sign * $amp_y}]
+    set high [expr {$sign * 3.0}]
+    foreach x [list $hop_in $hop_out] { stack $x $low 2 4 }
+    wire metal4 $hop_in $low $hop_in $high 0.2
+    wire metal4 $hop_in $high $hop_out $high 0.2
+    wire metal4 $hop_out $high $hop_out $low 0.2
+}
+
+# ------------------------------------------------------------------------------
+# Preamplifier enable
+# ------------------------------------------------------------------------------
+# IGB comes on Metal4 from its pin at the pull-up switches.
+
+square via3 $igb_x [lindex [track 1 IGB] 1] 0.21
+lappend spans(1,IGB) $igb_x
+set enable_end [draw_columns [expr {$hop_out + 0.8}] {
+    {en_n n 0.3 0.13 en IGB VSS}        -
+    well {}
+    tap VDD
+    {en_p p 0.6 0.13 en IGB VDD}        -
+    well {}
+}]
+
+# ------------------------------------------------------------------------------
+# StrongARM input pair
+# ------------------------------------------------------------------------------
+# Min_p (A, gate amp_p above) and Min_n (B, gate amp_n below), two 1/0.25
+# fingers each. Drains and sources rise to the latch tracks: di_p and the A
+# sources above, di_n and the B sources below.
+
+set row_units {}
+set pair_x [expr {$enable_end + 0.4}]
+set pair_end [axis_row in $pair_x 1.0 0.25 1.18 {
+    {d1 up VSS VSS VSS}             {p1 up di_p amp_p tail}
+    {n1 down di_n amp_n tail}       {n2 down tail amp_n di_n}
+    {p2 up tail amp_p di_p}         {d2 up VSS VSS VSS}
+}]
+foreach unit $row_units {
+    lassign $unit left right gx gy left_net gate right_net
+    if {$gate eq "VSS"} {
+        dummy_tie $left $right $gy
+        foreach x [list $left $right] {
+            sd_via $x 0 0.35 0.35
+            reach $x 0 1 VSS
+        }
+        continue
+    }
+    set sign [expr {$gy > 0 ? 1 : -1}]
+    foreach x [list $left $right] net [list $left_net $right_net] {
+        sd_via $x 0 0.35 0.35
+        reach $x 0 $sign $net
+    }
+    gate_tap $gx $gy
+}
+
+
+# amp_p and amp_n on to the pair's gates
+foreach sign {1 -1} {
+    set y [expr {$sign * $amp_y}]
+    rect metal2 [expr {$hop_out - 0.2}] [expr {$y - 0.1}] [expr {$pair_end - 1.0}] [expr {$y + 0.1}]
+}
+
 # ------------------------------------------------------------------------------
 # Latch, buffers and flag
 # ------------------------------------------------------------------------------
 
-# One single-finger unit with its left column at x; returns the x where the
-# next unit's left column may start. A net of - is joined by a jumper instead.
-proc unit {name type w l x sign left gate right} {
-    global gate_up placed unit_y
-    set params [concat $gate_up [list w $w l $l]]
-    set y [expr {$sign * $unit_y}]
-    device $name sg13_lv_[expr {$type eq "p" ? "pmos" : "nmos"}] $params $x $y [flips $sign {}]
-    set other [expr {$x + $l + 0.38}]
-    lassign [term $name G] gx gy
-    set placed($name) [list $x $other $y]
-
-    # below 0.5 um the gate contact comes within reach of the column pads
-    set pad_y [expr {$w < 0.5 ? $y - $sign * 0.1 : $y}]
-    foreach {at net} [list $x $left $other $right] {
-        if {$net ne "-"} { sd_pin $at $pad_y $sign $net }
-    }
-    set pin [expr {$l < 0.5 ? $other + 0.45 : $gx}]
-    gate_pin $gx $gy $sign $pin $gate
-    return [expr {max($other + 0.55, $pin + 0.5)}]
-}
-
-proc ntap {x sign net} {
-    global unit_y
-    set y [expr {$sign * $unit_y}]
-    square nsubdiff $x $y 0.36
-    square nsc $x $y 0.16
-    sd_pin $x $y $sign $net
-    return [expr {$x + 0.75}]
-}
-
-proc bridge {x net} {
-    global spans
-    lassign [track 1 $net] top_metal top
-    lassign [track -1 $net] bottom_metal bottom
-    rect metal3 [expr {$x - 0.1}] [expr {$bottom - 0.16}] [expr {$x + 0.1}] [expr {$top + 0.16}]
-    square [expr {$top_metal == 4 ? "via3" : "via2"}] $x $top 0.21
-    square [expr {$bottom_metal == 4 ? "via3" : "via2"}] $x $bottom 0.21
-    lappend spans(1,$net) $x
-    lappend spans(-1,$net) $x
-}
-
-# Columns left to right: a unit above and below the axis (- for none), or a
-# gap with the nets bridged in it. Units: name type w l left gate right.
-set columns {
-    {en_n n 0.3 0.13 en IGB VSS}        -
-    well {}
-    {en_p p 0.6 0.13 en IGB VDD}        -
-    tap VDD
-    well {}
+set latch_end [draw_columns [expr {$pair_end + 0.3}] {
     gap {tail CPI}
     {tail_p n 1.0 0.13 tail CPI VSS}    {tail_n n 1.0 0.13 tail CPI VSS}
-    {latch_np1 n 2 0.25 outn outp di_p} {latch_nn1 n 2 0.25 outp outn di_n}
-    {latch_np2 n 2 0.25 di_p outp outn} {latch_nn2 n 2 0.25 di_n outn outp}
-    gap {outn VSS}
+    {latch_np n 4 0.25 outn outp di_p}  {latch_nn n 4 0.25 outp outn di_n}
+    {buf_nn n 1.5 0.13 set outn VSS}    {buf_pn n 1.5 0.13 reset outp VSS}
+    gap {outn outp}
     well {}
-    {latch_pp1 p 2 0.13 outn outp VDD}  {latch_pn1 p 2 0.13 outp outn VDD}
-    {latch_pp2 p 2 0.13 VDD outp outn}  {latch_pn2 p 2 0.13 VDD outn outp}
+    tap VDD
+    {latch_pp p 4 0.13 outn outp VDD}   {latch_pn p 4 0.13 outp outn VDD}
     {pre_outn p 0.5 0.13 outn CPI VDD}  {pre_outp p 0.5 0.13 outp CPI VDD}
     {pre_dip p 0.5 0.13 di_p CPI VDD}   {pre_din p 0.5 0.13 di_n CPI VDD}
-    tap VDD
-    well {}
-    gap {outp VDD}
-    {buf_nn n 1.5 0.13 set outn VSS}    {buf_pn n 1.5 0.13 reset outp VSS}
-    {set_n n 0.5 0.13 qb set VSS}       {reset_n n 0.5 0.13 q reset VSS}
-    {set_fb n 0.5 0.13 qb q VSS}        {reset_fb n 0.5 0.13 q qb VSS}
-    {out_n n 0.5 0.13 VSS qb -}         -
-    gap {q qb FLAG}
-    well {}
-    {out_p p 1.0 0.13 - qb VDD}         -
     {buf_np p 0.3 0.13 set outn VDD}    {buf_pp p 0.3 0.13 reset outp VDD}
     {set_p p 0.5 0.13 VDD set -}        {reset_p p 0.5 0.13 VDD reset -}
     {set_fbp p 0.5 0.13 - q qb}         {reset_fbp p 0.5 0.13 - qb q}
-    tap VDD
+    {out_p p 1.0 0.13 VDD qb -}         -
     well {}
+    gap {FLAG}
+    {out_n n 0.5 0.13 - qb VSS}         -
+    gap {q qb VDD VSS}
+    {set_fb n 0.5 0.13 VSS q qb}        {reset_fb n 0.5 0.13 VSS qb q}
+    {set_n n 0.5 0.13 qb set VSS}       {reset_n n 0.5 0.13 q reset VSS}
+}]
+
+set reach [expr {$unit_top + 0.55}]
+foreach {left right} $wells {
+    rect nwell $left -$reach $right $reach
+}
+foreach {at net} $gaps {
+    if {$net eq "CPI"} {
+        pin CPI metal3 [expr {$at - 0.1}] -$top_y [expr {$at + 0.1}] $top_y
+        foreach sign {1 -1} {
+            square via3 $at [lindex [track $sign CPI] 1] 0.21
+            lappend spans($sign,CPI) $at
+        }
+    } elseif {$net eq "FLAG"} {
+        set flag $at
+    } else {
+        bridge $at $net
+    }
 }
 
-proc draw_latch {x0} {
-    global columns placed spans top_y unit_y
-    set x [expr {$x0 + 0.65}]
-    set wells {}
-    set gaps {}
-    foreach {upper lower} $columns {
-        switch -- $upper {
-            gap {
-                foreach net $lower { lappend gaps $x $net; set x [expr {$x + 0.6}] }
-            }
-            well {
-                lappend wells [expr {[llength $wells] % 2 ? $x - 0.2 : $x}]
-                set x [expr {$x + 0.5}]
-            }
-            tap {
-                ntap $x 1 $lower
-                set x [ntap $x -1 $lower]
-            }
-            default {
-                set next $x
-                foreach spec [list $upper $lower] sign {1 -1} {
-                    if {$spec eq "-"} continue
-                    set next [expr {max($next, [unit {*}[lrange $spec 0 3] $x $sign {*}[lrange $spec 4 6]])}]
-                }
-                set x $next
-            }
-        }
-    }
-
-    set reach [expr {$unit_y + 1.55}]
-    foreach {left right} $wells {
-        rect nwell $left -$reach $right $reach
-    }
-    foreach {at net} $gaps {
-        if {$net eq "CPI"} {
-            pin CPI metal3 [expr {$at - 0.1}] -$top_y [expr {$at + 0.1}] $top_y
-            foreach sign {1 -1} {
-                square via3 $at [lindex [track $sign CPI] 1] 0.21
-                lappend spans($sign,CPI) $at
-            }
-        } elseif {$net eq "FLAG"} {
-            set flag $at
-        } else {
-            bridge $at $net
-        }
-    }
-
-    # jumpers between neighbouring units
-    foreach {a b} {out_n out_p set_p set_fbp reset_p reset_fbp} {
-        lassign $placed($a) - right y
-        lassign $placed($b) left
-        wire metal1 $right $y $left $y
-    }
-    lassign $placed(out_n) - right y
-    stack $flag $y 1 3
-    pin FLAG metal3 [expr {$flag - 0.1}] $y [expr {$flag + 0.1}] $top_y
-    return $x
+# jumpers between neighbouring units, where every column overlaps
+set joint [expr {$unit_top - 0.25}]
+foreach {a b sign} {out_p out_n 1 set_p set_fbp 1 reset_p reset_fbp -1} {
+    lassign $placed($a) - right
+    lassign $placed($b) left
+    wire metal1 $right [expr {$sign * $joint}] $left [expr {$sign * $joint}]
 }
-
-# IGB from its pin at the pull-up switches
-square via3 $igb_x [lindex [track 1 IGB] 1] 0.21
-lappend spans(1,IGB) $igb_x
-
-set latch_end [draw_latch [expr {$load_end + 0.6}]]
+stack $flag $joint 1 3
+pin FLAG metal3 [expr {$flag - 0.1}] $joint [expr {$flag + 0.1}] $top_y
 
 # tracks, each checked against the others at its height
 set drawn {}
@@ -842,6 +882,7 @@ foreach key [lsort [array names spans]] {
     dict lappend drawn $metal,$y $net $lo $hi
     rect metal$metal $lo [expr {$y - 0.1}] $hi [expr {$y + 0.1}]
 }
+
 
 # ------------------------------------------------------------------------------
 # Lines, rails and plates
