@@ -342,16 +342,12 @@ stack $x -$rail_y 2 3
 set trim_end [expr {[lindex [term trim_ml_leg1 D] 0] + 0.6}]
 
 # ------------------------------------------------------------------------------
-# Resets and pull-ups
+# Resets
 # ------------------------------------------------------------------------------
-# Each pull-up is a 28 um rppd along the line behind its pMOS switch. The
-# kit's GDS writer leaves EXTBlock off rppd, so its outline is kept and given
-# to the EXTBLOCK mask hints at the end.
 
-set pull_x [expr {$trim_end + 0.6}]
-set resistors {}
+set reset_x [expr {$trim_end + 0.6}]
 foreach sign {1 -1} line {ml rl} {
-    set x0 $pull_x
+    set x0 $reset_x
     set y [expr {$sign * $row_y}]
     device reset_$line sg13_lv_nmos [concat $gate_up {w 0.5 l 0.13}] [expr {$x0 + 0.4}] $y [flips $sign {}]
     wire metal1 [expr {$x0 + 0.4}] $y [expr {$x0 + 0.4}] [expr {$sign * $ml_y}]
@@ -360,48 +356,43 @@ foreach sign {1 -1} line {ml rl} {
     line_tie [expr {$x0 + 0.91}] [expr {$sign * $shield_y}]
     rect metal1 [expr {$x0 + 0.525}] [expr {$sign * ($row_y + 0.47)}] [expr {$x0 + 0.785}] [expr {$sign * ($row_y + 0.8)}]
     stack [expr {$x0 + 0.655}] [expr {$sign * ($row_y + 0.8)}] 1 3
+}
+pin RSI metal3 [expr {$reset_x + 0.555}] -$top_y [expr {$reset_x + 0.755}] $top_y
+set latch_x [expr {$reset_x + 2.4}]
 
-    # resistor, line end on the left
+# ------------------------------------------------------------------------------
+# Pull-up resistors
+# ------------------------------------------------------------------------------
+# Each pull-up is a 28 um rppd, drawn left of the bit array with its line end
+# next to the first column, so that the line does not run along it. Its far
+# end reaches the pMOS switch beside the preamplifier on Metal4, 4.15 um from
+# the axis. The kit's GDS writer leaves EXTBlock off rppd, so its outline is
+# kept and given to the EXTBLOCK mask hints at the end.
+
+set line_start -1.0
+set pull_y     [expr {$row_y + 2.5}]
+set resistors  {}
+foreach sign {1 -1} line {ml rl} {
     set y [expr {$sign * ($row_y + 0.9)}]
     box values 0 0 0 0
     magic::gencell sg13g2::rppd pull_$line w 1.0 l 28 bar 0 guard 0 vias 0
     select cell pull_$line
     clockwise 90
     if {$sign < 0} { upsidedown }
-    lassign [term pull_$line R2] rx ry
+    lassign [term pull_$line R1] rx ry
     select cell pull_$line
     lassign [box values] lx ly
-    move to [fmt [expr {$x0 + 2.0 - ($rx - $lx)}]] [fmt [expr {$y - ($ry - $ly)}]]
+    move to [fmt [expr {$line_start - ($rx - $lx)}]] [fmt [expr {$y - ($ry - $ly)}]]
     lappend resistors {*}[box values]
     select clear
-    set far [lindex [term pull_$line R1] 0]
-    wire metal1 [expr {$x0 + 2.0}] $y [expr {$x0 + 2.0}] [expr {$sign * $ml_y}]
-    line_tie [expr {$x0 + 2.0}] [expr {$sign * $ml_y}]
+    wire metal1 $line_start $y $line_start [expr {$sign * $ml_y}]
+    line_tie $line_start [expr {$sign * $ml_y}]
 
-    # switch in its well, tied to VDD beside it
-    set switch [expr {$far + 0.84}]
-    device switch_$line sg13_lv_pmos [concat $gate_up {w 2.0 l 0.13}] $switch $y [flips $sign {}]
-    wire metal1 $far $y $switch $y
-    set source [expr {$switch + 0.51}]
-    set tie [expr {$switch + 1.2}]
-    rect nwell [expr {$switch - 0.5}] [expr {$sign * ($row_y - 0.5)}] [expr {$tie + 0.5}] [expr {$sign * ($row_y + 2.6)}]
-    square nsubdiff $tie $y 0.36
-    square nsc $tie $y 0.16
-    wire metal1 $source $y $tie $y 0.3
-    set gate_y [expr {$y + $sign * 1.22}]
-    set turn [expr {$sign * ($row_y + 2.5)}]
-    rect metal1 [expr {$switch + 0.125}] $gate_y [expr {$switch + 0.385}] $turn
-    stack [expr {$switch + 0.255}] $turn 1 2
-    wire metal2 [expr {$switch + 0.255}] $turn [expr {$switch - 0.4}] $turn 0.3
-    stack [expr {$switch - 0.4}] $turn 2 3
-    stack $tie $y 1 3
+    set pull_end($line) [lindex [term pull_$line R2] 0]
+    stack $pull_end($line) $y 1 4
+    wire metal4 $pull_end($line) $y $pull_end($line) [expr {$sign * $pull_y}] 0.2
 }
-set igb_x [expr {$switch - 0.4}]
-pin RSI metal3 [expr {$pull_x + 0.555}] -$top_y [expr {$pull_x + 0.755}] $top_y
-pin IGB metal3 [expr {$igb_x - 0.1}] -$top_y [expr {$igb_x + 0.1}] $top_y
-wire metal3 $tie [expr {$row_y + 0.9}] $tie -$rail_y 0.2
-stack $tie -$rail_y 2 3
-set latch_x [expr {$tie + 1.5}]
+set slice_start [expr {$pull_end(ml) - 1.0}]
 
 # ------------------------------------------------------------------------------
 # Sense amplifier
@@ -426,11 +417,11 @@ set unit_top 4.30
 # outp keep 1 um apart, because their coupling slows the regeneration.
 set tracks(1)  {outn {2 0.70} qb {2 0.70} di_p {2 1.30} q {2 1.30}
                 tail {2 1.90} outp {2 1.90}
-                set {2 5.15} en {2 5.15} CPI {4 5.15} VDD {4 5.60} IGB {4 6.05}
+                set {2 5.15} en {2 5.15} CPI {4 5.15} VDD {4 6.05}
                 VSS {rail 6.50}}
 set tracks(-1) {outp {2 0.70} q {2 0.70} di_n {2 1.30} qb {2 1.30}
                 tail {2 1.90} outn {2 1.90}
-                reset {2 5.15} CPI {4 5.15} VSS {4 5.60}
+                reset {2 5.15} CPI {4 5.15} VSS {4 6.05}
                 VDD {rail 6.50}}
 
 proc track {sign net} {
@@ -683,6 +674,81 @@ reach $sx $tail_y 1 VSS
 rect metal2 $first_tap [expr {$tail_y - 0.1}] [expr {$tail_x + 0.16}] [expr {$tail_y + 0.1}]
 
 # ------------------------------------------------------------------------------
+# Pull-up switches and preamplifier enable
+# ------------------------------------------------------------------------------
+# The switches sit beside the IGB pin and the ENB inverter, so that IGB, which
+# every slice loads, and en both stay short. The ENB inverter has its nMOS
+# above the axis and its pMOS below, gates on the IGB pin.
+
+set enable_x [expr {$sx + 1.0}]
+set drop_x   [expr {$enable_x + 1.5}]
+set switch   [expr {$drop_x + 1.0}]
+set igb_x    [expr {$switch - 0.4}]
+set tie      [expr {$switch + 1.2}]
+foreach sign {1 -1} line {ml rl} {
+    set y [expr {$sign * ($row_y + 0.9)}]
+
+    # resistor end down from Metal4 to the drain
+    set turn_y [expr {$sign * $pull_y}]
+    set drop [expr {$sign * ($row_y + 0.3)}]
+    wire metal4 $pull_end($line) $turn_y $drop_x $turn_y 0.2
+    wire metal4 $drop_x $turn_y $drop_x $drop 0.2
+    stack $drop_x $drop 1 4
+    wire metal1 $drop_x $drop $switch $drop
+
+    # switch in its well, tied to VDD beside it; the lower well takes in the
+    # ENB inverter's pMOS too
+    device switch_$line sg13_lv_pmos [concat $gate_up {w 2.0 l 0.13}] $switch $y [flips $sign {}]
+    set source [expr {$switch + 0.51}]
+    set well_x [expr {$sign > 0 ? $switch - 0.5 : $enable_x - 0.6}]
+    rect nwell $well_x [expr {$sign * ($row_y - 0.5)}] [expr {$tie + 0.5}] [expr {$sign * ($row_y + 2.6)}]
+    square nsubdiff $tie $y 0.36
+    square nsc $tie $y 0.16
+    wire metal1 $source $y $tie $y 0.3
+    set turn [expr {$sign * ($row_y + 2.6)}]
+    rect metal1 [expr {$switch + 0.125}] [expr {$y + $sign * 1.22}] [expr {$switch + 0.385}] $turn
+    stack [expr {$switch + 0.255}] $turn 1 2
+    wire metal2 [expr {$switch + 0.255}] $turn $igb_x $turn 0.3
+    stack $igb_x $turn 2 3
+    stack $tie $y 1 3
+
+    # ENB inverter
+    set name [expr {$sign > 0 ? "en_n" : "en_p"}]
+    set type [expr {$sign > 0 ? "nmos" : "pmos"}]
+    set w    [expr {$sign > 0 ? 0.3 : 0.6}]
+    device $name sg13_lv_$type [concat $gate_up [list w $w l 0.13]] $enable_x $y [flips $sign {}]
+    lassign [term $name G] gx gy
+    set tap [expr {$gy + $sign * 0.08}]
+    rect metal1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] [expr {$tap + $sign * 0.2}]
+    stack $gx $tap 1 2
+    wire metal2 $gx $tap $igb_x $tap 0.3
+    square via2 $igb_x $tap 0.21
+    square metal3 $igb_x $tap 0.38
+
+    # its drain and source down to staggered vias, the source on to its rail
+    set source [expr {$enable_x + 0.51}]
+    foreach x [list $enable_x $source] lower {0.4 1.0} {
+        set low [expr {$y - $sign * $lower}]
+        rect metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $y
+        stack $x $low 1 3
+    }
+    set low [expr {$y - $sign * 1.0}]
+    set rail [expr {$sign * ($rail_y + 0.16)}]
+    rect metal3 [expr {$source - 0.1}] [expr {min($low, $rail)}] [expr {$source + 0.1}] [expr {max($low, $rail)}]
+    square via2 $source [expr {$sign * $rail_y}] 0.21
+}
+pin IGB metal3 [expr {$igb_x - 0.1}] -$top_y [expr {$igb_x + 0.1}] $top_y
+wire metal3 $tie [expr {$row_y + 0.9}] $tie -$rail_y 0.2
+stack $tie -$rail_y 2 3
+
+# en joins the two drains and runs to the preamplifier tail
+lassign [track 1 en] - en_y
+wire metal3 $enable_x [expr {-$row_y - 0.5}] $enable_x [expr {$en_y + 0.06}] 0.2
+square via2 $enable_x $en_y 0.21
+square metal2 $enable_x $en_y 0.38
+lappend spans(1,en) $enable_x
+
+# ------------------------------------------------------------------------------
 # Load resistors
 # ------------------------------------------------------------------------------
 # Rload_p and Rload_n, 1 x 96 um each, as two 48 um segments in series in
@@ -693,7 +759,7 @@ rect metal2 $first_tap [expr {$tail_y - 0.1}] [expr {$tail_x + 0.16}] [expr {$ta
 # and amp_n tracks pass the block on Metal4, 0.5 um clear of its outer
 # strips, so that neither couples into the other's load.
 
-set load_x [expr {$sx + 4.0}]
+set load_x [expr {$tie + 3.2}]
 set block {}
 foreach {name y} {load_n1 1.98 load_p1 0.68 load_p2 -0.68 load_n2 -1.98} {
     box values 0 0 0 0
@@ -757,21 +823,6 @@ foreach sign {1 -1} {
 }
 
 # ------------------------------------------------------------------------------
-# Preamplifier enable
-# ------------------------------------------------------------------------------
-# IGB comes on Metal4 from its pin at the pull-up switches.
-
-square via3 $igb_x [lindex [track 1 IGB] 1] 0.21
-lappend spans(1,IGB) $igb_x
-set enable_end [draw_columns [expr {$hop_out + 0.8}] {
-    {en_n n 0.3 0.13 en IGB VSS}        -
-    well {}
-    tap VDD
-    {en_p p 0.6 0.13 en IGB VDD}        -
-    well {}
-}]
-
-# ------------------------------------------------------------------------------
 # StrongARM input pair
 # ------------------------------------------------------------------------------
 # Min_p (A, gate amp_p above) and Min_n (B, gate amp_n below), two 1/0.25
@@ -779,7 +830,7 @@ set enable_end [draw_columns [expr {$hop_out + 0.8}] {
 # sources above, di_n and the B sources below.
 
 set row_units {}
-set pair_x [expr {$enable_end + 0.4}]
+set pair_x [expr {$hop_out + 0.8}]
 set pair_end [axis_row in $pair_x 1.0 0.25 1.18 {
     {d1 up VSS VSS VSS}             {p1 up di_p amp_p tail}
     {n1 down di_n amp_n tail}       {n2 down tail amp_n di_n}
@@ -891,12 +942,12 @@ foreach key [lsort [array names spans]] {
 set slice_end [expr {$latch_end + 0.5}]
 set half [expr {$line_w / 2.0}]
 foreach sign {1 -1} {
-    rect metal2 0 [expr {$sign * $ml_y - $half}] $jog_x [expr {$sign * $ml_y + $half}]
+    rect metal2 [expr {$line_start - 0.2}] [expr {$sign * $ml_y - $half}] $jog_x [expr {$sign * $ml_y + $half}]
 }
 foreach y [list $shield_y 0 -$shield_y] {
     rect metal2 0 [expr {$y - $half}] [expr {$jog_x - 0.5}] [expr {$y + $half}]
 }
-rect metal2 0 [expr {$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {$wl_y + 0.15}]
+rect metal2 $slice_start [expr {$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {$wl_y + 0.15}]
 rect metal2 $array_end [expr {-$wl_y - 0.15}] [expr {$ref_end - 0.3}] [expr {-$wl_y + 0.15}]
 
 # MIM bottom plates, with a plate over the mirror row as well so that both
@@ -905,13 +956,12 @@ rect metal5 -0.1 $plate_lo [expr {$ref_end + 0.1}] $plate_hi
 rect metal5 -0.1 -$plate_hi [expr {$ref_end + 0.1}] -$plate_lo
 
 # VSS above and VDD below on Metal2, substrate strips on both edges
-rect metal2 0 [expr {$rail_y - 0.15}] $slice_end [expr {$rail_y + 0.15}]
-rect metal2 $array_end [expr {-$rail_y - 0.15}] $slice_end [expr {-$rail_y + 0.15}]
 foreach sign {1 -1} {
+    rect metal2 $slice_start [expr {$sign * $rail_y - 0.15}] $slice_end [expr {$sign * $rail_y + 0.15}]
     set y [expr {$sign * $strip_y}]
-    rect psubdiff 0 [expr {$y - 0.17}] $slice_end [expr {$y + 0.17}]
-    rect psc 0.1 [expr {$y - 0.08}] [expr {$slice_end - 0.1}] [expr {$y + 0.08}]
-    rect metal1 0 [expr {$y - 0.15}] $slice_end [expr {$y + 0.15}]
+    rect psubdiff $slice_start [expr {$y - 0.17}] $slice_end [expr {$y + 0.17}]
+    rect psc [expr {$slice_start + 0.1}] [expr {$y - 0.08}] [expr {$slice_end - 0.1}] [expr {$y + 0.08}]
+    rect metal1 $slice_start [expr {$y - 0.15}] $slice_end [expr {$y + 0.15}]
 }
 # shields, rail and strips joined at the left end and after the bit array
 foreach x [list -0.3 $array_end] {
@@ -919,12 +969,8 @@ foreach x [list -0.3 $array_end] {
     foreach y [list $shield_y 0 -$shield_y $rail_y] { square via2 $x $y 0.21 }
     stack $x -$strip_y 1 3
 }
-rect metal2 -0.6 [expr {$rail_y - 0.15}] 0 [expr {$rail_y + 0.15}]
 foreach y [list $shield_y 0 -$shield_y] {
     rect metal2 -0.6 [expr {$y - $half}] 0 [expr {$y + $half}]
-}
-foreach sign {1 -1} {
-    rect metal1 -0.6 [expr {$sign * $strip_y - 0.15}] 0 [expr {$sign * $strip_y + 0.15}]
 }
 
 for {set x 3.3} {$x < $ref_end} {set x [expr {$x + $pitch}]} {
@@ -936,7 +982,7 @@ for {set x 3.3} {$x < $ref_end} {set x [expr {$x + $pitch}]} {
 # Pins
 # ------------------------------------------------------------------------------
 
-box values 0 [fmt [expr {$wl_y - 0.15}]] 0.6 [fmt [expr {$wl_y + 0.15}]]
+box values [fmt $slice_start] [fmt [expr {$wl_y - 0.15}]] [fmt [expr {$slice_start + 0.6}]] [fmt [expr {$wl_y + 0.15}]]
 label WL c metal2
 port make
 box values 0 [fmt [expr {$rail_y - 0.15}]] 1.0 [fmt [expr {$rail_y + 0.15}]]
@@ -954,5 +1000,5 @@ select top cell
 property MASKHINTS_EXTBLOCK [join [lmap value $resistors { fmt $value }]]
 writeall force
 gds write word_slice.gds
-puts "word_slice: [fmt $slice_end] x [fmt [expr {2 * $top_y}]] um"
+puts "word_slice: [fmt [expr {$slice_end - $slice_start}]] x [fmt [expr {2 * $top_y}]] um"
 quit -noprompt
