@@ -365,7 +365,7 @@ set latch_x [expr {$reset_x + 2.4}]
 # ------------------------------------------------------------------------------
 # Each pull-up is a 28 um rppd, drawn left of the bit array with its line end
 # next to the first column, so that the line does not run along it. Its far
-# end reaches the pMOS switch beside the preamplifier on Metal4, 4.15 um from
+# end reaches the pMOS switch beside the preamplifier on Metal4, 5.4 um from
 # the axis. The kit's GDS writer leaves EXTBlock off rppd, so its outline is
 # kept and given to the EXTBLOCK mask hints at the end.
 
@@ -604,7 +604,7 @@ set gaps {}
 # Mamp_p (A, gate ML) and Mamp_n (B, gate RL), four 3/0.3 fingers each. The
 # lines step out from their channel to gate tracks above and below the row,
 # and the drains and sources meet Metal2 tracks inside it: amp_p above the
-# axis, amp_tail on it, amp_n below.
+# axis, amp_tail just below it, amp_n below that.
 
 set amp_y   0.72
 set gate_y  1.72
