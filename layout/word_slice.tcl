@@ -825,16 +825,18 @@ foreach sign {1 -1} {
 # ------------------------------------------------------------------------------
 # StrongARM input pair
 # ------------------------------------------------------------------------------
-# Min_p (A, gate amp_p above) and Min_n (B, gate amp_n below), two 1/0.25
-# fingers each. Drains and sources rise to the latch tracks: di_p and the A
+# Min_p (A, gate amp_p above) and Min_n (B, gate amp_n below), four 1/0.15
+# fingers each, ABBAABBA. Drains and sources rise to the latch tracks: di_p and the A
 # sources above, di_n and the B sources below.
 
 set row_units {}
 set pair_x [expr {$hop_out + 0.8}]
-set pair_end [axis_row in $pair_x 1.0 0.25 1.18 {
+set pair_end [axis_row in $pair_x 1.0 0.15 1.18 {
     {d1 up VSS VSS VSS}             {p1 up di_p amp_p tail}
     {n1 down di_n amp_n tail}       {n2 down tail amp_n di_n}
-    {p2 up tail amp_p di_p}         {d2 up VSS VSS VSS}
+    {p2 up tail amp_p di_p}         {p3 up di_p amp_p tail}
+    {n3 down di_n amp_n tail}       {n4 down tail amp_n di_n}
+    {p4 up tail amp_p di_p}         {d2 up VSS VSS VSS}
 }]
 foreach unit $row_units {
     lassign $unit left right gx gy left_net gate right_net
@@ -867,7 +869,7 @@ foreach sign {1 -1} {
 
 set latch_end [draw_columns [expr {$pair_end + 0.3}] {
     gap {tail CPI}
-    {tail_p n 1.0 0.13 tail CPI VSS}    {tail_n n 1.0 0.13 tail CPI VSS}
+    {tail_p n 2.0 0.13 tail CPI VSS}    {tail_n n 2.0 0.13 tail CPI VSS}
     {latch_np n 4 0.25 outn outp di_p}  {latch_nn n 4 0.25 outp outn di_n}
     {buf_nn n 1.5 0.13 set outn VSS}    {buf_pn n 1.5 0.13 reset outp VSS}
     gap {outn outp}
