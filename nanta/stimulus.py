@@ -19,8 +19,8 @@ RESET_RISE = 0.0
 KEY_CHANGE = 0.2
 RESET_FALL = 1.5
 INTERROGATE_RISE = 2.0
-COMPARE_RISE = 5.0
-INTERROGATE_FALL = 5.6
+COMPARE_RISE = 5.25
+INTERROGATE_FALL = 5.85
 COMPARE_FALL = 9.5
 
 # settled repeat of a search: IG held for 8 ns (over ten line time constants
