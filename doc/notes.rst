@@ -6,8 +6,8 @@
 NANTA design notes
 ===================
 
-1 Design failures
-=================
+1 First circuit
+===============
 
 Each failure below was met while building the first circuit. Each gives what
 was seen, in which run, its cause and the fix. All runs are schematic
@@ -123,6 +123,237 @@ the segment that holds the window's start or end, that the stimulus writer
 could repeat a PWL time point, and that a supply voltage of ``nan`` was
 accepted. All three were mended and their tests stand.
 
+2 Sensing path of the second stage
+==================================
+
+A review of the first circuit found its figures resting on lines still moving
+at the compare instant (settling 90 to 138 mV short at ss), kickback of 33 to
+68 mV, and a trim bench that mixed levels of two runs. The path from the lines
+to the flag was rebuilt. Each option below was run on the schematic; the
+option runs of 2.1 used a short harness around the slice bench's own searches,
+with 15 fF of wire and 10 fF standing in for the sense amplifier on each line,
+which is not kept in the repository.
+
+2.1 Lines
+---------
+
+The settling error is ML - RL at IG + 3.0 ns against its value after 12.5 ns
+of interrogation, the largest over the fourteen searches of the slice case at
+code 4, at ss. The table gives each option in the order tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Option
+     - Settling error at ss
+     - Outcome
+   * - First circuit: 0.96/0.4 pMOS pull-up, trim legs switched at the
+       line end on both lines, latch input on the lines
+     - 90 mV (ML), 138 mV (RL) short of final
+     - The pull-up saturated near four units, so V(4) fell to 0.42 V and the
+       steps grew from 85 to 240 mV.
+   * - rppd pull-up (1 x 28 um, 7.3 kohm) behind a 2/0.13 pMOS switch, ML
+       trim stack held off by a replica written to zero
+     - 4.3 mV, ML always late
+     - Steps equal within 6 mV (105 to 99 mV at ss). The ML's floating
+       4.2 um core channel, which the RL's conducting core does not show,
+       delayed the ML by a constant 3 to 5 mV.
+   * - The same with the ML's trim stack held off by its gates
+     - 0.8 mV
+     - Both lines carry the same floating channels at D = D_HR, and the ML
+       no longer sees the code.
+   * - The same with thin-oxide legs 0.15/5.0, 10.6 and 21.5 switched at the
+       top
+     - 1.3 mV at code 4, 12.5 mV at code 7 with the kit's non-quasi-static
+       model
+     - Rejected: the long legs take several ns to charge and lie beyond the
+       model's 10 um. Splitting them into 2.7 um sections gave 11.4 mV.
+   * - Thick-oxide legs 0.15/1.0, 2.0 and 4.0 (sg13_hv_nmos)
+     - 1.9 mV at codes 0 and 7, 1.0 mV at code 4
+     - Kept. The legs weigh 0.047 unit a code at ss, 0.062 at tt and 0.088
+       at ff, against the thin-oxide core's fixed quarter, so the LSB runs
+       from 4 mV at ss to 11 mV at ff.
+
+With the sense amplifier in place the ``settle`` bench gives 1.96 mV at ss on
+the schematic. A wider preamplifier pair (16/0.25) gave 3.05 mV, so the pair
+width is set by the settling budget as much as by offset.
+
+2.2 Sense amplifier
+-------------------
+
+A preamplifier now isolates the StrongARM from the lines: a 12/0.3 pair
+(ng = 4) with a 0.15/0.87 tail, enabled while IGB is low, into two 25 kohm
+rppd loads. Its gain of 3.8 to 4.3 at tt divides the StrongARM's offset, and
+its output common mode sits 0.2 to 0.3 V below VDD whatever the line level.
+The failures met, in scratch runs of the cell and in the slice bench:
+
+- Behind the preamplifier the first circuit's 6/0.5 and 8/0.3 latch pairs took
+  0.58 to 0.63 ns at ss. Pairs of 4/0.25 (nMOS) and 4/0.13 (pMOS) bring the
+  decision to about 0.3 ns.
+- A larger StrongARM input pair does not lower the offset, because its gate
+  charge at compare is drawn from the 25 kohm preamplifier outputs. Larger
+  latch pairs did not help either (4.85 against 4.52 mV) and were slower.
+- Near the trip point the losing output dipped to 0.50 to 0.67 V, below the
+  mid-supply buffers, so set and reset rose together and 2 of 180 sweep runs
+  stopped with "timestep too small". The buffers now trip near 0.5 V and the
+  latch decks run at reltol 1e-4. The weaker buffer pull-up raised the search
+  time at ss from 3.80 to 3.94 ns.
+- Under a supply step at ss (VDD down 100 mV and ground up 50 mV, 0.93 V
+  across the latch) the StrongARM took 0.60 to 0.68 ns to full swing, so 24
+  of 56 searches of the supply bench at ss counted as late. Runs of the cell
+  alone at 0.93 V and ss gave 0.75 ns for a 10 mV input with the 2/0.13 tail
+  and 2/0.25 input pair, 0.69 ns with a 4/0.13 tail and 0.57 ns with the tail
+  and a 4/0.15 input pair. With the last, the supply bench at ss reads no
+  wrong flag, and the offset sigma is 5.30 mV (latch bench, 30 samples at tt).
+- Sensitivity estimates from shifted gate voltages read 10 to 15 % below the
+  mismatch runs, so every offset figure here comes from 30-sample runs.
+
+The common-mode sweep (``make latch-sweep``, 30 samples at tt at each level,
+the same draws at every level, 2 mV staircase, 1,337 s of CPU over 180 runs)
+was run with the 2/0.25 input pair and 2/0.13 tail. The table gives the offset
+sigma at each input common mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode (V)
+     - Line level at tt
+     - Sigma (mV)
+     - Largest offset (mV)
+   * - 0.660
+     - V(4)
+     - 4.09
+     - 9.77
+   * - 0.710
+     - RL, D_HR 3
+     - 4.09
+     - 9.77
+   * - 0.840
+     - RL, D_HR 2
+     - 4.14
+     - 9.77
+   * - 0.980
+     - RL, D_HR 1
+     - 4.09
+     - 9.77
+   * - 1.125
+     - RL, D_HR 0
+     - 4.14
+     - 9.77
+   * - 1.185
+     - 15 mV below VDD
+     - 4.25
+     - 11.73
+
+Sigma is largest at 1.185 V, where the preamplifier's gain is lowest, so the
+latch bench holds its row there and prints the two ends (0.66 V and VDD) as
+well. The sweep's sigma is lower than the latch bench's at the same level
+(5.30 mV), because the bench's worst sample, a 13.4 mV threshold difference in
+the preamplifier pair (about 4.6 sigma), falls in the latch at that level.
+
+2.3 Trim procedure in one run
+-----------------------------
+
+The trim bench drives ngspice as a shared library (libngspice through
+ctypes), halts it between searches and sets the trim pins through EXTERNAL
+sources behind 50 ohm, with the edge corners given to the solver as
+breakpoints. One write, five searches at code 4 (ML(0) to ML(4) and the RL of
+every D_HR) and three probes of four searches find the code by bisection. The
+failures met:
+
+- libngspice does not read ``.spiceinit`` from ``SPICE_USERINIT_DIR``, so the
+  PSP models were unknown. The bench sends that file's lines as commands.
+- ``ngGet_Vec_Info`` returns a static structure, so each vector is copied
+  before the next call.
+- On an extracted slice the inner nets are flat (``xlatch_q`` for
+  ``xlatch.q``). The benches detect an extraction from the netlist and probe
+  it by its own names, because an ``.ic`` on a missing node is only a warning.
+
+2.4 Supply bench and decoupling
+-------------------------------
+
+The supply bench holds the measured slice and a second ``word_slice`` with
+m = 15 storing the complement of the test word, the line and clock drivers
+and the macro's decoupling, all behind 1 ohm and 1 nH per rail. The
+decoupling is 100 pF of inverted lv gate (w = 10 um, l = 2 um, m = 394,
+7,880 um2) behind 3.0 ohm of rppd. Four sizes were compared in the supply bench
+at ss, with starts at 3.5 and 4.5 ns in each direction; the table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling
+     - Margin (mV)
+     - Rail noise, quiet (mV)
+     - Rail excursion under the step (mV)
+   * - 50 pF, 4.5 ohm
+     - 32.2
+     - 18.7
+     - 34.3
+   * - 100 pF, 3 ohm (kept)
+     - 34.7
+     - 15.1
+     - 26.2
+   * - 100 pF, 1.5 ohm
+     - 35.2
+     - 13.8
+     - 39.5 (rings)
+   * - 200 pF, 2 ohm
+     - 39.8
+     - 11.3
+     - 20.8
+
+The MOS capacitor was first wired by its drain instead of its gate and read
+0.8 fF/um2; corrected, it gives 12.7 fF/um2. Gate leakage is 3.5 uA at tt
+and 33 uA at ff and 85 C.
+
+``make supply-sweep`` swept the step start from 2.0 to 6.0 ns into the cycle,
+0.25 ns apart, in both directions, at every corner, on D_HR 0 and 3 to keep
+each run under 15 CPU minutes (572 to 680 s a run). It ran with the first
+circuit's latch, whose late decisions account for its wrong flags; the margins
+are those of the lines. Each cell gives wrong flags out of 4, then the margin
+in mV.
+
+::
+
+    start  tt dn   tt up   ss dn   ss up   ff dn   ff up   sf dn   sf up   fs dn   fs up
+    2.00  4 42.7  0 61.9  4 28.7  1 54.4  2 46.2  0 57.5  4 28.8  1 54.6  4 32.8  2 50.0
+    2.25  4 42.6  0 62.1  4 28.5  1 54.5  2 46.0  0 57.7  4 28.4  1 54.7  4 32.7  2 50.1
+    2.50  4 42.7  0 62.4  4 28.5  1 54.7  2 46.2  0 57.8  4 28.3  0 54.9  4 32.9  2 50.3
+    2.75  4 43.5  0 62.9  4 29.0  1 54.8  2 46.8  0 58.2  4 28.7  0 55.2  4 33.5  2 50.5
+    3.00  4 45.0  0 63.4  4 30.1  1 54.8  2 48.1  0 58.7  4 29.8  0 55.4  4 34.7  2 50.9
+    3.25  4 47.3  0 64.0  4 32.1  1 54.7  2 50.0  0 58.9  4 31.8  0 55.6  4 36.6  2 51.2
+    3.50  4 50.4  0 64.3  4 34.9  1 54.2  2 51.8  0 59.4  4 34.9  0 55.4  4 39.2  2 51.5
+    3.75  4 54.0  0 64.3  4 38.8  1 53.7  2 51.9  0 59.4  4 39.0  0 54.3  4 42.2  2 51.5
+    4.00  4 56.4  0 63.3  4 43.1  2 51.3  2 52.4  0 59.3  4 43.5  0 50.2  4 44.1  2 49.1
+    4.25  4 57.5  0 60.8  4 46.6  2 48.9  1 53.2  0 58.7  4 46.9  0 47.8  4 45.0  4 47.2
+    4.50  2 58.6  0 59.5  4 48.5  2 47.8  0 53.6  0 58.1  4 48.5  2 46.9  4 46.0  4 46.4
+    4.75  2 59.5  1 59.3  4 49.0  4 47.6  0 55.5  0 57.2  4 48.7  2 47.0  4 46.9  4 46.3
+    5.00  1 60.0  1 59.8  4 48.7  4 48.1  0 56.4  0 56.8  4 48.1  3 47.6  4 46.9  4 46.7
+    5.25  1 59.8  1 59.9  4 48.3  4 48.4  0 56.6  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
+    5.50  1 59.8  1 59.9  4 48.3  4 48.4  0 56.5  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
+    5.75  1 59.8  1 59.9  4 48.3  4 48.4  0 56.5  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
+    6.00  1 59.8  1 59.9  4 48.3  4 48.4  0 56.6  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
+    code  4 4 5 5 3 3 5 5 4 4
+
+A falling VDD is worst when it arrives as the lines start to rise (2.0 to
+2.5 ns), and a rising VDD when its edge spans CP. CI runs VDD down at 2.0,
+2.25, 2.5 and 4.5 ns and VDD up at 4.5, 4.75 and 5.0 ns, every D_HR at D_HR
+and D_HR + 1.
+
+2.5 Subcircuit multiplier in ngspice
+------------------------------------
+
+The m = 15 copy failed with "Mismatch: 0 formal but 1 actual params".
+ngspice passes an outer m into every nested subcircuit call as a parameter;
+a nested call that carries no m of its own is rejected when its subcircuit
+has no parameters, and silently keeps m = 1 when it has others. Every
+subcircuit call inside the slice now carries ``m=1`` (the cells' symbols write
+it), and a transient of one slice against an m = 15 copy gave exactly 15
+times the supply current at every point.
+
+MARKER_REST
 2 Bench CPU time
 ================
 
