@@ -353,8 +353,121 @@ subcircuit call inside the slice now carries ``m=1`` (the cells' symbols write
 it), and a transient of one slice against an m = 15 copy gave exactly 15
 times the supply current at every point.
 
-MARKER_REST
-2 Bench CPU time
+2.6 Compare instant and search time
+-----------------------------------
+
+On the extracted slice the settling error at ss was 3.34 mV with CP at 5.0 ns
+(``settle`` bench). Each line is still 6 to 15 mV short of its final level at
+compare, and ML - RL is a few per cent short of its final value because the
+stacks' share of the line current only forms once the lines pass about 0.4 V.
+CP now rises at 5.25 ns and IG falls at 5.85 ns, which gives 2.50 mV. The same
+0.25 ns adds to the search time, 4.73 ns at ss against 5 ns (slice bench,
+extracted). Of the 1.44 ns from the compare instant to a falling flag at ss,
+0.76 ns is the NOR latch's series pMOS pull-up and the output inverter; wider
+buffers and latch devices took only 0.05 ns off in runs of the cell alone, so
+the output stage stays as it is and the margin on the search time is 0.27 ns.
+
+2.7 Probes of an extracted slice
+--------------------------------
+
+An extracted slice is flat, and signoff names its inner nets from the
+schematic with underscores (``xlatch_q`` for ``xlatch.q``). signoff rewrites
+the probes and ``.ic`` lines of a deck that instantiates the slice itself, but
+not of one whose slices sit inside an included ``nanta_array``, where ngspice
+ignored every ``.ic`` with a warning and left the latches undefined. The array
+and power decks therefore write the body of ``nanta_array``, read from its own
+file, at their top level. The trim and supply benches, which write their own
+decks, detect an extraction from the netlist and use its names.
+
+3 Word slice layout
+===================
+
+The slice is drawn by ``layout/word_slice.tcl`` in Magic from the kit's device
+generators (``make layout``). Sixteen 6.6 um bit columns hold each tcam_bit
+above the axis and its mirror_bit below it. ML and RL run on Metal2 halfway
+between the VSS shield on the axis and an outer VSS shield, 1.04 um from each,
+so both lines have the same neighbours over their whole length. Search lines
+and write bit lines cross the slice on Metal3. The storage MIMs sit over the
+cells under one VSS Metal5 plate, mirrored over the mirror row. The reference
+columns, trim stacks, resets and switches are drawn for ML and mirrored for
+RL; the thick-oxide trim legs lie in a row of their own. The rppd pull-ups lie
+left of the bit array, so the lines are about 134 um long. Both input pairs
+are single-finger rows on the axis in common-centroid order (ABBAABBA) with a
+dummy at each end, and the load resistors form a BAAB block. The slice
+measures 274.5 by 14.6 um. Extraction gives 25.44 fF of wiring on ML and
+25.47 fF on RL, coupled to each other by 0.25 fF.
+
+The failures met while drawing it are listed below with cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ML and RL 0.3 um apart coupled 30 fF and carried 71 fF each
+     - Lines next to each other
+     - VSS shield on the axis; later 1.04 um to each shield, 10.4 fF per
+       100 um of line against 19.8 fF at 0.39 um
+   * - Decision at tt 0.81 ns extracted against 0.64 ns on the schematic
+       (first latch), and later 0.80 ns at ss with the new one
+     - outn and outp side by side on Metal2, then 19 fF of long risers and
+       bridges
+     - outn and outp on different metals, then latch nets on tracks next
+       to the rows: 9 fF
+   * - Settling rose to 3.56 mV after a 3 fF cut on the lines
+     - Enable inverter at the far end put 26 fF on ``en``
+     - Enable inverter beside the IGB pin
+   * - Thin-oxide trim core lost under thick oxide (TGO rules)
+     - Magic closes thick-oxide gaps under 0.86 um
+     - Legs in a row of their own, 1.2 um from the core
+   * - LVS open on the shields
+     - Shields not tied to the rails
+     - Joined at both ends of the bit array
+   * - EXTBlock spacing, Metal1 area and spacing, poly spacing at the axis,
+       a floating well
+     - Separate strip outlines, small taps, rows meeting at the axis, the
+       enable pMOS in its own well
+     - One outline, larger taps, rows raised 0.1 um, wells merged
+   * - ``signoff`` refused the schematic with ``Cwire`` capacitors
+     - Ideal elements cannot be drawn
+     - The estimated wire loads left ``word_slice``; schematic runs
+       (``--schematic``) now carry no wire estimate
+   * - StrongARM input pair as 2/0.15 fingers broke Metal2 spacing at the
+       latch tracks
+     - Gate contacts reached the inner tracks
+     - Four 1/0.15 fingers a side
+
+4 Crossings
+===========
+
+CROSSINGS_TABLE
+
+5 Budgets not met
+=================
+
+The plan's budgets that are not met, with the rows that stand behind them,
+are listed below. Every row of the specification that they feed is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Budget
+     - Result
+     - Reason
+   * - Latch offset sigma at the worst common mode, 5 mV (row 6 mV)
+     - 5.30 mV (latch bench, 30 samples at tt, schematic)
+     - One sample holds a 4.6 sigma preamplifier pair. A wider pair met 5 mV
+       but raised the settling error to 3.05 mV at ss.
+   * - Trim residual, half an LSB, 3 mV
+     - 2 to 2.5 mV at ss, 4 mV at tt, 5.5 mV at ff (trim bench)
+     - The LSB is a sixteenth of a step and the steps grew to 105 mV at ss
+       and 145 mV at tt with the linear pull-up; the thick-oxide legs weigh
+       more at ff. The margin rows carry the residual.
+
+6 Bench CPU time
 ================
 
 Each bench's CPU time was measured with ``/usr/bin/time`` on one
