@@ -13,13 +13,13 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
-.PHONY: all netlists decks array layout layout-png check test signoff trim supply supply-sweep latch-sweep plots clean
+.PHONY: all netlists decks array layout layout-png check test signoff trim supply supply-sweep latch-sweep crossings plots clean
 
 # ------------------------------------------------------------------------------
 # Build and the whole macro at tt
 # ------------------------------------------------------------------------------
 
-all: netlists decks array
+all: netlists decks layout array
 
 netlists: $(NETLISTS)
 
@@ -32,7 +32,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 decks:
 	$(PYTHON) -m nanta.decks --check
 
-array: netlists decks
+array: netlists decks layout
 	$(SIGNOFF) sim signoff/nanta.toml array --corner tt
 	$(PYTHON) -m nanta.post array --dir $(ARRAY_RUN) --table
 
@@ -73,7 +73,7 @@ layout-png: layout
 # Trim procedure at tt, recorded in build/trim
 # ------------------------------------------------------------------------------
 
-trim: netlists
+trim: netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 | tee build/trim.txt
 
@@ -87,14 +87,14 @@ CORNERS      := tt ss ff sf fs
 SWEEP        := build/supply_sweep
 SWEEP_RUNS   := $(foreach corner,$(CORNERS),$(foreach direction,down up,$(SWEEP)/$(corner)-$(direction)/done))
 
-supply: netlists
+supply: netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/nanta.toml supply --corner ss --out build/supply | tee build/supply.txt
 
 supply-sweep: $(SWEEP_RUNS)
 	$(PYTHON) -m nanta.trim table $(SWEEP) | tee $(SWEEP)/table.txt
 
-$(SWEEP)/%/done: | netlists
+$(SWEEP)/%/done: | netlists layout
 	@mkdir -p $(SWEEP)
 	$(SIGNOFF) sim signoff/nanta.toml sweep_$(lastword $(subst -, ,$*)) \
 	  --corner $(firstword $(subst -, ,$*)) --out $(SWEEP)/$* > $(SWEEP)/$*.txt
@@ -112,10 +112,21 @@ latch-sweep: netlists
 	  > build/latch_sweep.txt; status=$$?; cat build/latch_sweep.txt; exit $$status
 
 # ------------------------------------------------------------------------------
+# Crossing corners, once outside CI, on each block's shortest bench
+# ------------------------------------------------------------------------------
+# The corners are in signoff/crossings/nanta_crossings.toml.
+CROSSINGS    := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+
+crossings: netlists decks layout
+	@mkdir -p build
+	$(SIGNOFF) sim -j 3 signoff/crossings/nanta_crossings.toml slice trim latch \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.txt
+
+# ------------------------------------------------------------------------------
 # Datasheet figures from the slice and trim benches at tt
 # ------------------------------------------------------------------------------
 
-plots: netlists
+plots: netlists decks layout
 	$(SIGNOFF) sim signoff/nanta.toml slice --corner tt --out build/plots/slice
 	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 --out build/plots/trim
 	$(PYTHON) -m nanta.plots build/plots/slice/spec/slice/tt build/plots/trim/spec/trim/tt doc

@@ -20,21 +20,25 @@ thick-oxide write device (sg13_hv_nmos, 0.3/0.6 um) onto the gate of a
 minimum-area storage device (sg13_lv_nmos, 0.15/0.13 um), with a 2 x 2 um MIM
 capacitor on the storage node. The storage device sits in series with a search
 device (0.15/1.0 um) on the word's match line (ML), so a stack conducts exactly
-on a mismatching bit. The ML is a ratioed NOR line: a clocked pMOS pull-up
-fights one conducting stack for every mismatching bit, so the level at the
-compare instant steps down with distance.
+on a mismatching bit. The ML is a ratioed NOR line: a 7.3 kohm poly pull-up
+behind a pMOS switch fights one conducting stack for every mismatching bit.
+Because the pull-up is linear and the stacks are saturated, the level at the
+compare instant steps down by nearly equal steps with distance (about 105 mV
+at ss and 145 mV at tt).
 
 Every word has its own reference line (RL) with the same pull-up, reset and
 stacks. A mirror of each bit's two stacks, with grounded storage gates, carries
 the same search channels as the ML for any mask. Three reference stacks enabled
 by the D_HR thermometer code RF1 to RF3, and an always-on trim stack, take
 their storage gate from replica gain cells that the word's own word line writes
-to one at every write. The ML carries the same reference and trim stacks on
-replicas written to zero. Both lines therefore rise alike and need no dummy
-capacitance (the symmetric NOR technique of the paper "Proposal of a Hamming
-Distance Search CAROM with Symmetric NOR-Architecture", Section 3.3). A clocked
-nMOS-input StrongARM latch compares ML with RL, and a NOR SR latch behind two
-inverters holds the word's flag until the next compare.
+to one at every write. The ML carries the same reference stacks on replicas
+written to zero, and the same trim stack held off by its gates. Both lines
+therefore rise alike and need no dummy capacitance (the symmetric NOR technique
+of the paper "Proposal of a Hamming Distance Search CAROM with Symmetric
+NOR-Architecture", Section 3.3). A preamplifier, enabled while IG is high,
+isolates the lines from a clocked StrongARM latch, and a NOR SR latch behind two
+inverters holds the word's flag until the next compare. The macro carries its
+own decoupling, 100 pF of MOS capacitance behind a 3 ohm damping resistor.
 
 2 Pins
 ======
@@ -108,9 +112,9 @@ from 50 ohm sources, as every bench drives them.
    * - IG rises, pull-ups on
      - 2.0
    * - CP rises, latch decides
-     - 5.0
-   * - IG falls, pull-ups off
-     - 6.0
+     - 5.25
+   * - IG falls, pull-ups and preamplifier off
+     - 5.85
    * - CP falls, latch precharges
      - 9.5
 

@@ -6,8 +6,10 @@ search word is at most a programmable D_HR (0 to 3), once every 10 ns, for the
 lookup engine of a network switch. Each bit keeps its value and complement in
 two 2T gain cells with a MIM capacitor on the storage node. Each word has a
 ratioed NOR match line (ML) and its own symmetric reference line (RL), built
-from the same stacks, pull-up and reset, and a clocked StrongARM latch decides
-ML against RL at the compare instant.
+from the same stacks, poly pull-up and reset. A preamplifier isolates the two
+lines from a clocked StrongARM latch, which decides ML against RL at the
+compare instant. The word slice is drawn in Magic and every bench that holds a
+slice simulates its extracted netlist.
 
 ```
  SL/SLB pins  RF pins  TRIM pins      IG RS CP pins
@@ -59,25 +61,28 @@ the planted faults are not built yet; see `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem cells and symbols: `gain_cell`, `tcam_bit`, `mirror_bit`, `ref_stack`, `trim_stack`, `strongarm_latch` |
-| `spice/` | hand-written levels above the cells: `word_slice`, `line_drivers`, `clock_drivers`, `nanta_array` |
-| `benches/` | ngspice decks; all but `latch.sp` are written by `nanta/decks.py` from `tests/cases/` |
-| `nanta/` | Python package: stimulus, deck writer, measurements, trim procedure |
-| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
-| `tests/` | pytest tests, `cases/` (inputs the project writes) |
-| `doc/` | datasheet, design review, design notes |
+| `spice/` | hand-written levels above the cells: `word_slice`, `line_drivers`, `clock_drivers`, `macro_decap`, `nanta_array` |
+| `layout/` | `word_slice.tcl`, the Magic script that draws the slice, and `png.py` for its picture |
+| `benches/` | ngspice decks; `latch.sp` and `latch_sweep.sp` are hand-written, the others are written by `nanta/decks.py` from `tests/cases/` |
+| `nanta/` | Python package: stimulus, deck writer, measurements, trim procedure and supply benches |
+| `signoff/` | sign-off configurations, the locked limits copies, the pending list, and `crossings/` for the corners run once outside CI |
+| `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted faults) |
+| `doc/` | datasheet, design review, design notes, figures |
 
 ## Tools
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with NumPy and pytest (and matplotlib for `make plots`), and
-`signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification; its last
-line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with its shared library, xschem, Magic, Netgen,
+KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest
+(and matplotlib for `make plots`), and `signoff`, the sign-off command
+installed on the machine. `signoff run` judges every row of the specification,
+with DRC, LVS and extraction for the drawn slice. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
 
 ## Commands
 
-Build every netlist and run the whole 16-word macro at the typical corner,
-printing its flag table:
+Build every netlist and the slice layout, and run the whole 16-word macro at
+the typical corner, printing its flag table:
 
     make
 
@@ -85,3 +90,9 @@ Run the tests and the sign-off on every configuration in `signoff/` (the
 command that CI runs):
 
     make check
+
+Sweeps and records that are too long for CI run once as make targets:
+`make latch-sweep` (latch offset against input common mode), `make
+supply-sweep` (supply-step start against margin at every corner), `make
+crossings` (the corners the ranges allow beyond the five, on each block's
+shortest bench), `make trim` and `make plots`.
