@@ -204,8 +204,24 @@ The failures met, in scratch runs of the cell and in the slice bench:
   of 56 searches of the supply bench at ss counted as late. Runs of the cell
   alone at 0.93 V and ss gave 0.75 ns for a 10 mV input with the 2/0.13 tail
   and 2/0.25 input pair, 0.69 ns with a 4/0.13 tail and 0.57 ns with the tail
-  and a 4/0.15 input pair. With the last, the supply bench at ss reads no
-  wrong flag, and the offset sigma is 5.30 mV (latch bench, 30 samples at tt).
+  and a 4/0.15 input pair. With the last, the supply bench at ss on the
+  schematic reads no wrong flag, and the offset sigma is 5.30 mV (latch
+  bench, 30 samples at tt).
+- On the extracted slice the same supply bench at ss counted 24 of 56
+  searches as late again (0.62 to 0.68 ns, VDD down at 2.0 to 2.5 ns), with
+  margins of 29 to 43 mV. The cause was the CPI driver, not the latch: its
+  last stage was one 6/12 um finger pair, and the kit's models carry the
+  gate resistance of a finger, so CPI took 0.40 ns from 10 to 90 % at 0.93 V
+  (0.30 ns with a quiet supply). In a harness of the driver into 16 latches
+  at ss and 0.93 V, larger single-finger stages were slower still (0.79 ns
+  for 24/48 um into 0.4 pF), while the same widths in fingers of 2/4 um gave
+  0.15 ns. Every clock inverter is now drawn in fingers, and CPI comes from
+  4/8 (two fingers) and 16/32 um (eight fingers). The harness gave 0.45 ns
+  for a 30 mV input against 0.52 ns before; latch sizes changed it by at most
+  0.03 ns (a 6/0.13 tail, a 6/0.15 pair, 3 or 6 um pMOS), so the latch keeps
+  its sizes. The supply bench at ss on the extracted slice then read no wrong
+  flag, its latest decision 0.58 ns, and the slice bench at ss a decision of
+  0.34 ns and a search time of 4.60 ns (runs at ss of the committed design).
 - Sensitivity estimates from shifted gate voltages read 10 to 15 % below the
   mismatch runs, so every offset figure here comes from 30-sample runs.
 
