@@ -47,7 +47,7 @@ STEP_RELEASE = 7.5
 # sweep (make supply-sweep) with 0.25 ns either side, and a step whose edge
 # spans CP at 5.25 ns. The worst rising step already spans CP.
 SUPPLY_STARTS = {"down": [2.0, 2.25, 2.5, 4.75], "up": [4.75, 5.0, 5.25]}
-SWEEP_STARTS = [2.0 + 0.25 * k for k in range(19)]
+SWEEP_STARTS = [2.0 + 0.25 * k for k in range(18)]
 
 # The sweep takes the D_HR with the highest and the lowest line levels, which
 # halves its cost; CI runs every D_HR at the starts that it picks.
@@ -379,7 +379,7 @@ def step_sources(steps, vdd):
     for search, direction, start in steps:
         begin = search.start + start
         release = search.start + STEP_RELEASE
-        if start + STEP_EDGE > STEP_RELEASE:
+        if start + STEP_EDGE >= STEP_RELEASE:
             raise MeasureError(f"step at {start} ns is not held before its release at {STEP_RELEASE} ns")
         low, ground = vdd - direction * VDD_STEP, direction * GROUND_STEP
         for when, supply, earth in ((begin, vdd, 0.0), (begin + STEP_EDGE, low, ground),

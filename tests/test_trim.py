@@ -219,10 +219,17 @@ def test_reverse_step_takes_vdd_up_and_ground_down():
     assert vss[2] == (15.5, pytest.approx(-0.05))
 
 
-def test_step_must_be_held_before_release():
+@pytest.mark.parametrize("start", [7.0, 6.5])
+def test_step_must_be_held_before_release(start):
     search = Schedule().search(KEY, 0, 4)
     with pytest.raises(MeasureError):
-        trim.step_sources([(search, 1, 7.0)], 1.2)
+        trim.step_sources([(search, 1, start)], 1.2)
+
+
+def test_every_sweep_start_is_held():
+    schedule = Schedule()
+    steps = [(schedule.search(KEY, 0, 4), 1, start) for start in trim.SWEEP_STARTS]
+    trim.step_sources(steps, 1.2)
 
 
 # ------------------------------------------------------------------------------
