@@ -80,7 +80,7 @@ trim: netlists layout
 # ------------------------------------------------------------------------------
 # Supply steps at ss, and the step-start sweep at every corner
 # ------------------------------------------------------------------------------
-# The sweep runs once, outside CI: ten runs of about ten CPU minutes each, two
+# The sweep runs once, outside CI: ten runs of 14 to 16 CPU minutes each, two
 # at a time with make -j2. Its table sets SUPPLY_STARTS in nanta/trim.py.
 
 CORNERS      := tt ss ff sf fs

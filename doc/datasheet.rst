@@ -224,55 +224,26 @@ supply-step rows are not met and stand open.
 5 Trim
 ======
 
-The reference is trimmed by a 3-bit code shared by all words. The trim stack on
-every RL has an always-on core and legs of nominally 1/16, 2/16 and 4/16 of a
-unit stack, so code 4 places the RL half a unit below the ML level at D_HR.
-The trim procedure (``make trim``, bench ``trim``) writes a test word, reads
-the ML at distances 0 to 4 and the RL at code 4 for every D_HR, steps the code
-from 0 to 7 at the D_HR with the smallest step, picks the code that centres the
-RL between the two ML levels there, and reads every D_HR at that code.
+The reference is trimmed by a 3-bit code shared by all words. The trim stack
+on every RL has an always-on core of a quarter unit and thick-oxide legs of
+nominally 1/16, 2/16 and 4/16 of a unit stack, switched by T0 to T2, so code 4
+places the RL half a step below the ML level at D_HR. The ML carries the same
+stack with its gates held off, so the code never moves the ML.
 
-The RL level at each code, read at the D_HR with the smallest step, is given
-below for the trim bench at tt and ss. One code moves the RL by about 6 mV at
-tt and 5 mV on average at ss. The procedure chose code 3 at tt and ss, 5 at ff and fs,
-and 2 at sf.
+The procedure (bench ``trim``, ``make trim`` at tt) runs in one ngspice run:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 10 10 10 10 10 10 10 10
+1. Write the test word once.
+2. At code 4, search at distances 0 to 4 and read ML(0) to ML(4) and the RL
+   of every D_HR at the compare instant.
+3. Find the code by bisection, stepping T0 to T2 between searches: each probe
+   searches every D_HR once at the probed code and reads its RL. Over
+   D_HR 0 to 3, the smallest ML(D_HR) - RL rises with the code and the
+   smallest RL - ML(D_HR + 1) falls with it; bisection brackets the code where
+   they cross and keeps the code read whose smaller margin is larger.
+4. Read every D_HR at the chosen code; the margin after trim is the smallest
+   ML - RL distance to the flag boundary over all D_HR, read in this run.
 
-   * - Corner
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - tt, RL (V)
-     - 1.148
-     - 1.141
-     - 1.135
-     - 1.129
-     - 1.123
-     - 1.116
-     - 1.111
-     - 1.104
-   * - ss, RL (V)
-     - 1.044
-     - 1.040
-     - 1.033
-     - 1.030
-     - 1.021
-     - 1.020
-     - 1.012
-     - 1.009
-
-Between the ML levels of 1.185 V and 1.075 V at tt, code 3 leaves the RL
-0.9 mV from the midpoint. Note that the code sweep is not monotonic in equal
-steps at ss (code 4 to 5 moves 1.4 mV) and that at fs the procedure centred
-D_HR = 3 and left the margin lower after trim (35.6 mV) than before (51.9 mV).
+TRIM_TABLE
 
 .. figure:: levels_tt.png
 

@@ -324,39 +324,43 @@ The MOS capacitor was first wired by its drain instead of its gate and read
 0.8 fF/um2; corrected, it gives 12.7 fF/um2. Gate leakage is 3.5 uA at tt
 and 33 uA at ff and 85 C.
 
-``make supply-sweep`` swept the step start from 2.0 to 6.0 ns into the cycle,
-0.25 ns apart, in both directions, at every corner, on D_HR 0 and 3 to keep
-each run under 15 CPU minutes (572 to 680 s a run). It ran with the first
-circuit's latch, whose late decisions account for its wrong flags; the margins
-are those of the lines. Each cell gives wrong flags out of 4, then the margin
-in mV.
+``make supply-sweep`` swept the step start from 2.0 to 6.25 ns into the
+cycle, 0.25 ns apart, in both directions, at every corner, on the extracted
+slice of the committed design, on D_HR 0 and 3 at distances D_HR and D_HR + 1.
+A step later than 6.25 ns is no longer held before its release at 7.5 ns; the
+flag has latched by then (6.6 ns at ss). Each cell gives the wrong flags out
+of 4 (a late decision counts), then the smallest margin. The ten runs took
+848 to 940 s of CPU each, run ten at a time on eight cores; three of them
+passed the 15 CPU minutes that a run may take.
 
 ::
 
-    start  tt dn   tt up   ss dn   ss up   ff dn   ff up   sf dn   sf up   fs dn   fs up
-    2.00  4 42.7  0 61.9  4 28.7  1 54.4  2 46.2  0 57.5  4 28.8  1 54.6  4 32.8  2 50.0
-    2.25  4 42.6  0 62.1  4 28.5  1 54.5  2 46.0  0 57.7  4 28.4  1 54.7  4 32.7  2 50.1
-    2.50  4 42.7  0 62.4  4 28.5  1 54.7  2 46.2  0 57.8  4 28.3  0 54.9  4 32.9  2 50.3
-    2.75  4 43.5  0 62.9  4 29.0  1 54.8  2 46.8  0 58.2  4 28.7  0 55.2  4 33.5  2 50.5
-    3.00  4 45.0  0 63.4  4 30.1  1 54.8  2 48.1  0 58.7  4 29.8  0 55.4  4 34.7  2 50.9
-    3.25  4 47.3  0 64.0  4 32.1  1 54.7  2 50.0  0 58.9  4 31.8  0 55.6  4 36.6  2 51.2
-    3.50  4 50.4  0 64.3  4 34.9  1 54.2  2 51.8  0 59.4  4 34.9  0 55.4  4 39.2  2 51.5
-    3.75  4 54.0  0 64.3  4 38.8  1 53.7  2 51.9  0 59.4  4 39.0  0 54.3  4 42.2  2 51.5
-    4.00  4 56.4  0 63.3  4 43.1  2 51.3  2 52.4  0 59.3  4 43.5  0 50.2  4 44.1  2 49.1
-    4.25  4 57.5  0 60.8  4 46.6  2 48.9  1 53.2  0 58.7  4 46.9  0 47.8  4 45.0  4 47.2
-    4.50  2 58.6  0 59.5  4 48.5  2 47.8  0 53.6  0 58.1  4 48.5  2 46.9  4 46.0  4 46.4
-    4.75  2 59.5  1 59.3  4 49.0  4 47.6  0 55.5  0 57.2  4 48.7  2 47.0  4 46.9  4 46.3
-    5.00  1 60.0  1 59.8  4 48.7  4 48.1  0 56.4  0 56.8  4 48.1  3 47.6  4 46.9  4 46.7
-    5.25  1 59.8  1 59.9  4 48.3  4 48.4  0 56.6  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
-    5.50  1 59.8  1 59.9  4 48.3  4 48.4  0 56.5  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
-    5.75  1 59.8  1 59.9  4 48.3  4 48.4  0 56.5  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
-    6.00  1 59.8  1 59.9  4 48.3  4 48.4  0 56.6  0 56.6  4 47.8  4 47.9  4 46.8  4 46.8
-    code  4 4 5 5 3 3 5 5 4 4
+    start ns         tt down           tt up         ss down           ss up         ff down           ff up         sf down           sf up         fs down           fs up
+        2.00    0    42.0 mV    0    57.6 mV    0    28.5 mV    0    48.2 mV    0    47.4 mV    0    56.4 mV    0    29.2 mV    0    49.4 mV    0    32.3 mV    0    46.8 mV
+        2.25    0    42.1 mV    0    57.6 mV    0    28.5 mV    0    48.2 mV    0    47.3 mV    0    56.4 mV    0    29.1 mV    0    49.4 mV    0    32.3 mV    0    46.8 mV
+        2.50    0    42.3 mV    0    57.7 mV    0    28.7 mV    0    48.2 mV    0    47.4 mV    0    56.5 mV    0    29.2 mV    0    49.4 mV    0    32.6 mV    0    46.8 mV
+        2.75    0    42.9 mV    0    57.9 mV    0    29.3 mV    0    48.2 mV    0    47.8 mV    0    56.7 mV    0    29.5 mV    0    49.5 mV    0    33.1 mV    0    46.9 mV
+        3.00    0    44.0 mV    0    58.2 mV    0    30.3 mV    0    48.1 mV    0    48.8 mV    0    57.1 mV    0    30.4 mV    0    49.6 mV    0    34.1 mV    0    47.1 mV
+        3.25    0    45.9 mV    0    58.5 mV    0    31.9 mV    0    48.1 mV    0    50.3 mV    0    57.5 mV    0    32.0 mV    0    49.7 mV    0    35.7 mV    0    47.4 mV
+        3.50    0    48.5 mV    0    58.9 mV    0    34.4 mV    0    48.0 mV    0    50.8 mV    0    58.0 mV    0    34.5 mV    0    49.7 mV    0    37.9 mV    0    47.6 mV
+        3.75    0    51.6 mV    0    59.1 mV    0    37.7 mV    0    47.9 mV    0    50.7 mV    0    58.4 mV    0    37.8 mV    0    49.6 mV    0    40.6 mV    0    47.8 mV
+        4.00    0    53.2 mV    0    59.2 mV    0    41.5 mV    0    47.8 mV    0    50.9 mV    0    58.5 mV    0    41.8 mV    0    49.4 mV    0    41.5 mV    0    47.9 mV
+        4.25    0    53.7 mV    0    58.9 mV    0    43.7 mV    0    48.0 mV    0    51.5 mV    0    58.1 mV    0    45.1 mV    0    48.4 mV    0    41.9 mV    0    47.0 mV
+        4.50    0    54.4 mV    0    58.2 mV    0    45.0 mV    0    46.9 mV    0    52.5 mV    0    57.3 mV    0    46.0 mV    0    46.7 mV    0    42.6 mV    0    45.5 mV
+        4.75    0    55.2 mV    0    57.5 mV    0    46.0 mV    0    46.4 mV    0    53.5 mV    0    56.3 mV    0    46.6 mV    0    46.3 mV    0    43.5 mV    0    45.1 mV
+        5.00    0    55.8 mV    0    56.9 mV    0    46.6 mV    0    46.6 mV    0    54.4 mV    0    55.5 mV    0    47.0 mV    0    46.7 mV    0    44.2 mV    0    45.4 mV
+        5.25    0    56.2 mV    0    56.4 mV    0    47.0 mV    0    47.3 mV    0    54.9 mV    0    55.0 mV    0    47.4 mV    0    47.4 mV    0    44.7 mV    0    45.0 mV
+        5.50    0    56.3 mV    0    56.3 mV    0    47.2 mV    0    47.2 mV    0    55.0 mV    0    54.9 mV    0    47.5 mV    0    47.5 mV    0    44.9 mV    0    44.9 mV
+        5.75    0    56.3 mV    0    56.3 mV    0    47.2 mV    0    47.2 mV    0    55.0 mV    0    54.9 mV    0    47.5 mV    0    47.5 mV    0    44.8 mV    0    44.9 mV
+        6.00    0    56.3 mV    0    56.3 mV    0    47.2 mV    0    47.2 mV    0    55.0 mV    0    54.9 mV    0    47.5 mV    0    47.5 mV    0    44.8 mV    0    44.9 mV
+        6.25    0    56.3 mV    0    56.3 mV    0    47.2 mV    0    47.2 mV    0    55.0 mV    0    54.9 mV    0    47.5 mV    0    47.5 mV    0    44.8 mV    0    44.9 mV
+    code                   4               4               5               5               3               3               5               5               4               4
 
-A falling VDD is worst when it arrives as the lines start to rise (2.0 to
-2.5 ns), and a rising VDD when its edge spans CP. CI runs VDD down at 2.0,
-2.25, 2.5 and 4.5 ns and VDD up at 4.5, 4.75 and 5.0 ns, every D_HR at D_HR
-and D_HR + 1.
+No start gives a wrong flag at any corner. A falling VDD is worst when it
+arrives as the lines start to rise (2.0 to 2.25 ns), and a rising VDD when
+its edge spans CP (4.5 to 5.0 ns at ss, sf and fs). CI runs VDD down at 2.0,
+2.25, 2.5 and 4.75 ns (the last spans CP) and VDD up at 4.5, 4.75 and
+5.0 ns, every D_HR at D_HR and D_HR + 1.
 
 2.5 Subcircuit multiplier in ngspice
 ------------------------------------
@@ -382,6 +386,9 @@ extracted). Of the 1.44 ns from the compare instant to a falling flag at ss,
 0.76 ns is the NOR latch's series pMOS pull-up and the output inverter; wider
 buffers and latch devices took only 0.05 ns off in runs of the cell alone, so
 the output stage stays as it is and the margin on the search time is 0.27 ns.
+With the CPI driver in fingers (section 2.2) the compare instant comes
+earlier after CP: the settle bench gives 2.76 mV and the slice bench a search
+time of 4.60 ns at ss, both on the extracted slice.
 
 2.7 Probes of an extracted slice
 --------------------------------
@@ -458,7 +465,93 @@ The failures met while drawing it are listed below with cause and fix.
 4 Crossings
 ===========
 
-CROSSINGS_TABLE
+The crossings beyond the five corners were run once with ``make crossings``
+(``signoff/crossings/nanta_crossings.toml``, schematic cells above the
+extracted slice, no mismatch) on each block's shortest bench: ``slice`` and
+``trim`` hold the extracted slice, ``latch`` runs the latch alone. The
+corners are ss transistors at 0 C and 1.32 V (slow and cold), ff at 85 C and
+1.08 V (fast and hot with the low supply), and the passives against the
+transistors: ss with bcs resistors and capacitors at 1.08 V and 0 C, ff with
+wcs passives at 1.32 V and 85 C. Every row that these benches feed is met at
+all four. Each trim run took 146 to 162 s of CPU, as the bench prints it;
+the slice and latch runs were not timed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 16 16 12 12
+
+   * - Figure (bench), limit
+     - Limit
+     - ss, 0 C, 1.32 V
+     - ff, 85 C, 1.08 V
+     - ss, bcs
+     - ff, wcs
+   * - Wrong flags (slice)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Search time, ns (slice)
+     - 5
+     - 4.05
+     - 4.05
+     - 4.60
+     - 3.81
+   * - Decision, ns (slice)
+     - 0.6
+     - 0.19
+     - 0.24
+     - 0.34
+     - 0.20
+   * - Kickback, mV (slice)
+     - 10
+     - 2.39
+     - 4.60
+     - 0.62
+     - 8.32
+   * - V(4), V (slice)
+     -
+     - 0.697
+     - 0.669
+     - 0.728
+     - 0.669
+   * - Margin before trim, mV (trim)
+     - 30
+     - 64.5
+     - 44.3
+     - 37.7
+     - 50.3
+   * - Margin after trim, mV (trim)
+     - 30
+     - 67.0
+     - 44.3
+     - 41.4
+     - 57.6
+   * - Trim code (trim)
+     -
+     - 3
+     - 4
+     - 6
+     - 3
+   * - ML shift with code, mV (trim)
+     - 2
+     - 0.93
+     - 0.27
+     - 0.13
+     - 1.17
+   * - Decision of the latch alone, ns (latch)
+     -
+     - 0.22
+     - 0.34
+     - 0.31
+     - 0.27
+
+The closest figure is the kickback at ff with wcs passives, 8.3 mV against
+10 mV: the fast StrongARM edge couples most through the preamplifier when the
+rppd loads are at their highest. The smallest margin is at ss with bcs
+passives, where the lower pull-up resistance shrinks the steps to 86 to
+90 mV. No crossing needed a mend, so none is kept as a row.
 
 5 Budgets not met
 =================

@@ -226,6 +226,13 @@ def test_step_must_be_held_before_release(start):
         trim.step_sources([(search, 1, start)], 1.2)
 
 
+@pytest.mark.parametrize("direction", sorted(trim.DIRECTIONS))
+def test_ci_steps_cross_the_compare_instant(direction):
+    compare = Schedule().search(KEY, 0, 4).compare
+    starts = trim.SUPPLY_STARTS[direction]
+    assert any(start < compare < start + trim.STEP_EDGE for start in starts)
+
+
 def test_every_sweep_start_is_held():
     schedule = Schedule()
     steps = [(schedule.search(KEY, 0, 4), 1, start) for start in trim.SWEEP_STARTS]
