@@ -402,6 +402,19 @@ and power decks therefore write the body of ``nanta_array``, read from its own
 file, at their top level. The trim and supply benches, which write their own
 decks, detect an extraction from the netlist and use its names.
 
+2.8 Linear solver and CI time
+-----------------------------
+
+The first clean-clone CI run of the extracted design took 36.5 minutes of
+wall time on 8 cores and 233 CPU minutes, against the 30-minute aim. The
+array bench alone took 780 to 820 s a corner, with ngspice's Sparse 1.3
+solver on 16 extracted slices (1,578 capacitors and 241 devices each). The
+same deck cut to 20 ns took 103 s with Sparse 1.3 and 49 s with KLU, in the
+same 1,142 iterations. ``klu`` is now among the ``[spice]`` options of both
+configurations. Against the CI run, the slice bench at ss (131 to 88 s), the
+trim bench at tt (153 to 105 s) and the supply bench at tt (714 to 450 s)
+printed the same figures to the last digit shown.
+
 3 Word slice layout
 ===================
 

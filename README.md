@@ -8,8 +8,9 @@ two 2T gain cells with a MIM capacitor on the storage node. Each word has a
 ratioed NOR match line (ML) and its own symmetric reference line (RL), built
 from the same stacks, poly pull-up and reset. A preamplifier isolates the two
 lines from a clocked StrongARM latch, which decides ML against RL at the
-compare instant. The word slice is drawn in Magic and every bench that holds a
-slice simulates its extracted netlist.
+compare instant. The macro carries its own decoupling, 100 pF behind a 3 ohm
+damping resistor. The word slice is drawn in Magic and every bench that holds
+a slice simulates its extracted netlist.
 
 ```
  SL/SLB pins  RF pins  TRIM pins      IG RS CP pins
@@ -32,29 +33,58 @@ slice simulates its extracted netlist.
 
 ## Results
 
-The table below gives the main figures of the first complete circuit. Every
-figure comes from a schematic simulation (estimated wire loads, no extracted
-layout), made by `signoff sim` on the bench named, at the corner given. The
-limits are the specification's. Rows marked open stand in `signoff/pending`.
+Every figure below comes from one `make check` run in a clean clone on
+2026-12-21 (`signoff run` on `signoff/nanta.toml` and
+`signoff/word_slice.toml`), at the corners given; the worst corner is named
+where a row runs at several. "Extracted" means that the bench holds the drawn
+word slice as extracted by signoff (capacitance only), with the line and
+clock drivers and the array level from their schematics and estimated wire
+loads. "Schematic" means the cell's xschem netlist alone. The limits are the
+specification's; rows marked (project) are the project's own budgets.
 
-| Figure | Limit | Result | Bench | Corner |
-|---|---|---|---|---|
-| Wrong flags, whole 16 x 16 macro, D_HR 0 to 3 | 0 | 0 | array | tt, ss, ff, sf, fs |
-| Wrong flags, one slice, 14 searches | 0 | 0 | slice | tt, ss, ff, sf, fs |
-| Search time, interrogate to latched flag | 5 ns | 4.84 ns | slice | ss |
-| Margin at compare after trim | 30 mV | 35.6 mV (worst, fs) | trim | tt, ss, ff, sf, fs |
-| Margin at compare before trim (stretch) | 30 mV | 36.0 mV (worst, sf) | trim | tt, ss, ff, sf, fs |
-| Margin after trim with mismatch, 16 samples | 15 mV | 46.0 mV (smallest) | trim | tt |
-| Latch offset sigma, 30 samples | 6 mV | 5.14 mV | latch | tt |
-| Wrong flags 5 us after writing | 0 | 0 | retention | ff |
-| Wrong flags 50 us after writing (stretch) | 0 | 0 | retention | ff |
-| Storage-node droop in 5 us | | 6.1 mV | retention | ff |
-| Wrong flags under supply steps | 0 | 1 at ss and fs (open) | supply | tt, ss, ff, sf, fs |
-| Margin under supply steps | 15 mV | 4.7 mV at fs (open) | supply | tt, ss, ff, sf, fs |
-| Supply current, every word mismatching | 2.5 mA | 1.10 mA | power | tt |
+| Figure | Limit | Result | Source | Bench | Corners |
+|---|---|---|---|---|---|
+| Wrong flags, whole 16 x 16 macro, D_HR 0 to 3 | 0 | 0 | extracted | array | tt, ss, ff, sf, fs |
+| Wrong flags, one slice, 14 searches | 0 | 0 | extracted | slice | tt, ss, ff, sf, fs |
+| Wrong flags, one slice, drawn-slice sign-off | 0 | 0 | extracted | slice (word_slice) | tt, ss, ff |
+| Search time, interrogate to latched flag | 5 ns | 4.60 ns | extracted | slice | ss |
+| Settling of ML - RL at compare (project) | 3 mV | 2.76 mV | extracted | settle | ss |
+| Kickback, ML - RL movement to the decision (project) | 10 mV | 8.87 mV (ff) | extracted | slice | tt, ss, ff, sf, fs |
+| Margin at compare after trim | 30 mV | 45.8 mV (fs) | extracted | trim | tt, ss, ff, sf, fs |
+| Margin at compare before trim (stretch) | 30 mV | 43.1 mV (sf) | extracted | trim | tt, ss, ff, sf, fs |
+| ML shift with the trim code (project) | 2 mV | 0.49 mV (tt) | extracted | trim | tt, ss, ff, sf, fs |
+| Margin after trim with mismatch, 16 samples | 15 mV | 41.7 mV (smallest) | extracted | trim | tt |
+| Latch offset sigma, 30 samples, worst common mode 1.185 V | 6 mV | 5.30 mV | schematic | latch | tt |
+| Latch offset sigma at 0.66 V and at VDD (project) | 6 mV | 3.78 and 4.73 mV | schematic | latch | tt |
+| Wrong flags 5 us and 50 us after writing | 0 | 0 and 0 | extracted | retention | ff, 85 C |
+| Storage-node droop in 5 us and 50 us | | 21.3 and 49.0 mV | extracted | retention | ff, 85 C |
+| Wrong flags under supply steps, 56 searches | 0 | 0 | extracted | supply | tt, ss, ff, sf, fs |
+| Margin under supply steps | 15 mV | 28.7 mV (ss) | extracted | supply | tt, ss, ff, sf, fs |
+| Supply current, every word mismatching | 2.5 mA (2.0 project) | 1.58 mA | extracted | power | tt |
+| Slice DRC errors, LVS | 0, match | 0, match | layout | word_slice | |
+| Planted faults caught: bit 0 paired with SL (flags), RL replicas written from VSS in the layout script (LVS) | 2 | 2 | extracted, layout | word_slice | tt, ss, ff |
 
-The model's agreement, the control logic and its flow, the slice layout and
-the planted faults are not built yet; see `signoff/pending`.
+The drawn slice measures 274.5 by 14.6 um. The real-number model, the
+control logic and its OpenROAD flow, and two of the planted faults are not
+built yet; they stand in `signoff/pending`.
+
+## Commands
+
+Build every netlist and the slice layout, and run the whole 16-word macro at
+the typical corner, printing its flag table:
+
+    make
+
+Run the tests and the sign-off on every configuration in `signoff/` (the
+command that CI runs):
+
+    make check
+
+Sweeps and records that are too long for CI run once as make targets:
+`make latch-sweep` (latch offset against input common mode), `make
+supply-sweep` (supply-step start against margin at every corner), `make
+crossings` (the corners the ranges allow beyond the five, on each block's
+shortest bench), `make trim` and `make plots`.
 
 ## Layout of the repository
 
@@ -78,21 +108,3 @@ installed on the machine. `signoff run` judges every row of the specification,
 with DRC, LVS and extraction for the drawn slice. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
-
-## Commands
-
-Build every netlist and the slice layout, and run the whole 16-word macro at
-the typical corner, printing its flag table:
-
-    make
-
-Run the tests and the sign-off on every configuration in `signoff/` (the
-command that CI runs):
-
-    make check
-
-Sweeps and records that are too long for CI run once as make targets:
-`make latch-sweep` (latch offset against input common mode), `make
-supply-sweep` (supply-step start against margin at every corner), `make
-crossings` (the corners the ranges allow beyond the five, on each block's
-shortest bench), `make trim` and `make plots`.
