@@ -45,11 +45,19 @@ check: test signoff
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is shown
+# whole once both have ended; any verdict other than PASS or OPEN fails
 signoff: netlists decks layout
-	@set -e; for config in $(CONFIGS); do \
-	  echo "== $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$config"; cat build/signoff-$$name.log; \
+	  test "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Drawn word slice and its picture

@@ -127,15 +127,19 @@ the flags are undefined until the first compare.
 4 Electrical characteristics
 ============================
 
-The figures below come from schematic simulations (estimated wire loads, no
-extraction) made by ``signoff sim`` on the benches named in the table.
-
-The table below lists each row of the specification with its limit and the
-result at each corner. A dash marks a corner at which the row is not judged.
+The figures below come from one ``make check`` run in a clean clone on
+2026-12-21 (``signoff run signoff/nanta.toml``), each from the bench named
+at the corner of its column. "Extracted" means that the bench holds the drawn
+word slice as extracted by signoff (capacitance only) with the drivers and the
+array level from their schematics and estimated wire loads; "schematic" means
+the cell's xschem netlist alone. A dash marks a corner at which the row is
+not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
+0 C, ff at 1.32 V and 85 C, and fs at 1.08 V and 85 C, with the word lines at
+2.5, 2.25 and 2.75 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 10 10 10 10
+   :widths: 34 9 8 8 8 8 8 12
 
    * - Parameter (bench)
      - Limit
@@ -144,82 +148,160 @@ result at each corner. A dash marks a corner at which the row is not judged.
      - ff
      - sf
      - fs
-   * - Wrong flags, 16 x 16 macro (array)
+     - Source
+   * - Wrong flags, 16 x 16 macro, D_HR 0 to 3 (array)
      - 0
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - Wrong flags, one slice (slice)
+     - extracted
+   * - Wrong flags, one slice, 14 searches (slice)
      - 0
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - Search time, ns (slice)
-     - 5
-     - 3.91
-     - 4.84
-     - 3.60
+     - extracted
+   * - Search time, IG to latched flag, ns (slice)
+     - 5 at ss
      - 4.06
-     - 4.28
-   * - Margin after trim, mV (trim)
-     - 30
-     - 54.9
-     - 40.8
-     - 56.5
-     - 39.9
-     - 35.6
+     - 4.60
+     - 3.81
+     - 4.25
+     - 4.30
+     - extracted
+   * - Latch decision after CP, ns (slice)
+     - 0.6
+     - 0.21
+     - 0.34
+     - 0.19
+     - 0.31
+     - 0.29
+     - extracted
+   * - Settling of ML - RL at compare, mV (settle)
+     - 3 at ss
+     - \-
+     - 2.76
+     - \-
+     - \-
+     - \-
+     - extracted
+   * - Kickback, mV (slice)
+     - 10
+     - 3.19
+     - 0.70
+     - 8.87
+     - 0.89
+     - 3.94
+     - extracted
+   * - Smallest step, V(3) - V(4), mV (trim)
+     - 
+     - 117.6
+     - 97.4
+     - 117.6
+     - 97.2
+     - 93.0
+     - extracted
+   * - Trim code chosen (trim)
+     - 
+     - 4
+     - 6
+     - 3
+     - 6
+     - 4
+     - extracted
    * - Margin before trim, mV (trim, stretch)
      - 30
-     - 48.7
-     - 36.1
-     - 53.5
-     - 36.0
-     - 51.9
-   * - Smallest step V(0) - V(1), mV (slice)
-     -
-     - 108
-     - 85
-     - 111
-     - 83
-     - 122
-   * - Wrong flags under supply steps (supply)
+     - 58.0
+     - 43.2
+     - 50.4
+     - 43.1
+     - 45.8
+     - extracted
+   * - Margin after trim, mV (trim)
+     - 30
+     - 58.0
+     - 47.2
+     - 57.6
+     - 47.2
+     - 45.8
+     - extracted
+   * - ML shift with the trim code, mV (trim)
+     - 2
+     - 0.49
+     - 0.16
+     - 0.44
+     - 0.13
+     - 0.45
+     - extracted
+   * - Wrong flags under supply steps, 56 searches (supply)
      - 0
      - 0
-     - 1
      - 0
      - 0
-     - 1
+     - 0
+     - 0
+     - extracted
    * - Margin under supply steps, mV (supply)
      - 15
-     - 12.9
-     - 6.9
-     - 29.2
+     - 42.2
      - 28.7
-     - 4.7
-   * - Wrong flags after 5 us / 50 us (retention)
+     - 47.4
+     - 29.2
+     - 32.4
+     - extracted
+   * - Macro rail noise, quiet searches, mV (supply)
+     - 
+     - 27.8
+     - 18.7
+     - 36.8
+     - 23.0
+     - 19.4
+     - extracted
+   * - Wrong flags 5 us / 50 us after writing (retention, 85 C)
      - 0
      - \-
      - \-
      - 0 / 0
      - \-
      - \-
-   * - Supply current, mA (power)
+     - extracted
+   * - Storage-node droop in 5 us / 50 us, mV (retention, 85 C)
+     - 
+     - \-
+     - \-
+     - 21.3 / 49.0
+     - \-
+     - \-
+     - extracted
+   * - Supply current, every word mismatching, mA (power)
      - 2.5
-     - 1.10
+     - 1.58
      - \-
      - \-
      - \-
      - \-
+     - extracted
 
 With mismatch, the smallest margin after trim over 16 samples at tt is
-46.0 mV against a 15 mV limit (trim bench). The latch offset sigma over 30
-mismatch samples at tt is 5.14 mV against a 6 mV limit (latch bench). The
-supply-step rows are not met and stand open.
+41.7 mV against a 15 mV limit (trim bench, extracted). The latch offset sigma
+over 30 mismatch samples at tt is 5.30 mV at the worst input common mode of
+1.185 V, 3.78 mV at 0.66 V and 4.73 mV at VDD, against 6 mV (latch bench,
+schematic of the latch alone). The drawn slice has no DRC error, matches its
+schematic in LVS, and reads no wrong flag extracted at tt, ss and ff
+(``signoff run signoff/word_slice.toml``).
 
+The crossings beyond the five corners (ss at 1.32 V and 0 C, ff at 1.08 V and
+85 C, and each transistor corner against the opposite passives) were run once
+on the slice, trim and latch benches; every row they feed is met, and the
+table is in ``doc/notes.rst``, section 4.
+
+The macro has no feedback amplifier and no self-biased block: the
+preamplifier is an open-loop resistively loaded pair whose tail is biased by
+the enable level, and every other block is switched by the clocks.
 
 5 Trim
 ======
@@ -243,30 +325,116 @@ The procedure (bench ``trim``, ``make trim`` at tt) runs in one ngspice run:
 4. Read every D_HR at the chosen code; the margin after trim is the smallest
    ML - RL distance to the flag boundary over all D_HR, read in this run.
 
-TRIM_TABLE
+The table gives, for the trim bench at each corner, the ML at distances 3
+and 4 and the RL of D_HR = 3 at each code that the bisection probed (a dash
+marks a code not probed), with the code chosen. One code moves the RL by
+about 6 mV at tt, 8 mV at ff, 5 mV at fs and 3.5 mV at ss and sf. At tt and
+fs the bisection probed codes 6 and 5 and kept code 4. All figures are from
+the clean-clone run of section 4, on the extracted slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 10 10
+
+   * - Corner
+     - ML(3) (V)
+     - ML(4) (V)
+     - RL, code 2 (V)
+     - RL, code 3 (V)
+     - RL, code 4 (V)
+     - RL, code 5 (V)
+     - RL, code 6 (V)
+     - Code
+
+   * - tt
+     - 0.772
+     - 0.655
+     - \-
+     - \-
+     - 0.714
+     - 0.708
+     - 0.702
+     - 4
+
+   * - ss
+     - 0.760
+     - 0.662
+     - \-
+     - \-
+     - 0.717
+     - 0.713
+     - 0.710
+     - 6
+
+   * - ff
+     - 0.865
+     - 0.747
+     - 0.814
+     - 0.805
+     - 0.797
+     - \-
+     - \-
+     - 3
+
+   * - sf
+     - 0.759
+     - 0.662
+     - \-
+     - \-
+     - 0.716
+     - 0.713
+     - 0.709
+     - 6
+
+   * - fs
+     - 0.739
+     - 0.646
+     - \-
+     - \-
+     - 0.693
+     - 0.688
+     - 0.683
+     - 4
+
+The margins before and after trim are in the table of section 4. Over the 16
+mismatch samples at tt the procedure chose codes 2 to 5; in 2 of the 16 the
+margin after trim (the smallest over both words of the bench) is below the
+margin before, by 1.6 and 5.2 mV, because the code is set on word 0 alone.
 
 .. figure:: levels_tt.png
 
-   ML levels at compare against distance, and the RL against trim code at
-   D_HR = 0 (trim bench at tt, schematic).
+   ML levels at compare against distance, and each D_HR's RL about the
+   midpoint of its two ML levels at every code that the procedure probed
+   (trim bench at tt, extracted slice, clean-clone run of section 4; made by
+   ``make plots``).
 
 .. figure:: search_tt.png
 
    ML, RL, compare clock and flag for four searches of the slice bench at tt
-   (schematic).
+   (extracted slice, clean-clone run of section 4; made by ``make plots``).
+
+.. figure:: word_slice_layout.png
+
+   The drawn word slice, 274.5 by 14.6 um: pull-ups at the left, the sixteen
+   bit columns with ML above and RL below the axis, the reference and trim
+   stacks, the trim legs, the preamplifier loads and the latch at the right
+   (``make layout-png``).
 
 6 Refresh
 =========
 
 The storage nodes droop through the write devices and the storage gates. The
 retention bench writes a word, holds the data lines at its complement, and
-searches every D_HR 5 us and 50 us later at ff, 85 C.
+searches every D_HR 5 us and 50 us later at ff and 85 C, on the extracted
+slice (clean-clone run of section 4).
 
-At ff and 85 C the largest storage-node droop is 6.1 mV in 5 us and 54 mV in
-50 us (retention bench, schematic), and every flag was right at both times,
-with 45 mV of margin at code 4. The plan's droop budget of 50 mV therefore
-allows a refresh interval of about 45 us at the fast corner. A refresh
-controller is later work.
+As the data lines go to the complement just after the write, the stored
+ones step down by about 18 mV, coupled through the drawn write devices and
+their wiring; leakage then takes about 3 mV in the next 5 us and 30 mV in
+50 us. The largest droop is therefore 21.3 mV at 5 us and 49.0 mV at 50 us,
+and every flag was right at both times with 49.8 mV of margin. The plan
+budgets 50 mV of droop, so the refresh interval is 50 us at ff and 85 C. A
+refresh controller is not part of the macro.
 
 7 Open items
 ============

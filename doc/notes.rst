@@ -592,13 +592,13 @@ are listed below. Every row of the specification that they feed is met.
 6 Bench CPU time
 ================
 
-Each bench's CPU time was measured with ``/usr/bin/time`` on one
-``signoff sim`` run at one corner, with one ngspice thread, on the schematic.
-Iterations come from ngspice's own count where the run printed it. The plan's
-estimate stands beside each. The slice, retention and latch figures are from
-the design as committed. The array, power, trim and supply figures are from
-runs made before the latch and clock drivers of section 1.6 were changed, and
-were not timed again.
+Each figure is the CPU time of one run in the clean-clone CI run of
+2026-12-21 (``make check``, eight runs at a time on 8 cores, KLU solver): for
+the deck benches ngspice's own transient analysis time, for the trim and
+supply benches the CPU time that the bench prints. Iterations are ngspice's
+count. The plan's estimate, made for the schematic, stands beside each. Runs
+side by side read 10 to 30 % slower than alone: the supply bench at tt took
+450 s alone and 569 to 643 s in CI.
 
 .. list-table::
    :header-rows: 1
@@ -611,51 +611,65 @@ were not timed again.
      - Plan
      - Iterations
    * - array
-     - 16 slices, 16 writes and 4 searches
+     - 16 extracted slices, 16 writes and 4 searches, 105 ns
      - 5 corners
-     - 5.7 min (tt)
+     - 347 to 375 s
      - 11 min
-     - not counted
+     - 6,500 at tt
    * - power
-     - 16 slices, 1 write and 5 searches
+     - 16 extracted slices, 1 write and 5 searches
      - tt
-     - 3.2 min (tt)
+     - 231 s
      - 5 min
-     - not counted
+     - 3,629 at tt
    * - slice
-     - 1 slice with drivers, 1 write and 14 searches
+     - 1 extracted slice and an m = 15 copy, 1 write and 14 searches
      - 5 corners
-     - 0.8 min (ss)
+     - 87 to 96 s
      - 1 min
-     - 10,955 at tt, about 730 a search cycle
+     - 12,390 at tt
+   * - settle
+     - as slice, with codes 0 and 7 and a settled repeat of every search
+     - ss
+     - 306 s
+     - \-
+     - 31,769 at ss
    * - trim
-     - 2 slices, 3 runs, 3 writes and 17 searches
+     - 2 extracted slices in one libngspice run, 1 write and 17 searches
      - 5 corners and 16 samples
-     - 1.6 min (ss)
+     - 110 to 135 s
      - 2.2 min
-     - 3,890 for the first run at ss, about 650 a search cycle
+     - about 13,800
    * - supply
-     - 1 slice, 4 runs, trim and 16 step cycles
+     - extracted slice and m = 15 copy behind 1 ohm and 1 nH, trim and 56 step searches
      - 5 corners
-     - 3.0 min (tt)
+     - 569 to 643 s
      - 2 min
-     - not counted
+     - 61,000 to 66,000
    * - retention
-     - 1 slice, 1 write, 50 us, 16 searches
+     - 1 extracted slice, 1 write, 50 us, 16 searches
      - ff
-     - 2.5 min (ff)
+     - 191 s
      - 1 min
-     - 31,130 at ff
+     - 31,441 at ff
    * - latch
-     - latch alone, 40 cycles
+     - three latches alone, 40 cycles
      - 30 samples
-     - 0.1 min (tt)
+     - 19 to 33 s
      - 0.2 min
-     - not counted
+     - 26,591 for sample 1
+   * - word_slice
+     - DRC, LVS, extraction, slice at tt, ss and ff, and two faults
+     - once
+     - 285 s of wall time (checks 20 s, flags 125 s, faults 140 s)
+     - \-
+     - \-
 
-Summed from the table, ``signoff run`` needs about 90 CPU minutes, because
-power and retention run only at the corners of their rows, against the plan's
-160. The search cycle costs about half the 1,500 iterations that the plan
-assumed. The whole of ``.ci/run`` in a clean clone with an empty HOME took 107
-CPU minutes and 15 minutes of wall time on 8 cores, 890 s of it in the spec
-check, so a 2-core machine needs about an hour.
+The spec check of ``signoff/nanta.toml`` took 1,376 s of wall time and the
+whole of ``.ci/run`` 27.9 minutes and 172 CPU minutes; the supply bench, run
+last by signoff, sets the tail. The first clean-clone run, before KLU, took
+36.5 minutes and 233 CPU minutes. ``make check`` now runs the two
+configurations side by side. The sweeps outside CI (``make supply-sweep``,
+ten runs of 848 to 940 s, three over the 15 CPU minutes that a run may take,
+and ``make crossings``) and ``make latch-sweep`` (1,337 s over 180 runs)
+were timed before KLU.
