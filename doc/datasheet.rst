@@ -405,13 +405,14 @@ margin before, by 1.6 and 5.2 mV, because the code is set on word 0 alone.
 
    ML levels at compare against distance, and each D_HR's RL about the
    midpoint of its two ML levels at every code that the procedure probed
-   (trim bench at tt, extracted slice, clean-clone run of section 4; made by
-   ``make plots``).
+   (trim bench at tt, extracted slice, clean-clone run of section 4; drawn
+   by ``nanta.plots``, the last step of ``make plots``, from that run).
 
 .. figure:: search_tt.png
 
    ML, RL, compare clock and flag for four searches of the slice bench at tt
-   (extracted slice, clean-clone run of section 4; made by ``make plots``).
+   (extracted slice, clean-clone run of section 4; drawn by ``nanta.plots``,
+   the last step of ``make plots``, from that run).
 
 .. figure:: word_slice_layout.png
 

@@ -226,9 +226,11 @@ The failures met, in scratch runs of the cell and in the slice bench:
   mismatch runs, so every offset figure here comes from 30-sample runs.
 
 The common-mode sweep (``make latch-sweep``, 30 samples at tt at each level,
-the same draws at every level, 2 mV staircase, 1,337 s of CPU over 180 runs)
-was run with the 2/0.25 input pair and 2/0.13 tail. The table gives the offset
-sigma at each input common mode.
+the same draws at every level, 2 mV staircase) was run again with the latch
+as committed (4/0.15 input pair, 4/0.13 tail), by the command of ``make
+latch-sweep`` with eight runs at a time instead of two: 180 runs, 1,759 s of
+CPU, 2026-12-21. The table gives the offset sigma at each input
+common mode and the largest offset magnitude.
 
 .. list-table::
    :header-rows: 1
@@ -239,34 +241,36 @@ sigma at each input common mode.
      - Largest offset (mV)
    * - 0.660
      - V(4)
-     - 4.09
+     - 3.86
      - 9.77
    * - 0.710
      - RL, D_HR 3
-     - 4.09
+     - 3.91
      - 9.77
    * - 0.840
      - RL, D_HR 2
-     - 4.14
+     - 3.93
      - 9.77
    * - 0.980
      - RL, D_HR 1
-     - 4.09
+     - 3.91
      - 9.77
    * - 1.125
      - RL, D_HR 0
-     - 4.14
+     - 4.06
      - 9.77
    * - 1.185
      - 15 mV below VDD
-     - 4.25
-     - 11.73
+     - 4.20
+     - 9.77
 
 Sigma is largest at 1.185 V, where the preamplifier's gain is lowest, so the
 latch bench holds its row there and prints the two ends (0.66 V and VDD) as
-well. The sweep's sigma is lower than the latch bench's at the same level
-(5.30 mV), because the bench's worst sample, a 13.4 mV threshold difference in
-the preamplifier pair (about 4.6 sigma), falls in the latch at that level.
+well. The first sweep, with the 2/0.25 input pair and 2/0.13 tail, gave 4.09
+to 4.25 mV with the same largest sigma at 1.185 V. The sweep's sigma is lower
+than the latch bench's at the same level (5.30 mV), because the bench's worst
+sample, a 13.4 mV threshold difference in the preamplifier pair (about 4.6
+sigma), falls in the latch at that level.
 
 2.3 Trim procedure in one run
 -----------------------------
@@ -593,7 +597,8 @@ are listed below. Every row of the specification that they feed is met.
 ================
 
 Each figure is the CPU time of one run in the clean-clone CI run of
-2026-12-21 (``make check``, eight runs at a time on 8 cores, KLU solver): for
+2026-12-21 with the KLU solver and the configurations one after the other
+(``make check``, eight runs at a time on 8 cores): for
 the deck benches ngspice's own transient analysis time, for the trim and
 supply benches the CPU time that the bench prints. Iterations are ngspice's
 count. The plan's estimate, made for the schematic, stands beside each. Runs
@@ -668,8 +673,9 @@ side by side read 10 to 30 % slower than alone: the supply bench at tt took
 The spec check of ``signoff/nanta.toml`` took 1,376 s of wall time and the
 whole of ``.ci/run`` 27.9 minutes and 172 CPU minutes; the supply bench, run
 last by signoff, sets the tail. The first clean-clone run, before KLU, took
-36.5 minutes and 233 CPU minutes. ``make check`` now runs the two
-configurations side by side. The sweeps outside CI (``make supply-sweep``,
+36.5 minutes and 233 CPU minutes. With the two configurations side by side
+(``make check`` as committed) the whole of ``.ci/run`` took 26.6 minutes and
+184 CPU minutes, the nanta spec check 1,555 s of it. The sweeps outside CI (``make supply-sweep``,
 ten runs of 848 to 940 s, three over the 15 CPU minutes that a run may take,
-and ``make crossings``) and ``make latch-sweep`` (1,337 s over 180 runs)
-were timed before KLU.
+and ``make crossings``) were timed before KLU; ``make latch-sweep`` took
+1,759 s over 180 runs with it.

@@ -76,7 +76,7 @@ the typical corner, printing its flag table:
     make
 
 Run the tests and the sign-off on every configuration in `signoff/` (the
-command that CI runs):
+command that CI runs; about 27 minutes on 8 cores):
 
     make check
 
