@@ -127,8 +127,9 @@ the flags are undefined until the first compare.
 4 Electrical characteristics
 ============================
 
-The figures below come from one ``make check`` run in a clean clone on
-2026-12-21 (``signoff run signoff/nanta.toml``), each from the bench named
+The figures below come from the last ``bash .ci/run`` in a clean clone on
+2026-12-21 (``make check``, ``signoff run signoff/nanta.toml``), each from
+the bench named
 at the corner of its column. "Extracted" means that the bench holds the drawn
 word slice as extracted by signoff (capacitance only) with the drivers and the
 array level from their schematics and estimated wire loads; "schematic" means
@@ -310,7 +311,8 @@ The reference is trimmed by a 3-bit code shared by all words. The trim stack
 on every RL has an always-on core of a quarter unit and thick-oxide legs of
 nominally 1/16, 2/16 and 4/16 of a unit stack, switched by T0 to T2, so code 4
 places the RL half a step below the ML level at D_HR. The ML carries the same
-stack with its gates held off, so the code never moves the ML.
+stack with its gates held off, so the code moves the ML by at most 0.49 mV
+(row ``ml_code_shift``).
 
 The procedure (bench ``trim``, ``make trim`` at tt) runs in one ngspice run:
 
@@ -429,10 +431,11 @@ retention bench writes a word, holds the data lines at its complement, and
 searches every D_HR 5 us and 50 us later at ff and 85 C, on the extracted
 slice (clean-clone run of section 4).
 
-As the data lines go to the complement just after the write, the stored
-ones step down by about 18 mV, coupled through the drawn write devices and
-their wiring; leakage then takes about 3 mV in the next 5 us and 30 mV in
-50 us. The largest droop is therefore 21.3 mV at 5 us and 49.0 mV at 50 us,
+The stored ones step down by about 18 mV within 0.6 ns of the data lines
+going to the complement just after the write, the only event at that time,
+so the step is read as coupling from the data lines. The schematic, without
+the drawn wiring, showed 6.1 mV of droop in 5 us in all. Leakage then takes
+about 3 mV in the next 5 us and 30 mV in 50 us. The largest droop is therefore 21.3 mV at 5 us and 49.0 mV at 50 us,
 and every flag was right at both times with 49.8 mV of margin. The plan
 budgets 50 mV of droop, so the refresh interval is 50 us at ff and 85 C. A
 refresh controller is not part of the macro.

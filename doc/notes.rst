@@ -419,6 +419,19 @@ configurations. Against the CI run, the slice bench at ss (131 to 88 s), the
 trim bench at tt (153 to 105 s) and the supply bench at tt (714 to 450 s)
 printed the same figures to the last digit shown.
 
+2.9 Retention on the extracted slice
+------------------------------------
+
+On the schematic the retention bench read 6.1 mV of droop in 5 us and 54 mV
+in 50 us at ff and 85 C. On the extracted slice it reads 21.3 and 49.0 mV
+(clean-clone run of section 6). The storage nodes of the stored ones step
+down by about 18 mV within 0.6 ns of the data lines going to the complement
+at the end of the write, the only event in that window, and then leak about
+3 mV in 5 us and 30 mV in 50 us. The step is read as coupling from the data
+lines through the drawn write devices and wiring; no run separated the two.
+Every flag stays right with 49.8 mV of margin at both times, so nothing was
+changed. The refresh interval in the datasheet is set from these figures.
+
 3 Word slice layout
 ===================
 
@@ -497,7 +510,7 @@ the slice and latch runs were not timed.
    :header-rows: 1
    :widths: 34 10 16 16 12 12
 
-   * - Figure (bench), limit
+   * - Figure (bench)
      - Limit
      - ss, 0 C, 1.32 V
      - ff, 85 C, 1.08 V
@@ -565,8 +578,8 @@ the slice and latch runs were not timed.
      - 0.27
 
 The closest figure is the kickback at ff with wcs passives, 8.3 mV against
-10 mV: the fast StrongARM edge couples most through the preamplifier when the
-rppd loads are at their highest. The smallest margin is at ss with bcs
+10 mV, as at the ff sign-off corner (8.9 mV); its cause was not run down
+further. The smallest margin is at ss with bcs
 passives, where the lower pull-up resistance shrinks the steps to 86 to
 90 mV. No crossing needed a mend, so none is kept as a row.
 
@@ -588,10 +601,12 @@ are listed below. Every row of the specification that they feed is met.
      - One sample holds a 4.6 sigma preamplifier pair. A wider pair met 5 mV
        but raised the settling error to 3.05 mV at ss.
    * - Trim residual, half an LSB, 3 mV
-     - 2 to 2.5 mV at ss, 4 mV at tt, 5.5 mV at ff (trim bench)
-     - The LSB is a sixteenth of a step and the steps grew to 105 mV at ss
-       and 145 mV at tt with the linear pull-up; the thick-oxide legs weigh
-       more at ff. The margin rows carry the residual.
+     - 1.7 to 1.8 mV at ss and sf, 2.3 to 2.5 mV at fs, 2.8 to 3.0 mV at tt,
+       3.6 to 4.6 mV at ff (half the RL step between probed codes at
+       D_HR = 3, trim bench, extracted, clean-clone run of section 6)
+     - The LSB is a sixteenth of a step, the steps grew to about 100 mV at
+       ss and 145 mV at tt with the linear pull-up, and the thick-oxide legs
+       weigh more at ff. The margin rows carry the residual.
 
 6 Bench CPU time
 ================
@@ -675,7 +690,7 @@ whole of ``.ci/run`` 27.9 minutes and 172 CPU minutes; the supply bench, run
 last by signoff, sets the tail. The first clean-clone run, before KLU, took
 36.5 minutes and 233 CPU minutes. With the two configurations side by side
 (``make check`` as committed) the whole of ``.ci/run`` took 26.6 minutes and
-184 CPU minutes, the nanta spec check 1,555 s of it. The sweeps outside CI (``make supply-sweep``,
-ten runs of 848 to 940 s, three over the 15 CPU minutes that a run may take,
-and ``make crossings``) were timed before KLU; ``make latch-sweep`` took
-1,759 s over 180 runs with it.
+184 CPU minutes, the nanta spec check 1,555 s of it. The sweeps outside CI
+(``make supply-sweep``, ten runs of 848 to 940 s, three over the 15 CPU
+minutes that a run may take, and ``make crossings``) were timed before KLU;
+``make latch-sweep`` took 1,759 s over 180 runs with it.

@@ -33,10 +33,10 @@ a slice simulates its extracted netlist.
 
 ## Results
 
-Every figure below comes from one `make check` run in a clean clone on
-2026-12-21 (`signoff run` on `signoff/nanta.toml` and
-`signoff/word_slice.toml`), at the corners given; the worst corner is named
-where a row runs at several. "Extracted" means that the bench holds the drawn
+Every figure below comes from the last `bash .ci/run` in a clean clone on
+2026-12-21 (`make check`, 26.6 minutes on 8 cores, `signoff run` on
+`signoff/nanta.toml` and `signoff/word_slice.toml`), at the corners given.
+The worst corner is named where a row runs at several. "Extracted" means that the bench holds the drawn
 word slice as extracted by signoff (capacitance only), with the line and
 clock drivers and the array level from their schematics and estimated wire
 loads. "Schematic" means the cell's xschem netlist alone. The limits are the
