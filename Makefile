@@ -13,7 +13,8 @@ NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
-.PHONY: all netlists decks array layout layout-png check test signoff trim supply supply-sweep latch-sweep crossings plots clean
+.PHONY: all netlists decks array layout layout-png check test signoff trim supply supply-sweep latch-sweep crossings \
+        model-levels model-sweep logic flow plots clean
 
 # ------------------------------------------------------------------------------
 # Build and the whole macro at tt
@@ -78,12 +79,22 @@ layout-png: layout
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/word_slice_layout.png
 
 # ------------------------------------------------------------------------------
-# Trim procedure at tt, recorded in build/trim
+# Trim procedure at every corner, recorded in doc/trim.rst
 # ------------------------------------------------------------------------------
+# Five runs of about 6 CPU minutes each, three at a time
 
-trim: netlists layout
+TRIM_RUNS    := build/trim
+
+trim: $(TRIM_RUNS)/done
+	$(PYTHON) -m nanta.trim record $(TRIM_RUNS) > build/trim.rst
+	mv build/trim.rst doc/trim.rst
+
+$(TRIM_RUNS)/done: | netlists layout
+	rm -rf $(TRIM_RUNS)
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 | tee build/trim.txt
+	@$(SIGNOFF) sim -j 3 signoff/nanta.toml trim_record --corner tt,ss,ff,sf,fs --samples 0 \
+	  --out $(TRIM_RUNS) > build/trim.txt; status=$$?; cat build/trim.txt; exit $$status
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Supply steps at ss, and the step-start sweep at every corner
@@ -131,13 +142,43 @@ crossings: netlists decks layout
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.txt
 
 # ------------------------------------------------------------------------------
-# Datasheet figures from the slice and trim benches at tt
+# Model level tables and sweep
+# ------------------------------------------------------------------------------
+# The level tables in rtl/levels come from the model bench at each corner, two
+# corners at a time with make -j2. The sweep runs the model alone over every
+# D_HR, distance and code, into doc/model_sweep.rst and doc/model_levels.png.
+
+MODEL_RUNS    := build/model_levels
+
+model-levels: $(CORNERS:%=model-levels-%)
+	$(PYTHON) -m nanta.model tables $(MODEL_RUNS)
+
+model-levels-%: | netlists layout
+	$(SIGNOFF) sim signoff/nanta.toml model --corner $* --out $(MODEL_RUNS)/$*
+
+model-sweep:
+	$(PYTHON) -m nanta.model sweep
+
+# ------------------------------------------------------------------------------
+# Control logic: its Icarus benches and its OpenROAD flow
 # ------------------------------------------------------------------------------
 
-plots: netlists decks layout
+logic:
+	$(SIGNOFF) sim signoff/nanta.toml logic --out build/logic
+
+flow:
+	$(SIGNOFF) sim signoff/nanta.toml flow --out build/flow
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+# The search waveform from the slice bench at tt, the trim curves from make
+# trim's runs, the levels against distance from the model's level tables and
+# the slice layout
+
+plots: $(TRIM_RUNS)/done layout-png model-sweep
 	$(SIGNOFF) sim signoff/nanta.toml slice --corner tt --out build/plots/slice
-	$(SIGNOFF) sim signoff/nanta.toml trim --corner tt --samples 0 --out build/plots/trim
-	$(PYTHON) -m nanta.plots build/plots/slice/spec/slice/tt build/plots/trim/spec/trim/tt doc
+	$(PYTHON) -m nanta.plots build/plots/slice/spec/slice/tt $(TRIM_RUNS) doc
 
 clean:
 	rm -rf build

@@ -40,6 +40,46 @@ isolates the lines from a clocked StrongARM latch, and a NOR SR latch behind two
 inverters holds the word's flag until the next compare. The macro carries its
 own decoupling, 100 pF of MOS capacitance behind a 3 ohm damping resistor.
 
+The block diagram below shows one word slice and the parts shared by all 16.
+The search, reference and trim lines are re-driven inside the macro from its
+own supply, so a supply step moves the pull-ups and the stack gates together.
+
+.. code-block:: text
+
+    SL/SLB pins  RF pins  TRIM pins      IG RS CP pins
+         |          |         |               |
+    +----v----------v---------v---+    +------v--------+
+    | line_drivers (macro VDD)    |    | clock_drivers |
+    +----+----------+---------+---+    +--+----+----+--+
+         |          |         |         IGB  RSI  CPI
+    WL<w> WD WDB    |         |           |    |    |
+    +----v----------v---------v-----------v----v--+ |
+    | ML: 16 tcam_bit, RF and trim stacks held off | |
+    | RL: 16 mirror_bit, RF stacks, trim stack     | |
+    |     (replica cells written by WL<w>)         | |
+    +-----------+-----------------+---------------+  |
+                ML                RL                  |
+                +--> strongarm_latch <----------------+
+                           |
+                        FLAG<w>
+
+Each word is one drawn slice, shown below.
+
+.. figure:: word_slice_layout.png
+
+   The drawn word slice, 274.5 by 14.6 um: pull-ups at the left, the sixteen
+   bit columns with ML above and RL below the axis, the reference and trim
+   stacks, the trim legs, the preamplifier loads and the latch at the right
+   (``make layout-png``).
+
+The macro comes with ``nanta_ctrl``, a synchronous 100 MHz controller that
+registers the search word, mask, D_HR and trim code, drives the search and
+write pins, and returns the flags masked by a valid bit per word together with
+an any-hit bit and the index of the lowest flagged word (section 4). A
+real-number SystemVerilog model of the macro, ``nanta_model``, carries the
+line levels of every corner and stands in for the transistors in the
+controller's testbench and in sweeps too long for ngspice (section 7).
+
 2 Pins
 ======
 
@@ -124,7 +164,187 @@ and writes use separate cycles. A word's flag is undefined until the word has
 been written once, because its replica cells hold no charge before that, and
 the flags are undefined until the first compare.
 
-4 Electrical characteristics
+.. figure:: search_tt.png
+
+   ML, RL, compare clock and flag for four searches of the slice bench at tt
+   (extracted slice, clean-clone run of section 5; drawn by ``nanta.plots``
+   in ``make plots`` from its own slice run at tt).
+
+4 Control logic
+===============
+
+``rtl/nanta_ctrl.sv`` is synthesisable SystemVerilog. Its clock edge starts
+the macro cycle, so one search can be taken on every edge. A write takes
+three clocks, with WD and WDB set a whole clock before the word select rises
+and held a whole clock after it falls. Between operations WD and WDB keep
+their last value, because a select over data lines left both low would store
+don't care. RS, IG and CP are not driven by the controller. They come from
+the system's pulse generator on the same clock, which holds RS high, with no
+IG or CP pulse, in the three clocks of every write, as the logic testbench
+does. The 2.5 V word-line level shifters lie outside the macro and take the
+one-hot select WSEL.
+
+The ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Function
+   * - clk
+     - in
+     - 100 MHz clock; its rising edge starts the macro cycle
+   * - rst_n
+     - in
+     - reset, asserted asynchronously and released through two flip-flops
+   * - search, key[15:0], mask[15:0], dhr[1:0]
+     - in
+     - search request with its word, mask (1 masks the bit) and D_HR
+   * - trim_load, trim_code[2:0]
+     - in
+     - loads the reference trim code
+   * - write, write_addr[3:0], write_data[15:0], write_care[15:0]
+     - in
+     - write request; a care bit of 0 stores don't care
+   * - ready
+     - out
+     - high when a request can be taken; low in the first two clocks of a
+       write
+   * - hit_valid
+     - out
+     - high for the clock in which hits, any_hit and hit_index belong to a
+       new search
+   * - hits[15:0], any_hit, hit_index[3:0]
+     - out
+     - flags masked by the valid bits, their OR and the lowest flagged word
+   * - SL, SLB, RF1 to RF3, TRIM, WD, WDB, WSEL
+     - out
+     - macro pins of section 2; WSEL goes to the word-line level shifters
+   * - FLAG[15:0]
+     - in
+     - macro flags
+
+The registers are given in the table below. A write and a search requested on
+the same edge take the write, because a dropped search shows as a missing
+hit_valid while a dropped write would leave no trace.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 52
+
+   * - Register
+     - Width
+     - Reset
+     - Loaded
+   * - SL, SLB
+     - 16 + 16
+     - 0
+     - every edge: key and its complement, both low where masked, when a
+       search is taken, else all low
+   * - RF1 to RF3
+     - 3
+     - 000
+     - when a search is taken (000, 100, 110, 111 for D_HR 0 to 3)
+   * - TRIM
+     - 3
+     - 4
+     - when trim_load is high
+   * - WD, WDB
+     - 16 + 16
+     - 0
+     - when a write is taken (data and its complement, both low where the
+       care bit is 0), then held
+   * - write address
+     - 4
+     - 0
+     - when a write is taken
+   * - WSEL
+     - 16
+     - 0
+     - one-hot in the second clock of a write
+   * - valid
+     - 16
+     - 0
+     - the word's bit is set as its select pulse ends
+   * - hits, any_hit, hit_index
+     - 16 + 1 + 4
+     - 0
+     - at edge k + 1 after a search taken at edge k, from FLAG and valid
+   * - hit_valid
+     - 1
+     - 0
+     - high in the clock after edge k + 1
+   * - ready
+     - 1
+     - 0
+     - low in the first two clocks of a write
+
+A search taken at edge k drives SL, SLB and RF from edge k. The macro decides
+at CP in that cycle, and FLAG, valid by 7.0 ns after the edge at every corner
+(IG at 2.0 ns plus the 5 ns search time), is registered at edge k + 1. The
+results hold until the next search. A write taken at edge j sets WD and WDB
+in clock j, raises WSEL in clock j + 1 and holds the data with WSEL low in
+clock j + 2, and the next request is taken at edge j + 3.
+
+The logic bench (``logic``, ``nanta/logic.py``) runs two Icarus testbenches
+of ``nanta_ctrl`` around ``nanta_model`` with the tt level table. The first
+drives 5,466 cycles of random and directed writes and searches at every D_HR
+with don't-care and mask bits (every D_HR at distances D_HR and D_HR + 1, all
+words hit, no word hits, only the highest word hits, rewrites and trim loads)
+and compares every result with its own copy of the stored words. It checks
+the valid bits, the priority encoder, WD and WDB setup and hold of a whole
+clock around every WSEL pulse, WSEL one-hot and never high in a search cycle,
+SL and SLB never both high, and RF a thermometer code. The second runs 12
+resets with the inputs at X or random values, one of them during a select
+pulse, and counts every output bit that is X or Z after reset. The flow bench
+(``flow``, ``nanta/flow.py``) runs the kit's stock OpenROAD flow on the
+controller with ``flow/config.mk`` and ``flow/constraint.sdc``, then times
+the routed netlist with its extracted parasitics at the slow (1.08 V, 125 C)
+and the fast (1.32 V, -40 C) Liberty corner, one at a time, with a 5 % derate.
+Pins to the macro must settle 1.5 ns after the clock edge, FLAG arrives by
+7.0 ns, and host ports are timed at half a cycle. The results of the
+clean-clone run of section 5 are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 14 14 12
+
+   * - Figure (bench)
+     - Limit
+     - Result
+     - Source
+   * - Failures of the self-checking testbench, 75,855 checks (logic)
+     - 0
+     - 0
+     - RTL
+   * - Output bits X or Z after reset, 7,848 checks (logic)
+     - 0
+     - 0
+     - RTL
+   * - Routing DRC, antenna and unrouted nets (flow)
+     - 0
+     - 0
+     - routed
+   * - Worst slack at the slow corner, setup 0.130, hold 0.330 ns (flow)
+     - 0 ns
+     - 0.130 ns
+     - routed
+   * - Worst slack at the fast corner, setup 0.850, hold 0.139 ns (flow)
+     - 0 ns
+     - 0.139 ns
+     - routed
+   * - Cells, cell area (flow)
+     -
+     - 769, 12,951 um2
+     - routed
+
+The controller has 135 flip-flops and is placed in a 180 by 180 um block (a
+139.7 by 136.1 um core at 68 % utilisation). Its worst setup path runs from a
+WSEL register to its pin, where the clock tree takes 0.84 ns of the 1.5 ns.
+
+5 Electrical characteristics
 ============================
 
 The figures below come from the last ``bash .ci/run`` in a clean clone on
@@ -286,6 +506,22 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - \-
      - \-
      - extracted
+   * - Model against transistors, largest level error at distances 0 to 4, mV (model)
+     - 20
+     - 4.80
+     - 4.96
+     - 8.18
+     - 4.90
+     - 4.57
+     - model, extracted
+   * - Model margin at code 4, the centre of the trim range, mV (model, project)
+     - 30
+     - 56.1
+     - 46.4
+     - 48.4
+     - 46.8
+     - 43.7
+     - model
 
 With mismatch, the smallest margin after trim over 16 samples at tt is
 41.7 mV against a 15 mV limit (trim bench, extracted). The latch offset sigma
@@ -294,6 +530,10 @@ over 30 mismatch samples at tt is 5.30 mV at the worst input common mode of
 schematic of the latch alone). The drawn slice has no DRC error, matches its
 schematic in LVS, and reads no wrong flag extracted at tt, ss and ff
 (``signoff run signoff/word_slice.toml``).
+
+The model rows compare the model, built from the level table of the first
+phase of the model bench, with the transistors of its second phase in the same
+ngspice run (section 7).
 
 The crossings beyond the five corners (ss at 1.32 V and 0 C, ff at 1.08 V and
 85 C, and each transistor corner against the opposite passives) were run once
@@ -304,7 +544,7 @@ The macro has no feedback amplifier and no self-biased block: the
 preamplifier is an open-loop resistively loaded pair whose tail is biased by
 the enable level, and every other block is switched by the clocks.
 
-5 Trim
+6 Trim
 ======
 
 The reference is trimmed by a 3-bit code shared by all words. The trim stack
@@ -314,7 +554,7 @@ places the RL half a step below the ML level at D_HR. The ML carries the same
 stack with its gates held off, so the code moves the ML by at most 0.49 mV
 (row ``ml_code_shift``).
 
-The procedure (bench ``trim``, ``make trim`` at tt) runs in one ngspice run:
+The procedure (bench ``trim``) runs in one ngspice run:
 
 1. Write the test word once.
 2. At code 4, search at distances 0 to 4 and read ML(0) to ML(4) and the RL
@@ -327,109 +567,114 @@ The procedure (bench ``trim``, ``make trim`` at tt) runs in one ngspice run:
 4. Read every D_HR at the chosen code; the margin after trim is the smallest
    ML - RL distance to the flag boundary over all D_HR, read in this run.
 
-The table gives, for the trim bench at each corner, the ML at distances 3
-and 4 and the RL of D_HR = 3 at each code that the bisection probed (a dash
-marks a code not probed), with the code chosen. One code moves the RL by
-about 6 mV at tt, 8 mV at ff, 5 mV at fs and 3.5 mV at ss and sf. At tt and
-fs the bisection probed codes 6 and 5 and kept code 4. All figures are from
-the clean-clone run of section 4, on the extracted slice.
+``make trim`` runs the same procedure at every corner and then reads the RL of
+every D_HR at each of the eight codes in the same run, on the extracted slice.
+It writes the chosen codes, the RL at every code and the margins before and
+after trim into ``doc/trim.rst``. The codes and margins are given in the table
+below. At every corner the code that the bisection chose is also the best of
+the eight codes for word 0. One code moves the RL of D_HR 0 by 7.5 mV at tt,
+3.8 mV at ss, 11.3 mV at ff, 3.9 mV at sf and 6.0 mV at fs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 10 10 10 10 10 10 10
+   :widths: 16 12 24 24 24
 
    * - Corner
-     - ML(3) (V)
-     - ML(4) (V)
-     - RL, code 2 (V)
-     - RL, code 3 (V)
-     - RL, code 4 (V)
-     - RL, code 5 (V)
-     - RL, code 6 (V)
      - Code
-
+     - Margin before trim (mV)
+     - Margin after trim (mV)
+     - Margin at code 0 / 7, word 0 (mV)
    * - tt
-     - 0.772
-     - 0.655
-     - \-
-     - \-
-     - 0.714
-     - 0.708
-     - 0.702
      - 4
-
+     - 58.0
+     - 58.0
+     - 33.5 / 42.1
    * - ss
-     - 0.760
-     - 0.662
-     - \-
-     - \-
-     - 0.717
-     - 0.713
-     - 0.710
      - 6
-
+     - 43.2
+     - 47.2
+     - 29.5 / 43.8
    * - ff
-     - 0.865
-     - 0.747
-     - 0.814
-     - 0.805
-     - 0.797
-     - \-
-     - \-
      - 3
-
+     - 50.4
+     - 57.6
+     - 31.8 / 26.1
    * - sf
-     - 0.759
-     - 0.662
-     - \-
-     - \-
-     - 0.716
-     - 0.713
-     - 0.709
      - 6
-
+     - 43.1
+     - 47.2
+     - 29.0 / 43.8
    * - fs
-     - 0.739
-     - 0.646
-     - \-
-     - \-
-     - 0.693
-     - 0.688
-     - 0.683
      - 4
+     - 45.8
+     - 45.8
+     - 25.5 / 32.8
 
-The margins before and after trim are in the table of section 4. Over the 16
-mismatch samples at tt the procedure chose codes 2 to 5; in 2 of the 16 the
-margin after trim (the smallest over both words of the bench) is below the
+The margins before and after trim are those of the trim bench in section 5,
+the smaller of its two words. Over the 16 mismatch samples at tt the procedure
+chose codes 2 to 5, and in 2 of the 16 the margin after trim is below the
 margin before, by 1.6 and 5.2 mV, because the code is set on word 0 alone.
 
-.. figure:: levels_tt.png
+.. figure:: trim_curve.png
 
-   ML levels at compare against distance, and each D_HR's RL about the
-   midpoint of its two ML levels at every code that the procedure probed
-   (trim bench at tt, extracted slice, clean-clone run of section 4; drawn
-   by ``nanta.plots``, the last step of ``make plots``, from that run).
+   Smallest margin of word 0 at every code and corner, with the chosen code
+   circled, and the RL of each D_HR about the midpoint of its two ML levels
+   at tt (``make trim`` runs, extracted slice; drawn by ``nanta.plots`` in
+   ``make plots``).
 
-.. figure:: search_tt.png
+7 Model
+=======
 
-   ML, RL, compare clock and flag for four searches of the slice bench at tt
-   (extracted slice, clean-clone run of section 4; drawn by ``nanta.plots``,
-   the last step of ``make plots``, from that run).
+``rtl/nanta_model.sv`` is a real-number model of the macro with the pins of
+``nanta_array``. For each word it counts the conducting stacks n, one for
+every stored value bit with SLB high and one for every stored complement bit
+with SL high, so don't-care and masked bits never count. At CP rising it takes
+ML = T_ML(n) and RL = T_RL(D_HR, code) from the level table of its corner and
+decides FLAG = (ML - RL + offset > 0), which reaches the pin after the
+table's flag delay and holds until the next decision. The offset of each word
+is zero, or a fixed-seed normal draw when ``+offset_sigma_mv`` is given. A
+bit is stored as WL falls, and becomes X if WD or WDB changed from 0.5 ns
+before WL rose to 0.5 ns after it fell. FLAG is X for a word never written,
+for IG low or RS high at CP, for an RF code that is not a thermometer code,
+for any unknown bit that counts, and for a supply more than 5 % away from the
+table's.
 
-.. figure:: word_slice_layout.png
+The level tables ``rtl/levels/CORNER.txt`` come from the model bench
+(``model``, ``nanta/model.py``) at each corner through ``make model-levels``.
+In one ngspice run on the extracted slice, the bench first writes a word of
+plain bits and searches it 32 times, every D_HR at every code with the
+mismatches from bit 0 upwards and the distance cycling over 0 to 16. The ML
+levels at compare give T_ML, the RL levels give T_RL, and the slowest flag
+after CP gives the flag delay (0.87 ns at tt, 1.41 ns at ss, 0.62 ns at ff,
+1.06 ns at sf and 1.11 ns at fs, from the CP pin to the flag's half swing).
+It then writes a second word with don't-care bits and searches it with masked
+bits and mismatches from bit 15 downwards, at distances D_HR and D_HR + 1 for
+every D_HR, at the code that the trim rule picks from the first phase. The
+model runs in Icarus on the same writes and searches with the table of the
+first phase, and the bench prints the largest difference between the model's
+and the transistors' ML and RL (row ``model_agreement``), the model's margin
+at that code and at code 4 (row ``reference_centre``), and the wrong flags of
+both. The results are in the table of section 5. Neither the model nor the
+transistors gave a wrong flag at any corner.
 
-   The drawn word slice, 274.5 by 14.6 um: pull-ups at the left, the sixteen
-   bit columns with ML above and RL below the axis, the reference and trim
-   stacks, the trim legs, the preamplifier loads and the latch at the right
-   (``make layout-png``).
+``make model-sweep`` runs the model alone at every D_HR against distances 0
+to 16 at every code and corner, 544 searches a corner, into
+``doc/model_sweep.rst``. The model gives no wrong flag at any code or corner,
+and its smallest margin is 24.1 mV, at ff and code 7.
 
-6 Refresh
+.. figure:: model_levels.png
+
+   ML against distance and the RL of each D_HR at the trimmed code, at each
+   corner, from the model's level tables (``make model-sweep``; the tables
+   come from the model bench on the extracted slice).
+
+8 Refresh
 =========
 
 The storage nodes droop through the write devices and the storage gates. The
 retention bench writes a word, holds the data lines at its complement, and
 searches every D_HR 5 us and 50 us later at ff and 85 C, on the extracted
-slice (clean-clone run of section 4).
+slice (clean-clone run of section 5).
 
 The stored ones step down by about 18 mV within 0.6 ns of the data lines
 going to the complement just after the write, the only event at that time,
@@ -440,8 +685,10 @@ and every flag was right at both times with 49.8 mV of margin. The plan
 budgets 50 mV of droop, so the refresh interval is 50 us at ff and 85 C. A
 refresh controller is not part of the macro.
 
-7 Open items
+9 Open items
 ============
 
-Every row of the specification that is not met yet, and every part that is not
-built yet, stands in ``signoff/pending`` with its reason.
+Every row of the specification is met and every part is built, so
+``signoff/pending`` lists no row. The plan's budgets that are not met (latch
+offset sigma of 5 mV, trim residual of 3 mV at ff) are recorded with their
+figures in ``doc/notes.rst``, section 5.

@@ -117,7 +117,7 @@ The first circuit's netlists, benches and the waveforms of a clean-clone CI
 run were read as at a design review, and the plan was read a second time for
 cases that no bench applied. The table gives each failing case, its severity,
 the fix of the second stage and the row or run that covers it. Case P1 belongs
-to the control logic, which is not built yet.
+to the control logic, which was built in the third stage.
 
 .. list-table::
    :header-rows: 1
@@ -194,11 +194,14 @@ to the control logic, which is not built yet.
        select writes the next word's data into the word just written, and a
        write that returns WD and WDB low leaves the word all don't care.
      - Corrupts stored words
-     - A write must take three clocks in ``nanta_ctrl`` (data set, select
-       high, data held with select low), and the logic bench must check WD
-       and WDB setup and hold around every select pulse.
-     - Not built yet: the control logic stands under ``logic`` in
-       ``signoff/pending`` with this rule.
+     - A write takes three clocks in ``nanta_ctrl`` (data set, select high,
+       data held with select low), and WD and WDB keep their last value
+       between operations instead of returning low.
+     - Row ``logic_bench``: the logic testbench checks that WD and WDB are
+       stable a whole clock before every WSEL pulse rises and after it falls,
+       and compares every later search with its copy of the stored words.
+       The slip of this case, tried in a copy, gave 9,030 failures
+       (``doc/notes.rst``, section 7.3).
 
 3 Review of the second-stage sensing path
 =========================================

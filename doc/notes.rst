@@ -694,3 +694,76 @@ last by signoff, sets the tail. The first clean-clone run, before KLU, took
 (``make supply-sweep``, ten runs of 848 to 940 s, three over the 15 CPU
 minutes that a run may take, and ``make crossings``) were timed before KLU;
 ``make latch-sweep`` took 1,759 s over 180 runs with it.
+
+7 Model, control logic and flow
+===============================
+
+7.1 Trim core fault drawn by its length
+---------------------------------------
+
+The planted fault of a trim core at half a unit was first drawn by halving
+the core's length in the schematic and the layout script. In the drawn slice
+the shorter core put its gate contact on the drain wire of the 4/16 leg, so
+ML and RL were shorted to the rails and LVS failed, which is a layout slip
+and not the fault intended. The fault now doubles the core's width. LVS then
+matches, and the wider core breaks two spacing rules beside the legs (TGO.d
+and M2.b), which only the slice's own DRC reports. With it, the trim record
+bench at tt read every RL about five codes low, and the model bench's margin
+at code 4 fell from 56.1 to 26.4 mV at tt and from 48.4 to 23.1 mV at ff, so
+the row ``reference_centre`` fails. The margin after trim stays above 30 mV
+with the fault (51.9 mV at tt, code 0), which is why the fault is aimed at the
+untrimmed margin of the model.
+
+7.2 Icarus 13
+-------------
+
+``$countones`` of an expression miscounted in Icarus 13 (``16'h0040 &
+16'hfe7f`` counted 7), so the logic testbench's expected hits were wrong until
+the masked bits were first stored in a variable. ``inside`` is not supported,
+so the testbench's thermometer check is written as plain comparisons.
+
+7.3 Slips tried on the logic testbench
+--------------------------------------
+
+Three slips were made in throwaway copies of ``nanta_ctrl`` to see that the
+testbench catches them, and each was caught: WD changed at the edge that ends
+the select (the case of review item P1, 9,030 failures, reported as a WD hold
+of 0.00 ns), WD and WDB returned low between operations (2,644 failures), and
+one register left without a reset (80 unknown outputs in the reset test). The
+planted fault kept in ``tests/faults`` (D_HR 1 coded as 110) gave 1,635
+failures.
+
+7.4 Flow
+--------
+
+With a 160 um die and a 120 um core the cell area reached 85 % of the core
+after repair, and detailed placement after the clock tree failed on 33
+instances (DPL-0036). The die is 180 um. A setup margin of 0.1 ns made repair
+upsize 257 cells chasing the outputs to the macro and still report them, so
+no setup margin is set. A core at 20 um was moved by the floorplan (IFP-0028),
+so its edges lie on the site grid. The detailed router writes an empty DRC
+report when the route is clean, which the reader counts as zero, and a fresh
+DRC check of the final database confirms it.
+
+7.5 FLAG arrival in the flow's constraints
+------------------------------------------
+
+The first constraints took FLAG at 6.5 ns after the clock edge. The slice
+bench's search time at ss (4.60 ns from IG at 2.0 ns) puts the flag at
+6.60 ns, and the model bench's slowest flag at ss came 1.41 ns after CP
+(6.66 ns). The input delay is now 7.0 ns, IG plus the 5 ns search time that
+the specification allows. The slacks did not move, because the worst path
+runs from a WSEL register to its pin.
+
+7.6 Model against transistors
+-----------------------------
+
+In the reference phase of the model bench at tt the transistors' ML read
+from 0.3 mV below to 4.1 mV above the table and the RL 0.8 to 4.8 mV above it
+(the largest difference at ff is 8.2 mV). That phase differs from the table's
+in the positions of its mismatches and in its don't-care and masked bits,
+which is what the row measures. The model's
+trimmed code differs from the trim bench's at some corners (3 against 4 at
+tt, 4 against 6 at ss), because the test words differ. The model's margin
+against the code is flat near its best (46.4 mV at code 4 and 46.3 mV at
+code 5 at ss).

@@ -1,10 +1,9 @@
 # ------------------------------------------------------------------------------
 # plots.py  datasheet figures from the slice and trim runs
 # ------------------------------------------------------------------------------
-"""Run as `python3 -m nanta.plots SLICE_RUN TRIM_RUN OUT_DIR` after
-`signoff sim` of the slice and trim benches at one corner (`make plots`)."""
+"""Run as `python3 -m nanta.plots SLICE_RUN TRIM_FOLDER OUT_DIR` after
+`signoff sim` of the slice bench at tt and `make trim` (`make plots`)."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -15,18 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import decks, measure  # noqa: E402
 from .measure import MeasureError  # noqa: E402
+from .trim import CODES, record_figures  # noqa: E402
 
 NS = 1e-9
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-
-
-def read_figures(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def search_waveforms(slice_run, out, vdd=1.2, shown=(0, 1, 6, 7)):
@@ -52,54 +42,44 @@ def search_waveforms(slice_run, out, vdd=1.2, shown=(0, 1, 6, 7)):
     figure.savefig(Path(out) / "search_tt.png", dpi=80)
 
 
-RL_AT_CODE = re.compile(r"^rl_(\d)_code_(\d)_v$")
-
-
-def levels(trim_run, out):
-    """ML against distance, and each D_HR's RL about the midpoint of its two
-    ML levels at every code the trim procedure probed."""
-    values = read_figures(Path(trim_run) / "command.log")
-    try:
-        ml = [values[f"ml_{d}_v"] for d in range(5)]
-        code = int(values["code"])
-    except KeyError as missing:
-        raise MeasureError(f"trim run lacks {missing}") from None
-    probed = {}
-    for name, value in values.items():
-        match = RL_AT_CODE.match(name)
-        if match:
-            probed.setdefault(int(match.group(1)), {})[int(match.group(2))] = value
-    if sorted(probed) != [0, 1, 2, 3]:
-        raise MeasureError("trim run lacks an RL level for every D_HR")
+def trim_curves(trim_folder, out):
+    """Margin of word 0 at every code and each corner, and the RL of every
+    D_HR about the midpoint of its two ML levels at tt, from make trim's runs."""
+    runs = record_figures(trim_folder)
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.0))
-    left.plot(range(5), ml, "o-", label="ML at compare")
-    left.set_xlabel("distance")
-    left.set_ylabel("V")
-    left.set_title("Match line levels", fontsize=9)
+    for corner, values in runs.items():
+        margins = [values[f"every_margin_code_{code}_mv"] for code in CODES]
+        line, = left.plot(list(CODES), margins, "o-", markersize=3, label=corner)
+        chosen = int(values["code"])
+        left.plot([chosen], [margins[chosen]], "o", color=line.get_color(), markersize=8, fillstyle="none")
+    left.set_xlabel("trim code")
+    left.set_ylabel("mV")
+    left.set_title("Smallest margin, word 0 (chosen code circled)", fontsize=9)
+    left.legend(fontsize=7)
     left.grid(alpha=0.3)
-    for dhr, by_code in sorted(probed.items()):
-        codes = sorted(by_code)
-        middle = (ml[dhr] + ml[dhr + 1]) / 2
-        right.plot(codes, [1000 * (by_code[c] - middle) for c in codes], "s-", label=f"D_HR {dhr}")
+    typical = runs["tt"]
+    for dhr in range(4):
+        middle = (typical[f"ml_{dhr}_v"] + typical[f"ml_{dhr + 1}_v"]) / 2
+        right.plot(list(CODES), [1000 * (typical[f"every_rl_{dhr}_code_{code}_v"] - middle) for code in CODES],
+                   "s-", markersize=3, label=f"D_HR {dhr}")
     right.axhline(0.0, color="0.6", linewidth=0.8)
-    right.axvline(code, color="0.6", linewidth=0.8, linestyle="--")
     right.set_xlabel("trim code")
     right.set_ylabel("mV")
-    right.set_title("RL about the midpoint of its ML levels", fontsize=9)
+    right.set_title("RL about the midpoint of its ML levels, tt", fontsize=9)
     right.legend(fontsize=7)
     right.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(Path(out) / "levels_tt.png", dpi=80)
+    figure.savefig(Path(out) / "trim_curve.png", dpi=80)
 
 
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    slice_run, trim_run, out = argv
+    slice_run, trim_folder, out = argv
     try:
         search_waveforms(slice_run, out)
-        levels(trim_run, out)
+        trim_curves(trim_folder, out)
     except MeasureError as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1

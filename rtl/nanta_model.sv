@@ -1,0 +1,277 @@
+// ------------------------------------------------------------------------------
+// nanta_model.sv  real-number model of the NANTA macro
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module nanta_model (
+  input  real         VDD, VSS,
+  input  logic [15:0] WL, WD, WDB,
+  input  logic [15:0] SL, SLB,
+  input  logic        RF1, RF2, RF3,
+  input  logic [2:0]  TRIM,
+  input  logic        RS, IG, CP,
+  output logic [15:0] FLAG
+);
+
+  localparam int    WORDS      = 16;
+  localparam int    BITS       = 16;
+  localparam int    DISTANCES  = 17;
+  localparam int    CODES      = 8;
+  localparam int    DHRS       = 4;
+  localparam real   SETUP_NS   = 0.5;
+  localparam real   HOLD_NS    = 0.5;
+  localparam real   SLACK_NS   = 1e-6;
+  localparam real   SUPPLY_TOL = 0.05;
+
+  // ------------------------------------------------------------------------------
+  // Level table
+  // ------------------------------------------------------------------------------
+
+  real         ml_table [0:DISTANCES-1];
+  real         rl_table [0:DHRS*CODES-1];
+  bit          ml_seen  [0:DISTANCES-1];
+  bit          rl_seen  [0:DHRS*CODES-1];
+  real         table_vdd;
+  real         decision_ns;
+  reg [8*16:1] corner;
+
+  reg [8*512:1] levels_path;
+  reg [8*256:1] line;
+  reg [8*32:1]  name, extra;
+  int           handle, fields, number, first, second;
+  real          value;
+  bit           seen_vdd, seen_decision, seen_corner;
+
+  function automatic bit blank_or_comment(input reg [8*256:1] text);
+    reg [7:0] char;
+    for (int k = 256; k >= 1; k--) begin
+      char = text[8*k -: 8];
+      if (char != 0 && char != " " && char != "\t" && char != "\n" && char != "\r")
+        return char == "#";
+    end
+    return 1;
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("levels=%s", levels_path))
+      levels_path = "rtl/levels/tt.txt";
+    handle = $fopen(levels_path, "r");
+    if (handle == 0)
+      $fatal(1, "nanta_model: level table %0s cannot be opened", levels_path);
+
+    foreach (ml_seen[d]) ml_seen[d] = 0;
+    foreach (rl_seen[k]) rl_seen[k] = 0;
+    seen_vdd = 0;
+    seen_decision = 0;
+    seen_corner = 0;
+    number = 0;
+
+    while (!$feof(handle)) begin
+      line = 0;
+      if ($fgets(line, handle) == 0) break;
+      number++;
+      if (blank_or_comment(line)) continue;
+      extra = 0;
+      fields = $sscanf(line, "%s", name);
+      if (name == "ml") begin
+        fields = $sscanf(line, "%s %d %g %s", name, first, value, extra);
+        if (fields != 3 || first < 0 || first >= DISTANCES || ml_seen[first] || value != value)
+          $fatal(1, "nanta_model: %0s line %0d is not 'ml DISTANCE VOLTS'", levels_path, number);
+        ml_table[first] = value;
+        ml_seen[first] = 1;
+      end else if (name == "rl") begin
+        fields = $sscanf(line, "%s %d %d %g %s", name, first, second, value, extra);
+        if (fields != 4 || first < 0 || first >= DHRS || second < 0 || second >= CODES
+            || rl_seen[first*CODES + second] || value != value)
+          $fatal(1, "nanta_model: %0s line %0d is not 'rl D_HR CODE VOLTS'", levels_path, number);
+        rl_table[first*CODES + second] = value;
+        rl_seen[first*CODES + second] = 1;
+      end else if (name == "vdd") begin
+        fields = $sscanf(line, "%s %g %s", name, value, extra);
+        if (fields != 2 || seen_vdd || !(value > 0.0))
+          $fatal(1, "nanta_model: %0s line %0d is not 'vdd VOLTS'", levels_path, number);
+        table_vdd = value;
+        seen_vdd = 1;
+      end else if (name == "decision_ns") begin
+        fields = $sscanf(line, "%s %g %s", name, value, extra);
+        if (fields != 2 || seen_decision || !(value > 0.0 && value < 5.0))
+          $fatal(1, "nanta_model: %0s line %0d is not 'decision_ns NS'", levels_path, number);
+        decision_ns = value;
+        seen_decision = 1;
+      end else if (name == "corner") begin
+        fields = $sscanf(line, "%s %s %s", name, corner, extra);
+        if (fields != 2 || seen_corner)
+          $fatal(1, "nanta_model: %0s line %0d is not 'corner NAME'", levels_path, number);
+        seen_corner = 1;
+      end else begin
+        $fatal(1, "nanta_model: %0s line %0d: unknown entry %0s", levels_path, number, name);
+      end
+    end
+    $fclose(handle);
+
+    // short table
+    foreach (ml_seen[d])
+      if (!ml_seen[d]) $fatal(1, "nanta_model: %0s has no ML level at distance %0d", levels_path, d);
+    foreach (rl_seen[k])
+      if (!rl_seen[k])
+        $fatal(1, "nanta_model: %0s has no RL level at D_HR %0d, code %0d", levels_path, k / CODES, k % CODES);
+    if (!seen_vdd || !seen_decision || !seen_corner)
+      $fatal(1, "nanta_model: %0s lacks vdd, decision_ns or corner", levels_path);
+  end
+
+  // ------------------------------------------------------------------------------
+  // Latch offsets
+  // ------------------------------------------------------------------------------
+
+  real offset [0:WORDS-1];
+  real offset_sigma_mv;
+  int  seed;
+
+  // $dist_normal works in integers, so the draw is made in microvolts
+  initial begin
+    foreach (offset[w]) offset[w] = 0.0;
+    if ($value$plusargs("offset_sigma_mv=%g", offset_sigma_mv)) begin
+      if (!$value$plusargs("seed=%d", seed))
+        $fatal(1, "nanta_model: +offset_sigma_mv needs +seed");
+      if (!(offset_sigma_mv >= 0.0))
+        $fatal(1, "nanta_model: offset sigma %g mV is not a standard deviation", offset_sigma_mv);
+      foreach (offset[w])
+        offset[w] = 1e-6 * $dist_normal(seed, 0, $rtoi(1000.0 * offset_sigma_mv + 0.5));
+    end
+  end
+
+  // ------------------------------------------------------------------------------
+  // Storage and writes
+  // ------------------------------------------------------------------------------
+
+  logic [BITS-1:0] value_cell      [0:WORDS-1];
+  logic [BITS-1:0] complement_cell [0:WORDS-1];
+  bit              written         [0:WORDS-1];
+  realtime         rise_time       [0:WORDS-1];
+  realtime         hold_end        [0:WORDS-1];
+  realtime         data_time       [0:BITS-1];
+  logic [WORDS-1:0] wl_last;
+  logic [BITS-1:0]  wd_last, wdb_last;
+
+  initial begin
+    for (int w = 0; w < WORDS; w++) begin
+      value_cell[w] = 'x;
+      complement_cell[w] = 'x;
+      written[w] = 0;
+      rise_time[w] = 0.0;
+      hold_end[w] = -1.0;
+    end
+    foreach (data_time[b]) data_time[b] = -1.0;
+    wl_last = '0;
+    wd_last = 'x;
+    wdb_last = 'x;
+  end
+
+  // A data change inside a word's hold window spoils that bit of the word
+  always @(WD or WDB) begin
+    for (int b = 0; b < BITS; b++) begin
+      if (WD[b] !== wd_last[b] || WDB[b] !== wdb_last[b]) begin
+        data_time[b] = $realtime;
+        for (int w = 0; w < WORDS; w++) begin
+          if (written[w] && $realtime < hold_end[w] - SLACK_NS) begin
+            value_cell[w][b] = 1'bx;
+            complement_cell[w][b] = 1'bx;
+          end
+        end
+      end
+    end
+    wd_last = WD;
+    wdb_last = WDB;
+  end
+
+  // The bit is taken when WL falls. A data change since SETUP_NS before WL
+  // rose stores X in that bit.
+  always @(WL) begin
+    for (int w = 0; w < WORDS; w++) begin
+      if (WL[w] !== wl_last[w]) begin
+        if (WL[w] === 1'b1 && wl_last[w] === 1'b0) begin
+          rise_time[w] = $realtime;
+        end else if (WL[w] === 1'b0 && wl_last[w] === 1'b1) begin
+          for (int b = 0; b < BITS; b++) begin
+            if (data_time[b] > rise_time[w] - SETUP_NS + SLACK_NS) begin
+              value_cell[w][b] = 1'bx;
+              complement_cell[w][b] = 1'bx;
+            end else begin
+              value_cell[w][b] = WD[b];
+              complement_cell[w][b] = WDB[b];
+            end
+          end
+          hold_end[w] = $realtime + HOLD_NS;
+          written[w] = 1;
+        end else begin
+          value_cell[w] = 'x;
+          complement_cell[w] = 'x;
+          hold_end[w] = -1.0;
+          written[w] = 1;
+        end
+      end
+    end
+    wl_last = WL;
+  end
+
+  // ------------------------------------------------------------------------------
+  // Compare
+  // ------------------------------------------------------------------------------
+
+  real  ml_level       [0:WORDS-1];
+  real  rl_level       [0:WORDS-1];
+  int   stacks         [0:WORDS-1];
+  int   dhr, code;
+  logic decided        [0:WORDS-1];
+  bit   supply_warned;
+
+  initial begin
+    foreach (ml_level[w]) begin
+      ml_level[w] = 0.0;
+      rl_level[w] = 0.0;
+      stacks[w] = -1;
+    end
+    FLAG = 'x;
+    supply_warned = 0;
+  end
+
+  // Conducting stacks of one word, or -1 when a stored bit or a search line
+  // leaves one of them unknown
+  function automatic int count_stacks(input logic [BITS-1:0] value, complement, sl, slb);
+    logic [BITS-1:0] value_on, complement_on;
+    value_on = value & slb;
+    complement_on = complement & sl;
+    if ((^value_on) === 1'bx || (^complement_on) === 1'bx)
+      return -1;
+    return $countones(value_on) + $countones(complement_on);
+  endfunction
+
+  always @(posedge CP) begin
+    dhr = ({RF1, RF2, RF3} === 3'b000) ? 0 :
+          ({RF1, RF2, RF3} === 3'b100) ? 1 :
+          ({RF1, RF2, RF3} === 3'b110) ? 2 :
+          ({RF1, RF2, RF3} === 3'b111) ? 3 : -1;
+    code = ($isunknown(TRIM)) ? -1 : TRIM;
+
+    if (!supply_warned && (VDD - VSS > table_vdd * (1.0 + SUPPLY_TOL) || VDD - VSS < table_vdd * (1.0 - SUPPLY_TOL))) begin
+      $display("nanta_model: VDD - VSS is %g V against the table's %g V, so every flag is X", VDD - VSS, table_vdd);
+      supply_warned = 1;
+    end
+
+    for (int w = 0; w < WORDS; w++) begin
+      stacks[w] = count_stacks(value_cell[w], complement_cell[w], SL, SLB);
+      // more than 16 stacks only with SL and SLB both high; taken as 16
+      ml_level[w] = (stacks[w] < 0) ? 0.0 : ml_table[(stacks[w] < DISTANCES) ? stacks[w] : DISTANCES - 1];
+      rl_level[w] = (dhr < 0 || code < 0) ? 0.0 : rl_table[dhr*CODES + code];
+
+      if (CP !== 1'b1 || IG !== 1'b1 || RS !== 1'b0 || !written[w] || stacks[w] < 0 || dhr < 0 || code < 0
+          || VDD - VSS > table_vdd * (1.0 + SUPPLY_TOL) || VDD - VSS < table_vdd * (1.0 - SUPPLY_TOL))
+        decided[w] = 1'bx;
+      else
+        decided[w] = (ml_level[w] - rl_level[w] + offset[w] > 0.0);
+      FLAG[w] <= #(decision_ns) decided[w];
+    end
+  end
+
+endmodule

@@ -10,7 +10,11 @@ from the same stacks, poly pull-up and reset. A preamplifier isolates the two
 lines from a clocked StrongARM latch, which decides ML against RL at the
 compare instant. The macro carries its own decoupling, 100 pF behind a 3 ohm
 damping resistor. The word slice is drawn in Magic and every bench that holds
-a slice simulates its extracted netlist.
+a slice simulates its extracted netlist. A synchronous 100 MHz controller,
+`nanta_ctrl`, registers the search, trim and write requests and returns the
+flags masked by a valid bit per word with the index of the lowest hit, and a
+real-number SystemVerilog model, `nanta_model`, carries the line levels of
+every corner.
 
 ```
  SL/SLB pins  RF pins  TRIM pins      IG RS CP pins
@@ -61,12 +65,18 @@ specification's; rows marked (project) are the project's own budgets.
 | Wrong flags under supply steps, 56 searches | 0 | 0 | extracted | supply | tt, ss, ff, sf, fs |
 | Margin under supply steps | 15 mV | 28.7 mV (ss) | extracted | supply | tt, ss, ff, sf, fs |
 | Supply current, every word mismatching | 2.5 mA (2.0 project) | 1.58 mA | extracted | power | tt |
+| Model against transistors, largest level error at distances 0 to 4 | 20 mV | 8.18 mV (ff) | model, extracted | model | tt, ss, ff, sf, fs |
+| Model margin at code 4, the centre of the trim range (project) | 30 mV | 43.7 mV (fs) | model | model | tt, ss, ff, sf, fs |
+| Control logic testbench failures, 75,855 checks | 0 | 0 | RTL | logic | |
+| Control logic outputs X or Z after reset | 0 | 0 | RTL | logic | |
+| Control logic routing DRC, antenna and unrouted nets | 0 | 0 | routed | flow | |
+| Control logic worst slack, slow and fast corner, 5 % derate | 0 ns | 0.130 and 0.139 ns | routed | flow | slow, fast Liberty |
 | Slice DRC errors, LVS | 0, match | 0, match | layout | word_slice | |
-| Planted faults caught: bit 0 paired with SL (flags), RL replicas written from VSS in the layout script (LVS) | 2 | 2 | extracted, layout | word_slice | tt, ss, ff |
+| Planted faults caught: bit 0 paired with SL (flags), RL replicas written from VSS in the layout script (LVS), trim core at half a unit (reference_centre), D_HR 1 coded as 110 (logic_bench) | 4 | 4 | extracted, layout, RTL | word_slice, model, logic | |
 
-The drawn slice measures 274.5 by 14.6 um. The real-number model, the
-control logic and its OpenROAD flow, and two of the planted faults are not
-built yet; they stand in `signoff/pending`.
+The drawn slice measures 274.5 by 14.6 um. The controller has 769 cells
+(135 flip-flops, 12,951 um2) in a 180 by 180 um block. `signoff/pending`
+lists no row.
 
 ## Commands
 
@@ -84,7 +94,11 @@ Sweeps and records that are too long for CI run once as make targets:
 `make latch-sweep` (latch offset against input common mode), `make
 supply-sweep` (supply-step start against margin at every corner), `make
 crossings` (the corners the ranges allow beyond the five, on each block's
-shortest bench), `make trim` and `make plots`.
+shortest bench), `make trim` (the trim procedure at every corner with the
+RL at every code, into `doc/trim.rst`), `make model-levels` (the model's
+level tables from the model bench at every corner), `make model-sweep` (the
+model at every D_HR, distance and code, into `doc/model_sweep.rst`), `make
+logic`, `make flow` and `make plots` (the datasheet's figures).
 
 ## Layout of the repository
 
@@ -93,8 +107,10 @@ shortest bench), `make trim` and `make plots`.
 | `cells/` | xschem cells and symbols: `gain_cell`, `tcam_bit`, `mirror_bit`, `ref_stack`, `trim_stack`, `strongarm_latch` |
 | `spice/` | hand-written levels above the cells: `word_slice`, `line_drivers`, `clock_drivers`, `macro_decap`, `nanta_array` |
 | `layout/` | `word_slice.tcl`, the Magic script that draws the slice, and `png.py` for its picture |
-| `benches/` | ngspice decks; `latch.sp` and `latch_sweep.sp` are hand-written, the others are written by `nanta/decks.py` from `tests/cases/` |
-| `nanta/` | Python package: stimulus, deck writer, measurements, trim procedure and supply benches |
+| `rtl/` | `nanta_ctrl.sv` (control logic), `nanta_model.sv` (real-number model) and `levels/`, the model's level table of each corner |
+| `flow/` | `config.mk` and `constraint.sdc` for the stock OpenROAD flow of `nanta_ctrl`, and its Tcl scripts |
+| `benches/` | ngspice decks (`latch.sp` and `latch_sweep.sp` are hand-written, the others are written by `nanta/decks.py` from `tests/cases/`) and the Icarus testbenches of the model and the control logic |
+| `nanta/` | Python package: stimulus, deck writer, measurements, trim procedure, supply benches, model bench, logic bench and flow bench |
 | `signoff/` | sign-off configurations, the locked limits copies, the pending list, and `crossings/` for the corners run once outside CI |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted faults) |
 | `doc/` | datasheet, design review, design notes, figures |
@@ -102,8 +118,10 @@ shortest bench), `make trim` and `make plots`.
 ## Tools
 
 The project needs ngspice 45 with its shared library, xschem, Magic, Netgen,
-KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest
-(and matplotlib for `make plots`), and `signoff`, the sign-off command
+KLayout, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA and the
+OpenROAD-flow-scripts under `$FLOW_HOME` (ihp-sg13g2 platform), the IHP SG13G2
+PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for
+`make plots` and `make model-sweep`), and `signoff`, the sign-off command
 installed on the machine. `signoff run` judges every row of the specification,
 with DRC, LVS and extraction for the drawn slice. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
