@@ -47,7 +47,12 @@ module logic_tb;
   logic        RF1, RF2, RF3;
   logic [2:0]  TRIM;
 
-  real  VDD = 1.2, VSS = 0.0;
+  // the model flags X unless the supply is its level table's own
+  real  VDD, VSS = 0.0;
+
+  initial
+    if (!$value$plusargs("vdd=%g", VDD))
+      $fatal(1, "logic_tb: no +vdd given for the level table");
   logic RS = 1'b1, IG = 1'b0, CP = 1'b0;
 
   nanta_ctrl dut (
@@ -140,7 +145,7 @@ module logic_tb;
   end
 
   function automatic void next_state();
-    bit taken_write, taken_search;
+    bit taken_write, taken_search, taken_trim;
 
     result_now   = result_due;
     now_hits     = due_hits;
@@ -166,6 +171,7 @@ module logic_tb;
 
     taken_write  = expect_ready() && pre_write;
     taken_search = expect_ready() && pre_search && !pre_write;
+    taken_trim   = expect_ready() && pre_trim_load;
     if (since_release < 3) since_release++;
 
     // write sequence
@@ -202,7 +208,7 @@ module logic_tb;
       searches_taken++;
     end
 
-    if (pre_trim_load) expect_TRIM = pre_trim_code;
+    if (taken_trim) expect_TRIM = pre_trim_code;
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -369,7 +375,7 @@ module logic_tb;
   task automatic load_trim(input logic [2:0] code);
     trim_load = 1'b1;
     trim_code = code;
-    @(posedge clk) #(DRIVE);
+    wait_taken();
     trim_load = 1'b0;
     trim_code = 3'(below(8));
   endtask
@@ -485,6 +491,23 @@ module logic_tb;
     find(16'h1234, 16'h0000, 2'd0);
   endtask
 
+  // trim loads made in the first clock after reset and while a write runs
+  task automatic trim_wait_cases();
+    rst_n = 1'b0;
+    idle(3);
+    rst_n = 1'b1;
+    load_trim(3'd2);
+    store(4'd7, 16'hF0F0, 16'hFFFF);
+    store(4'd8, 16'h0000, 16'h0000);
+    find(16'hF0F0, 16'h0000, 2'd1);
+    write = 1'b1; write_addr = 4'd11; write_data = 16'h0F0F; write_care = 16'hFFFF;
+    @(posedge clk) #(DRIVE);
+    write = 1'b0;
+    load_trim(3'd6);
+    find(16'h0F0F, 16'h0000, 2'd0);
+    load_trim(3'd4);
+  endtask
+
   task automatic reset_cases();
     reset_controller(3);
     find(16'h1234, 16'hFFFF, 2'd3);
@@ -550,6 +573,7 @@ module logic_tb;
     rewrite_cases();
     trim_cases();
     request_cases();
+    trim_wait_cases();
     reset_cases();
     random_cycles(RANDOM_CYCLES);
     load_trim(3'd1);

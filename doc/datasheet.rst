@@ -158,6 +158,11 @@ from 50 ohm sources, as every bench drives them.
    * - CP falls, latch precharges
      - 9.5
 
+SL, SLB, RF and the trim code may settle as late as 1.5 ns, as RS falls, which
+is the limit that the controller's constraints hold its pins to. The slice
+bench run with their edges at 1.4 to 1.5 ns read no wrong flag at ss (row
+``flags_late_key``).
+
 A write cycle lasts 4 ns. RS stays high, WD and WDB are set at 0.0 ns, one word
 line is high from 0.5 to 2.5 ns, and the data is held until 3.0 ns. Searches
 and writes use separate cycles. A word's flag is undefined until the word has
@@ -179,9 +184,10 @@ three clocks, with WD and WDB set a whole clock before the word select rises
 and held a whole clock after it falls. Between operations WD and WDB keep
 their last value, because a select over data lines left both low would store
 don't care. RS, IG and CP are not driven by the controller. They come from
-the system's pulse generator on the same clock, which holds RS high, with no
-IG or CP pulse, in the three clocks of every write, as the logic testbench
-does. The 2.5 V word-line level shifters lie outside the macro and take the
+the system's pulse generator on the same clock, which must hold RS high, with
+no IG or CP pulse, in every clock in which a WSEL bit is high, because every
+transistor bench writes so. The logic testbench holds RS high through all
+three clocks of a write. The 2.5 V word-line level shifters lie outside the macro and take the
 one-hot select WSEL.
 
 The ports are listed in the table below.
@@ -201,13 +207,15 @@ The ports are listed in the table below.
      - reset, asserted asynchronously and released through two flip-flops
    * - search, key[15:0], mask[15:0], dhr[1:0]
      - in
-     - search request with its word, mask (1 masks the bit) and D_HR
+     - search request with its word, mask (1 masks the bit) and D_HR, taken
+       on a rising clk while ready
    * - trim_load, trim_code[2:0]
      - in
-     - loads the reference trim code
+     - trim load request with its code, taken on a rising clk while ready
    * - write, write_addr[3:0], write_data[15:0], write_care[15:0]
      - in
-     - write request; a care bit of 0 stores don't care
+     - write request, taken on a rising clk while ready; a care bit of 0
+       stores don't care
    * - ready
      - out
      - high when a request can be taken; low in the first two clocks of a
@@ -226,9 +234,12 @@ The ports are listed in the table below.
      - in
      - macro flags
 
-The registers are given in the table below. A write and a search requested on
-the same edge take the write, because a dropped search shows as a missing
-hit_valid while a dropped write would leave no trace.
+The registers are given in the table below. Every request is taken only
+while ready is high, and the host holds it until then, so a request made in
+the clocks after reset or during a write waits instead of being lost. A write
+and a search requested on the same edge take the write, because a dropped
+search shows as a missing hit_valid while a dropped write would leave no
+trace.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +261,7 @@ hit_valid while a dropped write would leave no trace.
    * - TRIM
      - 3
      - 4
-     - when trim_load is high
+     - when a trim load is taken
    * - WD, WDB
      - 16 + 16
      - 0
@@ -289,11 +300,13 @@ in clock j, raises WSEL in clock j + 1 and holds the data with WSEL low in
 clock j + 2, and the next request is taken at edge j + 3.
 
 The logic bench (``logic``, ``nanta/logic.py``) runs two Icarus testbenches
-of ``nanta_ctrl`` around ``nanta_model`` with the tt level table. The first
-drives 5,466 cycles of random and directed writes and searches at every D_HR
-with don't-care and mask bits (every D_HR at distances D_HR and D_HR + 1, all
-words hit, no word hits, only the highest word hits, rewrites and trim loads)
-and compares every result with its own copy of the stored words. It checks
+of ``nanta_ctrl``. The first, around ``nanta_model``, runs once with the tt
+and once with the ss level table at its own supply. It drives 5,486 cycles of
+random and directed writes and searches at every D_HR with don't-care and
+mask bits (every D_HR at distances D_HR and D_HR + 1, all words hit, no word
+hits, only the highest word hits, rewrites, trim loads, and loads made just
+after reset and during a write) and compares every result with its own copy
+of the stored words. It checks
 the valid bits, the priority encoder, WD and WDB setup and hold of a whole
 clock around every WSEL pulse, WSEL one-hot and never high in a search cycle,
 SL and SLB never both high, and RF a thermometer code. The second runs 12
@@ -315,7 +328,8 @@ clean-clone run of section 5 are given in the table below.
      - Limit
      - Result
      - Source
-   * - Failures of the self-checking testbench, 75,855 checks (logic)
+   * - Failures of the self-checking testbench, 76,114 checks at each of
+       the tt and ss tables (logic)
      - 0
      - 0
      - RTL
@@ -401,6 +415,14 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - 0.19
      - 0.31
      - 0.29
+     - extracted
+   * - Wrong flags with the key edge at 1.4 to 1.5 ns (slice_late)
+     - 0 at ss
+     - \-
+     - 0
+     - \-
+     - \-
+     - \-
      - extracted
    * - Settling of ML - RL at compare, mV (settle)
      - 3 at ss
@@ -631,7 +653,10 @@ every stored value bit with SLB high and one for every stored complement bit
 with SL high, so don't-care and masked bits never count. At CP rising it takes
 ML = T_ML(n) and RL = T_RL(D_HR, code) from the level table of its corner and
 decides FLAG = (ML - RL + offset > 0), which reaches the pin after the
-table's flag delay and holds until the next decision. The offset of each word
+table's flag delay and holds until the next decision. The tables hold lines
+that were reset and then pulled up for 3.25 ns with every pin settled, so a
+decision is X unless RS pulsed since the last compare, SL, SLB, RF and TRIM
+settled before RS fell, and IG rose at least 3.25 ns before CP. The offset of each word
 is zero, or a fixed-seed normal draw when ``+offset_sigma_mv`` is given. A
 bit is stored as WL falls, and becomes X if WD or WDB changed from 0.5 ns
 before WL rose to 0.5 ns after it fell. FLAG is X for a word never written,

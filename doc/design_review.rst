@@ -268,3 +268,76 @@ and held.
      - Settled repeats in their own bench at ss only; the trim bench keeps
        capacitor loads for the other words.
      - CPU table in ``doc/notes.rst``; CI time.
+
+4 Review of the control logic and the model
+===========================================
+
+Once built, the controller, the model, their testbenches and the flow's
+constraints were given with the specification and the plan to one reviewer
+who had no part in them. The reviewer worked the logic's sequences through
+short Icarus runs of patched copies, timed a routed netlist of the controller
+with OpenSTA at the slow corner, and read the model bench. Back-to-back
+searches, a write that wins over a search, a write right after a search,
+reset during a write, requests while ready is low, valid-bit masking, the
+priority encoder and the alignment of FLAG with its search all held. The
+findings below were fixed as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A trim load made in the first two clocks after reset was lost: the
+       internal reset still held the register, so TRIM stayed at code 4
+       while the host believed it loaded.
+     - Untrimmed margins
+     - A trim load is taken only while ready, as a search or a write, so a
+       host holds it until taken.
+     - Row ``logic_bench``: a directed load in the first clock after reset
+       and one during a write; the testbench expects TRIM to change only
+       when the load is taken. The committed controller before the fix gave
+       1,403 failures against it.
+   * - L2
+     - The routed controller drives SL, SLB and RF about 1.3 ns after the
+       clock edge at the slow corner (clock tree and output buffers), while
+       every transistor bench moved them at 0.2 ns.
+     - Timing never characterised
+     - The flow holds the pins to 1.5 ns after the edge, and the slice is
+       simulated with the key, RF and trim edges at 1.4 to 1.5 ns.
+     - Row ``flags_late_key`` (bench ``slice_late`` at ss); rows
+       ``flow_slack_slow`` and ``flow_slack_fast``.
+   * - L3
+     - The model read SL, SLB, RF and TRIM at CP rising whatever their
+       timing: a key changed 50 ps before CP, IG rising 50 ps before CP, or
+       a cycle with no RS pulse still gave a definite flag.
+     - Model hides late pins
+     - The model gives X unless RS pulsed since the last compare, the pins
+       settled before RS fell, and IG rose at least 3.25 ns before CP.
+     - ``tests/test_model.py``: each of the three cases expects X, and an
+       on-time search decides.
+   * - L4
+     - The logic testbench ran with the tt level table only, at 1.2 V, so
+       the slowest flags (ss) never went through the controller.
+     - Corner not run
+     - The testbench takes its supply from the level table, and the logic
+       bench runs it with the tt and the ss tables.
+     - Row ``logic_bench`` (failures of both runs and the reset test).
+   * - L5
+     - The model's flag delay is the slowest change over the model bench's
+       first phase, whose flag-changing searches have large inputs, so it
+       was never timed at a small difference or a rising flag.
+     - Flag timing optimistic
+     - None in the model. The slice bench times every search, at
+       distances D_HR and D_HR + 1 with the smallest inputs, against the
+       5 ns row, and the flow takes FLAG at 7.0 ns, IG plus that row.
+     - Row ``search_time``; the flow's FLAG input delay.
+
+Writes with IG and CP pulsing were not simulated on transistors. The
+datasheet therefore asks the pulse generator to hold RS high, with no IG or
+CP pulse, in every clock with a WSEL bit high, as every transistor bench
+writes.

@@ -730,8 +730,8 @@ testbench catches them, and each was caught: WD changed at the edge that ends
 the select (the case of review item P1, 9,030 failures, reported as a WD hold
 of 0.00 ns), WD and WDB returned low between operations (2,644 failures), and
 one register left without a reset (80 unknown outputs in the reset test). The
-planted fault kept in ``tests/faults`` (D_HR 1 coded as 110) gave 1,635
-failures.
+planted fault kept in ``tests/faults`` (D_HR 1 coded as 110) gave 1,643
+failures at each of the tt and ss tables with the testbench as committed.
 
 7.4 Flow
 --------
@@ -767,3 +767,19 @@ trimmed code differs from the trim bench's at some corners (3 against 4 at
 tt, 4 against 6 at ss), because the test words differ. The model's margin
 against the code is flat near its best (46.4 mV at code 4 and 46.3 mV at
 code 5 at ss).
+
+7.7 Findings of the logic review
+--------------------------------
+
+Three faults of the first controller and model were found by the review of
+``doc/design_review.rst``, section 4. A trim load in the two clocks after
+reset was dropped by the synchronised reset, so loads are now taken only
+while ready. The model decided from whatever SL, SLB, RF and TRIM held at
+CP, so a late pin could never fail the logic bench; it now gives X unless
+the cycle ran in order. The logic testbench ran at the tt table alone; it
+now runs at the tt and ss tables. The controller's pins settle up to 1.5 ns
+after the clock edge at the slow corner, later than the 0.2 ns of every
+transistor bench, so the slice bench was run at ss with the key, RF and trim
+edges at 1.4 to 1.5 ns: no wrong flag, a search time of 4.60 ns and a margin
+of 44.4 mV, against 4.60 ns and 44.3 mV with the key at 0.2 ns in the last
+clean-clone run (row ``flags_late_key``, 103 s).

@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import stimulus
-from .stimulus import BITS, Schedule
+from .stimulus import BITS, KEY_CHANGE, LATE_KEY_CHANGE, Schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -249,11 +249,11 @@ def supply_lines():
 # Benches
 # ------------------------------------------------------------------------------
 
-def slice_schedule(case, settled=False):
+def slice_schedule(case, settled=False, key_change=KEY_CHANGE):
     """Write the word and the copy's complement and run every search. With
     settled, repeat each search with a late compare to give its settled
     ML - RL."""
-    schedule = Schedule(word_lines=2)
+    schedule = Schedule(word_lines=2, key_change=key_change)
     schedule.idle(1.0)
     schedule.write({0: case["word"]})
     schedule.write({1: copy_word(case["word"])})
@@ -269,11 +269,13 @@ SLICE_NODES = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
                "v(xword0.xlatch.set)", "v(xword0.xlatch.reset)"]
 
 
-def slice_deck(settled=False):
+def slice_deck(settled=False, key_change=KEY_CHANGE):
     case = load_case("slice")
-    schedule = slice_schedule(case, settled)
+    schedule = slice_schedule(case, settled, key_change)
     if settled:
         out = banner("settle.sp", "slice searches, then each again with a late compare", "slice")
+    elif key_change != KEY_CHANGE:
+        out = banner("slice_late.sp", f"slice searches with the key edge at {key_change} ns", "slice")
     else:
         out = banner("slice.sp", "one word slice with its drivers: flags, levels, timing", "slice")
     out += supply_lines() + slice_rig(1) + [""] + sources(schedule) + [""]
@@ -361,7 +363,9 @@ def retention_deck():
     return out
 
 
-DECKS = {"slice": slice_deck, "settle": lambda: slice_deck(settled=True), "array": array_deck, "power": power_deck, "retention": retention_deck}
+DECKS = {"slice": slice_deck, "settle": lambda: slice_deck(settled=True),
+         "slice_late": lambda: slice_deck(key_change=LATE_KEY_CHANGE),
+         "array": array_deck, "power": power_deck, "retention": retention_deck}
 
 
 def render(name):

@@ -14,7 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LEVELS = "rtl/levels/tt.txt"
+# the main bench runs once with each table; ss holds the slowest flags
+TABLES = ("tt", "ss")
 SEED   = 1
 
 
@@ -106,7 +107,26 @@ def read_summary(text, bench):
 # Compile and run
 # ------------------------------------------------------------------------------
 
-def run_bench(bench, folder, root=ROOT, seed=SEED, levels=LEVELS):
+def table_supply(path):
+    """The supply of a level table, from its `vdd` line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LogicError(f"level table {path}: {error.strerror}") from None
+    found = re.findall(r"^vdd\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise LogicError(f"level table {path}: {len(found)} vdd lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise LogicError(f"level table {path}: vdd {found[0]!r} is not a number") from None
+    if not 0.5 < value < 2.0:
+        raise LogicError(f"level table {path}: vdd {value} V is not a core supply")
+    return value
+
+
+def run_bench(bench, folder, root=ROOT, seed=SEED, table="tt"):
+    levels = root / "rtl" / "levels" / f"{table}.txt"
     image = folder / f"{bench.name}.vvp"
     sources = [str(root / source) for source in bench.sources]
     for source in sources:
@@ -122,9 +142,9 @@ def run_bench(bench, folder, root=ROOT, seed=SEED, levels=LEVELS):
         raise LogicError(f"{bench.name}: iverilog exited with {compiled.returncode}")
 
     simulated = subprocess.run(
-        ["vvp", "-n", str(image), f"+levels={root / levels}", f"+seed={seed}"],
+        ["vvp", "-n", str(image), f"+levels={levels}", f"+vdd={table_supply(levels)}", f"+seed={seed}"],
         cwd=folder, capture_output=True, text=True)
-    (folder / f"{bench.name}.log").write_text(simulated.stdout + simulated.stderr)
+    (folder / f"{bench.name}_{table}.log").write_text(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         sys.stderr.write(simulated.stdout[-4000:] + simulated.stderr)
         raise LogicError(f"{bench.name}: vvp exited with {simulated.returncode}")
@@ -144,27 +164,35 @@ def main(argv=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    figures = {}
+    main_bench, reset_bench = BENCHES
+    runs = {}
     try:
-        for bench in BENCHES:
-            text = run_bench(bench, folder, seed=args.seed)
+        for table in TABLES:
+            text = run_bench(main_bench, folder, seed=args.seed, table=table)
             for line in text.splitlines():
-                if FAILURE_LINE.match(line) or UNKNOWN_LINE.match(line):
-                    print(f"{bench.name}: {line}")
-            figures.update(read_summary(text, bench))
+                if FAILURE_LINE.match(line):
+                    print(f"{main_bench.name} {table}: {line}")
+            runs[table] = read_summary(text, main_bench)
+        text = run_bench(reset_bench, folder, seed=args.seed)
+        for line in text.splitlines():
+            if FAILURE_LINE.match(line) or UNKNOWN_LINE.match(line):
+                print(f"{reset_bench.name}: {line}")
+        reset = read_summary(text, reset_bench)
     except (LogicError, OSError) as error:
         print(f"nanta.logic: {error}", file=sys.stderr)
         return 1
 
     # A wrong reset value is a failure of the logic bench, while an unknown
     # output has its own row.
-    print(f"seed = {figures['seed']}")
-    for name in ("cycles", "searches", "results", "writes", "pulses", "checks", "reset_checks"):
-        print(f"{name} = {figures[name]}")
-    print(f"bench_failures = {figures['failures']}")
-    print(f"reset_failures = {figures['reset_failures']}")
-    print(f"failures = {figures['failures'] + figures['reset_failures']}")
-    print(f"unknown_outputs = {figures['unknown_outputs']}")
+    print(f"seed = {runs[TABLES[0]]['seed']}")
+    for table, figures in runs.items():
+        for name in ("cycles", "searches", "results", "writes", "pulses", "checks"):
+            print(f"{name}_{table} = {figures[name]}")
+        print(f"bench_failures_{table} = {figures['failures']}")
+    print(f"reset_checks = {reset['reset_checks']}")
+    print(f"reset_failures = {reset['reset_failures']}")
+    print(f"failures = {sum(figures['failures'] for figures in runs.values()) + reset['reset_failures']}")
+    print(f"unknown_outputs = {reset['unknown_outputs']}")
     return 0
 
 

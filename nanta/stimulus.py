@@ -17,6 +17,9 @@ SOURCE_OHMS = 50
 SEARCH_NS = 10.0
 RESET_RISE = 0.0
 KEY_CHANGE = 0.2
+# latest start of a key edge that the controller's constraints allow: its pins
+# settle 1.5 ns after the clock edge, as RS falls
+LATE_KEY_CHANGE = 1.4
 RESET_FALL = 1.5
 INTERROGATE_RISE = 2.0
 COMPARE_RISE = 5.25
@@ -125,6 +128,7 @@ class Schedule:
     key: str = "X" * BITS
     dhr: int = 0
     code: int = 4
+    key_change: float = KEY_CHANGE
 
     def __post_init__(self):
         for pin in self.pins():
@@ -205,11 +209,11 @@ class Schedule:
         search = Search(key, dhr, code, start, settled)
         self.set(start + RESET_RISE, "RS", 1)
         for bit, (value, complement) in enumerate(bit_levels(key)):
-            self.set(start + KEY_CHANGE, f"SL{bit}", value)
-            self.set(start + KEY_CHANGE, f"SLB{bit}", complement)
+            self.set(start + self.key_change, f"SL{bit}", value)
+            self.set(start + self.key_change, f"SLB{bit}", complement)
         for index, level in enumerate(thermometer(dhr)):
-            self.set(start + KEY_CHANGE, f"RF{index + 1}", level)
-        self._set_code(start + KEY_CHANGE, code)
+            self.set(start + self.key_change, f"RF{index + 1}", level)
+        self._set_code(start + self.key_change, code)
         self.set(start + RESET_FALL, "RS", 0)
         self.set(search.interrogate, "IG", 1)
         self.set(search.compare, "CP", 1)

@@ -100,9 +100,11 @@ module nanta_ctrl (
   // Trim register
   // ----------------------------------------------------------------------------
 
+  // A load is taken only while ready, as every other request, so one made
+  // in the clocks after reset or during a write waits instead of being lost
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)       TRIM <= TRIM_CENTRE;
-    else if (trim_load) TRIM <= trim_code;
+    if (!reset_n)                TRIM <= TRIM_CENTRE;
+    else if (trim_load && ready) TRIM <= trim_code;
 
   // ----------------------------------------------------------------------------
   // Write sequence

@@ -23,6 +23,8 @@ module nanta_model (
   localparam real   HOLD_NS    = 0.5;
   localparam real   SLACK_NS   = 1e-6;
   localparam real   SUPPLY_TOL = 0.05;
+  // the level tables hold the lines 3.25 ns after IG rose
+  localparam real   WINDOW_NS  = 3.25;
 
   // ------------------------------------------------------------------------------
   // Level table
@@ -216,6 +218,35 @@ module nanta_model (
   end
 
   // ------------------------------------------------------------------------------
+  // Cycle timing
+  // ------------------------------------------------------------------------------
+
+  // The tables hold lines that were reset, then pulled up for the whole window
+  // with the search, reference and trim pins already settled. A decision made
+  // otherwise is X.
+  realtime input_time, reset_rise, reset_fall, interrogate_rise, compare_time;
+
+  initial begin
+    input_time       = 0.0;
+    reset_rise       = -1.0;
+    reset_fall       = -1.0;
+    interrogate_rise = -1.0;
+    compare_time     = -1.0;
+  end
+
+  always @(SL or SLB or RF1 or RF2 or RF3 or TRIM) input_time = $realtime;
+  always @(posedge RS) reset_rise = $realtime;
+  always @(negedge RS) reset_fall = $realtime;
+  always @(posedge IG) interrogate_rise = $realtime;
+
+  function automatic bit cycle_in_order(input realtime now);
+    return reset_rise > compare_time && reset_fall > reset_rise
+        && input_time <= reset_fall + SLACK_NS
+        && interrogate_rise >= reset_fall
+        && now - interrogate_rise >= WINDOW_NS - SLACK_NS;
+  endfunction
+
+  // ------------------------------------------------------------------------------
   // Compare
   // ------------------------------------------------------------------------------
 
@@ -247,7 +278,11 @@ module nanta_model (
     return $countones(value_on) + $countones(complement_on);
   endfunction
 
+  bit in_order;
+
   always @(posedge CP) begin
+    in_order = cycle_in_order($realtime);
+    compare_time = $realtime;
     dhr = ({RF1, RF2, RF3} === 3'b000) ? 0 :
           ({RF1, RF2, RF3} === 3'b100) ? 1 :
           ({RF1, RF2, RF3} === 3'b110) ? 2 :
@@ -265,7 +300,7 @@ module nanta_model (
       ml_level[w] = (stacks[w] < 0) ? 0.0 : ml_table[(stacks[w] < DISTANCES) ? stacks[w] : DISTANCES - 1];
       rl_level[w] = (dhr < 0 || code < 0) ? 0.0 : rl_table[dhr*CODES + code];
 
-      if (CP !== 1'b1 || IG !== 1'b1 || RS !== 1'b0 || !written[w] || stacks[w] < 0 || dhr < 0 || code < 0
+      if (CP !== 1'b1 || IG !== 1'b1 || RS !== 1'b0 || !in_order || !written[w] || stacks[w] < 0 || dhr < 0 || code < 0
           || VDD - VSS > table_vdd * (1.0 + SUPPLY_TOL) || VDD - VSS < table_vdd * (1.0 - SUPPLY_TOL))
         decided[w] = 1'bx;
       else

@@ -104,25 +104,42 @@ def test_fatal_line_raises():
 # Figures printed by the command
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench_failures, reset_failures", [(2, 0), (0, 3), (4, 1)])
-def test_failures_add_both_benches(monkeypatch, tmp_path, capsys, bench_failures, reset_failures):
-    texts = {"logic": main_output(failures=bench_failures),
-             "logic_reset": reset_output(failures=reset_failures, unknown=5)}
-    monkeypatch.setattr(logic, "run_bench", lambda bench, folder, seed: texts[bench.name])
+@pytest.mark.parametrize("tt_failures, ss_failures, reset_failures", [(2, 0, 0), (0, 3, 0), (0, 0, 4), (4, 1, 2)])
+def test_failures_add_every_run(monkeypatch, tmp_path, capsys, tt_failures, ss_failures, reset_failures):
+    texts = {("logic", "tt"): main_output(failures=tt_failures),
+             ("logic", "ss"): main_output(failures=ss_failures),
+             ("logic_reset", "tt"): reset_output(failures=reset_failures, unknown=5)}
+    monkeypatch.setattr(logic, "run_bench",
+                        lambda bench, folder, seed, table="tt": texts[(bench.name, table)])
     assert logic.main(["--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert printed["failures"] == str(bench_failures + reset_failures)
-    assert printed["bench_failures"] == str(bench_failures)
+    assert printed["failures"] == str(tt_failures + ss_failures + reset_failures)
+    assert printed["bench_failures_tt"] == str(tt_failures)
+    assert printed["bench_failures_ss"] == str(ss_failures)
     assert printed["reset_failures"] == str(reset_failures)
     assert printed["unknown_outputs"] == "5"
-    assert printed["checks"] == "80000"
+    assert printed["checks_tt"] == "80000"
 
 
 def test_garbled_run_exits_nonzero(monkeypatch, tmp_path):
     texts = {"logic": main_output().replace("checks = 80000", "checks = "),
              "logic_reset": reset_output()}
-    monkeypatch.setattr(logic, "run_bench", lambda bench, folder, seed: texts[bench.name])
+    monkeypatch.setattr(logic, "run_bench", lambda bench, folder, seed, table="tt": texts[bench.name])
     assert logic.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_table_supply(tmp_path):
+    table = tmp_path / "ss.txt"
+    table.write_text("# levels\ncorner ss\nvdd 1.0800\ndecision_ns 1.4\n")
+    assert logic.table_supply(table) == pytest.approx(1.08)
+    table.write_text("corner ss\nvdd 1.08\nvdd 1.2\n")
+    with pytest.raises(LogicError, match="2 vdd lines"):
+        logic.table_supply(table)
+    table.write_text("corner ss\nvdd 1080\n")
+    with pytest.raises(LogicError, match="not a core supply"):
+        logic.table_supply(table)
+    with pytest.raises(LogicError, match="level table"):
+        logic.table_supply(tmp_path / "missing.txt")
 
 
 def test_no_run_folder_exits_nonzero(monkeypatch):
@@ -139,4 +156,5 @@ def test_benches_pass(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert printed["failures"] == "0"
     assert printed["unknown_outputs"] == "0"
-    assert int(printed["checks"]) >= MAIN.floors["checks"]
+    assert int(printed["checks_tt"]) >= MAIN.floors["checks"]
+    assert int(printed["checks_ss"]) >= MAIN.floors["checks"]

@@ -330,3 +330,52 @@ def test_supply_away_from_the_table_is_refused(tmp_path):
     with pytest.raises(MeasureError, match="VDD - VSS"):
         model.run_model(tmp_path, image, table_text(tmp_path), lines, 1, 1.0)
     assert model.run_model(tmp_path, image, table_text(tmp_path), lines, 1, 1.19)[0].flag == 1
+
+
+# ------------------------------------------------------------------------------
+# Cycle timing in the model
+# ------------------------------------------------------------------------------
+
+def two_searches():
+    """An exact match, then a key one bit away, both at D_HR 0."""
+    flipped = WORD[:-1] + ("0" if WORD[-1] == "1" else "1")
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    schedule.write({0: WORD})
+    return schedule, [schedule.search(WORD, 0, 4), schedule.search(flipped, 0, 4)]
+
+
+def moved(events, start, stop, shift):
+    return sorted((time + shift if start <= time < stop else time, level) for time, level in events)
+
+
+def test_cycle_in_order_decides(tmp_path):
+    schedule, searches = two_searches()
+    assert [sample.flag for sample in run(tmp_path, schedule, searches)] == [1, 0]
+
+
+@pytest.mark.parametrize("pin", ["SL0", "SLB0"])
+def test_key_change_after_reset_falls_flags_unknown(tmp_path, pin):
+    # bit 0 of the second key changes 50 ps before CP instead of at 0.2 ns
+    schedule, searches = two_searches()
+    late = searches[1].compare - 0.05 - (searches[1].start + 0.2)
+    schedule.events[pin] = moved(schedule.events[pin], searches[1].start, searches[1].start + 1.0, late)
+    samples = run(tmp_path, schedule, searches)
+    assert samples[0].flag == 1 and samples[1].flag is None
+
+
+def test_short_interrogate_window_flags_unknown(tmp_path):
+    schedule, searches = two_searches()
+    late = searches[1].compare - 0.05 - searches[1].interrogate
+    schedule.events["IG"] = moved(schedule.events["IG"], searches[1].interrogate - 0.01,
+                                  searches[1].interrogate + 0.01, late)
+    samples = run(tmp_path, schedule, searches)
+    assert samples[0].flag == 1 and samples[1].flag is None
+
+
+def test_missing_reset_pulse_flags_unknown(tmp_path):
+    schedule, searches = two_searches()
+    schedule.events["RS"] = [(time, level) for time, level in schedule.events["RS"]
+                             if not searches[1].start <= time < searches[1].interrogate]
+    samples = run(tmp_path, schedule, searches)
+    assert samples[0].flag == 1 and samples[1].flag is None

@@ -52,6 +52,7 @@ specification's; rows marked (project) are the project's own budgets.
 | Wrong flags, one slice, 14 searches | 0 | 0 | extracted | slice | tt, ss, ff, sf, fs |
 | Wrong flags, one slice, drawn-slice sign-off | 0 | 0 | extracted | slice (word_slice) | tt, ss, ff |
 | Search time, interrogate to latched flag | 5 ns | 4.60 ns | extracted | slice | ss |
+| Wrong flags with the key edge at 1.4 to 1.5 ns, the controller's latest (project) | 0 | 0 | extracted | slice_late | ss |
 | Settling of ML - RL at compare (project) | 3 mV | 2.76 mV | extracted | settle | ss |
 | Kickback, ML - RL movement to the decision (project) | 10 mV | 8.87 mV (ff) | extracted | slice | tt, ss, ff, sf, fs |
 | Margin at compare after trim | 30 mV | 45.8 mV (fs) | extracted | trim | tt, ss, ff, sf, fs |
@@ -67,7 +68,7 @@ specification's; rows marked (project) are the project's own budgets.
 | Supply current, every word mismatching | 2.5 mA (2.0 project) | 1.58 mA | extracted | power | tt |
 | Model against transistors, largest level error at distances 0 to 4 | 20 mV | 8.18 mV (ff) | model, extracted | model | tt, ss, ff, sf, fs |
 | Model margin at code 4, the centre of the trim range (project) | 30 mV | 43.7 mV (fs) | model | model | tt, ss, ff, sf, fs |
-| Control logic testbench failures, 75,855 checks | 0 | 0 | RTL | logic | |
+| Control logic testbench failures, 76,114 checks with each of the tt and ss level tables | 0 | 0 | RTL | logic | |
 | Control logic outputs X or Z after reset | 0 | 0 | RTL | logic | |
 | Control logic routing DRC, antenna and unrouted nets | 0 | 0 | routed | flow | |
 | Control logic worst slack, slow and fast corner, 5 % derate | 0 ns | 0.130 and 0.139 ns | routed | flow | slow, fast Liberty |
