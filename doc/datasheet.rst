@@ -172,8 +172,8 @@ the flags are undefined until the first compare.
 .. figure:: search_tt.png
 
    ML, RL, compare clock and flag for four searches of the slice bench at tt
-   (extracted slice, clean-clone run of section 5; drawn by ``nanta.plots``
-   in ``make plots`` from its own slice run at tt).
+   on the extracted slice, from the slice run of ``make plots``, drawn by
+   ``nanta.plots``.
 
 4 Control logic
 ===============
@@ -187,8 +187,8 @@ don't care. RS, IG and CP are not driven by the controller. They come from
 the system's pulse generator on the same clock, which must hold RS high, with
 no IG or CP pulse, in every clock in which a WSEL bit is high, because every
 transistor bench writes so. The logic testbench holds RS high through all
-three clocks of a write. The 2.5 V word-line level shifters lie outside the macro and take the
-one-hot select WSEL.
+three clocks of a write. The 2.5 V word-line level shifters lie outside the
+macro and take the one-hot select WSEL.
 
 The ports are listed in the table below.
 
@@ -341,22 +341,23 @@ clean-clone run of section 5 are given in the table below.
      - 0
      - 0
      - routed
-   * - Worst slack at the slow corner, setup 0.130, hold 0.330 ns (flow)
+   * - Worst slack at the slow corner, setup 0.150, hold 0.294 ns (flow)
      - 0 ns
-     - 0.130 ns
+     - 0.150 ns
      - routed
-   * - Worst slack at the fast corner, setup 0.850, hold 0.139 ns (flow)
+   * - Worst slack at the fast corner, setup 0.881, hold 0.124 ns (flow)
      - 0 ns
-     - 0.139 ns
+     - 0.124 ns
      - routed
    * - Cells, cell area (flow)
      -
-     - 769, 12,951 um2
+     - 757, 12,888 um2
      - routed
 
 The controller has 135 flip-flops and is placed in a 180 by 180 um block (a
-139.7 by 136.1 um core at 68 % utilisation). Its worst setup path runs from a
-WSEL register to its pin, where the clock tree takes 0.84 ns of the 1.5 ns.
+139.7 by 136.1 um core at 68 % utilisation). Its worst setup path at the slow
+corner runs from the TRIM[2] register to its pin, which it reaches at
+1.35 ns, 0.81 ns of it in the clock tree.
 
 5 Electrical characteristics
 ============================

@@ -618,7 +618,9 @@ the deck benches ngspice's own transient analysis time, for the trim and
 supply benches the CPU time that the bench prints. Iterations are ngspice's
 count. The plan's estimate, made for the schematic, stands beside each. Runs
 side by side read 10 to 30 % slower than alone: the supply bench at tt took
-450 s alone and 569 to 643 s in CI.
+450 s alone and 569 to 643 s in CI. The rows of slice_late, model, logic and
+flow come from the last clean-clone run, with the configurations side by side
+and the model bench's time as it prints it.
 
 .. list-table::
    :header-rows: 1
@@ -678,6 +680,30 @@ side by side read 10 to 30 % slower than alone: the supply bench at tt took
      - 19 to 33 s
      - 0.2 min
      - 26,591 for sample 1
+   * - slice_late
+     - as slice, with the key, RF and trim edges at 1.4 to 1.5 ns
+     - ss
+     - 93 s
+     - \-
+     - \-
+   * - model
+     - 1 extracted slice in one libngspice run, 2 writes and 40 searches, then Icarus
+     - 5 corners
+     - 149 to 167 s
+     - 1.3 min
+     - 29,400 to 33,600
+   * - logic
+     - Icarus, the main testbench at the tt and ss tables and the reset testbench
+     - once
+     - under 10 s
+     - \-
+     - \-
+   * - flow
+     - stock OpenROAD flow of nanta_ctrl on 2 threads, then OpenSTA at two corners
+     - once
+     - 334 s (252 s of wall time)
+     - \-
+     - \-
    * - word_slice
      - DRC, LVS, extraction, slice at tt, ss and ff, and two faults
      - once
@@ -685,7 +711,14 @@ side by side read 10 to 30 % slower than alone: the supply bench at tt took
      - \-
      - \-
 
-The spec check of ``signoff/nanta.toml`` took 1,376 s of wall time and the
+In the clean-clone run of 2026-12-21 with the model, the logic, the flow,
+the late-key slice and the two new faults, the spec check of
+``signoff/nanta.toml`` took 1,513 s of wall time, its faults 286 s (the trim
+core fault reruns the model bench at five corners), and the whole of
+``.ci/run`` 30.8 minutes and 206 CPU minutes, over the 30 minutes and 200 CPU
+minutes that CI aims at by about 3 %. ``make trim`` runs five every-code trim
+runs of 317 to 330 s each. Before those additions, the spec check of
+``signoff/nanta.toml`` took 1,376 s of wall time and the
 whole of ``.ci/run`` 27.9 minutes and 172 CPU minutes; the supply bench, run
 last by signoff, sets the tail. The first clean-clone run, before KLU, took
 36.5 minutes and 233 CPU minutes. With the two configurations side by side

@@ -38,7 +38,7 @@ every corner.
 ## Results
 
 Every figure below comes from the last `bash .ci/run` in a clean clone on
-2026-12-21 (`make check`, 26.6 minutes on 8 cores, `signoff run` on
+2026-12-21 (`make check`, 30.8 minutes on 8 cores, `signoff run` on
 `signoff/nanta.toml` and `signoff/word_slice.toml`), at the corners given.
 The worst corner is named where a row runs at several. "Extracted" means that the bench holds the drawn
 word slice as extracted by signoff (capacitance only), with the line and
@@ -71,13 +71,13 @@ specification's; rows marked (project) are the project's own budgets.
 | Control logic testbench failures, 76,114 checks with each of the tt and ss level tables | 0 | 0 | RTL | logic | |
 | Control logic outputs X or Z after reset | 0 | 0 | RTL | logic | |
 | Control logic routing DRC, antenna and unrouted nets | 0 | 0 | routed | flow | |
-| Control logic worst slack, slow and fast corner, 5 % derate | 0 ns | 0.130 and 0.139 ns | routed | flow | slow, fast Liberty |
+| Control logic worst slack, slow and fast corner, 5 % derate | 0 ns | 0.150 and 0.124 ns | routed | flow | slow, fast Liberty |
 | Slice DRC errors, LVS | 0, match | 0, match | layout | word_slice | |
 | Planted faults caught: bit 0 paired with SL (flags), RL replicas written from VSS in the layout script (LVS), trim core at half a unit (reference_centre), D_HR 1 coded as 110 (logic_bench) | 4 | 4 | extracted, layout, RTL | word_slice, model, logic | |
 
-The drawn slice measures 274.5 by 14.6 um. The controller has 769 cells
-(135 flip-flops, 12,951 um2) in a 180 by 180 um block. `signoff/pending`
-lists no row.
+The drawn slice measures 274.5 by 14.6 um. The controller has 757 cells
+(135 flip-flops, 12,888 um2) in a 180 by 180 um block. `signoff/pending`
+lists no row, and that run ended in `SIGNOFF PASS` on both configurations.
 
 ## Commands
 
@@ -87,7 +87,7 @@ the typical corner, printing its flag table:
     make
 
 Run the tests and the sign-off on every configuration in `signoff/` (the
-command that CI runs; about 27 minutes on 8 cores):
+command that CI runs; about 31 minutes on 8 cores):
 
     make check
 
