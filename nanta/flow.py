@@ -209,7 +209,7 @@ def main():
     route_drc = count_drc(existing(reports / "5_route_drc.rpt").read_text())
     drc = max(final_drc, route_drc)
 
-    # One corner a session
+    # One corner an OpenSTA run
     slack = {}
     for corner in CORNERS:
         sta_env = dict(env,
