@@ -473,6 +473,14 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - 47.2
      - 45.8
      - extracted
+   * - Wrong, undecided or late flags, every search of both words (trim)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
    * - ML shift with the trim code, mV (trim)
      - 2
      - 0.49
@@ -537,6 +545,15 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - 4.90
      - 4.57
      - model, extracted
+   * - Wrong flags of the model bench, transistors over all 40 searches /
+       model over the 8 reference searches (model)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - extracted / model
    * - Model margin at code 4, the centre of the trim range, mV (model, project)
      - 30
      - 56.1
@@ -595,7 +612,8 @@ every D_HR at each of the eight codes in the same run, on the extracted slice.
 It writes the chosen codes, the RL at every code and the margins before and
 after trim into ``doc/trim.rst``. The codes and margins are given in the table
 below. At every corner the code that the bisection chose is also the best of
-the eight codes for word 0. One code moves the RL of D_HR 0 by 7.5 mV at tt,
+the eight codes for word 0, and every search of both words, at every code,
+latched the right flag within 0.6 ns of CP. One code moves the RL of D_HR 0 by 7.5 mV at tt,
 3.8 mV at ss, 11.3 mV at ff, 3.9 mV at sf and 6.0 mV at fs.
 
 .. list-table::
@@ -679,9 +697,11 @@ every D_HR, at the code that the trim rule picks from the first phase. The
 model runs in Icarus on the same writes and searches with the table of the
 first phase, and the bench prints the largest difference between the model's
 and the transistors' ML and RL (row ``model_agreement``), the model's margin
-at that code and at code 4 (row ``reference_centre``), and the wrong flags of
-both. The results are in the table of section 5. Neither the model nor the
-transistors gave a wrong flag at any corner.
+at that code and at code 4 (row ``reference_centre``), the wrong, undecided or
+late flags of the transistors over every search of both phases (row
+``model_bench_flags``) and the model's wrong flags on the reference searches
+(row ``model_flags``). The results are in the table of section 5. Neither the
+model nor the transistors gave a wrong flag at any corner.
 
 ``make model-sweep`` runs the model alone at every D_HR against distances 0
 to 16 at every code and corner, 544 searches a corner, into

@@ -816,3 +816,18 @@ transistor bench, so the slice bench was run at ss with the key, RF and trim
 edges at 1.4 to 1.5 ns: no wrong flag, a search time of 4.60 ns and a margin
 of 44.4 mV, against 4.60 ns and 44.3 mV with the key at 0.2 ns in the last
 clean-clone run (row ``flags_late_key``, 103 s).
+
+7.8 Decisions of the trim and model benches
+-------------------------------------------
+
+A reading of this stage's change found that the model bench judged the
+latch's decision only on its 8 reference searches, not on the 32 level
+searches, and that the trim bench, with ``make trim``'s every-code runs,
+judged no decision at all. Both now save each word's flag and latch outputs
+and count every search whose latch does not decide within 0.6 ns of CP,
+decides the wrong way or latches the wrong flag, over both words of the trim
+bench and both phases of the model bench (rows ``trim_flags`` and
+``model_bench_flags``, the model's own flags in row ``model_flags``). A run of
+each at one corner before the clean-clone run read no such search (trim at
+ss, model at ff).
+

@@ -33,7 +33,6 @@ DHRS = range(4)
 CODES = trim.CODES
 MID_CODE = trim.MID_CODE
 SAMPLE_BEFORE_FALL = 0.1
-OUTPUTS = ["v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
 
 
 # ------------------------------------------------------------------------------
@@ -310,13 +309,6 @@ def run_tool(args, folder, what, quiet=False):
 # Model bench
 # ------------------------------------------------------------------------------
 
-class SliceBench(trim.Bench):
-    """The trim bench's run, with the flag and the latch outputs saved."""
-
-    def nodes(self):
-        return super().nodes() + ["v(flag0)", *OUTPUTS]
-
-
 def decision_time(table, searches, vdd):
     """Largest time from CP rising to the flag's half swing, in ns, over the
     searches whose flag changes."""
@@ -375,7 +367,7 @@ def model_bench():
     checks = [schedule.search(reference_keys[d], dhr, MID_CODE) for d, dhr in reference_plan()]
     expected = [int(flag(reference_word, search.key, search.dhr)) for search in checks]
 
-    bench = SliceBench("model", folder, header, netlist, vdd, 1, schedule)
+    bench = trim.Bench("model", folder, header, netlist, vdd, 1, schedule, flags=True)
     bench.start()
 
     # trim code of every level search, placed once the transient runs as
@@ -395,7 +387,9 @@ def model_bench():
     table = bench.finish()
     ml_spice = [trim.at_compare(bench, table, search, "v(xword0.ml)") for search in checks]
     rl_spice = [trim.at_compare(bench, table, search, "v(xword0.rl)") for search in checks]
-    errors_spice, _ = measure.search_errors(table, checks, expected, vdd, "v(flag0)", OUTPUTS, trim.DECISION_NS)
+    # every search of the run, level searches too, must decide in time
+    errors_spice = (trim.flag_errors(bench, table, searches, word)
+                    + trim.flag_errors(bench, table, checks, reference_word))
 
     # the model: the reference write and searches at the trimmed code, then again at code 4
     replay = Schedule(word_lines=1)
@@ -424,7 +418,7 @@ def model_bench():
     trim.show("margin_mv", 1000 * smallest_margin(ml_model, rl_model))
     trim.show("margin_untrimmed_mv", 1000 * smallest_margin(ml_model, rl_centre))
     trim.show("flag_errors_model", wrong_flags([sample.flag for sample in at_code], expected))
-    trim.show("flag_errors_spice", errors_spice)
+    trim.show("flag_errors", errors_spice)
     trim.show("decision_ns", levels.decision_ns)
     trim.show("iterations", bench.spice.iterations())
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -398,6 +398,22 @@ def step_sources(steps, vdd):
     return lines
 
 
+def latch_outputs(word):
+    return [f"v(xword{word}.xlatch.outn)", f"v(xword{word}.xlatch.outp)"]
+
+
+def flag_errors(bench, table, searches, word):
+    """Wrong, undecided or late flags of every word of the bench over every
+    search, against the test word."""
+    expected = [int(flag(word, search.key, search.dhr)) for search in searches]
+    errors = 0
+    for w in range(bench.words):
+        wrong, _ = measure.search_errors(table, searches, expected, bench.vdd, f"v(flag{w})",
+                                         latch_outputs(w), DECISION_NS)
+        errors += wrong
+    return errors
+
+
 @dataclass
 class Bench:
     """One ngspice run: a schedule, its deck and the trim code pins."""
@@ -411,6 +427,7 @@ class Bench:
     schedule: Schedule
     stepped: bool = False
     steps: list = field(default_factory=list)
+    flags: bool = False
 
     def __post_init__(self):
         self.code = CodeSource(self.vdd)
@@ -429,7 +446,10 @@ class Bench:
         for word in range(self.words):
             nodes += [f"v(xword{word}.ml)", f"v(xword{word}.rl)"]
         if self.stepped:
-            nodes += ["v(flag0)", "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)", *RAILS]
+            nodes += ["v(flag0)", *latch_outputs(0), *RAILS]
+        elif self.flags:
+            for word in range(self.words):
+                nodes += [f"v(flag{word})", *latch_outputs(word)]
         return nodes
 
     def deck(self):
@@ -600,13 +620,14 @@ def trim_bench(record=False):
     levels, slots = plan_trim(schedule, keys)
     sweep = [[schedule.search(keys[dhr], dhr, code) for dhr in range(4)] for code in CODES] if record else []
 
-    bench = Bench("trim", folder, header, netlist, vdd, 2, schedule)
+    bench = Bench("trim", folder, header, netlist, vdd, 2, schedule, flags=True)
     bench.start()
     result = trim(bench, levels, slots, sweep[0][0].start + KEY_CHANGE if sweep else math.inf)
     if record:
         rl, margins = every_code(bench, sweep, result.ml[0])
-    bench.finish()
+    table = bench.finish()
     show_trim(result)
+    show("flag_errors", flag_errors(bench, table, schedule.searches(), word))
     if record:
         for code in CODES:
             for dhr in range(4):
@@ -787,7 +808,7 @@ def record_figures(folder, corners=RECORD_CORNERS):
         if not log.is_file():
             raise MeasureError(f"{log}: no trim run at {corner}")
         values = read_figures(log)
-        needed = ["code", "margin_before_mv", "margin_after_mv"] + [f"ml_{d}_v" for d in range(5)]
+        needed = ["code", "margin_before_mv", "margin_after_mv", "flag_errors"] + [f"ml_{d}_v" for d in range(5)]
         needed += [f"every_rl_{dhr}_code_{code}_v" for code in CODES for dhr in range(4)]
         needed += [f"every_margin_code_{code}_mv" for code in CODES]
         missing = [name for name in needed if name not in values]
@@ -809,18 +830,19 @@ def record_text(runs, source):
              "the eight codes, all in one ngspice run. Margins before and after trim are the",
              "smaller of the bench's two words. The margin at each code is word 0's smallest",
              "margin over D_HR 0 to 3, from the ML levels read at code 4 and the RL read at",
-             "that code.", "",
+             "that code. Every search of both words is checked for a wrong, undecided or",
+             "late flag.", "",
              "1 Chosen codes", "==============", "",
-             "The table below gives the code that the procedure chose at each corner and the",
-             "margins before and after trim.", "",
+             "The table below gives the code that the procedure chose at each corner, the",
+             "margins before and after trim and the wrong flags of the whole run.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Code", "     - Margin before trim (mV)", "     - Margin after trim (mV)",
-             "     - Best margin over all codes, word 0 (mV)"]
+             "     - Best margin over all codes, word 0 (mV)", "     - Wrong flags"]
     for corner, values in runs.items():
         best = max(values[f"every_margin_code_{code}_mv"] for code in CODES)
         lines += [f"   * - {corner}", f"     - {int(values['code'])}",
                   f"     - {values['margin_before_mv']:.1f}", f"     - {values['margin_after_mv']:.1f}",
-                  f"     - {best:.1f}"]
+                  f"     - {best:.1f}", f"     - {int(values['flag_errors'])}"]
     for number, (corner, values) in enumerate(runs.items(), start=2):
         title = f"{number} Levels at {corner}"
         lines += ["", title, "=" * len(title), "",

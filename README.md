@@ -57,6 +57,7 @@ specification's; rows marked (project) are the project's own budgets.
 | Kickback, ML - RL movement to the decision (project) | 10 mV | 8.87 mV (ff) | extracted | slice | tt, ss, ff, sf, fs |
 | Margin at compare after trim | 30 mV | 45.8 mV (fs) | extracted | trim | tt, ss, ff, sf, fs |
 | Margin at compare before trim (stretch) | 30 mV | 43.1 mV (sf) | extracted | trim | tt, ss, ff, sf, fs |
+| Wrong, undecided or late flags over every search of the trim bench (project) | 0 | 0 | extracted | trim | tt, ss, ff, sf, fs |
 | ML shift with the trim code (project) | 2 mV | 0.49 mV (tt) | extracted | trim | tt, ss, ff, sf, fs |
 | Margin after trim with mismatch, 16 samples | 15 mV | 41.7 mV (smallest) | extracted | trim | tt |
 | Latch offset sigma, 30 samples, worst common mode 1.185 V | 6 mV | 5.30 mV | schematic | latch | tt |
@@ -68,6 +69,7 @@ specification's; rows marked (project) are the project's own budgets.
 | Supply current, every word mismatching | 2.5 mA (2.0 project) | 1.58 mA | extracted | power | tt |
 | Model against transistors, largest level error at distances 0 to 4 | 20 mV | 8.18 mV (ff) | model, extracted | model | tt, ss, ff, sf, fs |
 | Model margin at code 4, the centre of the trim range (project) | 30 mV | 43.7 mV (fs) | model | model | tt, ss, ff, sf, fs |
+| Wrong flags of the model bench, transistors over all 40 searches and model over the 8 reference searches (project) | 0 | 0 and 0 | extracted, model | model | tt, ss, ff, sf, fs |
 | Control logic testbench failures, 76,114 checks with each of the tt and ss level tables | 0 | 0 | RTL | logic | |
 | Control logic outputs X or Z after reset | 0 | 0 | RTL | logic | |
 | Control logic routing DRC, antenna and unrouted nets | 0 | 0 | routed | flow | |
