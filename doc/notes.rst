@@ -683,13 +683,13 @@ and the model bench's time as it prints it.
    * - slice_late
      - as slice, with the key, RF and trim edges at 1.4 to 1.5 ns
      - ss
-     - 93 s
+     - 89 s
      - \-
      - \-
    * - model
      - 1 extracted slice in one libngspice run, 2 writes and 40 searches, then Icarus
      - 5 corners
-     - 149 to 167 s
+     - 149 to 187 s
      - 1.3 min
      - 29,400 to 33,600
    * - logic
@@ -701,7 +701,7 @@ and the model bench's time as it prints it.
    * - flow
      - stock OpenROAD flow of nanta_ctrl on 2 threads, then OpenSTA at two corners
      - once
-     - 334 s (252 s of wall time)
+     - 322 s (247 s of wall time)
      - \-
      - \-
    * - word_slice
@@ -711,12 +711,12 @@ and the model bench's time as it prints it.
      - \-
      - \-
 
-In the clean-clone run of 2026-12-21 with the model, the logic, the flow,
-the late-key slice and the two new faults, the spec check of
-``signoff/nanta.toml`` took 1,513 s of wall time, its faults 286 s (the trim
-core fault reruns the model bench at five corners), and the whole of
-``.ci/run`` 30.8 minutes and 206 CPU minutes, over the 30 minutes and 200 CPU
-minutes that CI aims at by about 3 %. ``make trim`` runs five every-code trim
+In the last clean-clone run of 2026-12-21, with the model, the logic, the
+flow, the late-key slice, the two new faults and every search of the trim and
+model benches judged, the spec check of ``signoff/nanta.toml`` took 1,613 s of
+wall time, its faults 267 s (the trim core fault reruns the model bench at
+five corners), and the whole of ``.ci/run`` 32.0 minutes and 213 CPU minutes,
+over the 30 minutes and 200 CPU minutes that CI aims at by about 7 %. ``make trim`` runs five every-code trim
 runs of 317 to 330 s each. Before those additions, the spec check of
 ``signoff/nanta.toml`` took 1,376 s of wall time and the
 whole of ``.ci/run`` 27.9 minutes and 172 CPU minutes; the supply bench, run

@@ -38,7 +38,7 @@ every corner.
 ## Results
 
 Every figure below comes from the last `bash .ci/run` in a clean clone on
-2026-12-21 (`make check`, 30.8 minutes on 8 cores, `signoff run` on
+2026-12-21 (`make check`, 32.0 minutes on 8 cores, `signoff run` on
 `signoff/nanta.toml` and `signoff/word_slice.toml`), at the corners given.
 The worst corner is named where a row runs at several. "Extracted" means that the bench holds the drawn
 word slice as extracted by signoff (capacitance only), with the line and
@@ -89,7 +89,7 @@ the typical corner, printing its flag table:
     make
 
 Run the tests and the sign-off on every configuration in `signoff/` (the
-command that CI runs; about 31 minutes on 8 cores):
+command that CI runs; about 32 minutes on 8 cores):
 
     make check
 
