@@ -86,7 +86,7 @@ layout-png: layout
 TRIM_RUNS    := build/trim
 
 trim: $(TRIM_RUNS)/done
-	$(PYTHON) -m nanta.trim record $(TRIM_RUNS) > build/trim.rst
+	$(PYTHON) -m nanta.record trim $(TRIM_RUNS) > build/trim.rst
 	mv build/trim.rst doc/trim.rst
 
 $(TRIM_RUNS)/done: | netlists layout
@@ -100,7 +100,7 @@ $(TRIM_RUNS)/done: | netlists layout
 # Supply steps at ss, and the step-start sweep at every corner
 # ------------------------------------------------------------------------------
 # The sweep runs once, outside CI: ten runs of 14 to 16 CPU minutes each, two
-# at a time with make -j2. Its table sets SUPPLY_STARTS in nanta/trim.py.
+# at a time with make -j2. Its table sets SUPPLY_STARTS in nanta/supply.py.
 
 CORNERS      := tt ss ff sf fs
 SWEEP        := build/supply_sweep
@@ -111,7 +111,7 @@ supply: netlists layout
 	$(SIGNOFF) sim signoff/nanta.toml supply --corner ss --out build/supply | tee build/supply.txt
 
 supply-sweep: $(SWEEP_RUNS)
-	$(PYTHON) -m nanta.trim table $(SWEEP) | tee $(SWEEP)/table.txt
+	$(PYTHON) -m nanta.record sweep $(SWEEP) | tee $(SWEEP)/table.txt
 
 $(SWEEP)/%/done: | netlists layout
 	@mkdir -p $(SWEEP)

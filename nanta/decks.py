@@ -21,7 +21,9 @@ BENCHES = ROOT / "benches"
 # devices). Estimates, not extracted.
 SLICE_LOAD_FF = {"sli": 3, "slbi": 3, "rfi": 3, "tri": 50, "igb": 12, "rsi": 2, "cpi": 20}
 WIRE_FF = 40
-FLAG_LOAD_FF = 5
+# FLAG's route to the controller and its input register, an estimate until
+# the macro and the controller are drawn together
+FLAG_LOAD_FF = 40
 WORDS = 16
 
 

@@ -94,14 +94,21 @@ def crossing(time, values, level, rising, after, before=None):
     raise MeasureError(f"no {direction} crossing of {level:.4g} V after {after:.4g} s")
 
 
-def logic(value, vdd):
-    """A flag level read as 0 or 1; a level between 20 % and 80 % of VDD is
-    neither and raises."""
+def level(value, vdd):
+    """A flag level read as 0 or 1, or None between 20 % and 80 % of VDD."""
     if value > 0.8 * vdd:
         return 1
     if value < 0.2 * vdd:
         return 0
-    raise MeasureError(f"flag at {value:.3f} V is neither high nor low")
+    return None
+
+
+def logic(value, vdd):
+    """As level, but a level that is neither high nor low raises."""
+    read = level(value, vdd)
+    if read is None:
+        raise MeasureError(f"flag at {value:.3f} V is neither high nor low")
+    return read
 
 
 def worst(values, pick):
@@ -128,8 +135,9 @@ def compare_instant(table, search, vdd, clock="v(cpi)"):
 
 
 def read_flag(table, search, vdd, node):
-    """Latched flag late in the cycle, before the compare clock falls."""
-    return logic(value_at(table["time"], table[node], (search.compare_fall - 0.1) * NS), vdd)
+    """Flag where the controller takes it, IG + 5 ns: 0, 1, or None for a
+    level between 20 % and 80 % of VDD, which is a wrong flag."""
+    return level(value_at(table["time"], table[node], search.flag_read * NS), vdd)
 
 
 def flag_errors(table, searches, expected, vdd, node):

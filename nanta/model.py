@@ -18,7 +18,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks, measure, trim
+from . import decks, measure, runner, trim
 from .measure import MeasureError
 from .stimulus import BITS, KEY_CHANGE, Schedule, check_word, distance, flag
 
@@ -31,8 +31,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 DISTANCES = range(17)
 DHRS = range(4)
 CODES = trim.CODES
-MID_CODE = trim.MID_CODE
-SAMPLE_BEFORE_FALL = 0.1
+MID_CODE = runner.MID_CODE
 
 
 # ------------------------------------------------------------------------------
@@ -235,8 +234,7 @@ def stimulus(schedule, searches, word=0):
     every change, and a sample of one word late in each search."""
     times = sorted({when for steps in schedule.events.values() for when, _ in steps})
     lines = [(when, 0, f"p {when:.4f} {pin_state(schedule, when)}") for when in times]
-    lines += [(search.compare_fall - SAMPLE_BEFORE_FALL, 1,
-               f"s {search.compare_fall - SAMPLE_BEFORE_FALL:.4f} {index} {word}")
+    lines += [(search.flag_read, 1, f"s {search.flag_read:.4f} {index} {word}")
               for index, search in enumerate(searches)]
     return [text for _, _, text in sorted(lines)]
 
@@ -315,12 +313,14 @@ def decision_time(table, searches, vdd):
     time, node = table["time"], table["v(flag0)"]
     times = {}
     for index, search in enumerate(searches):
-        before = measure.logic(measure.value_at(time, node, search.compare * trim.NS), vdd)
+        before = measure.logic(measure.value_at(time, node, search.compare * runner.NS), vdd)
         after = measure.read_flag(table, search, vdd, "v(flag0)")
+        if after is None:
+            raise MeasureError(f"search {index} has no settled flag at IG + 5 ns")
         if after != before:
-            when = measure.crossing(time, node, vdd / 2, bool(after), after=search.compare * trim.NS,
-                                    before=(search.compare_fall - SAMPLE_BEFORE_FALL) * trim.NS)
-            times[index] = when / trim.NS - search.compare
+            when = measure.crossing(time, node, vdd / 2, bool(after), after=search.compare * runner.NS,
+                                    before=search.flag_read * runner.NS)
+            times[index] = when / runner.NS - search.compare
     if not times:
         raise MeasureError("no level search changes the flag, so no decision time")
     slowest = max(times, key=times.get)
@@ -331,8 +331,8 @@ def level_table(bench, table, searches, plan, corner):
     ml_reads = {d: [] for d in DISTANCES}
     rl = {}
     for search, (d, dhr, code) in zip(searches, plan, strict=True):
-        ml_reads[d].append(trim.at_compare(bench, table, search, "v(xword0.ml)"))
-        rl[(dhr, code)] = trim.at_compare(bench, table, search, "v(xword0.rl)")
+        ml_reads[d].append(runner.at_compare(bench, table, search, "v(xword0.ml)"))
+        rl[(dhr, code)] = runner.at_compare(bench, table, search, "v(xword0.rl)")
     missing = [d for d, reads in ml_reads.items() if not reads]
     if missing:
         raise MeasureError(f"no level search at distance {missing}")
@@ -349,7 +349,7 @@ def trimmed_code(levels):
 
 
 def model_bench():
-    folder, header, netlist, vdd = trim.environment()
+    folder, header, netlist, vdd = runner.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not re.fullmatch(r"\w+", corner):
         raise MeasureError("SIGNOFF_CORNER is not set")
@@ -367,7 +367,7 @@ def model_bench():
     checks = [schedule.search(reference_keys[d], dhr, MID_CODE) for d, dhr in reference_plan()]
     expected = [int(flag(reference_word, search.key, search.dhr)) for search in checks]
 
-    bench = trim.Bench("model", folder, header, netlist, vdd, 1, schedule, flags=True)
+    bench = runner.Bench("model", folder, header, netlist, vdd, 1, schedule, flags=True)
     bench.start()
 
     # trim code of every level search, placed once the transient runs as
@@ -385,11 +385,11 @@ def model_bench():
     code = trimmed_code(levels)
     bench.set_code(checks[0], code, math.inf)
     table = bench.finish()
-    ml_spice = [trim.at_compare(bench, table, search, "v(xword0.ml)") for search in checks]
-    rl_spice = [trim.at_compare(bench, table, search, "v(xword0.rl)") for search in checks]
+    ml_spice = [runner.at_compare(bench, table, search, "v(xword0.ml)") for search in checks]
+    rl_spice = [runner.at_compare(bench, table, search, "v(xword0.rl)") for search in checks]
     # every search of the run, level searches too, must decide in time
-    errors_spice = (trim.flag_errors(bench, table, searches, word)
-                    + trim.flag_errors(bench, table, checks, reference_word))
+    errors_spice = (runner.flag_errors(bench, table, searches, word)
+                    + runner.flag_errors(bench, table, checks, reference_word))
 
     # the model: the reference write and searches at the trimmed code, then again at code 4
     replay = Schedule(word_lines=1)
@@ -411,18 +411,18 @@ def model_bench():
     error_ml = agreement(zip([sample.ml for sample in at_code], ml_spice))
     error_rl = agreement(zip([sample.rl for sample in at_code], rl_spice))
 
-    trim.show("error_mv", 1000 * max(error_ml, error_rl))
-    trim.show("error_ml_mv", 1000 * error_ml)
-    trim.show("error_rl_mv", 1000 * error_rl)
-    trim.show("code", code)
-    trim.show("margin_mv", 1000 * smallest_margin(ml_model, rl_model))
-    trim.show("margin_untrimmed_mv", 1000 * smallest_margin(ml_model, rl_centre))
-    trim.show("flag_errors_model", wrong_flags([sample.flag for sample in at_code], expected))
-    trim.show("flag_errors", errors_spice)
-    trim.show("decision_ns", levels.decision_ns)
-    trim.show("iterations", bench.spice.iterations())
+    runner.show("error_mv", 1000 * max(error_ml, error_rl))
+    runner.show("error_ml_mv", 1000 * error_ml)
+    runner.show("error_rl_mv", 1000 * error_rl)
+    runner.show("code", code)
+    runner.show("margin_mv", 1000 * smallest_margin(ml_model, rl_model))
+    runner.show("margin_untrimmed_mv", 1000 * smallest_margin(ml_model, rl_centre))
+    runner.show("flag_errors_model", wrong_flags([sample.flag for sample in at_code], expected))
+    runner.show("flag_errors", errors_spice)
+    runner.show("decision_ns", levels.decision_ns)
+    runner.show("iterations", bench.spice.iterations())
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    trim.show("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    runner.show("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
 
 
 # ------------------------------------------------------------------------------

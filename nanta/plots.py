@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import decks, measure  # noqa: E402
 from .measure import MeasureError  # noqa: E402
-from .trim import CODES, record_figures  # noqa: E402
+from .record import record_figures  # noqa: E402
+from .trim import CODES  # noqa: E402
 
 NS = 1e-9
 

@@ -25,6 +25,9 @@ INTERROGATE_RISE = 2.0
 COMPARE_RISE = 5.25
 INTERROGATE_FALL = 5.85
 COMPARE_FALL = 9.5
+# the controller takes FLAG at IG + 5 ns, the search time that the
+# specification allows; a flag not settled there is a wrong flag
+FLAG_READ = INTERROGATE_RISE + 5.0
 
 # settled repeat of a search: IG held for 8 ns (over ten line time constants
 # at ss) before CP, so ML - RL at its compare instant is the settled
@@ -33,6 +36,7 @@ SETTLED_NS = 15.0
 SETTLED_COMPARE_RISE = 10.0
 SETTLED_INTERROGATE_FALL = 11.0
 SETTLED_COMPARE_FALL = 14.5
+SETTLED_FLAG_READ = SETTLED_COMPARE_RISE + FLAG_READ - COMPARE_RISE
 
 # write cycle
 WRITE_NS = 4.0
@@ -97,6 +101,10 @@ class Search:
     @property
     def compare_fall(self):
         return self.start + (SETTLED_COMPARE_FALL if self.settled else COMPARE_FALL)
+
+    @property
+    def flag_read(self):
+        return self.start + (SETTLED_FLAG_READ if self.settled else FLAG_READ)
 
     @property
     def interrogate(self):

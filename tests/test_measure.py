@@ -221,18 +221,20 @@ def test_flag_errors_counts_wrong_flags():
     assert measure.flag_errors(table, searches, [0, 1, 0, 1], VDD, "v(flag)") == 4
 
 
-def test_flag_errors_reads_late_in_cycle():
-    # flag correct only from 9 ns into each cycle, as a slow latch would give
+def test_flag_errors_read_at_ig_plus_5_ns():
+    # flag right from 6.9 ns into each cycle, 0.1 ns before the controller
+    # takes it, passes; one right only from 7.1 ns is wrong every time
     time_ns = grid(40.0)
-    late = [VDD if (t % 10.0) > 9.0 else 0.0 for t in time_ns]
-    table = {"time": time_ns * NS, "v(flag)": np.array(late)}
-    assert measure.flag_errors(table, searches_at(STARTS), [1, 1, 1, 1], VDD, "v(flag)") == 0
+    for settles, wrong in ((6.9, 0), (7.1, 4)):
+        late = [VDD if (t % 10.0) > settles else 0.0 for t in time_ns]
+        table = {"time": time_ns * NS, "v(flag)": np.array(late)}
+        assert measure.flag_errors(table, searches_at(STARTS), [1, 1, 1, 1], VDD, "v(flag)") == wrong
 
 
-def test_flag_errors_rejects_mid_supply_flag():
+def test_flag_errors_count_a_mid_supply_flag_as_wrong():
     table = flag_table([VDD, 0.0, VDD / 2, 0.0])
-    with pytest.raises(MeasureError):
-        measure.flag_errors(table, searches_at(STARTS), [1, 0, 1, 0], VDD, "v(flag)")
+    assert measure.flag_errors(table, searches_at(STARTS), [1, 0, 1, 0], VDD, "v(flag)") == 1
+    assert measure.flag_errors(table, searches_at(STARTS), [1, 0, 0, 0], VDD, "v(flag)") == 1
 
 
 def test_flag_errors_rejects_unequal_lists():
