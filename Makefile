@@ -8,7 +8,7 @@ SIGNOFF      ?= signoff
 XSCHEM       := xschem -n -s -q -x --rcfile xschemrc
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS        := gain_cell tcam_bit mirror_bit ref_stack trim_stack strongarm_latch
+CELLS        := gain_cell tcam_bit mirror_bit ref_stack test_stack_ml test_stack_rl trim_stack strongarm_latch
 NETLISTS     := $(CELLS:%=build/cells/%.spice)
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt

@@ -8,7 +8,7 @@ module logic_reset_tb;
 
   localparam real PERIOD   = 10.0;
   localparam int  EPISODES = 12;
-  localparam int  OUTPUTS  = 109;
+  localparam int  OUTPUTS  = 111;
 
   // ----------------------------------------------------------------------------
   // Controller
@@ -28,12 +28,13 @@ module logic_reset_tb;
   logic [15:0] SL, SLB, WD, WDB, WSEL;
   logic        RF1, RF2, RF3;
   logic [2:0]  TRIM;
+  logic        TMR, TMM;
 
   nanta_ctrl dut (
     .clk, .rst_n, .search, .key, .mask, .dhr, .ready, .trim_load, .trim_code,
     .write, .write_addr, .write_data, .write_care,
     .hit_valid, .hits, .any_hit, .hit_index,
-    .SL, .SLB, .WD, .WDB, .WSEL, .RF1, .RF2, .RF3, .TRIM, .FLAG
+    .SL, .SLB, .WD, .WDB, .WSEL, .RF1, .RF2, .RF3, .TRIM, .TMR, .TMM, .FLAG
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -48,7 +49,7 @@ module logic_reset_tb;
 
   // every output bit, in port order
   function automatic logic [OUTPUTS-1:0] outputs();
-    return {ready, hit_valid, hits, any_hit, hit_index, SL, SLB, WD, WDB, WSEL, RF1, RF2, RF3, TRIM};
+    return {ready, hit_valid, hits, any_hit, hit_index, SL, SLB, WD, WDB, WSEL, RF1, RF2, RF3, TRIM, TMR, TMM};
   endfunction
 
   function automatic void check_known(input string when);
@@ -81,6 +82,7 @@ module logic_reset_tb;
     check_value(WD === '0 && WDB === '0 && {RF1, RF2, RF3} === 3'b000,
                 $sformatf("%s: WD %h WDB %h RF %b not low", when, WD, WDB, {RF1, RF2, RF3}));
     check_value(TRIM === 3'd4, $sformatf("%s: TRIM %b, not code 4", when, TRIM));
+    check_value(TMR === 1'b0 && TMM === 1'b0, $sformatf("%s: TMR %b TMM %b not low", when, TMR, TMM));
     check_value(ready === ready_expected, $sformatf("%s: ready %b, expected %b", when, ready, ready_expected));
   endfunction
 

@@ -46,6 +46,7 @@ module logic_tb;
   logic [15:0] SL, SLB, WD, WDB, WSEL, FLAG;
   logic        RF1, RF2, RF3;
   logic [2:0]  TRIM;
+  logic        TMR, TMM;
 
   // the model flags X unless the supply is its level table's own
   real  VDD, VSS = 0.0;
@@ -59,11 +60,11 @@ module logic_tb;
     .clk, .rst_n, .search, .key, .mask, .dhr, .ready, .trim_load, .trim_code,
     .write, .write_addr, .write_data, .write_care,
     .hit_valid, .hits, .any_hit, .hit_index,
-    .SL, .SLB, .WD, .WDB, .WSEL, .RF1, .RF2, .RF3, .TRIM, .FLAG
+    .SL, .SLB, .WD, .WDB, .WSEL, .RF1, .RF2, .RF3, .TRIM, .TMR, .TMM, .FLAG
   );
 
   nanta_model macro (
-    .VDD, .VSS, .WL(WSEL), .WD, .WDB, .SL, .SLB, .RF1, .RF2, .RF3, .TRIM,
+    .VDD, .VSS, .WL(WSEL), .WD, .WDB, .SL, .SLB, .RF1, .RF2, .RF3, .TRIM, .TMR, .TMM,
     .RS, .IG, .CP, .FLAG
   );
 
@@ -246,6 +247,7 @@ module logic_tb;
           $sformatf("RF %b is no thermometer code", rf));
     check(rf === expect_RF, $sformatf("RF %b, expected %b", rf, expect_RF));
     check(TRIM === expect_TRIM, $sformatf("TRIM %0d, expected %0d", TRIM, expect_TRIM));
+    check(TMR === 1'b0 && TMM === 1'b0, $sformatf("test pins TMR %b TMM %b, expected low", TMR, TMM));
 
     // write port
     check(WSEL === (write_phase == 2 ? 16'(1) << write_word : 16'h0000),

@@ -9,6 +9,7 @@ module model_tb;
   real         vdd_level;
   logic [15:0] WL, WD, WDB, SL, SLB, FLAG;
   logic [2:0]  RF, TRIM;
+  logic [1:0]  TM;
   logic        RS, IG, CP;
 
   nanta_model dut (
@@ -17,6 +18,7 @@ module model_tb;
     .SL  (SL),  .SLB (SLB),
     .RF1 (RF[2]), .RF2 (RF[1]), .RF3 (RF[0]),
     .TRIM(TRIM),
+    .TMR (TM[1]), .TMM (TM[0]),
     .RS  (RS),  .IG  (IG),  .CP  (CP),
     .FLAG(FLAG)
   );
@@ -28,12 +30,14 @@ module model_tb;
   real           at;
   logic [15:0]   wl, wd, wdb, sl, slb;
   logic [2:0]    rf, trim;
+  logic [1:0]    tm;
   logic          rs, ig, cp;
 
   initial begin
     {WL, WD, WDB, SL, SLB} = '0;
     RF = '0;
     TRIM = 3'd4;
+    TM = '0;
     {RS, IG, CP} = 3'b100;
 
     if (!$value$plusargs("vdd=%g", vdd_level))
@@ -45,7 +49,7 @@ module model_tb;
       $fatal(1, "model_tb: stimulus %0s cannot be opened", stimulus_path);
 
     // stimulus lines, times in ns from the start
-    //   p TIME WL WD WDB SL SLB RF1RF2RF3 T2T1T0 RS IG CP   pin levels, buses in binary
+    //   p TIME WL WD WDB SL SLB RF1RF2RF3 T2T1T0 TMRTMM RS IG CP   pin levels, buses in binary
     //   s TIME INDEX WORD                                    sample of one word
     number = 0;
     samples = 0;
@@ -61,11 +65,11 @@ module model_tb;
       #(at - $realtime);
 
       if (kind == "p") begin
-        fields = $sscanf(line, "%c %g %b %b %b %b %b %b %b %b %b %b",
-                         kind, at, wl, wd, wdb, sl, slb, rf, trim, rs, ig, cp);
-        if (fields != 12)
+        fields = $sscanf(line, "%c %g %b %b %b %b %b %b %b %b %b %b %b",
+                         kind, at, wl, wd, wdb, sl, slb, rf, trim, tm, rs, ig, cp);
+        if (fields != 13)
           $fatal(1, "model_tb: stimulus line %0d is not a pin line", number);
-        {WL, WD, WDB, SL, SLB, RF, TRIM, RS, IG, CP} = {wl, wd, wdb, sl, slb, rf, trim, rs, ig, cp};
+        {WL, WD, WDB, SL, SLB, RF, TRIM, TM, RS, IG, CP} = {wl, wd, wdb, sl, slb, rf, trim, tm, rs, ig, cp};
       end else if (kind == "s") begin
         fields = $sscanf(line, "%c %g %d %d", kind, at, index, word);
         if (fields != 4 || word < 0 || word > 15)

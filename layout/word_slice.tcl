@@ -241,6 +241,99 @@ rect psc 0.1 [expr {$tap_y - 0.08}] [expr {$array_end - 0.4}] [expr {$tap_y + 0.
 rect metal1 0 [expr {$tap_y - 0.15}] [expr {$array_end - 0.3}] [expr {$tap_y + 0.15}]
 
 # ------------------------------------------------------------------------------
+# Test stacks
+# ------------------------------------------------------------------------------
+# One half-unit stack runs outwards from a shared line drop at the centre:
+# two search devices abutted in series, then two storage devices under the
+# replica's gain cell, whose storage stub lands on the upper storage gate.
+# side 1 runs to the left, -1 to the right. Returns the upper search gate,
+# where the test pin comes down, and the replica's bit-line landing.
+
+proc test_stack {prefix centre sign side length} {
+    global row_y shield_y gate_up
+    set y [expr {$sign * $row_y}]
+    set search [concat $gate_up [list w 0.15 l $length]]
+    set store  [concat $gate_up {w 0.15 l 0.13}]
+    set turn   [flips $sign [expr {$side > 0 ? "sideways" : {}}]]
+    set at $centre
+    foreach {device params} [list search_upper $search search_lower $search store_upper $store store $store] {
+        device ${prefix}_$device sg13_lv_nmos $params $at $y $turn
+        set gate($device) [lindex [term ${prefix}_$device G] 0]
+        set at [lindex [term ${prefix}_$device S] 0]
+        if {$device ne "store"} { lappend joints $at }
+    }
+
+    # The abutted joints carry only their contact's Metal1, under the minimum
+    # area, so each gets a strip towards the shield, clear of the gate contacts
+    foreach x $joints {
+        rect metal1 [expr {$x - 0.09}] [expr {$y - $sign * 0.45}] [expr {$x + 0.09}] [expr {$y + $sign * 0.1}]
+    }
+
+    # source to the shield
+    set shield [expr {$sign * $shield_y}]
+    rect metal1 [expr {$at - 0.15}] $shield [expr {$at + 0.15}] [expr {$y + $sign * 0.08}]
+    line_tie $at $shield
+
+    # search gates joined on Metal2
+    set gy [expr {$sign * ($row_y + 0.305)}]
+    stack $gate(search_lower) $gy 1 2
+    wire metal2 $gate(search_lower) $gy $gate(search_upper) $gy 0.2
+    stack $gate(search_upper) $gy 1 3
+
+    # replica, and the lower storage gate onto its storage stub
+    set mid [expr {$gate(store_upper) + $side * 2.7}]
+    gain_cell $prefix [expr {$mid - 3.3}] $sign $side
+    set low  [expr {$sign * ($row_y + 0.72)}]
+    set high [expr {$sign * ($row_y + 0.88)}]
+    rect metal1 [expr {$gate(store) - 0.08}] [expr {$sign * ($row_y + 0.3)}] [expr {$gate(store) + 0.08}] $high
+    rect metal1 [expr {$gate(store) + $side * 0.08}] $low [expr {$mid - $side * 2.7}] $high
+    return [list $gate(search_upper) [expr {$mid - $side * 2.63}]]
+}
+
+# Mirrored about the line pair, as every other stack: on the left the ML's
+# test stack (TMMI) over its copy held off on the RL, on the right the RL's
+# test stack (TMRI) under its copy held off on the ML. A stack switched on
+# by its pin has its replica written from VDD, a held copy from VSS. The
+# ML's test replica takes VDD from the rail below, and the RL's held copy
+# takes VSS from its own shield, because each needs the rail of the other
+# side.
+
+set test_w      9.2
+set test_c      [expr {$array_end + $test_w / 2.0}]
+set test_length {ml 1.07 rl 1.03}
+foreach sign {1 -1} line {ml rl} {
+    set left  [expr {$line eq "ml" ? "test_ml" : "hold_rl"}]
+    set right [expr {$line eq "ml" ? "hold_ml" : "test_rl"}]
+    lassign [test_stack $left $test_c $sign 1 [dict get $test_length ml]] tmm_x left_bl
+    lassign [test_stack $right $test_c $sign -1 [dict get $test_length rl]] tmr_x right_bl
+    set line_y [expr {$sign * $ml_y}]
+    wire metal1 $test_c [expr {$sign * $row_y}] $test_c $line_y
+    line_tie $test_c $line_y
+    plate_tie $test_c [expr {$sign * $shield_y}]
+
+    set landing [expr {$sign * ($write_y - 0.3)}]
+    if {$line eq "ml"} {
+        # down on Metal4 under the RL's replicas, then on Metal3 across the
+        # RL pull-up track to the rail
+        set drop  [expr {$test_c - 1.5}]
+        set cross [expr {-$write_y - 0.2}]
+        stack $left_bl $landing 3 4
+        wire metal4 $left_bl $landing $left_bl $cross 0.2
+        wire metal4 $left_bl $cross $drop $cross 0.2
+        stack $drop $cross 3 4
+        wire metal3 $drop $cross $drop -$rail_y 0.2
+        stack $drop -$rail_y 2 3
+    } else {
+        wire metal3 $left_bl $landing $left_bl -$shield_y 0.2
+        stack $left_bl -$shield_y 2 3
+    }
+    wire metal3 $right_bl $landing $right_bl [expr {$sign * $rail_y}] 0.2
+    stack $right_bl [expr {$sign * $rail_y}] 2 3
+}
+pin TMMI metal3 [expr {$tmm_x - 0.1}] -$top_y [expr {$tmm_x + 0.1}] $top_y
+pin TMRI metal3 [expr {$tmr_x - 0.1}] -$top_y [expr {$tmr_x + 0.1}] $top_y
+
+# ------------------------------------------------------------------------------
 # Reference and trim replicas
 # ------------------------------------------------------------------------------
 # Two columns drawn as the bit columns but mirrored whole, gain cells
@@ -248,9 +341,10 @@ rect metal1 0 [expr {$tap_y - 0.15}] [expr {$array_end - 0.3}] [expr {$tap_y + 0
 # in the second. Replicas on ML are written from VSS, those on RL from VDD,
 # through the rail on their own side.
 
-set ref_end [expr {$array_end + 2 * $pitch}]
+set ref_start [expr {$array_end + $test_w}]
+set ref_end [expr {$ref_start + 2 * $pitch}]
 foreach column {1 2} {
-    set x0 [expr {$array_end + ($column - 1) * $pitch}]
+    set x0 [expr {$ref_start + ($column - 1) * $pitch}]
     foreach sign {1 -1} line {ml rl} {
         search_stacks ref${column}_$line $x0 $sign [expr {$column == 1}]
         gain_cell ref${column}_${line}_value $x0 $sign 1
@@ -267,9 +361,9 @@ foreach column {1 2} {
     stack [expr {$x0 + 1.2}] $wl_y 2 3
     stack [expr {$x0 + 1.2}] -$wl_y 2 3
 }
-pin RFI1 metal3 [expr {$array_end + 2.1}] -$top_y [expr {$array_end + 2.3}] $top_y
-pin RFI2 metal3 [expr {$array_end + 4.3}] -$top_y [expr {$array_end + 4.5}] $top_y
-pin RFI3 metal3 [expr {$array_end + $pitch + 2.1}] -$top_y [expr {$array_end + $pitch + 2.3}] $top_y
+pin RFI1 metal3 [expr {$ref_start + 2.1}] -$top_y [expr {$ref_start + 2.3}] $top_y
+pin RFI2 metal3 [expr {$ref_start + 4.3}] -$top_y [expr {$ref_start + 4.5}] $top_y
+pin RFI3 metal3 [expr {$ref_start + $pitch + 2.1}] -$top_y [expr {$ref_start + $pitch + 2.3}] $top_y
 
 # ------------------------------------------------------------------------------
 # Trim stack
@@ -975,7 +1069,9 @@ foreach y [list $shield_y 0 -$shield_y] {
     rect metal2 -0.6 [expr {$y - $half}] 0 [expr {$y + $half}]
 }
 
-for {set x 3.3} {$x < $ref_end} {set x [expr {$x + $pitch}]} {
+set ties [list $test_c [expr {$ref_start + 3.3}] [expr {$ref_start + $pitch + 3.3}]]
+for {set k 0} {$k < $bits} {incr k} { lappend ties [expr {$k * $pitch + 3.3}] }
+foreach x $ties {
     rect metal1 [expr {$x - 0.15}] [expr {$rail_y - 0.15}] [expr {$x + 0.15}] $strip_y
     square via1 $x $rail_y 0.21
 }

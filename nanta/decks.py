@@ -17,9 +17,9 @@ BENCHES = ROOT / "benches"
 
 # Input load of one more slice on each shared line, in fF, from a 1 MHz AC probe
 # of word_slice at tt (gates at 0.6 V, everything else grounded), rounded up to
-# the inverted-channel gate capacitance where that is larger (search and trim
-# devices). Estimates, not extracted.
-SLICE_LOAD_FF = {"sli": 3, "slbi": 3, "rfi": 3, "tri": 50, "igb": 12, "rsi": 2, "cpi": 20}
+# the inverted-channel gate capacitance where that is larger (search, trim and
+# test-stack devices). Estimates, not extracted.
+SLICE_LOAD_FF = {"sli": 3, "slbi": 3, "rfi": 3, "tri": 50, "tmi": 7, "igb": 12, "rsi": 2, "cpi": 20}
 WIRE_FF = 40
 # FLAG's route to the controller and its input register, an estimate until
 # the macro and the controller are drawn together
@@ -79,12 +79,13 @@ def bus(prefix, count=BITS, start=0):
 
 def slice_ports(word_line="wl0", flag="flag"):
     return ([word_line] + bus("wd") + bus("wdb") + bus("sli") + bus("slbi")
-            + ["rfi1", "rfi2", "rfi3", "tri0", "tri1", "tri2", "igb", "rsi", "cpi", flag, "vdd", "vss"])
+            + ["rfi1", "rfi2", "rfi3", "tri0", "tri1", "tri2", "tmri", "tmmi", "igb", "rsi", "cpi", flag,
+               "vdd", "vss"])
 
 
 def driver_lines(supply="vdd", ground="vss"):
-    lines = wrap(bus("sl") + bus("slb") + ["rf1", "rf2", "rf3", "t0", "t1", "t2"]
-                 + bus("sli") + bus("slbi") + ["rfi1", "rfi2", "rfi3", "tri0", "tri1", "tri2",
+    lines = wrap(bus("sl") + bus("slb") + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "tmr", "tmm"]
+                 + bus("sli") + bus("slbi") + ["rfi1", "rfi2", "rfi3", "tri0", "tri1", "tri2", "tmri", "tmmi",
                                                supply, ground, "line_drivers"], "xlines ")
     lines.append(f"xclocks ig rs cp igb rsi cpi {supply} {ground} clock_drivers")
     return lines
@@ -103,7 +104,7 @@ def other_slices(words_present):
 def shared_nets():
     return ([(n, "sli") for n in bus("sli")] + [(n, "slbi") for n in bus("slbi")]
             + [(f"rfi{i}", "rfi") for i in (1, 2, 3)] + [(f"tri{i}", "tri") for i in (0, 1, 2)]
-            + [("igb", "igb"), ("rsi", "rsi"), ("cpi", "cpi")])
+            + [("tmri", "tmi"), ("tmmi", "tmi"), ("igb", "igb"), ("rsi", "rsi"), ("cpi", "cpi")])
 
 
 def copy_word(word):
@@ -184,7 +185,7 @@ def array_rig():
     inside an included parent."""
     includes, ports, body = macro_body()
     pins = (["vdd", "vss"] + bus("wl") + bus("wd") + bus("wdb") + bus("sl") + bus("slb")
-            + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "ig", "rs", "cp"] + bus("flag"))
+            + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "tmr", "tmm", "ig", "rs", "cp"] + bus("flag"))
     if ports != pins:
         raise ValueError("nanta_array's ports are not the bench's pins in order")
     out = includes + ["", "* nanta_array, flattened one level from spice/nanta_array.spice"]

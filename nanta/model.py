@@ -226,6 +226,7 @@ def pin_state(schedule, time):
     return " ".join([bus("WL"), bus("WD"), bus("WDB"), bus("SL"), bus("SLB"),
                      "".join(str(level(pin)) for pin in ("RF1", "RF2", "RF3")),
                      "".join(str(level(pin)) for pin in ("T2", "T1", "T0")),
+                     "".join(str(level(pin)) for pin in ("TMR", "TMM")),
                      str(level("RS")), str(level("IG")), str(level("CP"))])
 
 

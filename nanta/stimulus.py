@@ -93,6 +93,8 @@ class Search:
     code: int = 4
     start: float = 0.0
     settled: bool = False
+    tmr: bool = False
+    tmm: bool = False
 
     @property
     def compare(self):
@@ -148,7 +150,7 @@ class Schedule:
         names = [f"WL{w}" for w in range(self.word_lines)]
         names += [f"WD{b}" for b in range(BITS)] + [f"WDB{b}" for b in range(BITS)]
         names += [f"SL{b}" for b in range(BITS)] + [f"SLB{b}" for b in range(BITS)]
-        names += ["RF1", "RF2", "RF3", "T0", "T1", "T2", "IG", "RS", "CP"]
+        names += ["RF1", "RF2", "RF3", "T0", "T1", "T2", "TMR", "TMM", "IG", "RS", "CP"]
         return names
 
     def set(self, time, pin, level):
@@ -207,14 +209,16 @@ class Schedule:
             self.set(self.time, f"WD{bit}", value)
             self.set(self.time, f"WDB{bit}", complement)
 
-    def search(self, key, dhr, code=None, settled=False):
+    def search(self, key, dhr, code=None, settled=False, tmr=False, tmm=False):
         """One search cycle. A settled search holds IG long before CP, so its
-        compare instant sees the lines' settled levels."""
+        compare instant sees the lines' settled levels. tmr and tmm switch on
+        the RL's and the ML's test stack for this search; both are low in
+        normal use."""
         start = self.time
         check_word(key, "key")
         if code is None:
             code = self.code
-        search = Search(key, dhr, code, start, settled)
+        search = Search(key, dhr, code, start, settled, bool(tmr), bool(tmm))
         self.set(start + RESET_RISE, "RS", 1)
         for bit, (value, complement) in enumerate(bit_levels(key)):
             self.set(start + self.key_change, f"SL{bit}", value)
@@ -222,6 +226,8 @@ class Schedule:
         for index, level in enumerate(thermometer(dhr)):
             self.set(start + self.key_change, f"RF{index + 1}", level)
         self._set_code(start + self.key_change, code)
+        self.set(start + self.key_change, "TMR", int(search.tmr))
+        self.set(start + self.key_change, "TMM", int(search.tmm))
         self.set(start + RESET_FALL, "RS", 0)
         self.set(search.interrogate, "IG", 1)
         self.set(search.compare, "CP", 1)

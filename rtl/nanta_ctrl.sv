@@ -31,6 +31,7 @@ module nanta_ctrl (
   output logic [15:0] WSEL,
   output logic        RF1, RF2, RF3,
   output logic [2:0]  TRIM,
+  output logic        TMR, TMM,
   input  logic [15:0] FLAG
 );
 
@@ -105,6 +106,10 @@ module nanta_ctrl (
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)                TRIM <= TRIM_CENTRE;
     else if (trim_load && ready) TRIM <= trim_code;
+
+  // test pins, low in normal use
+  assign TMR = 1'b0;
+  assign TMM = 1'b0;
 
   // ----------------------------------------------------------------------------
   // Write sequence

@@ -10,6 +10,7 @@ module nanta_model (
   input  logic [15:0] SL, SLB,
   input  logic        RF1, RF2, RF3,
   input  logic [2:0]  TRIM,
+  input  logic        TMR, TMM,
   input  logic        RS, IG, CP,
   output logic [15:0] FLAG
 );
@@ -234,7 +235,7 @@ module nanta_model (
     compare_time     = -1.0;
   end
 
-  always @(SL or SLB or RF1 or RF2 or RF3 or TRIM) input_time = $realtime;
+  always @(SL or SLB or RF1 or RF2 or RF3 or TRIM or TMR or TMM) input_time = $realtime;
   always @(posedge RS) reset_rise = $realtime;
   always @(negedge RS) reset_fall = $realtime;
   always @(posedge IG) interrogate_rise = $realtime;
@@ -266,6 +267,12 @@ module nanta_model (
     FLAG = 'x;
     supply_warned = 0;
   end
+
+  // The tables hold no level with a test stack on, so a search with either
+  // test pin not low decides nothing
+  function automatic bit test_stacks_off();
+    return TMR === 1'b0 && TMM === 1'b0;
+  endfunction
 
   // Conducting stacks of one word, or -1 when a stored bit or a search line
   // leaves one of them unknown
@@ -301,6 +308,7 @@ module nanta_model (
       rl_level[w] = (dhr < 0 || code < 0) ? 0.0 : rl_table[dhr*CODES + code];
 
       if (CP !== 1'b1 || IG !== 1'b1 || RS !== 1'b0 || !in_order || !written[w] || stacks[w] < 0 || dhr < 0 || code < 0
+          || !test_stacks_off()
           || VDD - VSS > table_vdd * (1.0 + SUPPLY_TOL) || VDD - VSS < table_vdd * (1.0 - SUPPLY_TOL))
         decided[w] = 1'bx;
       else

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* line_drivers.spice  search, reference and trim buffers on the macro supply
+* line_drivers.spice  search, reference, trim and test buffers on the macro supply
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -8,7 +8,8 @@
 * A search or RF output drives 32 stack gates of 0.15 um2 and about 40 fF of
 * wire (near 0.15 pF), well inside the 1.3 ns between key change and IG. A trim
 * output drives up to 0.8 pF of long trim-leg gates, but moves only with the
-* code. One size serves both.
+* code. A test output drives 64 gates of 0.16 um2 and its wire. One size
+* serves every line.
 .subckt line_buffer A Y VDD VSS
 XMn1 mid A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMp1 mid A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -21,10 +22,10 @@ XMp2 Y mid VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2 m=1
 * ------------------------------------------------------------------------------
 .subckt line_drivers SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ RF1 RF2 RF3 T0 T1 T2
++ RF1 RF2 RF3 T0 T1 T2 TMR TMM
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 VDD VSS
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI VDD VSS
 
 * search lines
 xsl0   SL0 SLI0 VDD VSS line_buffer
@@ -71,5 +72,9 @@ xrf3  RF3 RFI3 VDD VSS line_buffer
 xtr0  T0 TRI0 VDD VSS line_buffer
 xtr1  T1 TRI1 VDD VSS line_buffer
 xtr2  T2 TRI2 VDD VSS line_buffer
+
+* test pins
+xtmr  TMR TMRI VDD VSS line_buffer
+xtmm  TMM TMMI VDD VSS line_buffer
 
 .ends line_drivers

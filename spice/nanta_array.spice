@@ -15,15 +15,15 @@
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ RF1 RF2 RF3 T0 T1 T2 IG RS CP
++ RF1 RF2 RF3 T0 T1 T2 TMR TMM IG RS CP
 + FLAG0 FLAG1 FLAG2 FLAG3 FLAG4 FLAG5 FLAG6 FLAG7 FLAG8 FLAG9 FLAG10 FLAG11 FLAG12 FLAG13 FLAG14 FLAG15
 
 xlines SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ RF1 RF2 RF3 T0 T1 T2
++ RF1 RF2 RF3 T0 T1 T2 TMR TMM
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 VDD VSS line_drivers
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI VDD VSS line_drivers
 
 xclocks IG RS CP IGB RSI CPI VDD VSS clock_drivers
 
@@ -36,82 +36,82 @@ xword0  WL0 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD1
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG0 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG0 VDD VSS word_slice
 xword1  WL1 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG1 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG1 VDD VSS word_slice
 xword2  WL2 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG2 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG2 VDD VSS word_slice
 xword3  WL3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG3 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG3 VDD VSS word_slice
 xword4  WL4 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG4 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG4 VDD VSS word_slice
 xword5  WL5 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG5 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG5 VDD VSS word_slice
 xword6  WL6 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG6 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG6 VDD VSS word_slice
 xword7  WL7 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG7 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG7 VDD VSS word_slice
 xword8  WL8 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG8 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG8 VDD VSS word_slice
 xword9  WL9 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG9 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG9 VDD VSS word_slice
 xword10 WL10 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG10 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG10 VDD VSS word_slice
 xword11 WL11 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG11 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG11 VDD VSS word_slice
 xword12 WL12 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG12 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG12 VDD VSS word_slice
 xword13 WL13 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG13 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG13 VDD VSS word_slice
 xword14 WL14 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG14 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG14 VDD VSS word_slice
 xword15 WL15 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG15 VDD VSS word_slice
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG15 VDD VSS word_slice
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -156,6 +156,8 @@ Cwire_rfi3 RFI3 VSS 40f
 Cwire_tri0 TRI0 VSS 40f
 Cwire_tri1 TRI1 VSS 40f
 Cwire_tri2 TRI2 VSS 40f
+Cwire_tmri TMRI VSS 40f
+Cwire_tmmi TMMI VSS 40f
 Cwire_igb  IGB  VSS 40f
 Cwire_rsi  RSI  VSS 40f
 Cwire_cpi  CPI  VSS 40f

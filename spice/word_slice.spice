@@ -6,7 +6,7 @@
 + WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15
 + SLI0 SLI1 SLI2 SLI3 SLI4 SLI5 SLI6 SLI7 SLI8 SLI9 SLI10 SLI11 SLI12 SLI13 SLI14 SLI15
 + SLBI0 SLBI1 SLBI2 SLBI3 SLBI4 SLBI5 SLBI6 SLBI7 SLBI8 SLBI9 SLBI10 SLBI11 SLBI12 SLBI13 SLBI14 SLBI15
-+ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 IGB RSI CPI FLAG VDD VSS
++ RFI1 RFI2 RFI3 TRI0 TRI1 TRI2 TMRI TMMI IGB RSI CPI FLAG VDD VSS
 
 * ------------------------------------------------------------------------------
 * Match line
@@ -36,6 +36,12 @@ xref_ml2  WL VSS RFI2 ML VSS ref_stack m=1
 xref_ml3  WL VSS RFI3 ML VSS ref_stack m=1
 xtrim_ml  WL VSS VSS VSS VSS ML VSS VSS trim_stack m=1
 
+* test stacks: the ML's own, written to one and switched by TMM, and a copy
+* of the RL's held off by a replica written to zero, so that either test pin
+* puts the same floating channels on both lines
+xtest_ml  WL VDD TMMI ML VSS test_stack_ml m=1
+xhold_ml  WL VSS TMRI ML VSS test_stack_rl m=1
+
 * ------------------------------------------------------------------------------
 * Reference line
 * ------------------------------------------------------------------------------
@@ -61,6 +67,8 @@ xref_rl1  WL VDD RFI1 RL VSS ref_stack m=1
 xref_rl2  WL VDD RFI2 RL VSS ref_stack m=1
 xref_rl3  WL VDD RFI3 RL VSS ref_stack m=1
 xtrim_rl  WL VDD TRI0 TRI1 TRI2 RL VDD VSS trim_stack m=1
+xtest_rl  WL VDD TMRI RL VSS test_stack_rl m=1
+xhold_rl  WL VSS TMMI RL VSS test_stack_ml m=1
 
 * ------------------------------------------------------------------------------
 * Pull-ups, resets and latch

@@ -79,6 +79,43 @@ def test_slice_has_levels_for_every_distance():
 
 
 # ------------------------------------------------------------------------------
+# Ports of the hand-written levels
+# ------------------------------------------------------------------------------
+
+def subckt_ports(name, path):
+    lines = []
+    for raw in (ROOT / "spice" / path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise AssertionError(f"no {name} in {path}")
+
+
+def test_slice_ports_follow_word_slice():
+    assert decks.slice_ports("wl", "flag") == subckt_ports("word_slice", "word_slice.spice")
+
+
+def test_driver_lines_follow_line_drivers():
+    call = " ".join(line.lstrip("+ ") for line in decks.driver_lines()[:-1]).split()
+    assert call[0] == "xlines" and call[-1] == "line_drivers"
+    assert len(call[1:-1]) == len(subckt_ports("line_drivers", "line_drivers.spice"))
+    outputs = call[1 + call.index("tmm"):-3]
+    assert outputs[-2:] == ["tmri", "tmmi"] and call[call.index("tmm") - 1] == "tmr"
+
+
+def test_test_pins_reach_every_slice_with_their_load():
+    nets = dict(decks.shared_nets())
+    assert nets["tmri"] == nets["tmmi"] == "tmi"
+    loads = {line.split()[1]: line.split()[3] for line in decks.other_slices(1) if line.startswith("Cload")}
+    assert loads["tmri"] == loads["tmmi"] == f"{15 * decks.SLICE_LOAD_FF['tmi'] + decks.WIRE_FF}f"
+
+
+# ------------------------------------------------------------------------------
 # Schedules of both benches
 # ------------------------------------------------------------------------------
 

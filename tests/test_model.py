@@ -265,6 +265,25 @@ def test_data_change_in_the_hold_window_stores_unknown(tmp_path):
     assert run(tmp_path, schedule, searches)[0].flag == 1
 
 
+@pytest.mark.parametrize("pin", ["tmr", "tmm"])
+def test_test_pin_high_flags_unknown(tmp_path, pin):
+    # the tables hold no level with a test stack on, so only that search is X
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    schedule.write({0: WORD})
+    searches = [schedule.search(WORD, 0, 4), schedule.search(WORD, 0, 4, **{pin: True}),
+                schedule.search(WORD, 0, 4)]
+    assert [sample.flag for sample in run(tmp_path, schedule, searches)] == [1, None, 1]
+
+
+def test_pin_state_places_the_test_pins_between_trim_and_reset():
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    search = schedule.search(WORD, 0, 4, tmr=True)
+    fields = model.pin_state(schedule, search.compare).split()
+    assert fields[5:] == ["000", "100", "10", "0", "1", "1"]
+
+
 def test_interrogate_low_at_compare_flags_unknown(tmp_path):
     schedule = Schedule(word_lines=1)
     schedule.idle(1.0)

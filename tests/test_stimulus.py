@@ -213,6 +213,23 @@ def test_search_key_reference_and_trim_pins():
     assert schedule.events["T2"] == [(0.0, 1)]
 
 
+def test_test_pins_low_unless_a_search_sets_them():
+    schedule, first, second = two_searches()
+    assert schedule.events["TMR"] == schedule.events["TMM"] == [(0.0, 0)]
+    assert not (first.tmr or first.tmm or second.tmr or second.tmm)
+
+
+def test_test_pins_follow_each_search_from_its_key_change():
+    schedule = Schedule()
+    schedule.idle(1.0)
+    first = schedule.search(KEY, 0, tmr=True)
+    schedule.search(KEY, 0, tmm=True)
+    schedule.search(KEY, 0)
+    assert (first.tmr, first.tmm) == (True, False)
+    assert schedule.events["TMR"] == [(0.0, 0), (1.2, 1), (11.2, 0)]
+    assert schedule.events["TMM"] == [(0.0, 0), (11.2, 1), (21.2, 0)]
+
+
 def test_idle_masks_key_and_holds_reset():
     schedule, _, _ = two_searches()
     schedule.idle(2.0)
