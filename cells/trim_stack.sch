@@ -12,6 +12,11 @@ and took several ns to charge. Their weight follows the corner (0.05 unit a code
 0.09 at ff), which the trim of each part absorbs. The core is thin oxide, so the half unit
 tracks the stacks. On the ML the stack is held off by its gates (ON and T tied to VSS),
 so the ML never sees the code.} -320 -380 0 0 0.25 0.25 {}
+T {Because the legs weigh almost twice as much at ff as at ss, the code that centres the
+reference spreads over the corners in proportion to itself. The core is therefore drawn
+at 3.9 um, a little over a quarter unit, so that the centre lies near code 3.5 at tt and
+between 2.4 and 5.0 from ff to ss, which the level procedure rounds to codes 2 and 5, two
+from either end of the range. At 4.5 um it lay at 6 at ss and sf, one code from the end.} -320 200 0 0 0.25 0.25 {}
 T {always-on core, gate on ON} 120 -150 0 0 0.2 0.2 {}
 T {4/16 leg} 340 -150 0 0 0.2 0.2 {}
 T {2/16 leg} 560 -150 0 0 0.2 0.2 {}
@@ -29,7 +34,7 @@ C {lab_pin.sym} -120 60 0 0 {name=l1 lab=WL}
 C {lab_pin.sym} -120 80 0 0 {name=l2 lab=WBL}
 C {lab_pin.sym} 40 60 0 1 {name=l3 lab=x}
 C {lab_pin.sym} 40 100 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=Mcore l=4.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=Mcore l=3.9u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -90 0 1 {name=l5 lab=LINE}
 C {lab_pin.sym} 120 -60 0 0 {name=l6 lab=ON}
 C {lab_pin.sym} 160 -30 0 1 {name=l7 lab=x}

@@ -300,7 +300,7 @@ proc test_stack {prefix centre sign side length} {
 
 set test_w      9.2
 set test_c      [expr {$array_end + $test_w / 2.0}]
-set test_length {ml 1.07 rl 1.03}
+set test_length {ml 1.08 rl 1.04}
 foreach sign {1 -1} line {ml rl} {
     set left  [expr {$line eq "ml" ? "test_ml" : "hold_rl"}]
     set right [expr {$line eq "ml" ? "hold_ml" : "test_rl"}]
@@ -379,7 +379,7 @@ foreach sign {1 -1} line {ml rl} {
     set x0 $legs_x
     set row_a [expr {$sign * $row_y}]
     set row_b [expr {$sign * ($row_y + 1.2)}]
-    device trim_${line}_core sg13_lv_nmos [concat $gate_up {w 0.15 l 4.5 polycov 20}] \
+    device trim_${line}_core sg13_lv_nmos [concat $gate_up {w 0.15 l 3.9 polycov 20}] \
         [expr {$x0 + 0.6}] $row_a [flips $sign sideways] S
     device trim_${line}_leg4 sg13_hv_nmos [concat $gate_up {w 0.15 l 1.0}] \
         [expr {$x0 + 0.6}] $row_b [flips $sign sideways] S
