@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* line_drivers.spice  search, reference, trim and test buffers on the macro supply
+* line_drivers.spice  search, reference, trim and test buffers, on macro supply
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
