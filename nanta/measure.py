@@ -94,18 +94,20 @@ def crossing(time, values, level, rising, after, before=None):
     raise MeasureError(f"no {direction} crossing of {level:.4g} V after {after:.4g} s")
 
 
-def level(value, vdd):
-    """A flag level read as 0 or 1, or None between 20 % and 80 % of VDD."""
-    if value > 0.8 * vdd:
+def level(value, vdd, ground=0.0):
+    """A flag level read as 0 or 1, or None between 20 % and 80 % of the
+    span from ground to vdd."""
+    span = vdd - ground
+    if value > ground + 0.8 * span:
         return 1
-    if value < 0.2 * vdd:
+    if value < ground + 0.2 * span:
         return 0
     return None
 
 
-def logic(value, vdd):
+def logic(value, vdd, ground=0.0):
     """As level, but a level that is neither high nor low raises."""
-    read = level(value, vdd)
+    read = level(value, vdd, ground)
     if read is None:
         raise MeasureError(f"flag at {value:.3f} V is neither high nor low")
     return read
@@ -134,10 +136,20 @@ def compare_instant(table, search, vdd, clock="v(cpi)"):
                     after=(search.compare - 0.5) * NS, before=(search.compare + 2.0) * NS)
 
 
-def read_flag(table, search, vdd, node):
+def rails_at(table, at, vdd, rails=None):
+    """(supply, ground) in volts at `at` seconds: vdd and 0, or the two
+    columns named by rails."""
+    if rails is None:
+        return vdd, 0.0
+    return tuple(value_at(table["time"], table[rail], at) for rail in rails)
+
+
+def read_flag(table, search, vdd, node, rails=None):
     """Flag where the controller takes it, IG + 5 ns: 0, 1, or None for a
-    level between 20 % and 80 % of VDD, which is a wrong flag."""
-    return level(value_at(table["time"], table[node], search.flag_read * NS), vdd)
+    level between 20 % and 80 % of VDD, which is a wrong flag. With rails,
+    the limits follow the macro's own moving supply and ground there."""
+    at = search.flag_read * NS
+    return level(value_at(table["time"], table[node], at), *rails_at(table, at, vdd, rails))
 
 
 def flag_errors(table, searches, expected, vdd, node):
@@ -186,7 +198,7 @@ def search_errors(table, searches, expected, vdd, flag_node, outputs, budget_ns,
     errors, times = 0, []
     for search, want in zip(searches, expected):
         when, sense = decision(table, search, vdd, outputs, budget_ns, clock, rails)
-        latched = read_flag(table, search, vdd, flag_node)
+        latched = read_flag(table, search, vdd, flag_node, rails)
         if when is None or sense != want or latched != want:
             errors += 1
         if when is not None:
@@ -194,24 +206,34 @@ def search_errors(table, searches, expected, vdd, flag_node, outputs, budget_ns,
     return errors, times
 
 
-def search_times(table, searches, vdd, flag_node, latch_inputs, start_node="v(ig)"):
+def search_times(table, searches, vdd, flag_node, latch_inputs, start_node="v(ig)", rails=None):
     """Interrogate edge to latched flag, in ns, for every search. Where the flag
     changes, the flag's own edge ends the time. Where it repeats, the SR
     latch input that holds it (latch_inputs: set, reset) rising through
-    mid-supply ends it."""
+    mid-supply ends it. With rails, a pair of supply and ground columns, the
+    flag and the latch input are read against the mid-rail of that moving
+    supply; the interrogate pin comes from outside the macro and keeps
+    vdd / 2."""
     time = table["time"]
+    if rails is None:
+        middle = np.full_like(time, vdd / 2)
+    else:
+        middle = (table[rails[0]] + table[rails[1]]) / 2
     times = []
     for search in searches:
         t_start = crossing(time, table[start_node], vdd / 2, True,
                            after=search.start * NS, before=(search.start + 5.0) * NS)
         end = (search.compare_fall - 0.1) * NS
-        before = logic(value_at(time, table[flag_node], t_start), vdd)
-        after = logic(value_at(time, table[flag_node], end), vdd)
+        before = logic(value_at(time, table[flag_node], t_start), *rails_at(table, t_start, vdd, rails))
+        after = logic(value_at(time, table[flag_node], end), *rails_at(table, end, vdd, rails))
         if after != before:
-            t_flag = crossing(time, table[flag_node], vdd / 2, bool(after), after=t_start, before=end)
+            node, rising = flag_node, bool(after)
         else:
-            node = latch_inputs[0] if after else latch_inputs[1]
-            t_flag = crossing(time, table[node], vdd / 2, True, after=t_start, before=end)
+            node, rising = latch_inputs[0] if after else latch_inputs[1], True
+        try:
+            t_flag = crossing(time, table[node] - middle, 0.0, rising, after=t_start, before=end)
+        except MeasureError:
+            raise MeasureError(f"{node} does not cross mid-supply in the search at {search.start:.2f} ns") from None
         times.append((t_flag - t_start) / NS)
     if not times:
         raise MeasureError("no search to time")

@@ -237,6 +237,35 @@ def test_flag_errors_count_a_mid_supply_flag_as_wrong():
     assert measure.flag_errors(table, searches_at(STARTS), [1, 0, 0, 0], VDD, "v(flag)") == 1
 
 
+@pytest.mark.parametrize("top, bottom, value, fixed, moving", [
+    # VDD 100 mV down and ground 50 mV up: limits 0.26 and 0.89 V
+    (1.10, 0.05, 0.95, None, 1),
+    (1.10, 0.05, 0.25, None, 0),
+    (1.10, 0.05, 0.30, None, None),
+    # VDD 100 mV up and ground 50 mV down: limits 0.22 and 1.03 V
+    (1.30, -0.05, 1.00, 1, None),
+    (1.30, -0.05, 0.23, 0, None),
+    (1.30, -0.05, 1.10, 1, 1),
+])
+def test_read_flag_follows_the_moving_rails(top, bottom, value, fixed, moving):
+    time_ns = grid(10.0)
+    search = Search("X" * 16, 0, start=0.0)
+    table = {"time": time_ns * NS, "v(vdd)": np.full_like(time_ns, top), "v(vss)": np.full_like(time_ns, bottom),
+             "v(flag)": np.full_like(time_ns, value)}
+    assert measure.read_flag(table, search, VDD, "v(flag)") == fixed
+    assert measure.read_flag(table, search, VDD, "v(flag)", rails=("v(vdd)", "v(vss)")) == moving
+
+
+def test_flag_read_against_rails_at_ig_plus_5_ns():
+    # the rails step from 1.2 V to 0.6 V at 7.5 ns, after the read: a flag
+    # of 0.7 V is undecided at 7.0 ns, high only after the rails fall
+    time_ns = grid(10.0)
+    search = Search("X" * 16, 0, start=0.0)
+    table = {"time": time_ns * NS, "v(flag)": np.full_like(time_ns, 0.7),
+             "v(vdd)": wave(time_ns, [(7.45, VDD), (7.55, 0.6)]), "v(vss)": np.zeros_like(time_ns)}
+    assert measure.read_flag(table, search, VDD, "v(flag)", rails=("v(vdd)", "v(vss)")) is None
+
+
 def test_flag_errors_rejects_unequal_lists():
     with pytest.raises(MeasureError):
         measure.flag_errors(flag_table([0.0] * 4), searches_at(STARTS), [0, 0, 0], VDD, "v(flag)")
@@ -291,6 +320,51 @@ def test_search_times_reject_flag_left_between_rails():
     table["v(flag)"] = np.full_like(table["time"], VDD / 2)
     with pytest.raises(MeasureError):
         times_of(table)
+
+
+def lowered(table, top, bottom, after_ns=0.0):
+    """The flag and the SR inputs on a supply that moves to top and bottom
+    volts from after_ns on, with the interrogate pin left on its own supply."""
+    time_ns = table["time"] / NS
+    share = np.clip((time_ns - after_ns) / 0.1, 0.0, 1.0)
+    high, low = VDD + (top - VDD) * share, bottom * share
+    moved = dict(table)
+    for node in ("v(flag)", "v(set)", "v(reset)"):
+        moved[node] = low + table[node] / VDD * (high - low)
+    moved["v(vdd)"], moved["v(vss)"] = high, low
+    return moved
+
+
+def test_search_times_on_moving_rails_read_mid_rail():
+    # the flag rises from ground 0.05 V to 1.10 V in 0.1 ns centred on IG +
+    # 1.5 ns, so it crosses its mid-rail there; against the fixed mid-supply
+    # (0.6 V) it would read 0.00476 ns later
+    table = lowered(timing_table([1, 1, 0, 0], [1.5, 2.5, 3.0, 0.7]), 1.10, 0.05)
+    rails = ("v(vdd)", "v(vss)")
+    times = measure.search_times(table, searches_at(STARTS), VDD, "v(flag)", ["v(set)", "v(reset)"], rails=rails)
+    assert times == pytest.approx([1.5, 2.4, 3.0, 0.6], abs=1e-6)
+    fixed = measure.search_times(table, searches_at(STARTS), VDD, "v(flag)", ["v(set)", "v(reset)"])
+    assert fixed[0] == pytest.approx(1.5 + 0.1 * (0.6 - 0.575) / 1.05, abs=1e-6)
+
+
+def test_search_times_on_a_rising_supply_wait_for_its_mid_rail():
+    # from 12 ns the rails sit at 1.5 V and 0 V: the repeated flag of the
+    # second search is held by set, which now crosses 0.75 V rather than
+    # 0.6 V, 0.015 ns later on its 0.1 ns edge to 1.5 V
+    table = lowered(timing_table([1, 1, 0, 0], [1.5, 2.5, 3.0, 0.7]), 1.5, 0.0, after_ns=12.0)
+    rails = ("v(vdd)", "v(vss)")
+    times = measure.search_times(table, searches_at(STARTS), VDD, "v(flag)", ["v(set)", "v(reset)"], rails=rails)
+    assert times[1] == pytest.approx(2.4, abs=1e-6)
+    assert measure.search_times(table, searches_at(STARTS), VDD, "v(flag)", ["v(set)", "v(reset)"])[1] \
+        == pytest.approx(2.4 - 0.1 * 0.15 / 1.5, abs=1e-6)
+
+
+def test_search_times_on_moving_rails_refuse_a_flag_between_them():
+    table = lowered(timing_table([1, 0, 1, 0], [1.0] * 4), 1.10, 0.05)
+    table["v(flag)"] = np.full_like(table["time"], 0.575)
+    with pytest.raises(MeasureError):
+        measure.search_times(table, searches_at(STARTS), VDD, "v(flag)", ["v(set)", "v(reset)"],
+                             rails=("v(vdd)", "v(vss)"))
 
 
 # ------------------------------------------------------------------------------
