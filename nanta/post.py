@@ -7,6 +7,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,12 @@ from .stimulus import distance, flag
 NS = 1e-9
 
 
+def checked(value, what="the supply"):
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{what} is {value:g} V, not a supply voltage")
+    return value
+
+
 def supply_voltage():
     text = os.environ.get("SIGNOFF_VDD")
     if text is None:
@@ -25,9 +32,26 @@ def supply_voltage():
         value = float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
-    return value
+    return checked(value, "SIGNOFF_VDD")
+
+
+SUPPLY_PARAM = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.I | re.M)
+
+
+def run_supply(directory):
+    """The supply of a signoff run, from the .param line of the deck that
+    it ran (run.sp in the run folder)."""
+    deck = Path(directory) / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no deck to take the run's supply from; give --vdd")
+    found = SUPPLY_PARAM.findall(deck.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{deck}: {len(found)} lines set vdd, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{deck}: vdd is {found[0]!r}, not a number") from None
+    return checked(value, f"{deck}: vdd")
 
 
 def show(name, value):
@@ -157,13 +181,13 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--table", action="store_true", help="print the array's flag table")
+    parser.add_argument("--vdd", type=float, help="supply of the run, in V, in place of the run's own deck")
     args = parser.parse_args(argv)
     try:
         if args.table:
             if args.bench != "array":
                 raise MeasureError("only the array bench has a flag table")
-            os.environ.setdefault("SIGNOFF_VDD", "1.2")
-            array_figures(args.dir, supply_voltage(), flag_table=True)
+            array_figures(args.dir, run_supply(args.dir) if args.vdd is None else checked(args.vdd), flag_table=True)
         else:
             BENCHES[args.bench](args.dir, supply_voltage())
     except MeasureError as error:

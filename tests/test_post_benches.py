@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from nanta import decks, measure, post
+from nanta.stimulus import flag
 from nanta.measure import MeasureError
 
 VDD = 1.2
@@ -100,3 +101,71 @@ def test_array_fails_on_a_missing_flag_column(tmp_path):
     write_table(tmp_path / "array.dat", columns)
     with pytest.raises(MeasureError):
         post.array_figures(tmp_path, VDD)
+
+
+def array_run(directory, vdd, deck=True):
+    """Every word latches its right flag, and its StrongARM decides 0.3 ns
+    after CP, on a supply of vdd. With deck, the run folder holds the run's
+    deck as signoff writes it."""
+    case = decks.load_case("array")
+    schedule = decks.array_schedule(case)
+    searches = schedule.searches()
+    time_ns = np.arange(0.0, schedule.time, 0.02)
+
+    def pin(name):
+        fields = schedule.pwl(name, str(vdd)).split()
+        return np.interp(time_ns, [float(point.rstrip("n")) for point in fields[0::2]],
+                         [float(level) for level in fields[1::2]])
+
+    columns = {"time": time_ns * 1e-9, "v(ig)": pin("IG"), "v(cpi)": pin("CP")}
+    for line, word in enumerate(case["words"]):
+        flags, outn, outp = np.zeros_like(time_ns), np.full_like(time_ns, vdd), np.full_like(time_ns, vdd)
+        for search in searches:
+            high = flag(word, search.key, search.dhr)
+            flags[time_ns >= search.start + 3.0] = vdd if high else 0.0
+            deciding = (time_ns >= search.compare + 0.3) & (time_ns < search.compare_fall)
+            (outn if high else outp)[deciding] = 0.0
+        columns[f"v(flag{line})"] = flags
+        columns[f"v(xword{line}.xlatch.outn)"], columns[f"v(xword{line}.xlatch.outp)"] = outn, outp
+    write_table(directory / "array.dat", columns)
+    if deck:
+        (directory / "run.sp").write_text(f"* run at ss\n.temp 0\n.param vdd={vdd}\n.param vwl=2.25\n")
+
+
+def table_marks(capsys, argv):
+    assert post.main(argv) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line[:4].strip().isdigit()]
+    assert len(rows) == 16
+    return sum(row.count("!") for row in rows)
+
+
+def test_array_table_takes_the_supply_of_its_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    array_run(tmp_path, 1.08)
+    assert table_marks(capsys, ["array", "--dir", str(tmp_path), "--table"]) == 0
+    # read against 1.32 V, a latch output at 1.08 V is short of its rail
+    assert table_marks(capsys, ["array", "--dir", str(tmp_path), "--table", "--vdd", "1.32"]) > 0
+
+
+def test_array_table_fails_without_the_supply_of_its_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    array_run(tmp_path, 1.08, deck=False)
+    assert post.main(["array", "--dir", str(tmp_path), "--table"]) == 1
+    assert "give --vdd" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* run\n", "0 lines set vdd"),
+    (".param vdd=1.08\n.param vdd=1.2\n", "2 lines set vdd"),
+    (".param vdd={1.08}\n", "not a number"),
+    (".param vdd=-1\n", "not a supply voltage"),
+])
+def test_run_supply_refuses_a_deck_it_cannot_read(tmp_path, text, message):
+    (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        post.run_supply(tmp_path)
+
+
+def test_run_supply_reads_the_deck_parameter(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at ff\n.param vwl=2.75\n.PARAM vdd = 1.32\n.param vddx=9\n")
+    assert post.run_supply(tmp_path) == 1.32
