@@ -71,7 +71,6 @@ def slice_figures(directory, vdd, settled=False):
     normal = [s for s in searches if not s.settled]
     expected = [int(flag(case["word"], s.key, s.dhr)) for s in searches]
     normal_expected = [int(flag(case["word"], s.key, s.dhr)) for s in normal]
-    dists = [distance(case["word"], s.key) for s in normal]
     table = measure.read_table(Path(directory) / ("settle.dat" if settled else "slice.dat"), decks.SLICE_NODES)
     ml, rl = "v(xword0.ml)", "v(xword0.rl)"
     outputs = ["v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
@@ -88,8 +87,8 @@ def slice_figures(directory, vdd, settled=False):
 
     times = measure.search_times(table, normal, vdd, "v(flag0)", latch_inputs)
     decisions = [measure.decision(table, s, vdd, outputs, s.compare_fall - s.compare - 0.1)[0] for s in normal]
-    levels = measure.levels_by_distance(table, normal, dists, vdd, ml)
-    step_values = measure.steps(levels)
+    pairs = step_pairs(table, normal, case["word"], vdd, ml)
+    step_values = [pairs[dhr][0] - pairs[dhr][1] for dhr in range(4)]
     diffs = measure.differences(table, normal, vdd, ml, rl)
     signed = measure.margins(diffs, normal_expected)
     kicks = [measure.kickback(table, s, vdd, ml, rl, outputs, want)
@@ -101,10 +100,30 @@ def slice_figures(directory, vdd, settled=False):
         show("decision_ns", measure.worst(decisions, max))
     for index, step in enumerate(step_values):
         show(f"step_{index}_mv", 1000 * step)
-    show("level_4_v", levels[4])
+    show("level_4_v", pairs[3][1])
     show("margin_mv", 1000 * measure.worst(signed, min))
     if kicks:
         show("kickback_mv", 1000 * measure.worst(kicks, max))
+
+
+def step_pairs(table, searches, word, vdd, node):
+    """ML at distance D_HR and D_HR + 1 for D_HR 0 to 3, each from the first
+    search at that D_HR and distance, so that both levels of a step are read
+    under one RF code. The two searches must mask the same bits."""
+    first = {}
+    for search in searches:
+        first.setdefault((distance(word, search.key), search.dhr), search)
+    pairs = {}
+    for dhr in range(4):
+        pair = [first.get((dhr + step, dhr)) for step in (0, 1)]
+        if None in pair:
+            raise MeasureError(f"no search at D_HR {dhr} for distance {dhr} and {dhr + 1}")
+        masks = [[char == "X" for char in search.key] for search in pair]
+        if masks[0] != masks[1]:
+            raise MeasureError(f"the searches at D_HR {dhr} for distance {dhr} and {dhr + 1} mask other bits")
+        pairs[dhr] = tuple(measure.value_at(table["time"], table[node], measure.compare_instant(table, search, vdd))
+                           for search in pair)
+    return pairs
 
 
 def settle_figures(directory, vdd):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nanta import decks, post
+from nanta import decks, measure, post
 from nanta.measure import MeasureError
 from nanta.stimulus import distance, flag
 
@@ -35,7 +35,7 @@ LATE        = 2
 # Synthetic slice run
 # ------------------------------------------------------------------------------
 
-def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=False):
+def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=False, per_dhr=0.0):
     """Write slice.dat for the slice bench's own schedule. Every flag, or the
     SR input that holds a repeated flag, moves 0.8 ns after the interrogate
     edge (1.4 ns for SLOW_FLAG, 1.6 ns for SLOW_REPEAT, whose flag repeats).
@@ -43,7 +43,8 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=Fal
     HARD_KICK), and the settled repeat of each search sees the same margin
     but 2.5 mV more for UNSETTLED. The StrongARM decides 0.45 ns after the
     compare edge. Searches listed in `wrong` latch the wrong flag, those in
-    `undecided` leave both outputs high, those in `late` decide 0.9 ns late."""
+    `undecided` leave both outputs high, those in `late` decide 0.9 ns late.
+    Each RF stack switched on lowers both lines by per_dhr volts."""
     case = decks.load_case("slice")
     schedule = decks.slice_schedule(case, settled)
     time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.025)) + 1)
@@ -63,7 +64,7 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=Fal
         start = search.start
         want = int(flag(case["word"], search.key, search.dhr))
         sense = 1 if want else -1
-        level = LEVELS[distance(case["word"], search.key)]
+        level = LEVELS[distance(case["word"], search.key)] - per_dhr * search.dhr
         margin = 0.035 if index == NARROW else 0.05
         if search.settled and index == UNSETTLED:
             margin += 0.0025
@@ -146,6 +147,32 @@ def test_slice_figures_of_synthetic_run(tmp_path, monkeypatch, capsys):
                 "kickback_mv": 25}
     assert result == {name: pytest.approx(value, abs=0.011 if name == "decision_ns" else 1e-3)
                       for name, value in expected.items()}
+
+
+def test_slice_steps_read_both_levels_under_one_rf_code(tmp_path, monkeypatch, capsys):
+    # composed across RF codes, step 1 would read V(1) at D_HR 0 less V(2)
+    # at D_HR 1, 4 mV more than the 90 mV step
+    slice_run(tmp_path, per_dhr=0.004)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["slice", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert [result[f"step_{d}_mv"] for d in range(4)] == pytest.approx([80, 90, 80, 90], abs=1e-3)
+    assert result["level_4_v"] == pytest.approx(0.66 - 0.012, abs=1e-6)
+
+
+def test_step_pairs_need_both_distances_with_one_mask(tmp_path):
+    slice_run(tmp_path)
+    case = decks.load_case("slice")
+    searches = decks.slice_schedule(case).searches()
+    table = measure.read_table(tmp_path / "slice.dat", NAMES)
+    pairs = post.step_pairs(table, searches, case["word"], VDD, "v(xword0.ml)")
+    assert pairs[1] == pytest.approx((LEVELS[1], LEVELS[2]), abs=1e-6)
+    with pytest.raises(MeasureError, match="no search at D_HR 0"):
+        post.step_pairs(table, searches[:1] + searches[2:], case["word"], VDD, "v(xword0.ml)")
+    # the unmasked search at distance 1 and D_HR 1 taken first
+    reordered = searches[:2] + [searches[9]] + searches[2:9] + searches[10:]
+    with pytest.raises(MeasureError, match="mask other bits"):
+        post.step_pairs(table, reordered, case["word"], VDD, "v(xword0.ml)")
 
 
 def test_slice_counts_wrong_flag(tmp_path, monkeypatch, capsys):
