@@ -17,7 +17,7 @@ import numpy as np
 
 from . import decks, measure
 from .measure import MeasureError
-from .stimulus import EDGE_NS, KEY_CHANGE, Schedule, code_bits, flag
+from .stimulus import EDGE_NS, KEY_CHANGE, Schedule, code_bits, distance, flag
 
 NS = 1e-9
 MID_CODE = 4
@@ -263,16 +263,58 @@ def latch_outputs(word):
     return [f"v(xword{word}.xlatch.outn)", f"v(xword{word}.xlatch.outp)"]
 
 
+def latch_inputs(word):
+    """The SR latch's set and reset inputs, which time a repeated flag."""
+    return [f"v(xword{word}.xlatch.set)", f"v(xword{word}.xlatch.reset)"]
+
+
+def judge(table, search, want, vdd, word=0, rails=None):
+    """'' for a right flag, or why the search counts as a wrong flag: the
+    latch decided late, never or the wrong way, or FLAG at IG + 5 ns is not
+    the decided flag. rails, a pair of supply and ground columns, makes
+    every limit follow the macro's moving supply."""
+    outputs, node = latch_outputs(word), f"v(flag{word})"
+    if not measure.search_errors(table, [search], [want], vdd, node, outputs, DECISION_NS, rails=rails)[0]:
+        return ""
+    window = search.compare_fall - search.compare - 0.1
+    when, sense = measure.decision(table, search, vdd, outputs, window, rails=rails)
+    if when is None:
+        return "no decision before CP falls"
+    if sense != want:
+        return f"decided the wrong way {when:.2f} ns after CP"
+    if when > DECISION_NS:
+        return f"decided {when:.2f} ns after CP, past the {DECISION_NS} ns budget"
+    if measure.read_flag(table, search, vdd, node, rails) is None:
+        return "FLAG between 20 and 80 % of the rails at IG + 5 ns"
+    return "FLAG at IG + 5 ns is not the decided flag"
+
+
+def wrong_flags(bench, table, searches, word):
+    """(word, search, reason) of every wrong, undecided or late flag of the
+    bench's words over the searches. word is the test word that every word
+    stores, or a list of the words stored, one for each word of the bench."""
+    stored = [word] * bench.words if isinstance(word, str) else list(word)
+    if len(stored) != bench.words:
+        raise MeasureError(f"{len(stored)} stored words for a bench of {bench.words}")
+    found = []
+    for w, text in enumerate(stored):
+        for search in searches:
+            why = judge(table, search, int(flag(text, search.key, search.dhr)), bench.vdd, w)
+            if why:
+                found.append((w, search, why))
+    return found
+
+
 def flag_errors(bench, table, searches, word):
-    """Wrong, undecided or late flags of every word of the bench over every
-    search, against the test word."""
-    expected = [int(flag(word, search.key, search.dhr)) for search in searches]
-    errors = 0
-    for w in range(bench.words):
-        wrong, _ = measure.search_errors(table, searches, expected, bench.vdd, f"v(flag{w})",
-                                         latch_outputs(w), DECISION_NS)
-        errors += wrong
-    return errors
+    return len(wrong_flags(bench, table, searches, word))
+
+
+def describe_wrong(found, words):
+    """One line for each wrong flag that wrong_flags found."""
+    stored = [words] * (max(w for w, _, _ in found) + 1) if isinstance(words, str) else list(words)
+    for w, search, why in found:
+        print(f"wrong flag: word {w}, search at {search.start:.1f} ns, D_HR {search.dhr}, "
+              f"distance {distance(stored[w], search.key)}, code {search.code}: {why}")
 
 
 
@@ -310,7 +352,7 @@ class Bench:
         for word in range(self.words):
             nodes += [f"v(xword{word}.ml)", f"v(xword{word}.rl)"]
         if self.supply is not None:
-            nodes += ["v(flag0)", *latch_outputs(0), *RAILS]
+            nodes += ["v(flag0)", "v(ig)", *latch_outputs(0), *latch_inputs(0), *RAILS]
         elif self.flags:
             for word in range(self.words):
                 nodes += [f"v(flag{word})", *latch_outputs(word)]

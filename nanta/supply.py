@@ -7,14 +7,15 @@ DIRECTION (the step start swept), as a command bench of signoff."""
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from . import decks, measure
 from .measure import MeasureError
-from .runner import DECISION_NS, MID_CODE, NS, RAILS, Bench, environment, show, show_cost
+from .runner import MID_CODE, NS, RAILS, Bench, environment, judge, latch_inputs, show, show_cost
 from .stimulus import KEY_CHANGE, Schedule, distance, flag
-from .trim import load_test_word, plan_trim, trim
+from .trim import load_test_words, plan_trim, trim
 
 # supply network, per rail
 SUPPLY_OHMS = 1.0
@@ -22,6 +23,8 @@ SUPPLY_HENRIES = 1e-9
 VDD_STEP = 0.100
 GROUND_STEP = 0.050
 STEP_EDGE = 1.0
+# released after the controller takes FLAG at IG + 5 ns, so that every flag
+# is read with its step still applied
 STEP_RELEASE = 7.5
 
 # Step starts in ns into the cycle: the worst start of each direction in the
@@ -47,6 +50,9 @@ def step_sources(steps, vdd):
         release = search.start + STEP_RELEASE
         if start + STEP_EDGE >= STEP_RELEASE:
             raise MeasureError(f"step at {start} ns is not held before its release at {STEP_RELEASE} ns")
+        if release <= search.flag_read:
+            raise MeasureError(f"step released at {STEP_RELEASE} ns, before the flag is read "
+                               f"at {search.flag_read - search.start:.2f} ns")
         low, ground = vdd - direction * VDD_STEP, direction * GROUND_STEP
         for when, supply, earth in ((begin, vdd, 0.0), (begin + STEP_EDGE, low, ground),
                                     (release, low, ground), (release + STEP_EDGE, vdd, 0.0)):
@@ -66,7 +72,8 @@ def supply_run(name, starts, dhrs=range(4)):
     """Trim at a quiet supply, then each D_HR of dhrs at distance D_HR and
     D_HR + 1 under each step of starts ({direction: [ns into the cycle]})."""
     folder, header, netlist, vdd = environment()
-    word, keys = load_test_word()
+    words, keys = load_test_words()
+    word = words[0]
     schedule = Schedule(word_lines=2)
     # the rail inductors start with no current
     schedule.idle(3.0)
@@ -74,14 +81,12 @@ def supply_run(name, starts, dhrs=range(4)):
     schedule.write({1: decks.copy_word(word)})
     levels, slots = plan_trim(schedule, keys)
 
-    steps, expected = [], []
+    steps = []
     for direction, times in starts.items():
         for start in times:
             for dhr in dhrs:
                 for d in (dhr, dhr + 1):
-                    search = schedule.search(keys[d], dhr, MID_CODE)
-                    steps.append((search, DIRECTIONS[direction], start))
-                    expected.append(int(flag(word, keys[d], dhr)))
+                    steps.append((schedule.search(keys[d], dhr, MID_CODE), DIRECTIONS[direction], start))
 
     bench = Bench(name, folder, header, netlist, vdd, 1, schedule, supply=step_sources(steps, vdd))
     bench.start()
@@ -91,33 +96,40 @@ def supply_run(name, starts, dhrs=range(4)):
 
     np.savez_compressed(folder / f"{name}.npz", **table)
 
-    searches = [search for search, _, _ in steps]
-    outputs = ["v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
-    diffs = measure.differences(table, searches, vdd, "v(xword0.ml)", "v(xword0.rl)")
-    signed = measure.margins(diffs, expected)
-    wrong = []
-    for search, want in zip(searches, expected):
-        if measure.search_errors(table, [search], [want], vdd, "v(flag0)", outputs, DECISION_NS, rails=RAILS)[0]:
-            wrong.append(failure(table, search, want, vdd, outputs))
-        else:
-            wrong.append("")
+    searches = schedule.searches()
+    expected = [int(flag(word, search.key, search.dhr)) for search in searches]
+    wrong = [judge(table, search, want, vdd, rails=RAILS) for search, want in zip(searches, expected)]
+    times = measure.search_times(table, searches, vdd, "v(flag0)", latch_inputs(0), rails=RAILS)
+
+    held = {search.start: (direction, start) for search, direction, start in steps}
+    stepped = [k for k, search in enumerate(searches) if search.start in held]
+    diffs = measure.differences(table, [searches[k] for k in stepped], vdd, "v(xword0.ml)", "v(xword0.rl)")
+    margins = [None] * len(searches)
+    for k, value in zip(stepped, measure.margins(diffs, [expected[k] for k in stepped])):
+        margins[k] = value
     rails = rail_figures(table, vdd, levels[0].start, slots[-1][-1].start + 10.0, steps)
-    return bench, result, steps, signed, wrong, rails
+    outcome = Outcome(word, searches, [held.get(search.start) for search in searches], wrong, times, margins, rails)
+    return bench, result, outcome
 
 
-def failure(table, search, want, vdd, outputs):
-    """Why a search counts as a wrong flag: the latch decided late, never,
-    the wrong way, or latched a flag against its decision."""
-    latched = measure.read_flag(table, search, vdd, "v(flag0)")
-    window = search.compare_fall - search.compare - 0.1
-    when, sense = measure.decision(table, search, vdd, outputs, window, rails=RAILS)
-    if when is None:
-        return "no decision before CP falls"
-    if sense != want:
-        return f"decided the wrong way at {when:.2f} ns"
-    if latched != want:
-        return "latched the wrong flag"
-    return f"decided at {when:.2f} ns, after the {DECISION_NS} ns budget"
+@dataclass
+class Outcome:
+    """Figures of every search of a supply run on the test word, in order:
+    its step (direction, start ns) or None at a quiet supply, why its flag
+    is wrong ('' when right), its search time and its signed margin (None
+    at a quiet supply)."""
+
+    word: str
+    searches: list
+    steps: list
+    wrong: list
+    times: list
+    margins: list
+    rails: tuple
+
+    def stepped(self, start=None):
+        """Indices of the searches under a step, or under steps from start."""
+        return [k for k, step in enumerate(self.steps) if step is not None and start in (None, step[1])]
 
 
 def rail_figures(table, vdd, quiet_start, quiet_stop, steps):
@@ -136,42 +148,60 @@ def rail_figures(table, vdd, quiet_start, quiet_stop, steps):
     return noise, measure.worst(excursions, max)
 
 
-def describe(steps, signed, wrong):
-    word, _ = load_test_word()
-    names = {1: "down", -1: "up"}
-    for (search, direction, start), margin, why in zip(steps, signed, wrong):
+NAMES = {1: "down", -1: "up"}
+
+
+def label(outcome, k):
+    search, step = outcome.searches[k], outcome.steps[k]
+    where = f"D_HR {search.dhr}, distance {distance(outcome.word, search.key)}"
+    if step is None:
+        return f"quiet supply, search at {search.start:.1f} ns, {where}"
+    return f"VDD {NAMES[step[0]]} at {step[1]:.2f} ns, {where}"
+
+
+def show_supply(result, outcome):
+    for k, why in enumerate(outcome.wrong):
         if why:
-            print(f"wrong flag: VDD {names[direction]} at {start:.2f} ns, D_HR {search.dhr}, "
-                  f"distance {distance(word, search.key)}, margin {1000 * margin:+.1f} mV, {why}")
-
-
-def show_supply(result, steps, signed, wrong, rails):
-    describe(steps, signed, wrong)
-    show("flag_errors", sum(1 for why in wrong if why))
-    show("margin_mv", 1000 * measure.worst(signed, min))
+            margin = outcome.margins[k]
+            extra = "" if margin is None else f", margin {1000 * margin:+.1f} mV"
+            print(f"wrong flag: {label(outcome, k)}{extra}, {why}")
+    slowest = max(range(len(outcome.times)), key=outcome.times.__getitem__)
+    print(f"slowest flag: {outcome.times[slowest]:.3f} ns, {label(outcome, slowest)}")
+    show("flag_errors", sum(1 for why in outcome.wrong if why))
+    show("search_time_ns", measure.worst(outcome.times, max))
+    show("margin_mv", 1000 * measure.worst([outcome.margins[k] for k in outcome.stepped()], min))
     show("code", result.code)
     show("margin_quiet_mv", 1000 * result.after[0])
     show("ml_code_shift_mv", 1000 * result.shift)
-    show("step_searches", len(steps))
-    show("rail_quiet_mv", 1000 * rails[0])
-    show("rail_excursion_mv", 1000 * rails[1])
+    show("searches", len(outcome.searches))
+    show("step_searches", len(outcome.stepped()))
+    show("rail_quiet_mv", 1000 * outcome.rails[0])
+    show("rail_excursion_mv", 1000 * outcome.rails[1])
+
+
+def start_figures(outcome, start):
+    """Wrong flags, smallest margin (V) and longest search time (ns) of the
+    searches under steps from one start."""
+    chosen = outcome.stepped(start)
+    return (sum(1 for k in chosen if outcome.wrong[k]), measure.worst([outcome.margins[k] for k in chosen], min),
+            measure.worst([outcome.times[k] for k in chosen], max))
 
 
 def supply_bench():
-    bench, *figures = supply_run("supply", SUPPLY_STARTS)
-    show_supply(*figures)
+    bench, result, outcome = supply_run("supply", SUPPLY_STARTS)
+    show_supply(result, outcome)
     show_cost(bench)
 
 
 def sweep_bench(direction):
-    bench, result, steps, signed, wrong, rails = supply_run(f"sweep_{direction}", {direction: SWEEP_STARTS},
-                                                             SWEEP_DHR)
+    bench, result, outcome = supply_run(f"sweep_{direction}", {direction: SWEEP_STARTS}, SWEEP_DHR)
     for start in SWEEP_STARTS:
-        chosen = [k for k, step in enumerate(steps) if step[2] == start]
-        label = f"{round(start * 100):03d}"
-        show(f"errors_{label}", sum(1 for k in chosen if wrong[k]))
-        show(f"margin_{label}_mv", 1000 * min(signed[k] for k in chosen))
-    show_supply(result, steps, signed, wrong, rails)
+        errors, margin, time = start_figures(outcome, start)
+        name = f"{round(start * 100):03d}"
+        show(f"errors_{name}", errors)
+        show(f"margin_{name}_mv", 1000 * margin)
+        show(f"time_{name}_ns", time)
+    show_supply(result, outcome)
     show_cost(bench)
 
 

@@ -115,22 +115,51 @@ def test_failed_circuit_is_reported(tmp_path):
 # Flags of every search
 # ------------------------------------------------------------------------------
 
-def test_flag_errors_add_every_word_against_the_test_word(monkeypatch):
+def fake_bench(words):
+    bench = runner.Bench.__new__(runner.Bench)
+    bench.words, bench.vdd = words, 1.2
+    return bench
+
+
+def test_flag_errors_add_every_word_against_its_own_word(monkeypatch):
     schedule = Schedule(word_lines=2)
-    schedule.write({0: WORD, 1: WORD})
+    other = "X" + WORD[1:-1] + "0"
+    schedule.write({0: WORD})
+    schedule.write({1: other})
     near = WORD[:-1] + "0"
     searches = [schedule.search(KEY, 0), schedule.search(near, 1), schedule.search(near, 0)]
-    seen = {}
+    seen = []
 
-    def search_errors(table, checked, expected, vdd, flag_node, outputs, budget_ns):
-        seen[flag_node] = (expected, outputs, budget_ns)
-        return {"v(flag0)": 2, "v(flag1)": 5}[flag_node], []
+    def judge(table, search, want, vdd, word=0, rails=None):
+        seen.append((word, searches.index(search), want))
+        return "late" if (word, want) in ((0, 1), (1, 0)) else ""
 
-    monkeypatch.setattr(runner.measure, "search_errors", search_errors)
-    bench = runner.Bench.__new__(runner.Bench)
-    bench.words, bench.vdd = 2, 1.2
-    assert runner.flag_errors(bench, {}, searches, WORD) == 7
-    # KEY matches WORD with its masks; near lies at distance 1: flagged at D_HR 1, not 0
-    assert seen["v(flag0)"][0] == [1, 1, 0]
-    assert seen["v(flag1)"][1] == ["v(xword1.xlatch.outn)", "v(xword1.xlatch.outp)"]
-    assert seen["v(flag0)"][2] == runner.DECISION_NS
+    monkeypatch.setattr(runner, "judge", judge)
+    # KEY matches WORD with its masks; near lies at distance 1 from WORD and
+    # 0 from the other word, which stores bit 0 as 0 and bit 15 as don't care
+    assert runner.flag_errors(fake_bench(2), {}, searches, [WORD, other]) == 3
+    assert seen == [(0, 0, 1), (0, 1, 1), (0, 2, 0), (1, 0, 0), (1, 1, 1), (1, 2, 1)]
+    found = runner.wrong_flags(fake_bench(2), {}, searches, [WORD, other])
+    assert [(w, searches.index(search)) for w, search, _ in found] == [(0, 0), (0, 1), (1, 0)]
+    seen.clear()
+    assert runner.flag_errors(fake_bench(2), {}, searches, WORD) == 3
+    assert [want for _, _, want in seen] == [1, 1, 0, 1, 1, 0]
+
+
+def test_flag_errors_need_one_word_for_each_word_of_the_bench():
+    with pytest.raises(MeasureError):
+        runner.flag_errors(fake_bench(2), {}, [], [WORD])
+
+
+def test_judge_names_the_reason_of_a_wrong_flag(monkeypatch):
+    search = Schedule().search(KEY, 0)
+    calls = []
+    monkeypatch.setattr(runner.measure, "search_errors", lambda *args, **kwargs: (1, []))
+    monkeypatch.setattr(runner.measure, "read_flag", lambda *args: calls.append(args[-1]) or None)
+    for decided, reason in (((None, None), "no decision"), ((0.3, 0), "wrong way"), ((0.8, 1), "past the 0.6 ns"),
+                            ((0.3, 1), "between 20 and 80 %")):
+        monkeypatch.setattr(runner.measure, "decision", lambda *args, decided=decided, **kwargs: decided)
+        assert reason in runner.judge({}, search, 1, 1.2, rails=runner.RAILS)
+    assert calls == [runner.RAILS]
+    monkeypatch.setattr(runner.measure, "search_errors", lambda *args, **kwargs: (0, []))
+    assert runner.judge({}, search, 1, 1.2) == ""

@@ -2,6 +2,7 @@
 # test_supply.py  stepped supply sources and their starts
 # ------------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
 from nanta import supply
@@ -59,3 +60,85 @@ def test_every_sweep_start_is_held():
     steps = [(schedule.search(KEY, 0, 4), 1, start) for start in supply.SWEEP_STARTS]
     supply.step_sources(steps, 1.2)
 
+
+@pytest.mark.parametrize("direction", sorted(supply.DIRECTIONS))
+def test_every_step_is_held_through_the_flag_read(direction):
+    schedule = Schedule()
+    starts = supply.SUPPLY_STARTS[direction] + supply.SWEEP_STARTS
+    steps = [(schedule.search(KEY, 0, 4), supply.DIRECTIONS[direction], start) for start in starts]
+    lines = supply.step_sources(steps, 1.2)
+    vdd, vss = step_points(lines, "Vdd"), step_points(lines, "Vss")
+    sign = supply.DIRECTIONS[direction]
+    for k, (search, _, start) in enumerate(steps):
+        # points of this step: its start, its level, its release, its end
+        begin, level, release, end = vdd[1 + 4 * k:5 + 4 * k]
+        assert begin[0] == pytest.approx(search.start + start)
+        assert release[0] > search.flag_read
+        landed = max(search.flag_read, level[0])
+        assert np.interp(landed, *zip(*vdd)) == pytest.approx(1.2 - sign * 0.1)
+        assert np.interp(landed, *zip(*vss)) == pytest.approx(sign * 0.05)
+
+
+def test_step_released_before_the_flag_read_is_refused(monkeypatch):
+    search = Schedule().search(KEY, 0, 4)
+    monkeypatch.setattr(supply, "STEP_RELEASE", search.flag_read - search.start)
+    with pytest.raises(MeasureError, match="before the flag is read"):
+        supply.step_sources([(search, 1, 2.0)], 1.2)
+
+
+
+# ------------------------------------------------------------------------------
+# Figures of a run
+# ------------------------------------------------------------------------------
+
+def outcome(order=1):
+    """Two quiet searches, then two under VDD down at 2.0 ns and two under
+    VDD up at 4.75 ns. The slowest flag and the smallest margin sit in
+    different searches, and order -1 reverses the stepped ones."""
+    schedule = Schedule()
+    searches = [schedule.search(KEY, 0, 4) for _ in range(6)]
+    steps = [None, None, (1, 2.0), (1, 2.0), (-1, 4.75), (-1, 4.75)]
+    wrong = ["", "FLAG at IG + 5 ns is not the decided flag", "", "no decision before CP falls", "", ""]
+    times = [4.1, 5.3, 4.9, 5.6, 4.2, 4.4]
+    margins = [None, None, 0.031, 0.044, 0.052, 0.027]
+    stepped = list(range(2, 6))[::order]
+    order_of = list(range(2)) + stepped
+    return supply.Outcome(KEY, [searches[k] for k in order_of], [steps[k] for k in order_of],
+                          [wrong[k] for k in order_of], [times[k] for k in order_of],
+                          [margins[k] for k in order_of], (0.012, 0.020))
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+class Trimmed:
+    code, after, shift = 5, {0: 0.0479}, 0.0004
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_show_supply_takes_every_search_in_either_order(capsys, order):
+    supply.show_supply(Trimmed, outcome(order))
+    text = capsys.readouterr().out
+    found = figures(text)
+    assert found["flag_errors"] == 2
+    assert found["search_time_ns"] == pytest.approx(5.6)
+    assert found["margin_mv"] == pytest.approx(27.0)
+    assert found["searches"] == 6 and found["step_searches"] == 4
+    assert "wrong flag: quiet supply" in text and "wrong flag: VDD down at 2.00 ns" in text
+    assert "margin +44.0 mV, no decision before CP falls" in text
+    assert "slowest flag: 5.600 ns, VDD down at 2.00 ns" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_start_figures_keep_to_their_start(order):
+    result = outcome(order)
+    errors, margin, time = supply.start_figures(result, 2.0)
+    assert (errors, margin, time) == (1, pytest.approx(0.031), pytest.approx(5.6))
+    errors, margin, time = supply.start_figures(result, 4.75)
+    assert (errors, margin, time) == (0, pytest.approx(0.027), pytest.approx(4.4))
+
+
+def test_start_figures_refuse_a_start_not_run():
+    with pytest.raises(MeasureError):
+        supply.start_figures(outcome(), 3.0)

@@ -59,6 +59,43 @@ def test_line_margins_need_the_level_below():
         trim.line_margins({0: 1.2}, {0: 1.15})
 
 
+def test_pair_margins_take_each_dhr_from_its_own_searches():
+    # ML(1) reads 1.100 V in the search at D_HR 0 and 1.096 V at D_HR 1,
+    # where one more RF stack hangs on the line
+    pairs = {0: (1.20, 1.100), 1: (1.096, 0.95)}
+    rl = {0: 1.15, 1: 1.03}
+    margins = trim.pair_margins(pairs, rl)
+    assert margins[0] == pytest.approx(0.050)
+    assert margins[1] == pytest.approx(0.066)
+    composed = trim.line_margins({0: 1.20, 1: 1.096, 2: 0.95}, rl)
+    assert composed[0] == pytest.approx(0.050) and composed[1] == pytest.approx(0.066)
+    assert trim.pair_margins({0: (1.20, 1.125)}, {0: 1.15})[0] == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("pairs, rl", [
+    ({0: (1.2, 1.1)}, {}),
+    ({0: (1.2, 1.1)}, {0: 1.15, 1: 1.0}),
+    ({0: (1.2,)}, {0: 1.15}),
+])
+def test_pair_margins_refuse_missing_levels(pairs, rl):
+    with pytest.raises(MeasureError):
+        trim.pair_margins(pairs, rl)
+
+
+def test_pair_balance_picks_the_worst_in_either_order():
+    pairs = {dhr: (ML[dhr], ML[dhr + 1]) for dhr in range(4)}
+    rl = {0: 1.150, 1: 0.980, 2: 0.840, 3: 0.700}
+    assert trim.pair_balance(pairs, rl) == pytest.approx((0.039, 0.048))
+    backward = dict(reversed(list(pairs.items())))
+    assert trim.pair_balance(backward, rl) == pytest.approx((0.039, 0.048))
+    lowered = {**pairs, 2: (ML[2], ML[3] + 0.030)}
+    assert trim.pair_balance(lowered, rl) == pytest.approx((0.039, 0.038))
+
+
+def test_level_plan_reads_both_levels_of_every_dhr_under_its_own_code():
+    assert sorted(trim.LEVEL_PLAN) == [(d, dhr) for dhr in range(4) for d in (dhr, dhr + 1)]
+
+
 def test_balance_splits_upper_and_lower():
     rl = {0: 1.150, 1: 0.980, 2: 0.840, 3: 0.700}
     upper, lower = trim.balance(ML, rl)
@@ -159,6 +196,31 @@ def test_code_shift_needs_readings():
 # Case
 # ------------------------------------------------------------------------------
 
-def test_trim_keys_lie_at_their_distances():
-    word, keys = trim.load_test_word()
-    assert word == WORD and len(keys) == 5
+def test_trim_keys_lie_at_their_distances_through_disjoint_bits():
+    words, keys = trim.load_test_words()
+    assert len(words) == 2 and len(keys) == 5
+    assert trim.mismatches(words[0], keys[4]) == {0, 1, 2, 6}
+    assert trim.mismatches(words[1], keys[4]) == {4, 8, 11, 15}
+
+
+def test_mismatches_skip_dont_care_and_masked_bits():
+    assert trim.mismatches("X" * 15 + "1", "X" * 16) == set()
+    assert trim.mismatches("10" + "X" * 14, "01" + "X" * 14) == {15, 14}
+    assert trim.mismatches("1X" + "0" * 14, "X0" + "0" * 14) == set()
+
+
+@pytest.mark.parametrize("case, message", [
+    ({"words": ["X0X1X11X01XX1101"], "keys": []}, "two words"),
+    ({"words": ["X0X1X11X01XX1101", "10X101100XX01XXX"], "keys": ["1X01011001X0X101"] * 4}, "distances 0 to 4"),
+    # the second word stores the keys' bits where the first one mismatches
+    ({"words": ["X0X1X11X01XX1101", WORD],
+      "keys": ["1X01011001X0X101", "0X01011001X0X100", "0X01111001X0X110", "0X01111101X0X010",
+               "0X01111100X1X010"]}, "trim key 1 lies at distance 2 from word 1"),
+    ({"words": [WORD, WORD],
+      "keys": ["1X01011001X0X101", "1X01011001X0X100", "1X01011001X0X110", "1X01011001X0X010",
+               "1X01011011X0X010"]}, "both trim words mismatch the keys on bits \\[0, 1, 2, 7\\]"),
+])
+def test_trim_case_refused_unless_disjoint_and_at_its_distances(monkeypatch, case, message):
+    monkeypatch.setattr(trim.decks, "load_case", lambda name: case)
+    with pytest.raises(MeasureError, match=message):
+        trim.load_test_words()
