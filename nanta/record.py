@@ -36,17 +36,21 @@ def sweep_table(folder, corners=("tt", "ss", "ff", "sf", "fs")):
             if not log.is_file():
                 raise MeasureError(f"{log}: no sweep run")
             columns.append((f"{corner} {direction}", read_figures(log)))
-    lines = ["start ns  " + "  ".join(f"{name:>14}" for name, _ in columns)]
+    lines = ["start ns  " + "  ".join(f"{name:>22}" for name, _ in columns)]
     for start in SWEEP_STARTS:
         label = f"{round(start * 100):03d}"
         cells = []
         for name, values in columns:
             try:
-                cells.append(f"{int(values[f'errors_{label}']):2d} {values[f'margin_{label}_mv']:7.1f} mV")
+                cells.append(f"{int(values[f'errors_{label}']):2d} {values[f'margin_{label}_mv']:7.1f} mV"
+                             f" {values[f'time_{label}_ns']:5.2f} ns")
             except KeyError as missing:
                 raise MeasureError(f"sweep {name} lacks {missing}") from None
-        lines.append(f"{start:8.2f}  " + "  ".join(f"{cell:>14}" for cell in cells))
-    lines.append("code      " + "  ".join(f"{int(values['code']):>14d}" for _, values in columns))
+        lines.append(f"{start:8.2f}  " + "  ".join(f"{cell:>22}" for cell in cells))
+    try:
+        lines.append("code      " + "  ".join(f"{int(values['code']):>22d}" for _, values in columns))
+    except KeyError:
+        raise MeasureError("a sweep run lacks its code") from None
     return lines
 
 
@@ -63,6 +67,7 @@ def record_figures(folder, corners=RECORD_CORNERS):
             raise MeasureError(f"{log}: no trim run at {corner}")
         values = read_figures(log)
         needed = ["code", "margin_before_mv", "margin_after_mv", "flag_errors"] + [f"ml_{d}_v" for d in range(5)]
+        needed += [f"ml_{dhr + 1}_dhr_{dhr}_v" for dhr in range(3)]
         needed += [f"every_rl_{dhr}_code_{code}_v" for code in CODES for dhr in range(4)]
         needed += [f"every_margin_code_{code}_mv" for code in CODES]
         missing = [name for name in needed if name not in values]
@@ -81,11 +86,12 @@ def record_text(runs, source):
              "``signoff sim signoff/nanta.toml trim_record`` at one corner on the extracted",
              "word slice. The run is the trim bench's procedure (one write, the levels at",
              "code 4, bisection on word 0) followed by one search of every D_HR at each of",
-             "the eight codes, all in one ngspice run. Margins before and after trim are the",
-             "smaller of the bench's two words. The margin at each code is word 0's smallest",
-             "margin over D_HR 0 to 3, from the ML levels read at code 4 and the RL read at",
-             "that code. Every search of both words is checked for a wrong, undecided or",
-             "late flag.", "",
+             "the eight codes, all in one ngspice run. The two words mismatch the keys on",
+             "disjoint sets of bits. Margins before and after trim are the smaller of the",
+             "two words. The margin at each code is word 0's smallest margin over D_HR 0",
+             "to 3, from the ML levels at D_HR and D_HR + 1 read at code 4 in searches at",
+             "that D_HR, and the RL read at that code. Every search of both words is",
+             "checked for a wrong, undecided or late flag.", "",
              "1 Chosen codes", "==============", "",
              "The table below gives the code that the procedure chose at each corner, the",
              "margins before and after trim and the wrong flags of the whole run.", "",
@@ -99,9 +105,11 @@ def record_text(runs, source):
                   f"     - {best:.1f}", f"     - {int(values['flag_errors'])}"]
     for number, (corner, values) in enumerate(runs.items(), start=2):
         title = f"{number} Levels at {corner}"
+        upper = ", ".join(f"{values[f'ml_{dhr}_v']:.4f}" for dhr in range(4))
+        lower = ", ".join(f"{values[f'ml_{dhr + 1}_dhr_{dhr}_v']:.4f}" for dhr in range(3))
         lines += ["", title, "=" * len(title), "",
-                  "At code 4 the ML at distances 0 to 4 reads "
-                  + ", ".join(f"{values[f'ml_{d}_v']:.4f}" for d in range(5)) + " V.",
+                  f"At code 4 and D_HR 0 to 3, the ML at distance D_HR reads {upper} V, and",
+                  f"at distance D_HR + 1 it reads {lower}, {values['ml_4_v']:.4f} V.",
                   "The table below gives the RL of each D_HR at every code, in V, and the",
                   "margin at that code.", "",
                   ".. list-table::", "   :header-rows: 1", "",
