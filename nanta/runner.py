@@ -5,6 +5,7 @@
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, so that a procedure can
 read the lines at one halt and set the trim code for the searches after it."""
 
+import bisect
 import ctypes
 import math
 import os
@@ -17,7 +18,7 @@ import numpy as np
 
 from . import decks, measure
 from .measure import MeasureError
-from .stimulus import EDGE_NS, KEY_CHANGE, Schedule, code_bits, distance, flag
+from .stimulus import EDGE_NS, KEY_CHANGE, SOURCE_OHMS, Schedule, code_bits, distance, flag
 
 NS = 1e-9
 MID_CODE = 4
@@ -120,6 +121,9 @@ class Spice:
         self.check("start-up")
 
     def load(self, lines):
+        # stop conditions outlive a circuit in the shared library, so those of
+        # an earlier run in this process are removed first
+        self.command("delete all")
         lines = [line for line in lines if line.strip()]
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         if self.lib.ngSpice_Circ(array) != 0:
@@ -133,7 +137,10 @@ class Spice:
 
     def advance(self, time_ns, stop_ns):
         """Simulate to time_ns, starting the transient on the first call."""
-        self.command(f"stop when time = {time_ns * NS:.9e}")
+        # a stop met at the transient's own end is left pending and would
+        # halt the next circuit's transient at its first step
+        if time_ns < stop_ns:
+            self.command(f"stop when time = {time_ns * NS:.9e}")
         if self.started:
             self.command("resume")
         else:
@@ -239,6 +246,32 @@ def environment():
     return folder, header, netlist, vdd
 
 
+LIBRARY_LINE = re.compile(r"^\s*\.lib\s+\S+\s+(\S+)", re.I | re.M)
+
+
+def sample(header):
+    """The number of the mismatch sample that this run is, or None for a
+    corner. signoff leaves SIGNOFF_SEED empty at a corner and sets it to the
+    sample's number otherwise, and the header must agree by loading the
+    kit's mismatch sections exactly when the run is a sample."""
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is None:
+        raise MeasureError("SIGNOFF_SEED is not set, so the run is neither a known corner nor a sample")
+    sections = LIBRARY_LINE.findall(Path(header).read_text())
+    if not sections:
+        raise MeasureError(f"{header} loads no model library")
+    mismatch = [name for name in sections if name.lower().endswith("_mismatch")]
+    if not seed.strip():
+        if mismatch:
+            raise MeasureError(f"SIGNOFF_SEED is empty but the header loads {mismatch[0]}")
+        return None
+    if not seed.strip().isdigit() or int(seed) < 1:
+        raise MeasureError(f"SIGNOFF_SEED is '{seed}', not a sample number")
+    if not mismatch:
+        raise MeasureError(f"SIGNOFF_SEED is {seed} but the header loads no mismatch section")
+    return int(seed)
+
+
 
 def code_sources():
     lines = []
@@ -296,6 +329,10 @@ def wrong_flags(bench, table, searches, word):
     stored = [word] * bench.words if isinstance(word, str) else list(word)
     if len(stored) != bench.words:
         raise MeasureError(f"{len(stored)} stored words for a bench of {bench.words}")
+    tested = [search for search in searches if search.tmr or search.tmm]
+    if tested:
+        raise MeasureError(f"the search at {tested[0].start:.1f} ns has a test pin high, so its flag has no "
+                           "expected value")
     found = []
     for w, text in enumerate(stored):
         for search in searches:
@@ -307,6 +344,24 @@ def wrong_flags(bench, table, searches, word):
 
 def flag_errors(bench, table, searches, word):
     return len(wrong_flags(bench, table, searches, word))
+
+
+def read_decided(table, search, vdd, word=0):
+    """(flag, why): a word's flag as the controller takes it at IG + 5 ns,
+    for a search whose flag is not known beforehand. The flag is None, and
+    why says so, unless the latch has decided by then and FLAG holds that
+    decision; an undecided latch leaves the previous flag on FLAG, so a
+    defined level alone is no reading."""
+    window = search.flag_read - search.compare
+    when, sense = measure.decision(table, search, vdd, latch_outputs(word), window)
+    if when is None:
+        return None, "the latch has not decided"
+    read = measure.read_flag(table, search, vdd, f"v(flag{word})")
+    if read is None:
+        return None, f"the latch decided {sense} {when:.2f} ns after CP but FLAG lies between 20 and 80 % of VDD"
+    if read != sense:
+        return None, f"the latch decided {sense} {when:.2f} ns after CP but FLAG still reads {read}"
+    return read, ""
 
 
 def describe_wrong(found, words):
@@ -370,16 +425,24 @@ class Bench:
             lines += [f".include {decks.ROOT}/spice/macro_decap.spice", "xdecap vdd vss macro_decap"]
             lines += decks.latch_start(["xword0", "xcopy"], self.flat)
             lines += [f".ic v(vdd)={self.vdd:.4f} v(xdecap.top)={self.vdd:.4f}"]
-        lines += pin_sources(self.schedule)
-        lines += code_sources()
+        lines += self.sources()
         return lines + [".end"]
+
+    def sources(self):
+        return pin_sources(self.schedule) + code_sources()
+
+    def connect(self):
+        for bit in range(3):
+            self.spice.sources[f"vt{bit}"] = lambda time, bit=bit: self.code.level(bit, time)
+
+    def stop(self):
+        return self.schedule.time
 
     def start(self):
         (self.folder / f"{self.name}.sp").write_text("\n".join(self.deck()) + "\n")
         self.spice = Spice(self.folder / f"{self.name}.log")
         self.spice.start_up()
-        for bit in range(3):
-            self.spice.sources[f"vt{bit}"] = lambda time, bit=bit: self.code.level(bit, time)
+        self.connect()
         self.spice.load(self.deck())
         self.spice.command("save " + " ".join(self.probe(node) for node in self.nodes()))
 
@@ -395,13 +458,116 @@ class Bench:
     def run_to(self, time_ns):
         """The run continued to time_ns, as a table under the schematic's
         probe names."""
-        self.spice.advance(time_ns, self.schedule.time)
+        self.spice.advance(time_ns, self.stop())
         raw = self.spice.table([self.probe(node) for node in self.nodes()])
         return {"time": raw["time"], **{node: raw[self.probe(node)] for node in self.nodes()}}
 
     def finish(self):
         self.code.horizon = math.inf
         return self.run_to(self.schedule.time)
+
+
+# ------------------------------------------------------------------------------
+# Bench with searches added between halts
+# ------------------------------------------------------------------------------
+
+def pin_share(times, levels, time_ns):
+    """A pin's level at time_ns as a share of its high level, as its PWL
+    source gives it: times and levels are its steps, the first at 0 ns, and
+    each later step ramps over EDGE_NS."""
+    k = bisect.bisect_left(times, time_ns)
+    if k <= 1:
+        return float(levels[0])
+    when, old, new = times[k - 1], levels[k - 2], levels[k - 1]
+    if time_ns < when + EDGE_NS:
+        return old + (new - old) * (time_ns - when) / EDGE_NS
+    return float(new)
+
+
+@dataclass
+class LiveBench(Bench):
+    """A bench whose procedure adds searches to the schedule between halts,
+    so that each search can follow from the flags of the last. Every pin that
+    a search drives comes from an EXTERNAL source reading the schedule, which
+    is known up to its end at the last halt. The word lines and data lines
+    stay PWL and must not change after the start. limit (ns) bounds the run."""
+
+    limit: float = 2000.0
+
+    def __post_init__(self):
+        super().__post_init__()
+        self.code = None
+        self.steps = {}
+        self.fixed = {}
+        self.marks = set()
+        self.horizon = 0.0
+
+    @staticmethod
+    def live(pin):
+        return not pin.startswith(("WL", "WD"))
+
+    def sources(self):
+        lines = []
+        for pin in self.schedule.pins():
+            node = pin.lower()
+            if self.live(pin):
+                lines += [f"V{node} {node}_src 0 dc 0 external", f"R{node} {node}_src {node} {SOURCE_OHMS}"]
+            else:
+                lines += decks.pwl_source(self.schedule, pin, "{vwl}" if pin.startswith("WL") else "{vdd}")
+        return lines
+
+    def connect(self):
+        for pin in self.schedule.pins():
+            if self.live(pin):
+                self.spice.sources[f"v{pin.lower()}"] = lambda time, pin=pin: self.level(pin, time)
+
+    def level(self, pin, time_ns):
+        if time_ns > self.horizon:
+            raise MeasureError(f"{pin} asked for at {time_ns:.3f} ns, past the schedule's end")
+        return self.vdd * pin_share(*self.steps[pin], time_ns)
+
+    def stop(self):
+        return self.limit
+
+    def start(self):
+        self.fixed = {pin: list(self.schedule.events[pin]) for pin in self.schedule.pins() if not self.live(pin)}
+        super().start()
+        self.refresh()
+
+    def refresh(self):
+        """Take up the searches added since the last halt."""
+        for pin, events in self.fixed.items():
+            if self.schedule.events[pin] != events:
+                raise MeasureError(f"{pin} changed after the start of the run, which only search pins may")
+        if self.schedule.time > self.limit:
+            raise MeasureError(f"the schedule runs to {self.schedule.time:.1f} ns, past the limit of {self.limit} ns")
+        reached = self.spice.vector("time")[-1] / NS if self.spice and self.spice.started else 0.0
+        for pin in self.schedule.pins():
+            if not self.live(pin):
+                continue
+            events = self.schedule.events[pin]
+            self.steps[pin] = ([when for when, _ in events], [level for _, level in events])
+            for when, _ in events[1:]:
+                for mark in (when, when + EDGE_NS):
+                    if mark in self.marks:
+                        continue
+                    if mark <= reached:
+                        raise MeasureError(f"{pin} changes at {when:.2f} ns, in time already simulated")
+                    self.spice.breakpoint(mark)
+                    self.marks.add(mark)
+        self.horizon = self.schedule.time
+
+    def set_code(self, search, code, horizon):
+        raise MeasureError("a live bench takes its code from the schedule's searches")
+
+    def run_to(self, time_ns):
+        self.refresh()
+        return super().run_to(time_ns)
+
+    def finish(self):
+        self.refresh()
+        self.horizon = math.inf
+        return super().run_to(self.schedule.time)
 
 
 def at_compare(bench, table, search, node):
