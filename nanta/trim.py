@@ -1,127 +1,34 @@
 # ------------------------------------------------------------------------------
-# trim.py  reference trim procedure and its bench
+# trim.py  reference trim procedures and the trim bench
 # ------------------------------------------------------------------------------
 """Run as `python3 -m nanta.trim` (the trim bench) or with --every-code (the
 same, then the RL at every code), as a command bench of signoff."""
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 
-from . import decks, measure
+from . import decks, flag_trim
+from .level_trim import (CODES, PINS, Line, bisect_levels, check_falling, code_shift, levels_at, ml_shift,
+                         pair_margins, smallest_step, steps, test_shifts, worst_test_shift)
+# nanta.model reads the level decisions under these names
+from .level_trim import balance, best_code, line_margins  # noqa: F401
 from .measure import MeasureError
-from .runner import MID_CODE, Bench, at_compare, describe_wrong, environment, show, show_cost, wrong_flags
-from .stimulus import KEY_CHANGE, Schedule, distance
+from .runner import (MID_CODE, LiveBench, at_compare, describe_wrong, environment, read_decided, sample,
+                     show, show_cost, wrong_flags)
+from .stimulus import KEY_CHANGE, SEARCH_NS, Schedule, distance
 
-CODES = range(8)
-
-# searches before the probes, all at code 4: (distance, D_HR), so that every
-# D_HR reads ML(D_HR) and ML(D_HR + 1) under its own RF code
+# searches at one code: (distance, D_HR), so that every D_HR reads
+# ML(D_HR) and ML(D_HR + 1) under its own RF code
 LEVEL_PLAN = [(dhr + step, dhr) for dhr in range(4) for step in (0, 1)]
 PROBES = 3
+# levels at two codes, both test pins over every code, the level probes and
+# the every-code record
+RUN_SEARCHES = 2 * len(LEVEL_PLAN) + 2 * len(CODES) + 4 * PROBES + 4 * len(CODES)
 
 
 # ------------------------------------------------------------------------------
-# Trim decisions
-# ------------------------------------------------------------------------------
-
-def pair_margins(pairs, rl):
-    """Per D_HR, the smaller of ML(D_HR) - RL and RL - ML(D_HR + 1), where
-    pairs[D_HR] holds ML(D_HR) and ML(D_HR + 1) as read in searches at that
-    D_HR."""
-    if not rl:
-        raise MeasureError("no RL level")
-    missing = [dhr for dhr in rl if dhr not in pairs]
-    if missing:
-        raise MeasureError(f"no ML pair for D_HR {missing}")
-    for dhr in rl:
-        if len(pairs[dhr]) != 2:
-            raise MeasureError(f"ML pair for D_HR {dhr} does not hold two levels")
-    return {dhr: min(pairs[dhr][0] - rl[dhr], rl[dhr] - pairs[dhr][1]) for dhr in rl}
-
-
-def by_distance(ml, rl):
-    """Pairs from one ML table by distance, as the model holds it. They
-    compose levels read under different RF codes."""
-    missing = [d for d in range(max(rl, default=-1) + 2) if d not in ml]
-    if not rl or missing:
-        raise MeasureError(f"no ML level at distance {missing}" if missing else "no RL level")
-    return {dhr: (ml[dhr], ml[dhr + 1]) for dhr in rl}
-
-
-def line_margins(ml, rl):
-    return pair_margins(by_distance(ml, rl), rl)
-
-
-def pair_balance(pairs, rl):
-    """(upper, lower): the smallest ML(D_HR) - RL and the smallest
-    RL - ML(D_HR + 1) over every D_HR. Upper rises with the code and lower
-    falls with it."""
-    if sorted(rl) != [0, 1, 2, 3]:
-        raise MeasureError(f"RL levels for D_HR {sorted(rl)}, not 0 to 3")
-    pair_margins(pairs, rl)
-    upper = min(pairs[dhr][0] - rl[dhr] for dhr in rl)
-    lower = min(rl[dhr] - pairs[dhr][1] for dhr in rl)
-    return upper, lower
-
-
-def balance(ml, rl):
-    return pair_balance(by_distance(ml, rl), rl)
-
-
-def bracket(readings, low=CODES[0], high=CODES[-1]):
-    """Codes either side of the crossing: the highest code read whose RL sits
-    too high (upper < lower) and the lowest whose RL does not, with low - 1
-    and high + 1 standing for none."""
-    if not readings:
-        raise MeasureError("no reading to bisect")
-    for code, pair in readings.items():
-        if not low <= code <= high:
-            raise MeasureError(f"code {code} is outside {low} to {high}")
-        if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
-            raise MeasureError(f"reading at code {code} is not an (upper, lower) pair")
-    above = [code for code, (upper, lower) in readings.items() if upper < lower]
-    below = [code for code, (upper, lower) in readings.items() if upper >= lower]
-    under, over = max(above, default=low - 1), min(below, default=high + 1)
-    if under > over:
-        raise MeasureError(f"the margins do not cross once: code {under} reads high, code {over} low")
-    return under, over
-
-
-def next_code(readings, low=CODES[0], high=CODES[-1]):
-    """The next code to probe, or None once the crossing lies between
-    neighbouring codes."""
-    under, over = bracket(readings, low, high)
-    if over - under <= 1:
-        return None
-    return (under + over + 1) // 2
-
-
-def best_code(readings):
-    """The code read whose smaller margin is largest; the lower code on a tie."""
-    bracket(readings)
-    return max(sorted(readings), key=lambda code: (min(readings[code]), -code))
-
-
-def check_falling(rl_by_code):
-    """RL at each D_HR must fall as the code rises; bisection rests on it."""
-    codes = sorted(rl_by_code)
-    for first, second in zip(codes, codes[1:]):
-        for dhr in rl_by_code[first]:
-            if rl_by_code[second][dhr] >= rl_by_code[first][dhr]:
-                raise MeasureError(f"RL at D_HR {dhr} does not fall from code {first} to {second}")
-
-
-def code_shift(reference, readings):
-    """Largest movement of any ML level against its code-4 reading."""
-    moves = [abs(level - reference[d]) for reading in readings for d, level in reading.items()]
-    return measure.worst(moves, max)
-
-
-
-# ------------------------------------------------------------------------------
-# Procedure
+# Test words
 # ------------------------------------------------------------------------------
 
 def mismatches(word, key):
@@ -149,6 +56,15 @@ def load_test_words():
     return tuple(words), keys
 
 
+def plan_levels(schedule, keys, code):
+    return [schedule.search(keys[d], dhr, code) for d, dhr in LEVEL_PLAN]
+
+
+# ------------------------------------------------------------------------------
+# Level procedure on a planned schedule
+# ------------------------------------------------------------------------------
+# The supply bench plans its whole schedule before the run, so the probes'
+# slots are fixed and those left over read the chosen code again.
 
 @dataclass
 class TrimResult:
@@ -162,17 +78,15 @@ class TrimResult:
 
 
 def plan_trim(schedule, keys):
-    levels = [schedule.search(keys[d], dhr, MID_CODE) for d, dhr in LEVEL_PLAN]
+    levels = plan_levels(schedule, keys, MID_CODE)
     slots = [[schedule.search(keys[dhr], dhr, MID_CODE) for dhr in range(4)] for _ in range(PROBES)]
     return levels, slots
 
 
 def trim(bench, levels, slots, next_change):
     """Levels at code 4, then bisection on word 0 with TRIM stepped between
-    searches. Slots left over once the crossing is found read the chosen code
-    again, so the margin after trim is read with that code applied. Every
-    level comes from this one run. next_change is the time (ns) of the first
-    code change after the procedure."""
+    searches, all in this one run. next_change is the time (ns) of the
+    first code change after the procedure."""
     words = range(bench.words)
     bench.code.horizon = slots[0][0].start + KEY_CHANGE
     table = bench.run_to(levels[-1].compare_fall)
@@ -186,114 +100,251 @@ def trim(bench, levels, slots, next_change):
     pairs = {w: {dhr: (reads[w][(dhr, dhr)], reads[w][(dhr + 1, dhr)]) for dhr in rl[w]} for w in words}
     reference = {w: {dhr: pair[0] for dhr, pair in pairs[w].items()} for w in words}
     before = {w: min(pair_margins(pairs[w], rl[w]).values()) for w in words}
-    rl_by_code = {w: {MID_CODE: rl[w]} for w in words}
-    readings = {MID_CODE: pair_balance(pairs[0], rl[0])}
     probed = {w: [] for w in words}
+    left = list(range(len(slots)))
 
-    chosen = None
-    for index, slot in enumerate(slots):
-        code = next_code(readings) if chosen is None else chosen
-        if code is None:
-            code = chosen = best_code(readings)
+    def probe(code):
+        index = left.pop(0)
+        slot = slots[index]
         later = slots[index + 1][0].start + KEY_CHANGE if index + 1 < len(slots) else next_change
         bench.set_code(slot[0], code, later)
         table = bench.run_to(slot[-1].compare_fall)
+        levels = {}
         for w in words:
-            rl_by_code[w][code] = {s.dhr: at_compare(bench, table, s, f"v(xword{w}.rl)") for s in slot}
+            levels[w] = {s.dhr: at_compare(bench, table, s, f"v(xword{w}.rl)") for s in slot}
             probed[w].append({s.dhr: at_compare(bench, table, s, f"v(xword{w}.ml)") for s in slot})
             moves = {dhr: 1000 * (level - reference[w][dhr]) for dhr, level in probed[w][-1].items()}
             print(f"ML against code 4, word {w}, slot {index + 1} at code {code}: "
                   + ", ".join(f"distance {d} {move:+.2f} mV" for d, move in sorted(moves.items())))
-        readings[code] = pair_balance(pairs[0], rl_by_code[0][code])
-        check_falling(rl_by_code[0])
+        return levels
 
-    if chosen is None:
-        if next_code(readings) is not None:
-            raise MeasureError(f"bisection did not end within {PROBES} probes")
-        chosen = best_code(readings)
+    chosen, rl_by_code = bisect_levels(pairs, rl, probe, len(slots))
+    while left:
+        for w, levels in probe(chosen).items():
+            rl_by_code[w][chosen] = levels
     shift = max(code_shift(reference[w], probed[w]) for w in words)
     after = {w: min(pair_margins(pairs[w], rl_by_code[w][chosen]).values()) for w in words}
     return TrimResult(chosen, before, after, pairs, rl_by_code, shift,
                       len(levels) + sum(len(slot) for slot in slots))
 
 
+# ------------------------------------------------------------------------------
+# Procedures on a live bench
+# ------------------------------------------------------------------------------
 
-def show_trim(result):
-    show("margin_before_mv", 1000 * min(result.before.values()))
-    show("margin_after_mv", 1000 * min(result.after.values()))
-    for w, margin in sorted(result.after.items()):
-        show(f"margin_after_word{w}_mv", 1000 * margin)
-    show("code", result.code)
-    show("ml_code_shift_mv", 1000 * result.shift)
-    show("searches", result.searches)
-    pairs = result.pairs[0]
-    for dhr in range(4):
-        show(f"step_{dhr}_mv", 1000 * (pairs[dhr][0] - pairs[dhr][1]))
-    # ML(D) in the search at D_HR D, with ML(4) from D_HR 3; ml_D_dhr_H_v
-    # is ML(H + 1) in the search at D_HR H
-    for dhr in range(4):
-        show(f"ml_{dhr}_v", pairs[dhr][0])
-    show("ml_4_v", pairs[3][1])
-    for dhr in range(3):
-        show(f"ml_{dhr + 1}_dhr_{dhr}_v", pairs[dhr][1])
-    for code, levels in sorted(result.rl_by_code[0].items()):
-        for dhr, level in sorted(levels.items()):
-            show(f"rl_{dhr}_code_{code}_v", level)
+class TrimFailure(MeasureError):
+    """The trim from flags could not decide, from the flags that a part
+    reads: a flag undecided at IG + 5 ns or a sequence that it cannot use."""
 
+
+def procedure_step(decide, *args):
+    """A decision of flag_trim, its refusal taken as a failure of the trim."""
+    try:
+        return decide(*args)
+    except MeasureError as failure:
+        raise TrimFailure(str(failure)) from None
+
+
+class Procedure:
+    """Searches added one step at a time, each word's line levels kept for
+    every search. A search with a test pin high gives flags as the
+    controller reads them, and one undecided there fails the procedure."""
+
+    def __init__(self, bench, words, keys):
+        self.bench, self.words, self.keys = bench, words, keys
+        self.schedule = bench.schedule
+        self.lines = {w: [] for w in range(len(words))}
+        self.plans = {}
+
+    def run(self, searches):
+        """(table, lines): the run up to the last search, and each word's
+        readings of these searches."""
+        table = self.bench.run_to(searches[-1].compare_fall)
+        new = {w: [] for w in self.lines}
+        for search in searches:
+            for w, word in enumerate(self.words):
+                new[w].append(Line(distance(word, search.key), search.dhr, search.code, search.tmr, search.tmm,
+                                   at_compare(self.bench, table, search, f"v(xword{w}.ml)"),
+                                   at_compare(self.bench, table, search, f"v(xword{w}.rl)")))
+        for w, lines in new.items():
+            self.lines[w] += lines
+        return table, new
+
+    def levels(self, code):
+        """Each word's (pairs, rl) at a code, from one plan of searches there."""
+        if code not in self.plans:
+            self.plans[code] = self.run(plan_levels(self.schedule, self.keys, code))[1]
+        return {w: levels_at(lines, code) for w, lines in self.plans[code].items()}
+
+    def change_codes(self, dhr, pin):
+        """Each word's change code at D_HR with one test pin high: words at
+        D_HR + 1 with TMR, words at D_HR with TMM."""
+        key = self.keys[dhr + 1 if pin == "tmr" else dhr]
+        flags = [{} for _ in self.words]
+        while (code := procedure_step(flag_trim.next_code, flags)) is not None:
+            if len(flags[0]) == len(CODES):
+                raise TrimFailure(f"{pin.upper()} search asked for code {code} after every code was read")
+            search = self.schedule.search(key, dhr, code, tmr=pin == "tmr", tmm=pin == "tmm")
+            table, _ = self.run([search])
+            for w, read in enumerate(flags):
+                read[code], why = read_decided(table, search, self.bench.vdd, w)
+                if read[code] is None:
+                    raise TrimFailure(f"word {w} has no flag at IG + 5 ns in the search at {search.start:.1f} ns "
+                                      f"({pin.upper()} high, D_HR {dhr}, code {code}): {why}")
+            print(f"{pin.upper()} high, D_HR {dhr}, code {code}: flags "
+                  + ", ".join(f"word {w} {read[code]}" for w, read in enumerate(flags)))
+        return [procedure_step(flag_trim.change_code, read) for read in flags]
+
+    def flag_trim(self, dhr):
+        """The trim from flags at one D_HR: (change codes by pin, centre,
+        code, failures). Each test pin runs to its end whether or not the
+        other one failed; a failure leaves no centre and no code."""
+        changes, failures = {}, []
+        for pin in PINS:
+            try:
+                changes[pin] = self.change_codes(dhr, pin)
+            except TrimFailure as failure:
+                failures.append(f"{pin.upper()}: {failure}")
+        if failures:
+            return changes, None, None, failures
+        centre = procedure_step(flag_trim.centre, changes["tmr"], changes["tmm"])
+        return changes, centre, procedure_step(flag_trim.nearest_code, centre), []
+
+    def level_trim(self, before):
+        """The level procedure on word 0 from each word's levels at code 4:
+        (code, rl_by_code)."""
+        def probe(code):
+            _, new = self.run([self.schedule.search(self.keys[dhr], dhr, code) for dhr in range(4)])
+            return {w: {line.dhr: line.rl for line in lines} for w, lines in new.items()}
+
+        pairs = {w: levels[0] for w, levels in before.items()}
+        rl = {w: levels[1] for w, levels in before.items()}
+        return bisect_levels(pairs, rl, probe, PROBES)
+
+    def every_code(self, pairs):
+        """RL of word 0 at every code, one search of each D_HR a code, and
+        word 0's smallest margin there against its ML pairs at code 4."""
+        _, new = self.run([self.schedule.search(self.keys[dhr], dhr, code) for code in CODES for dhr in range(4)])
+        rl = {code: {} for code in CODES}
+        for line in new[0]:
+            rl[line.code][line.dhr] = line.rl
+        check_falling(rl)
+        return rl, {code: min(pair_margins(pairs, levels).values()) for code, levels in rl.items()}
 
 
 # ------------------------------------------------------------------------------
 # Trim bench
 # ------------------------------------------------------------------------------
 
-def every_code(bench, sweep, pairs):
-    """RL of word 0 at every code, one slot of D_HR 0 to 3 a code, after the
-    procedure. pairs holds the procedure's ML pairs of word 0."""
-    rl = {}
-    for index, (code, slot) in enumerate(zip(CODES, sweep)):
-        later = sweep[index + 1][0].start + KEY_CHANGE if index + 1 < len(sweep) else math.inf
-        bench.set_code(slot[0], code, later)
-        table = bench.run_to(slot[-1].compare_fall)
-        rl[code] = {s.dhr: at_compare(bench, table, s, "v(xword0.rl)") for s in slot}
-    check_falling(rl)
-    margins = {code: min(pair_margins(pairs, levels).values()) for code, levels in rl.items()}
-    return rl, margins
+def smallest_margin(levels):
+    """The smallest margin over every word and D_HR of {word: (pairs, rl)}."""
+    return min(min(pair_margins(pairs, rl).values()) for pairs, rl in levels.values())
 
 
 def trim_bench(record=False):
     folder, header, netlist, vdd = environment()
+    number = sample(header)
     words, keys = load_test_words()
     schedule = Schedule(word_lines=2)
     schedule.idle(1.0)
     # the data lines are shared, so each word takes a write cycle of its own
     for line, word in enumerate(words):
         schedule.write({line: word})
-    levels, slots = plan_trim(schedule, keys)
-    sweep = [[schedule.search(keys[dhr], dhr, code) for dhr in range(4)] for code in CODES] if record else []
-
-    bench = Bench("trim", folder, header, netlist, vdd, 2, schedule, flags=True)
+    bench = LiveBench("trim", folder, header, netlist, vdd, 2, schedule, flags=True,
+                      limit=schedule.time + SEARCH_NS * RUN_SEARCHES)
     bench.start()
-    result = trim(bench, levels, slots, sweep[0][0].start + KEY_CHANGE if sweep else math.inf)
+    run = Procedure(bench, words, keys)
+
+    before = run.levels(MID_CODE)
+    dhr = smallest_step({w: pairs for w, (pairs, _) in before.items()})
+    changes, centre, code, failures = run.flag_trim(dhr)
+    for failure in failures:
+        print(f"trim from flags failed, {failure}", file=sys.stderr)
+    if code is not None:
+        after = run.levels(code)
+    if number is None:
+        level_code, rl_by_code = run.level_trim(before)
+    else:
+        print(f"mismatch sample {number}: trim from flags alone")
     if record:
-        rl, margins = every_code(bench, sweep, result.pairs[0])
+        every_rl, every_margin = run.every_code(before[0][0])
     table = bench.finish()
-    wrong = wrong_flags(bench, table, schedule.searches(), words)
+
+    plain = [search for search in schedule.searches() if not (search.tmr or search.tmm)]
+    wrong = wrong_flags(bench, table, plain, words)
     describe_wrong(wrong, words)
-    show_trim(result)
+
+    show("margin_before_mv", 1000 * smallest_margin(before))
+    show("flag_dhr", dhr)
+    for pin, codes in changes.items():
+        for w, change in enumerate(codes):
+            show(f"change_{pin}_word{w}", change)
+    show("flag_searches", sum(1 for search in schedule.searches() if search.tmr or search.tmm))
+    if code is not None:
+        show("margin_after_mv", 1000 * smallest_margin(after))
+        for w, (pairs, rl) in after.items():
+            show(f"margin_after_word{w}_mv", 1000 * min(pair_margins(pairs, rl).values()))
+        show("code", code)
+        show("flag_centre", centre)
+    if number is None:
+        show("level_code", level_code)
+        show("margin_level_mv", 1000 * smallest_margin({w: (before[w][0], rl_by_code[w][level_code]) for w in before}))
+        show("code_headroom", min(level_code - CODES[0], CODES[-1] - level_code))
+        if code is not None:
+            show("flag_code_error", abs(code - level_code))
+    show_shifts(run.lines)
+    show_levels(before[0][0], run.lines[0])
+    show("searches", len(schedule.searches()))
     show("flag_errors", len(wrong))
     if record:
         for code in CODES:
             for dhr in range(4):
-                show(f"every_rl_{dhr}_code_{code}_v", rl[code][dhr])
-            show(f"every_margin_code_{code}_mv", 1000 * margins[code])
+                show(f"every_rl_{dhr}_code_{code}_v", every_rl[code][dhr])
+            show(f"every_margin_code_{code}_mv", 1000 * every_margin[code])
     show_cost(bench)
 
+
+def show_shifts(lines):
+    worst = 0.0
+    for w, readings in lines.items():
+        found = test_shifts(readings)
+        for pin in PINS:
+            _, shift, half = worst_test_shift([entry for entry in found if entry[0] == pin])
+            show(f"shift_{pin}_word{w}_mv", 1000 * shift)
+            show(f"half_step_{pin}_word{w}_mv", 1000 * half)
+            worst = max(worst, abs(shift - half))
+    show("test_shift_mv", 1000 * worst)
+    moves = {w: ml_shift(readings) for w, readings in lines.items()}
+    w = max(moves, key=lambda w: abs(moves[w][0]))
+    move, line = moves[w]
+    print(f"largest ML movement: word {w}, distance {line.distance}, D_HR {line.dhr}, code {line.code}, "
+          f"TMR {int(line.tmr)}: {1000 * move:+.2f} mV")
+    show("ml_code_shift_mv", 1000 * abs(move))
+
+
+def show_levels(pairs, lines):
+    """Word 0's ML at code 4, as ml_D_v for ML(D) in the search at D_HR D
+    (ML(4) from D_HR 3) and ml_D_dhr_H_v for ML(H + 1) in the search at
+    D_HR H, and its RL at every code read with the test pins low."""
+    for dhr, step in steps(pairs).items():
+        show(f"step_{dhr}_mv", 1000 * step)
+    for dhr in range(4):
+        show(f"ml_{dhr}_v", pairs[dhr][0])
+    show("ml_4_v", pairs[3][1])
+    for dhr in range(3):
+        show(f"ml_{dhr + 1}_dhr_{dhr}_v", pairs[dhr][1])
+    rl = {}
+    for line in lines:
+        if line.distance == line.dhr and not (line.tmr or line.tmm):
+            rl.setdefault((line.code, line.dhr), line.rl)
+    for (code, dhr), level in sorted(rl.items()):
+        show(f"rl_{dhr}_code_{code}_v", level)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nanta.trim")
     parser.add_argument("--every-code", action="store_true",
-                        help="read the RL of word 0 at every code after the procedure")
+                        help="read the RL of word 0 at every code after the procedures")
     args = parser.parse_args(argv)
     try:
         trim_bench(args.every_code)

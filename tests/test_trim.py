@@ -1,195 +1,19 @@
 # ------------------------------------------------------------------------------
-# test_trim.py  trim decisions and the trim case
+# test_trim.py  the trim case and the procedures' steps
 # ------------------------------------------------------------------------------
-
-import math
 
 import pytest
 
 from nanta import trim
 from nanta.measure import MeasureError
+from nanta.stimulus import Schedule
 
 WORD = "10X1011001X01101"
 KEY = "1X01011001X0X101"
 
-# ML levels with steps of 144, 140, 133 and 120 mV, as at tt
-ML = {0: 1.189, 1: 1.045, 2: 0.905, 3: 0.772, 4: 0.652}
-
-
-def reference(offset, per_code=0.006):
-    """RL for every D_HR at each code: midway between ML(D_HR) and
-    ML(D_HR + 1) at code 4 plus offset, falling per_code a code."""
-    return {code: {dhr: (ML[dhr] + ML[dhr + 1]) / 2 + offset - per_code * (code - 4) for dhr in range(4)}
-            for code in trim.CODES}
-
-
-def bisect(rl_by_code):
-    """The procedure's decision loop on known levels: (code, probes)."""
-    readings = {4: trim.balance(ML, rl_by_code[4])}
-    probes = []
-    while (code := trim.next_code(readings)) is not None:
-        probes.append(code)
-        readings[code] = trim.balance(ML, rl_by_code[code])
-    return trim.best_code(readings), probes
-
-
-def brute_force(rl_by_code):
-    return max(sorted(rl_by_code), key=lambda c: (min(trim.line_margins(ML, rl_by_code[c]).values()), -c))
-
-
-# ------------------------------------------------------------------------------
-# Margins
-# ------------------------------------------------------------------------------
-
-def test_line_margins_take_the_nearer_level():
-    ml = {0: 1.20, 1: 1.10, 2: 0.95}
-    rl = {0: 1.17, 1: 1.00}
-    margins = trim.line_margins(ml, rl)
-    assert margins[0] == pytest.approx(0.03)
-    assert margins[1] == pytest.approx(0.05)
-
-
-def test_line_margins_go_negative_when_the_reference_is_outside():
-    margins = trim.line_margins({0: 1.2, 1: 1.1}, {0: 1.25})
-    assert margins[0] == pytest.approx(-0.05)
-
-
-def test_line_margins_need_the_level_below():
-    with pytest.raises(MeasureError):
-        trim.line_margins({0: 1.2}, {0: 1.15})
-
-
-def test_pair_margins_take_each_dhr_from_its_own_searches():
-    # ML(1) reads 1.100 V in the search at D_HR 0 and 1.096 V at D_HR 1,
-    # where one more RF stack hangs on the line
-    pairs = {0: (1.20, 1.100), 1: (1.096, 0.95)}
-    rl = {0: 1.15, 1: 1.03}
-    margins = trim.pair_margins(pairs, rl)
-    assert margins[0] == pytest.approx(0.050)
-    assert margins[1] == pytest.approx(0.066)
-    composed = trim.line_margins({0: 1.20, 1: 1.096, 2: 0.95}, rl)
-    assert composed[0] == pytest.approx(0.050) and composed[1] == pytest.approx(0.066)
-    assert trim.pair_margins({0: (1.20, 1.125)}, {0: 1.15})[0] == pytest.approx(0.025)
-
-
-@pytest.mark.parametrize("pairs, rl", [
-    ({0: (1.2, 1.1)}, {}),
-    ({0: (1.2, 1.1)}, {0: 1.15, 1: 1.0}),
-    ({0: (1.2,)}, {0: 1.15}),
-])
-def test_pair_margins_refuse_missing_levels(pairs, rl):
-    with pytest.raises(MeasureError):
-        trim.pair_margins(pairs, rl)
-
-
-def test_pair_balance_picks_the_worst_in_either_order():
-    pairs = {dhr: (ML[dhr], ML[dhr + 1]) for dhr in range(4)}
-    rl = {0: 1.150, 1: 0.980, 2: 0.840, 3: 0.700}
-    assert trim.pair_balance(pairs, rl) == pytest.approx((0.039, 0.048))
-    backward = dict(reversed(list(pairs.items())))
-    assert trim.pair_balance(backward, rl) == pytest.approx((0.039, 0.048))
-    lowered = {**pairs, 2: (ML[2], ML[3] + 0.030)}
-    assert trim.pair_balance(lowered, rl) == pytest.approx((0.039, 0.038))
-
 
 def test_level_plan_reads_both_levels_of_every_dhr_under_its_own_code():
     assert sorted(trim.LEVEL_PLAN) == [(d, dhr) for dhr in range(4) for d in (dhr, dhr + 1)]
-
-
-def test_balance_splits_upper_and_lower():
-    rl = {0: 1.150, 1: 0.980, 2: 0.840, 3: 0.700}
-    upper, lower = trim.balance(ML, rl)
-    assert upper == pytest.approx(0.039)
-    assert lower == pytest.approx(0.048)
-
-
-def test_balance_picks_the_worst_in_either_order():
-    rl = {0: 1.150, 1: 0.980, 2: 0.840, 3: 0.700}
-    backward = dict(reversed(list(rl.items())))
-    assert trim.balance(ML, rl) == pytest.approx(trim.balance(ML, backward))
-    assert trim.balance(dict(reversed(list(ML.items()))), rl) == pytest.approx(trim.balance(ML, rl))
-
-
-@pytest.mark.parametrize("rl", [{0: 1.1, 1: 0.98, 2: 0.84}, {}, {0: 1.1, 1: 0.98, 2: 0.84, 4: 0.7}])
-def test_balance_needs_every_dhr(rl):
-    with pytest.raises(MeasureError):
-        trim.balance(ML, rl)
-
-
-# ------------------------------------------------------------------------------
-# Bisection
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("offset", [x / 1000 for x in range(-30, 31, 3)])
-def test_bisection_finds_the_best_code(offset):
-    levels = reference(offset)
-    code, probes = bisect(levels)
-    assert code == brute_force(levels)
-    assert 2 <= len(probes) <= trim.PROBES
-
-
-def test_bisection_known_answers():
-    # RL 11 mV high at code 4 needs two codes more; 11 mV low, two less
-    assert bisect(reference(+0.011)) == (6, [6, 5])
-    assert bisect(reference(-0.011)) == (2, [2, 3])
-    assert bisect(reference(-0.029)) == (0, [2, 1, 0])
-
-
-def test_bisection_ends_at_the_range():
-    assert bisect(reference(+0.100))[0] == 7
-    assert bisect(reference(-0.100))[0] == 0
-
-
-def test_next_code_ignores_reading_order():
-    levels = reference(0.004)
-    readings = {c: trim.balance(ML, levels[c]) for c in (4, 6)}
-    backward = dict(reversed(list(readings.items())))
-    assert trim.next_code(readings) == trim.next_code(backward) == 5
-
-
-def test_best_code_picks_the_larger_smaller_margin_in_either_order():
-    readings = {3: (0.040, 0.070), 4: (0.055, 0.052)}
-    assert trim.best_code(readings) == 4
-    assert trim.best_code(dict(reversed(list(readings.items())))) == 4
-    assert trim.best_code({3: (0.030, 0.060), 4: (0.060, 0.025)}) == 3
-
-
-def test_best_code_breaks_ties_on_the_lower_code():
-    assert trim.best_code({5: (0.050, 0.040), 4: (0.040, 0.050)}) == 4
-
-
-@pytest.mark.parametrize("readings", [
-    {},
-    {4: (0.05, math.nan)},
-    {4: (0.05,)},
-    {9: (0.05, 0.06)},
-    {3: (0.02, 0.08), 5: (0.08, 0.02), 6: (0.01, 0.09)},
-])
-def test_bracket_refuses_garbled_readings(readings):
-    with pytest.raises(MeasureError):
-        trim.next_code(readings)
-
-
-def test_check_falling_accepts_a_falling_reference():
-    trim.check_falling({c: reference(0)[c] for c in (4, 6, 5)})
-
-
-def test_check_falling_refuses_a_rise():
-    levels = {c: reference(0)[c] for c in (4, 5)}
-    levels[5][2] = levels[4][2] + 0.001
-    with pytest.raises(MeasureError):
-        trim.check_falling(levels)
-
-
-def test_code_shift_takes_the_largest_movement():
-    probes = [{0: ML[0] + 0.0005, 1: ML[1]}, {0: ML[0], 3: ML[3] - 0.0021}]
-    assert trim.code_shift(ML, probes) == pytest.approx(0.0021)
-    assert trim.code_shift(ML, list(reversed(probes))) == pytest.approx(0.0021)
-
-
-def test_code_shift_needs_readings():
-    with pytest.raises(MeasureError):
-        trim.code_shift(ML, [])
 
 
 # ------------------------------------------------------------------------------
@@ -224,3 +48,131 @@ def test_trim_case_refused_unless_disjoint_and_at_its_distances(monkeypatch, cas
     monkeypatch.setattr(trim.decks, "load_case", lambda name: case)
     with pytest.raises(MeasureError, match=message):
         trim.load_test_words()
+
+
+# ------------------------------------------------------------------------------
+# Procedures on a live bench
+# ------------------------------------------------------------------------------
+
+ML = {0: 1.189, 1: 1.045, 2: 0.905, 3: 0.772, 4: 0.652}
+
+
+class FakeBench:
+    vdd = 1.2
+
+    def __init__(self, schedule):
+        self.schedule = schedule
+        self.halts = []
+
+    def run_to(self, time_ns):
+        self.halts.append(time_ns)
+        return {}
+
+
+def procedure(monkeypatch, changes=None, undecided=None, offset=0.0):
+    """A procedure on levels and flags of a known answer: ML by distance,
+    the RL midway less 6 mV a code above code 4 plus offset, each test stack
+    half a step, and flags that change at the given half codes."""
+    words, keys = trim.load_test_words()
+    schedule = Schedule(word_lines=2)
+    schedule.idle(1.0)
+
+    def at_compare(bench, table, search, node):
+        w = int(node[len("v(xword")])
+        d = trim.distance(words[w], search.key)
+        if node.endswith(".ml)"):
+            return ML[d] - (0.06 if search.tmm else 0.0)
+        rl = (ML[search.dhr] + ML[search.dhr + 1]) / 2 + offset - 0.006 * (search.code - 4)
+        return rl - (0.058 if search.tmr else 0.0)
+
+    def read_decided(table, search, vdd, w):
+        if undecided == ("tmr" if search.tmr else "tmm", w, search.code):
+            return None, "the latch has not decided"
+        return int(search.code > changes["tmr" if search.tmr else "tmm"][w]), ""
+
+    monkeypatch.setattr(trim, "at_compare", at_compare)
+    monkeypatch.setattr(trim, "read_decided", read_decided)
+    return trim.Procedure(FakeBench(schedule), words, keys)
+
+
+def test_change_codes_bisect_with_one_test_pin(monkeypatch):
+    run = procedure(monkeypatch, {"tmr": [4.5, 5.5], "tmm": [3.5, 3.5]})
+    assert run.change_codes(3, "tmr") == [4.5, 5.5]
+    searches = run.schedule.searches()
+    assert [search.code for search in searches] == [4, 6, 5]
+    assert all(search.tmr and not search.tmm and search.dhr == 3 for search in searches)
+    assert {trim.distance(run.words[0], search.key) for search in searches} == {4}
+    assert run.change_codes(3, "tmm") == [3.5, 3.5]
+    tmm = run.schedule.searches()[5:]
+    assert all(search.tmm and not search.tmr for search in tmm)
+    assert {trim.distance(run.words[1], search.key) for search in tmm} == {3}
+    assert len(run.bench.halts) == len(run.schedule.searches())
+
+
+def test_flag_trim_takes_the_code_nearest_the_centre(monkeypatch):
+    run = procedure(monkeypatch, {"tmr": [4.5, 4.5], "tmm": [3.5, 4.5]})
+    changes, centre, code, failures = run.flag_trim(2)
+    assert changes == {"tmr": [4.5, 4.5], "tmm": [3.5, 4.5]}
+    assert (centre, code, failures) == (4.25, 4, [])
+    run = procedure(monkeypatch, {"tmr": [5.5, 6.5], "tmm": [4.5, 4.5]})
+    assert run.flag_trim(2)[1:] == (5.25, 5, [])
+
+
+def test_flag_trim_fails_on_an_undecided_flag_and_runs_the_other_pin(monkeypatch):
+    run = procedure(monkeypatch, {"tmr": [4.5, 4.5], "tmm": [3.5, 4.5]}, undecided=("tmr", 1, 6))
+    changes, centre, code, failures = run.flag_trim(2)
+    assert centre is None and code is None
+    assert changes == {"tmm": [3.5, 4.5]}
+    assert len(failures) == 1
+    assert "TMR: word 1 has no flag at IG + 5 ns" in failures[0] and "code 6): the latch has not decided" in failures[0]
+
+
+def test_flag_trim_fails_on_a_change_outside_the_range(monkeypatch):
+    run = procedure(monkeypatch, {"tmr": [7.5, 6.5], "tmm": [-0.5, 4.5]})
+    changes, centre, code, failures = run.flag_trim(0)
+    assert code is None and changes == {}
+    assert "above the range" in failures[0] and "below the range" in failures[1]
+
+
+def test_flag_trim_passes_on_a_failed_measurement(monkeypatch):
+    run = procedure(monkeypatch, {"tmr": [4.5, 4.5], "tmm": [3.5, 4.5]})
+
+    def broken(table, search, vdd, w):
+        raise MeasureError("no crossing of the latch clock")
+
+    monkeypatch.setattr(trim, "read_decided", broken)
+    with pytest.raises(MeasureError, match="latch clock") as raised:
+        run.flag_trim(2)
+    assert not isinstance(raised.value, trim.TrimFailure)
+
+
+def test_levels_are_searched_once_for_each_code(monkeypatch):
+    run = procedure(monkeypatch)
+    levels = run.levels(4)
+    assert len(run.schedule.searches()) == len(trim.LEVEL_PLAN)
+    assert run.levels(4) == levels
+    assert len(run.schedule.searches()) == len(trim.LEVEL_PLAN)
+    pairs, rl = levels[1]
+    assert pairs[0] == (ML[0], ML[1]) and rl[3] == pytest.approx((ML[3] + ML[4]) / 2)
+    assert run.levels(6)[0][1][0] == pytest.approx((ML[0] + ML[1]) / 2 - 0.012)
+    assert {search.code for search in run.schedule.searches()} == {4, 6}
+
+
+@pytest.mark.parametrize("offset, code", [(0.0, 4), (+0.011, 6), (-0.011, 2)])
+def test_level_trim_probes_every_dhr_at_each_code(monkeypatch, offset, code):
+    run = procedure(monkeypatch, offset=offset)
+    chosen, rl_by_code = run.level_trim(run.levels(4))
+    assert chosen == code
+    probes = run.schedule.searches()[len(trim.LEVEL_PLAN):]
+    assert len(probes) % 4 == 0 and [search.dhr for search in probes[:4]] == [0, 1, 2, 3]
+    assert sorted(rl_by_code[1]) == sorted({4} | {search.code for search in probes})
+
+
+def test_every_code_reads_the_rl_of_each_code_from_its_own_searches(monkeypatch):
+    run = procedure(monkeypatch)
+    pairs = run.levels(4)[0][0]
+    rl, margins = run.every_code(pairs)
+    assert sorted(rl) == list(trim.CODES)
+    assert rl[7][3] == pytest.approx((ML[3] + ML[4]) / 2 - 0.018)
+    assert margins[4] > margins[0] and margins[4] > margins[7]
+    assert len(run.schedule.searches()) == len(trim.LEVEL_PLAN) + 32
