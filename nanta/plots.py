@@ -14,8 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import decks, measure  # noqa: E402
 from .measure import MeasureError  # noqa: E402
-from .record import record_figures  # noqa: E402
-from .trim import CODES  # noqa: E402
+from .level_trim import CODES  # noqa: E402
+from .record import pair_levels, record_figures  # noqa: E402
 
 NS = 1e-9
 
@@ -45,7 +45,8 @@ def search_waveforms(slice_run, out, vdd=1.2, shown=(0, 1, 6, 7)):
 
 def trim_curves(trim_folder, out):
     """Margin of word 0 at every code and each corner, and the RL of every
-    D_HR about the midpoint of its two ML levels at tt, from make trim's runs."""
+    D_HR about the midpoint of its two ML levels at tt, both read in
+    searches at that D_HR, from make trim's runs."""
     runs = record_figures(trim_folder)
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.0))
     for corner, values in runs.items():
@@ -55,12 +56,12 @@ def trim_curves(trim_folder, out):
         left.plot([chosen], [margins[chosen]], "o", color=line.get_color(), markersize=8, fillstyle="none")
     left.set_xlabel("trim code")
     left.set_ylabel("mV")
-    left.set_title("Smallest margin, word 0 (chosen code circled)", fontsize=9)
+    left.set_title("Smallest margin, word 0 (code from flags circled)", fontsize=9)
     left.legend(fontsize=7)
     left.grid(alpha=0.3)
     typical = runs["tt"]
-    for dhr in range(4):
-        middle = (typical[f"ml_{dhr}_v"] + typical[f"ml_{dhr + 1}_v"]) / 2
+    for dhr, (upper, lower) in pair_levels(typical).items():
+        middle = (upper + lower) / 2
         right.plot(list(CODES), [1000 * (typical[f"every_rl_{dhr}_code_{code}_v"] - middle) for code in CODES],
                    "s-", markersize=3, label=f"D_HR {dhr}")
     right.axhline(0.0, color="0.6", linewidth=0.8)
