@@ -79,9 +79,11 @@ layout-png: layout
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/word_slice_layout.png
 
 # ------------------------------------------------------------------------------
-# Trim procedure at every corner, recorded in doc/trim.rst
+# Trim procedures at every corner, recorded in doc/trim.rst
 # ------------------------------------------------------------------------------
-# Five runs of about 6 CPU minutes each, three at a time
+# Five runs of about 7 CPU minutes each (54 searches, 398 s at tt), three at a
+# time. The record of fewer corners is `python3 -m nanta.record trim FOLDER
+# --corners tt`.
 
 TRIM_RUNS    := build/trim
 

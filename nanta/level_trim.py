@@ -196,9 +196,10 @@ def smallest_step(pairs_by_word):
 
 
 def test_shifts(lines):
-    """(pin, shift, half step) for every search with one test pin high whose
-    twin with both pins low was read, along with both levels of its D_HR, at
-    the same code. With TMR the shift is the RL's fall and with TMM the ML's,
+    """(pin, shift, half step, other) for every search with one test pin
+    high whose twin with both pins low was read, along with both levels of
+    its D_HR, at the same code. With TMR the shift is the RL's fall and
+    other the ML's, with TMM the shift is the ML's fall and other the RL's,
     and the step is ML(D_HR) - ML(D_HR + 1) there."""
     found = []
     for line in lines:
@@ -211,19 +212,20 @@ def test_shifts(lines):
             upper, lower = find(lines, line.dhr, line.dhr, line.code), find(lines, line.dhr + 1, line.dhr, line.code)
         except MeasureError:
             continue
+        half = (upper.ml - lower.ml) / 2
         if line.tmr:
-            found.append(("tmr", low.rl - line.rl, (upper.ml - lower.ml) / 2))
+            found.append(("tmr", low.rl - line.rl, half, low.ml - line.ml))
         else:
-            found.append(("tmm", low.ml - line.ml, (upper.ml - lower.ml) / 2))
-    missing = [pin for pin in PINS if pin not in {pin for pin, _, _ in found}]
+            found.append(("tmm", low.ml - line.ml, half, low.rl - line.rl))
+    missing = [pin for pin in PINS if pin not in {entry[0] for entry in found}]
     if missing:
         raise MeasureError(f"no search with {missing[0].upper()} high was read against its twin with the pins low")
     return found
 
 
 def worst_test_shift(found):
-    """(pin, shift, half step) of the reading farthest from half a step."""
-    errors = [abs(shift - half) for _, shift, half in found]
+    """The entry of test_shifts whose shift lies farthest from half a step."""
+    errors = [abs(entry[1] - entry[2]) for entry in found]
     return found[errors.index(measure.worst(errors, max))]
 
 

@@ -305,15 +305,19 @@ def trim_bench(record=False):
 
 
 def show_shifts(lines):
-    worst = 0.0
+    worst, other = 0.0, {pin: 0.0 for pin in PINS}
     for w, readings in lines.items():
         found = test_shifts(readings)
         for pin in PINS:
-            _, shift, half = worst_test_shift([entry for entry in found if entry[0] == pin])
+            _, shift, half, _ = worst_test_shift([entry for entry in found if entry[0] == pin])
             show(f"shift_{pin}_word{w}_mv", 1000 * shift)
             show(f"half_step_{pin}_word{w}_mv", 1000 * half)
             worst = max(worst, abs(shift - half))
+            other[pin] = max([other[pin]] + [abs(entry[3]) for entry in found if entry[0] == pin])
     show("test_shift_mv", 1000 * worst)
+    # each pin's movement of the other line, through its held-off copy there
+    show("ml_tmr_shift_mv", 1000 * other["tmr"])
+    show("rl_tmm_shift_mv", 1000 * other["tmm"])
     moves = {w: ml_shift(readings) for w, readings in lines.items()}
     w = max(moves, key=lambda w: abs(moves[w][0]))
     move, line = moves[w]

@@ -263,9 +263,9 @@ def test_test_shifts_read_each_pin_on_its_own_line():
     lines += [with_pin(lines[7], "tmr", ml=-0.004, rl=-0.058), with_pin(lines[6], "tmm", ml=-0.061, rl=-0.003)]
     found = level_trim.test_shifts(lines)
     half = (ML[3] - ML[4]) / 2
-    assert [pin for pin, _, _ in found] == ["tmr", "tmm"]
-    assert found[0][1:] == pytest.approx((0.058, half))
-    assert found[1][1:] == pytest.approx((0.061, half))
+    assert [entry[0] for entry in found] == ["tmr", "tmm"]
+    assert found[0][1:] == pytest.approx((0.058, half, 0.004))
+    assert found[1][1:] == pytest.approx((0.061, half, 0.003))
 
 
 def test_test_shifts_read_a_shift_that_raises_its_line_as_negative():
@@ -283,7 +283,7 @@ def test_test_shifts_need_a_twin_at_the_same_code():
 
 
 def test_worst_test_shift_in_either_order():
-    found = [("tmr", 0.0600, 0.0586), ("tmr", 0.0540, 0.0586), ("tmr", 0.0590, 0.0586)]
+    found = [("tmr", 0.0600, 0.0586, 0.0), ("tmr", 0.0540, 0.0586, 0.0), ("tmr", 0.0590, 0.0586, 0.0)]
     assert level_trim.worst_test_shift(found) == found[1]
     assert level_trim.worst_test_shift(list(reversed(found))) == found[1]
     with pytest.raises(MeasureError):
