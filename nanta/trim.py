@@ -120,8 +120,8 @@ def trim(bench, levels, slots, next_change):
 
     chosen, rl_by_code = bisect_levels(pairs, rl, probe, len(slots))
     while left:
-        for w, levels in probe(chosen).items():
-            rl_by_code[w][chosen] = levels
+        for w, reread in probe(chosen).items():
+            rl_by_code[w][chosen] = reread
     shift = max(code_shift(reference[w], probed[w]) for w in words)
     after = {w: min(pair_margins(pairs[w], rl_by_code[w][chosen]).values()) for w in words}
     return TrimResult(chosen, before, after, pairs, rl_by_code, shift,

@@ -176,3 +176,49 @@ def test_every_code_reads_the_rl_of_each_code_from_its_own_searches(monkeypatch)
     assert rl[7][3] == pytest.approx((ML[3] + ML[4]) / 2 - 0.018)
     assert margins[4] > margins[0] and margins[4] > margins[7]
     assert len(run.schedule.searches()) == len(trim.LEVEL_PLAN) + 32
+
+
+# ------------------------------------------------------------------------------
+# Level procedure on a planned schedule
+# ------------------------------------------------------------------------------
+
+class PlannedBench:
+    words = 1
+
+    def __init__(self):
+        self.code = type("Code", (), {"horizon": 0.0})()
+        self.codes = []
+
+    def set_code(self, search, code, horizon):
+        self.codes.append((search.start, code, horizon))
+
+    def code_at(self, start):
+        return ([code for when, code, _ in self.codes if when <= start] or [4])[-1]
+
+    def run_to(self, time_ns):
+        return {}
+
+
+@pytest.mark.parametrize("offset, code, probed", [(+0.011, 6, [6, 5, 6]), (-0.011, 2, [2, 3, 2]),
+                                                  (0.0, 4, [2, 3, 4])])
+def test_planned_trim_fills_its_slots_and_rereads_the_code_chosen(monkeypatch, offset, code, probed):
+    words, keys = trim.load_test_words()
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    levels, slots = trim.plan_trim(schedule, keys)
+    bench = PlannedBench()
+
+    def at_compare(bench, table, search, node):
+        if node.endswith(".ml)"):
+            return ML[trim.distance(words[0], search.key)]
+        return (ML[search.dhr] + ML[search.dhr + 1]) / 2 + offset - 0.006 * (bench.code_at(search.start) - 4)
+
+    monkeypatch.setattr(trim, "at_compare", at_compare)
+    result = trim.trim(bench, levels, slots, 500.0)
+    assert result.code == code
+    assert [applied for _, applied, _ in bench.codes] == probed
+    assert [when for when, _, _ in bench.codes] == [slot[0].start for slot in slots]
+    assert bench.codes[-1][2] == 500.0 and bench.codes[0][2] == slots[1][0].start + 0.2
+    assert result.after[0] == pytest.approx(min((ML[d] - ML[d + 1]) / 2 - abs(offset - 0.006 * (code - 4))
+                                                for d in range(4)))
+    assert result.shift == 0.0 and result.searches == 20
