@@ -341,3 +341,130 @@ Writes with IG and CP pulsing were not simulated on transistors. The
 datasheet therefore asks the pulse generator to hold RS high, with no IG or
 CP pulse, in every clock with a WSEL bit high, as every transistor bench
 writes.
+
+5 Review of the finished macro
+==============================
+
+With every row met and the slice drawn, the landed macro was read again as at
+a design review: its netlists, its benches, the waveforms of a clean-clone CI
+run, six single-thread runs of its benches with changed conditions, and the
+latch bench's 30 mismatch samples at ss, sf, fs and ff with each corner's own
+common mode. The findings below were shown with numbers and repaired as
+shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The flag path after the StrongARM (skewed buffers with 0.3/0.13 um
+       pull-ups, a NOR SR latch pulling up through two 0.5/0.13 um pMOS in
+       series) took about 1.0 ns. At ss under the VDD-down step FLAG fell up
+       to 5.5 ns after IG, and 16 of 56 searches still showed the old flag at
+       IG + 5 ns; the supply bench read FLAG at 9.4 ns, after releasing the
+       step, so it counted them right. Quiet at ss with FLAG at 40 fF the
+       search time was 4.86 ns.
+     - Search time fails under the supply step; the controller's 7.0 ns
+       FLAG constraint was false
+     - FLAG_FIX
+     - Rows ``flag_delay`` and ``search_time_budget`` (slice, ss),
+       ``supply_search_time`` and ``supply_flags`` (supply, every corner),
+       with every flag of every bench judged at IG + 5 ns and FLAG at 40 fF.
+   * - F2
+     - The trim bench read RL - ML(D_HR + 1) with ML from the search at
+       D_HR + 1, which switches one more RF stack onto both lines: at ss,
+       D_HR 0 at distance 1 read 55.4 mV within one search and 59.7 mV
+       composed.
+     - Margin 2 to 4 mV optimistic
+     - ML(D_HR + 1) is read in a search at D_HR in the trim, supply and
+       slice benches.
+     - Rows ``margin``, ``margin_mismatch`` and ``supply_margin``; the
+       slice bench's ``step_*_mv``.
+   * - F3
+     - The mismatch run read one word's mismatching bits at one set of
+       positions. One stack's step varies by 3.8 mV sigma over the 16
+       samples, so the four weakest of sixteen stacks would cost about
+       18 mV at D_HR = 3 (an estimate by hand).
+     - Mismatch margin optimistic
+     - The trim bench's two words mismatch at disjoint sets of positions.
+     - Row ``margin_mismatch``.
+   * - F4
+     - Every flag was right at every trim code at every corner, so the trim
+       could be run only on simulated line levels, and a part runs at
+       code 4.
+     - Trim cannot be used on a part
+     - Two test stacks of half a unit (pins TMR and TMM) make the
+       boundary visible, and the trim is found from the flags.
+     - Rows ``test_shift``, ``code_headroom``, ``flag_code_error``,
+       ``ml_code_shift``; ``margin`` and ``margin_mismatch`` read at the
+       code found from flags.
+   * - F5
+     - The latch bench held a fixed 1.185 V common mode and ran at tt. At
+       ff, at the D_HR 0 decision's common mode (1.27 V), 30 samples gave
+       7.91 mV sigma, and 10.7 mV 15 mV below the supply.
+     - Offset row missed at ff
+     - LATCH_FIX
+     - Row ``latch_offset_corner`` (30 samples at ff); the latch bench
+       takes its common modes from its corner's supply and levels.
+
+6 Review of the plan for the stages after the finished macro
+============================================================
+
+The plan for the stages after the finished macro (trim from flags, refresh,
+read-back) was given with the specification, the landed design and its CI
+results to one reviewer, who worked by reading, by hand and with short
+calculations, before any of it was built. The findings below were fixed in
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A refresh that reads a word back through the lines and writes what it
+       read turns a drooped stored one into a don't care, without any sign.
+     - Stored data lost
+     - The controller keeps a copy of every written word and refreshes from
+       it; the read-back is a check against the copy and is never written
+       back.
+     - Not built yet (signoff/pending, ``refresh``).
+   * - S2
+     - A refresh that takes search cycles leaves 95.4 MS/s with stalls of
+       570 ns.
+     - Search rate missed
+     - A refresh writes in the back half of a search cycle, shown on
+       transistors.
+     - Not built yet (signoff/pending, ``hidden_write``).
+   * - S3
+     - The trim from flags cancels the test stacks' error only while both
+       change codes lie in 0 to 7, but at ss and sf the centring code was
+       about 6.
+     - Trim from flags wrong at ss and sf
+     - Test stacks from the data stacks' devices, held within 3 mV of half
+       a step, and the trim range placed so that the centring code lies at
+       least two codes from either end at every corner.
+     - Rows ``test_shift``, ``code_headroom`` and ``flag_code_error``.
+   * - S4
+     - Settling already read 2.76 mV against 3 mV at ss, and a preamplifier
+       pair meeting the plan's 5 mV offset budget projects to about 4 mV.
+     - Settling row
+     - The 5 mV offset budget is not pursued; the 6 mV row holds at every
+       corner; the test stacks' line load is charged to the settling row.
+     - Rows ``settle``, ``latch_offset_corner``.
+   * - S5
+     - The trim from flags added to every trim run prices CI at about 290
+       CPU minutes.
+     - CI time
+     - The mismatch runs trim from flags in place of the level bisection;
+       every bench repriced.
+     - CPU table in ``doc/notes.rst``; CI time.

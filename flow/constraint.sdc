@@ -17,7 +17,7 @@ set_timing_derate -late  1.05
 # Port groups
 # ------------------------------------------------------------------------------
 
-set macro_outputs [get_ports {SL[*] SLB[*] WD[*] WDB[*] WSEL[*] RF1 RF2 RF3 TRIM[*]}]
+set macro_outputs [get_ports {SL[*] SLB[*] WD[*] WDB[*] WSEL[*] RF1 RF2 RF3 TRIM[*] TMR TMM}]
 set macro_inputs  [get_ports {FLAG[*]}]
 set host_outputs  [get_ports {ready hit_valid hits[*] any_hit hit_index[*]}]
 set host_inputs   [get_ports {rst_n search key[*] mask[*] dhr[*] trim_load trim_code[*]

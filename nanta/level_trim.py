@@ -155,13 +155,14 @@ class Line:
     rl: float
 
 
-def find(lines, distance, dhr, code):
-    """The first reading with both test pins low of a search at this
-    distance, D_HR and code."""
+def find(lines, distance, dhr, code, tmr=False):
+    """The first reading of a search at this distance, D_HR and code, with
+    TMM low and TMR as given (both test pins low unless tmr)."""
     for line in lines:
-        if (line.distance, line.dhr, line.code, line.tmr, line.tmm) == (distance, dhr, code, False, False):
+        if (line.distance, line.dhr, line.code, line.tmr, line.tmm) == (distance, dhr, code, tmr, False):
             return line
-    raise MeasureError(f"no search at distance {distance}, D_HR {dhr}, code {code} with the test pins low")
+    state = "TMR high" if tmr else "the test pins low"
+    raise MeasureError(f"no search at distance {distance}, D_HR {dhr}, code {code} with {state}")
 
 
 def levels_at(lines, code):
@@ -229,10 +230,13 @@ def worst_test_shift(found):
     return found[errors.index(measure.worst(errors, max))]
 
 
-def ml_shift(lines):
-    """(move, line): the largest ML movement with the ML's test stack off,
-    signed, against the same search at code 4 with both pins low, and the
-    reading that moved."""
-    moves = [(line.ml - find(lines, line.distance, line.dhr, MID_CODE).ml, line) for line in lines if not line.tmm]
+def ml_shift(lines, tmr=False):
+    """(move, line): the largest ML movement with the code, signed, over the
+    readings with TMM low and TMR as given, each against the same search at
+    code 4 in the same test pin state, and the reading that moved. A test
+    pin's own movement of the other line is not a code shift and is not
+    counted here."""
+    moves = [(line.ml - find(lines, line.distance, line.dhr, MID_CODE, tmr).ml, line)
+             for line in lines if line.tmr == tmr and not line.tmm]
     worst = measure.worst([abs(move) for move, _ in moves], max)
     return next((move, line) for move, line in moves if abs(move) == worst)

@@ -318,12 +318,14 @@ def show_shifts(lines):
     # each pin's movement of the other line, through its held-off copy there
     show("ml_tmr_shift_mv", 1000 * other["tmr"])
     show("rl_tmm_shift_mv", 1000 * other["tmm"])
-    moves = {w: ml_shift(readings) for w, readings in lines.items()}
-    w = max(moves, key=lambda w: abs(moves[w][0]))
-    move, line = moves[w]
-    print(f"largest ML movement: word {w}, distance {line.distance}, D_HR {line.dhr}, code {line.code}, "
-          f"TMR {int(line.tmr)}: {1000 * move:+.2f} mV")
-    show("ml_code_shift_mv", 1000 * abs(move))
+    # the code's movement of the ML, with the test pins low and with TMR high
+    for tmr, name in ((False, "ml_code_shift_mv"), (True, "ml_code_shift_tmr_mv")):
+        moves = {w: ml_shift(readings, tmr) for w, readings in lines.items()}
+        w = max(moves, key=lambda w: abs(moves[w][0]))
+        move, line = moves[w]
+        print(f"largest ML movement with the code, TMR {int(tmr)}: word {w}, distance {line.distance}, "
+              f"D_HR {line.dhr}, code {line.code}: {1000 * move:+.2f} mV")
+        show(name, 1000 * abs(move))
 
 
 def show_levels(pairs, lines):

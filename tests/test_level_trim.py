@@ -290,18 +290,25 @@ def test_worst_test_shift_in_either_order():
         level_trim.worst_test_shift([])
 
 
-def test_ml_shift_against_code_4_with_the_ml_stack_off():
+def test_ml_shift_against_code_4_in_the_same_test_pin_state():
     lines = plan(4) + plan(2)
     lines[9] = level_trim.Line(1, 0, 2, False, False, ML[1] - 0.0012, lines[9].rl)
+    # TMR moves the ML by 1.9 mV at code 4 and 2.4 mV at code 2: a code
+    # shift of 0.5 mV with TMR high, and none of it counts with the pins low
     lines.append(with_pin(plan(4)[7], "tmr", ml=+0.0019, rl=-0.058))
+    lines.append(with_pin(plan(2)[7], "tmr", ml=+0.0024, rl=-0.058))
     lines.append(with_pin(plan(4)[6], "tmm", ml=-0.060))
-    move, line = level_trim.ml_shift(lines)
-    assert move == pytest.approx(0.0019) and line.tmr
-    move, line = level_trim.ml_shift(list(reversed(lines)))
-    assert move == pytest.approx(0.0019) and line.tmr
-    assert level_trim.ml_shift(lines[:-2])[0] == pytest.approx(-0.0012)
+    for order in (lines, list(reversed(lines))):
+        move, line = level_trim.ml_shift(order)
+        assert move == pytest.approx(-0.0012) and not line.tmr
+        move, line = level_trim.ml_shift(order, tmr=True)
+        assert move == pytest.approx(0.0005) and line.tmr and line.code == 2
 
 
 def test_ml_shift_needs_a_code_4_reading():
     with pytest.raises(MeasureError, match="code 4"):
         level_trim.ml_shift(plan(2))
+    with pytest.raises(MeasureError, match="TMR high"):
+        level_trim.ml_shift(plan(4) + [with_pin(plan(2)[7], "tmr", ml=0.001)], tmr=True)
+    with pytest.raises(MeasureError):
+        level_trim.ml_shift(plan(4), tmr=True)
