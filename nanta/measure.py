@@ -42,12 +42,37 @@ def read_table(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
+    data = merge_repeated_times(path, data)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     table = {"time": data[:, 0]}
     for name in names:
         table[name] = data[:, header.index(column(path, header, name))]
     return table
+
+
+# A repeated row differing by more than this share of its column's span is a
+# garbled file, not a solver step
+REPEAT_TOLERANCE = 1e-6
+
+
+def merge_repeated_times(path, data):
+    """ngspice can take steps after a breakpoint that are shorter than the
+    printed time resolution, so one time appears on several rows. Their
+    values agree to within the solver's change over that step, and the last
+    row is kept. Rows at one time whose values differ by more than
+    REPEAT_TOLERANCE of the column's span fail."""
+    repeats = np.nonzero(np.diff(data[:, 0]) == 0)[0]
+    if repeats.size == 0:
+        return data
+    span = np.ptp(data[:, 1:], axis=0) if data.shape[1] > 1 else np.zeros(0)
+    limit = REPEAT_TOLERANCE * np.where(span > 0, span, 1.0)
+    for k in repeats:
+        if np.any(np.abs(data[k + 1, 1:] - data[k, 1:]) > limit):
+            raise MeasureError(f"{path}: time {data[k, 0]:.9g} s repeats with different values")
+    return np.delete(data, repeats, axis=0)
 
 
 def column(path, header, name):

@@ -93,6 +93,32 @@ def test_read_table_rejects_garbled_file(tmp_path, header, rows):
         measure.read_table(path, ["v(a)"])
 
 
+def test_read_table_keeps_one_row_of_a_repeated_time(tmp_path):
+    path = write_table(tmp_path / "run.dat", ["time", "v(a)", "v(b)"],
+                       [[0.0, 0.1, 1.0], [1e-9, 0.2, 2.0], [1e-9, 0.2, 2.0], [1e-9, 0.2, 2.0], [2e-9, 0.3, 3.0]])
+    table = measure.read_table(path, ["v(a)", "v(b)"])
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(table["v(a)"]) == [0.1, 0.2, 0.3]
+    assert list(table["v(b)"]) == [1.0, 2.0, 3.0]
+
+
+def test_read_table_keeps_the_last_of_nearly_equal_repeats(tmp_path):
+    # as written by ngspice after a breakpoint: values a few nV apart
+    path = write_table(tmp_path / "run.dat", ["time", "v(a)"],
+                       [[0.0, 0.0], [1e-9, 0.60000001], [1e-9, 0.60000003], [2e-9, 1.2]])
+    table = measure.read_table(path, ["v(a)"])
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(table["v(a)"]) == [0.0, 0.60000003, 1.2]
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.7), (0.7, 0.6)])
+def test_read_table_rejects_a_repeated_time_with_different_values(tmp_path, first, second):
+    path = write_table(tmp_path / "run.dat", ["time", "v(a)", "v(b)"],
+                       [[0.0, 0.0, 0.0], [1e-9, 0.5, first], [1e-9, 0.5, second], [2e-9, 1.2, 1.2]])
+    with pytest.raises(MeasureError, match="repeats with different values"):
+        measure.read_table(path, ["v(a)"])
+
+
 def test_read_table_takes_the_flat_name_of_an_extracted_cell(tmp_path):
     path = write_table(tmp_path / "run.dat", ["time", "v(xword0.xlatch_outn)", "v(xmacro.xword3.xlatch_q)"],
                        [[0.0, 0.1, 1.0], [1e-9, 0.2, 2.0]])
