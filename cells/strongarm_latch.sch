@@ -226,15 +226,15 @@ C {lab_pin.sym} -20 1870 0 0 {name=l130 lab=qb}
 C {lab_pin.sym} 20 1900 0 1 {name=l131 lab=FLAG}
 C {lab_pin.sym} 20 1870 0 1 {name=l132 lab=VDD}
 T {FLAG NOR, 2 um pull-downs and 4 um pull-ups: 0.1 to 0.2 ns into the 40 fF of the route at ss} -20 1915 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1870 0 0 {name=Mcap_p l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1870 0 0 {name=Mcap_p l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1840 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 400 1870 0 0 {name=l134 lab=amp_p}
 C {lab_pin.sym} 440 1900 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 440 1870 0 1 {name=l136 lab=VSS}
-T {preamplifier output capacitor, 2/1 gate in inversion (about 20 fF): holds the difference against the StrongARM pair's kickback} 400 1915 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1870 0 0 {name=Mcap_n l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preamplifier output capacitor, 1/2 gate in inversion (about 20 fF): holds the difference against the StrongARM pair's kickback} 400 1915 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1870 0 0 {name=Mcap_n l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1840 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 820 1870 0 0 {name=l138 lab=amp_n}
 C {lab_pin.sym} 860 1900 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 860 1870 0 1 {name=l140 lab=VSS}
-T {preamplifier output capacitor, 2/1 gate in inversion (about 20 fF): holds the difference against the StrongARM pair's kickback} 820 1915 0 0 0.15 0.15 {}
+T {preamplifier output capacitor, 1/2 gate in inversion (about 20 fF): holds the difference against the StrongARM pair's kickback} 820 1915 0 0 0.15 0.15 {}

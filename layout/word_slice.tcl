@@ -662,7 +662,7 @@ foreach sign {1 -1} {
 # via sit 0.2 um below the axis, clear of the gate contact.
 
 set tail_x [expr {$amp_end + 0.3}]
-device amp_tail sg13_lv_nmos [concat $gate_up {w 0.15 l 0.87}] $tail_x 0
+device amp_tail sg13_lv_nmos [concat $gate_up {w 0.22 l 0.87}] $tail_x 0
 column_tap $tail_x $tail_y
 lassign [term amp_tail G] gx gy
 lassign [term amp_tail S] sx
@@ -751,7 +751,7 @@ lappend spans(1,en) $enable_x
 # ------------------------------------------------------------------------------
 # Load resistors
 # ------------------------------------------------------------------------------
-# Rload_p and Rload_n, 1 x 96 um each, as two 48 um segments in series in
+# Rload_p and Rload_n, 1 x 64 um each, as two 32 um segments in series in
 # four strips BAAB from the top, joined at their right ends: the inner pair
 # (Rload_p) on Metal1, the outer pair (Rload_n) on Metal3. amp_p lands on the
 # upper inner strip, amp_n steps down to the lower outer strip, and the other
@@ -763,7 +763,7 @@ set load_x [expr {$tie + 3.2}]
 set block {}
 foreach {name y} {load_n1 1.98 load_p1 0.68 load_p2 -0.68 load_n2 -1.98} {
     box values 0 0 0 0
-    magic::gencell sg13g2::rppd $name w 1.0 l 48 bar 0 guard 0 vias 0
+    magic::gencell sg13g2::rppd $name w 1.0 l 32 bar 0 guard 0 vias 0
     select cell $name
     clockwise 90
     lassign [term $name R2] rx ry
@@ -823,6 +823,24 @@ foreach sign {1 -1} {
 }
 
 # ------------------------------------------------------------------------------
+# Preamplifier output capacitors
+# ------------------------------------------------------------------------------
+# Mcap_p and Mcap_n, 1/2 um gates on the amp_p and amp_n tracks, drawn like
+# the pair's units so that their gate contacts land on the tracks
+
+set row_units {}
+set cap_x [expr {$hop_out + 0.8}]
+set cap_end [axis_row cap $cap_x 1.0 2.0 2.95 {{p up VSS amp_p VSS} {n down VSS amp_n VSS}}]
+foreach unit $row_units {
+    lassign $unit left right gx gy
+    foreach x [list $left $right] {
+        sd_via $x 0 0.35 0.35
+        reach $x 0 1 VSS
+    }
+    gate_tap $gx $gy
+}
+
+# ------------------------------------------------------------------------------
 # StrongARM input pair
 # ------------------------------------------------------------------------------
 # Min_p (A, gate amp_p above) and Min_n (B, gate amp_n below), four 1/0.15
@@ -830,7 +848,7 @@ foreach sign {1 -1} {
 # sources above, di_n and the B sources below.
 
 set row_units {}
-set pair_x [expr {$hop_out + 0.8}]
+set pair_x [expr {$cap_end + 0.2}]
 set pair_end [axis_row in $pair_x 1.0 0.15 1.18 {
     {d1 up VSS VSS VSS}             {p1 up di_p amp_p tail}
     {n1 down di_n amp_n tail}       {n2 down tail amp_n di_n}
@@ -871,23 +889,24 @@ set latch_end [draw_columns [expr {$pair_end + 0.3}] {
     gap {tail CPI}
     {tail_p n 2.0 0.13 tail CPI VSS}    {tail_n n 2.0 0.13 tail CPI VSS}
     {latch_np n 4 0.25 outn outp di_p}  {latch_nn n 4 0.25 outp outn di_n}
-    {buf_nn n 1.5 0.13 set outn VSS}    {buf_pn n 1.5 0.13 reset outp VSS}
+    {buf_nn n 4 0.13 set outn VSS}      {buf_pn n 4 0.13 reset outp VSS}
     gap {outn outp}
     well {}
     tap VDD
     {latch_pp p 4 0.13 outn outp VDD}   {latch_pn p 4 0.13 outp outn VDD}
     {pre_outn p 0.5 0.13 outn CPI VDD}  {pre_outp p 0.5 0.13 outp CPI VDD}
     {pre_dip p 0.5 0.13 di_p CPI VDD}   {pre_din p 0.5 0.13 di_n CPI VDD}
-    {buf_np p 0.3 0.13 set outn VDD}    {buf_pp p 0.3 0.13 reset outp VDD}
+    {buf_np p 1.6 0.13 set outn VDD}    {buf_pp p 1.6 0.13 reset outp VDD}
     {set_p p 0.5 0.13 VDD set -}        {reset_p p 0.5 0.13 VDD reset -}
     {set_fbp p 0.5 0.13 - q qb}         {reset_fbp p 0.5 0.13 - qb q}
-    {out_p p 1.0 0.13 VDD qb -}         -
+    -                                   {out_pr p 4 0.13 VDD reset -}
+    -                                   {out_p p 4 0.13 - qb -}
     well {}
     gap {FLAG}
-    {out_n n 0.5 0.13 - qb VSS}         -
+    {out_n n 2 0.13 - qb VSS}           {out_r n 2 0.13 - reset VSS}
     gap {q qb VDD VSS}
     {set_fb n 0.5 0.13 VSS q qb}        {reset_fb n 0.5 0.13 VSS qb q}
-    {set_n n 0.5 0.13 qb set VSS}       {reset_n n 0.5 0.13 q reset VSS}
+    {set_n n 1.5 0.13 qb set VSS}       {reset_n n 1.5 0.13 q reset VSS}
 }]
 
 set reach [expr {$unit_top + 0.55}]
@@ -910,13 +929,18 @@ foreach {at net} $gaps {
 
 # jumpers between neighbouring units, where every column overlaps
 set joint [expr {$unit_top - 0.25}]
-foreach {a b sign} {out_p out_n 1 set_p set_fbp 1 reset_p reset_fbp -1} {
+foreach {a b sign} {set_p set_fbp 1 reset_p reset_fbp -1 out_pr out_p -1 out_p out_r -1} {
     lassign $placed($a) - right
     lassign $placed($b) left
     wire metal1 $right [expr {$sign * $joint}] $left [expr {$sign * $joint}]
 }
+
+# FLAG joins the pull-ups and out_r below the axis to out_n above it
+lassign $placed(out_n) left
+wire metal1 $flag $joint $left $joint
 stack $flag $joint 1 3
-pin FLAG metal3 [expr {$flag - 0.1}] $joint [expr {$flag + 0.1}] $top_y
+stack $flag -$joint 1 3
+pin FLAG metal3 [expr {$flag - 0.1}] -$joint [expr {$flag + 0.1}] $top_y
 
 # tracks, each checked against the others at its height
 set drawn {}

@@ -119,11 +119,15 @@ def crossing(time, values, level, rising, after, before=None):
     raise MeasureError(f"no {direction} crossing of {level:.4g} V after {after:.4g} s")
 
 
+LOW_SHARE  = 0.2
+HIGH_SHARE = 0.8
+
+
 def level(value, vdd):
     """A flag level read as 0 or 1, or None between 20 % and 80 % of VDD."""
-    if value > 0.8 * vdd:
+    if value > HIGH_SHARE * vdd:
         return 1
-    if value < 0.2 * vdd:
+    if value < LOW_SHARE * vdd:
         return 0
     return None
 
@@ -219,28 +223,67 @@ def search_errors(table, searches, expected, vdd, flag_node, outputs, budget_ns,
     return errors, times
 
 
-def search_times(table, searches, vdd, flag_node, latch_inputs, start_node="v(ig)"):
-    """Interrogate edge to latched flag, in ns, for every search. Where the flag
-    changes, the flag's own edge ends the time. Where it repeats, the SR
-    latch input that holds it (latch_inputs: set, reset) rising through
-    mid-supply ends it."""
+def latched_at(table, search, vdd, flag_node, latch_inputs, since):
+    """Time (s) after `since` at which this search's flag is latched. Where the
+    flag changes, the flag's own edge through mid-supply counts. Where it
+    repeats, the SR latch input that holds it (latch_inputs: set, reset)
+    rising through mid-supply counts."""
     time = table["time"]
+    end = (search.compare_fall - 0.1) * NS
+    before = logic(value_at(time, table[flag_node], since), vdd)
+    after = logic(value_at(time, table[flag_node], end), vdd)
+    if after != before:
+        return crossing(time, table[flag_node], vdd / 2, bool(after), after=since, before=end)
+    node = latch_inputs[0] if after else latch_inputs[1]
+    return crossing(time, table[node], vdd / 2, True, after=since, before=end)
+
+
+def search_times(table, searches, vdd, flag_node, latch_inputs, start_node="v(ig)"):
+    """Interrogate edge to latched flag, in ns, for every search."""
     times = []
     for search in searches:
-        t_start = crossing(time, table[start_node], vdd / 2, True,
+        t_start = crossing(table["time"], table[start_node], vdd / 2, True,
                            after=search.start * NS, before=(search.start + 5.0) * NS)
-        end = (search.compare_fall - 0.1) * NS
-        before = logic(value_at(time, table[flag_node], t_start), vdd)
-        after = logic(value_at(time, table[flag_node], end), vdd)
-        if after != before:
-            t_flag = crossing(time, table[flag_node], vdd / 2, bool(after), after=t_start, before=end)
-        else:
-            node = latch_inputs[0] if after else latch_inputs[1]
-            t_flag = crossing(time, table[node], vdd / 2, True, after=t_start, before=end)
-        times.append((t_flag - t_start) / NS)
+        times.append((latched_at(table, search, vdd, flag_node, latch_inputs, t_start) - t_start) / NS)
     if not times:
         raise MeasureError("no search to time")
     return times
+
+
+def flag_delays(table, searches, vdd, flag_node, latch_inputs, clock="v(cpi)"):
+    """Compare instant (the latch clock at mid-supply) to latched flag, in ns,
+    for every search."""
+    times = []
+    for search in searches:
+        at = compare_instant(table, search, vdd, clock)
+        times.append((latched_at(table, search, vdd, flag_node, latch_inputs, at) - at) / NS)
+    if not times:
+        raise MeasureError("no search to time")
+    return times
+
+
+def losing_drive(table, start, stop, vdd, outputs, drives):
+    """Highest level between start and stop (s) of the buffer output driven
+    by the losing StrongARM output, the one of `outputs` that is high at
+    stop. drives lists the buffer outputs in the order of outputs. The loser
+    dips partway while the pair regenerates, and its buffer must leave the
+    flag latch's input low."""
+    time = table["time"]
+    ends = [value_at(time, table[node], stop) for node in outputs]
+    if min(ends) > vdd / 2 or max(ends) < vdd / 2:
+        raise MeasureError(f"the StrongARM outputs do not stand at opposite rails at {stop:.4g} s")
+    loser = 0 if ends[0] > ends[1] else 1
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise MeasureError("the window for the losing output holds no point")
+    return float(np.max(table[drives[loser]][window]))
+
+
+def dip_margin(peaks, vdd):
+    """Smallest margin, in volts, between the highest level of a losing
+    side's buffer output and LOW_SHARE of VDD, below which a level reads as
+    a logic 0."""
+    return LOW_SHARE * vdd - worst(peaks, max)
 
 
 def settling(table, pairs, vdd, plus, minus, clock="v(cpi)"):

@@ -63,6 +63,7 @@ def slice_figures(directory, vdd, settled=False):
         return
 
     times = measure.search_times(table, normal, vdd, "v(flag0)", latch_inputs)
+    delays = measure.flag_delays(table, normal, vdd, "v(flag0)", latch_inputs)
     decisions = [measure.decision(table, s, vdd, outputs, s.compare_fall - s.compare - 0.1)[0] for s in normal]
     levels = measure.levels_by_distance(table, normal, dists, vdd, ml)
     step_values = measure.steps(levels)
@@ -70,8 +71,12 @@ def slice_figures(directory, vdd, settled=False):
     signed = measure.margins(diffs, normal_expected)
     kicks = [measure.kickback(table, s, vdd, ml, rl, outputs, want)
              for s, want, when in zip(normal, normal_expected, decisions) if when is not None]
+    peaks = [measure.losing_drive(table, measure.compare_instant(table, s, vdd), (s.compare_fall - 0.1) * NS,
+                                  vdd, outputs, latch_inputs)
+             for s, when in zip(normal, decisions) if when is not None]
 
     show("search_time_ns", measure.worst(times, max))
+    show("flag_delay_ns", measure.worst(delays, max))
     show("undecided", sum(1 for when in decisions if when is None))
     if all(when is not None for when in decisions):
         show("decision_ns", measure.worst(decisions, max))
@@ -81,6 +86,8 @@ def slice_figures(directory, vdd, settled=False):
     show("margin_mv", 1000 * measure.worst(signed, min))
     if kicks:
         show("kickback_mv", 1000 * measure.worst(kicks, max))
+    if peaks:
+        show("dip_margin_v", measure.dip_margin(peaks, vdd))
 
 
 def settle_figures(directory, vdd):

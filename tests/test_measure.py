@@ -319,6 +319,67 @@ def test_search_times_reject_flag_left_between_rails():
         times_of(table)
 
 
+def delays_of(table):
+    return measure.flag_delays(table, searches_at(STARTS), VDD, "v(flag)", ["v(set)", "v(reset)"])
+
+
+def test_flag_delays_count_from_the_compare_edge():
+    table = timing_table([1, 1, 0, 0], [3.5, 4.5, 5.0, 3.7])
+    table["v(cpi)"] = compare_clock(table["time"] / NS, STARTS)
+    # CP crosses mid-supply 5 ns into each cycle, IG 2 ns; repeated flags end
+    # at the SR input's crossing, 0.1 ns before the flag would have moved
+    assert delays_of(table) == pytest.approx([0.5, 1.4, 2.0, 0.6], abs=1e-6)
+
+
+@pytest.mark.parametrize("delays", [[3.4, 4.1, 3.4, 3.6], [3.4, 3.6, 3.4, 4.1]], ids=["slow-first", "slow-last"])
+def test_worst_flag_delay_either_order(delays):
+    table = timing_table([1, 0, 1, 0], delays)
+    table["v(cpi)"] = compare_clock(table["time"] / NS, STARTS)
+    assert measure.worst(delays_of(table), max) == pytest.approx(1.1, abs=1e-6)
+
+
+def test_flag_delays_reject_a_missing_compare_edge():
+    table = timing_table([1, 0, 1, 0], [3.5] * 4)
+    table["v(cpi)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        delays_of(table)
+
+
+def dip_table(winner, dip_share, drive_share):
+    """One compare at 5 ns. The winning output falls to ground by 5.3 ns and
+    its buffer output rises to VDD; the loser dips to dip_share of VDD and
+    recovers by 5.5 ns while its buffer output bumps to drive_share of VDD."""
+    time_ns = grid(10.0)
+    fall = wave(time_ns, [(-1.0, VDD), (5.1, VDD), (5.3, 0.0), (1e6, 0.0)])
+    dip = wave(time_ns, [(-1.0, VDD), (5.1, VDD), (5.25, dip_share * VDD), (5.5, VDD), (1e6, VDD)])
+    rise = wave(time_ns, [(-1.0, 0.0), (5.25, 0.0), (5.35, VDD), (1e6, VDD)])
+    bump = wave(time_ns, [(-1.0, 0.0), (5.2, 0.0), (5.3, drive_share * VDD), (5.4, 0.0), (1e6, 0.0)])
+    outn, outp, set_, reset = (fall, dip, rise, bump) if winner == "outn" else (dip, fall, bump, rise)
+    return {"time": time_ns * NS, "v(outn)": outn, "v(outp)": outp, "v(set)": set_, "v(reset)": reset}
+
+
+def losing(table):
+    return measure.losing_drive(table, 5.0 * NS, 9.0 * NS, VDD, ["v(outn)", "v(outp)"], ["v(set)", "v(reset)"])
+
+
+@pytest.mark.parametrize("winner", ["outn", "outp"])
+def test_losing_drive_reads_the_losers_buffer(winner):
+    assert losing(dip_table(winner, 0.5, 0.07)) == pytest.approx(0.07 * VDD, abs=1e-6)
+
+
+def test_dip_margin_takes_the_highest_peak_either_order():
+    assert measure.dip_margin([0.01, 0.05], VDD) == pytest.approx(0.2 * VDD - 0.05)
+    assert measure.dip_margin([0.05, 0.01], VDD) == pytest.approx(0.2 * VDD - 0.05)
+    assert measure.dip_margin([0.3 * VDD], VDD) < 0
+
+
+def test_losing_drive_rejects_an_undecided_latch():
+    table = dip_table("outn", 0.5, 0.07)
+    table["v(outn)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError, match="opposite rails"):
+        losing(table)
+
+
 # ------------------------------------------------------------------------------
 # Decision of the StrongARM
 # ------------------------------------------------------------------------------

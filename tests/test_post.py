@@ -29,21 +29,27 @@ NARROW      = 6
 HARD_KICK   = 3
 UNSETTLED   = 5
 LATE        = 2
+DIP_SET     = 7
+DIP_RESET   = 8
 
 
 # ------------------------------------------------------------------------------
 # Synthetic slice run
 # ------------------------------------------------------------------------------
 
-def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=False):
+def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=False, dips=None):
     """Write slice.dat for the slice bench's own schedule. Every flag, or the
-    SR input that holds a repeated flag, moves 0.8 ns after the interrogate
-    edge (1.4 ns for SLOW_FLAG, 1.6 ns for SLOW_REPEAT, whose flag repeats).
+    SR input that holds a repeated flag, moves 3.9 ns after the interrogate
+    edge, 0.65 ns after the compare edge (4.2 ns for SLOW_FLAG, 4.4 ns for
+    SLOW_REPEAT, whose flag repeats).
     Every margin is 50 mV (35 mV for NARROW), every kick 20 mV (25 mV for
     HARD_KICK), and the settled repeat of each search sees the same margin
     but 2.5 mV more for UNSETTLED. The StrongARM decides 0.45 ns after the
     compare edge. Searches listed in `wrong` latch the wrong flag, those in
-    `undecided` leave both outputs high, those in `late` decide 0.9 ns late."""
+    `undecided` leave both outputs high, those in `late` decide 0.9 ns late.
+    dips maps a search to the peak, as a share of VDD, of the buffer output
+    of its losing StrongARM output, which dips to 0.55 VDD as the winner
+    falls."""
     case = decks.load_case("slice")
     schedule = decks.slice_schedule(case, settled)
     time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.025)) + 1)
@@ -58,6 +64,7 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=Fal
     flag_points, match_points, reference_points = [(-1.0, 0.0)], [], []
     outn_points, outp_points = [(-1.0, VDD)], [(-1.0, VDD)]
     set_spans, reset_spans = [], []
+    set_bumps, reset_bumps = [], []
     for number, search in enumerate(searches):
         index = number % count
         start = search.start
@@ -69,7 +76,7 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=Fal
             margin += 0.0025
         kick = 0.025 if index == HARD_KICK and not search.settled else 0.02
         latched = 1 - want if index in wrong else want
-        delay = {SLOW_FLAG: 1.4, SLOW_REPEAT: 1.6}.get(index, 0.8)
+        delay = {SLOW_FLAG: 4.2, SLOW_REPEAT: 4.4}.get(index, 3.9)
         edge = start + 2.05 + delay
         if latched != (flag_points[-1][1] > VDD / 2):
             flag_points += [(edge - 0.05, flag_points[-1][1]), (edge + 0.05, VDD * latched)]
@@ -85,23 +92,30 @@ def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=Fal
             side = outn_points if latched else outp_points
             side += [(falls - 0.05, VDD), (falls + 0.05, 0.0),
                      (search.compare_fall + 0.05, 0.0), (search.compare_fall + 0.15, VDD)]
+            if dips and index in dips and not search.settled:
+                loser = outp_points if latched else outn_points
+                loser += [(falls - 0.05, VDD), (falls + 0.05, 0.55 * VDD), (falls + 0.2, VDD)]
+                (reset_bumps if latched else set_bumps).append((falls + 0.05, dips[index] * VDD))
 
     def wave(points):
         times, values = zip(*points)
         return np.interp(time_ns, times, values)
 
-    def pulses(spans):
+    def pulses(spans, bumps):
         points = [(-1.0, 0.0)]
         for rise, fall in spans:
             points += [(rise - 0.05, 0.0), (rise + 0.05, VDD), (fall - 0.05, VDD), (fall + 0.05, 0.0)]
-        return wave(points + [(1e6, 0.0)])
+        for peak, height in bumps:
+            points += [(peak - 0.05, 0.0), (peak, height), (peak + 0.05, 0.0)]
+        return wave(sorted(points) + [(1e6, 0.0)])
 
     columns = {"v(flag0)": wave(flag_points + [(1e6, flag_points[-1][1])]),
                "v(xword0.ml)": wave(match_points), "v(xword0.rl)": wave(reference_points),
                "v(cpi)": pin("CP"), "v(ig)": pin("IG"),
                "v(xword0.xlatch.outn)": wave(outn_points + [(1e6, VDD)]),
                "v(xword0.xlatch.outp)": wave(outp_points + [(1e6, VDD)]),
-               "v(xword0.xlatch.set)": pulses(set_spans), "v(xword0.xlatch.reset)": pulses(reset_spans)}
+               "v(xword0.xlatch.set)": pulses(set_spans, set_bumps),
+               "v(xword0.xlatch.reset)": pulses(reset_spans, reset_bumps)}
     names = [name for name in NAMES if name != drop]
     data = np.column_stack([time_ns * 1e-9] + [columns[name] for name in names])
     name = "settle.dat" if settled else "slice.dat"
@@ -140,12 +154,21 @@ def test_slice_figures_of_synthetic_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["slice", "--dir", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
-    expected = {"flag_errors": 0, "searches": 14, "search_time_ns": 1.6, "undecided": 0,
-                "decision_ns": 0.45, "step_0_mv": 80, "step_1_mv": 90,
+    expected = {"flag_errors": 0, "searches": 14, "search_time_ns": 4.4, "flag_delay_ns": 1.15,
+                "undecided": 0, "decision_ns": 0.45, "step_0_mv": 80, "step_1_mv": 90,
                 "step_2_mv": 80, "step_3_mv": 90, "level_4_v": 0.66, "margin_mv": 35,
-                "kickback_mv": 25}
+                "kickback_mv": 25, "dip_margin_v": 0.24}
     assert result == {name: pytest.approx(value, abs=0.011 if name == "decision_ns" else 1e-3)
                       for name, value in expected.items()}
+
+
+@pytest.mark.parametrize("set_peak, reset_peak", [(0.09, 0.06), (0.06, 0.09)])
+def test_slice_dip_margin_takes_the_losing_side(tmp_path, monkeypatch, capsys, set_peak, reset_peak):
+    slice_run(tmp_path, dips={DIP_SET: set_peak, DIP_RESET: reset_peak})
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["slice", "--dir", str(tmp_path)]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["dip_margin_v"] == pytest.approx((0.2 - 0.09) * VDD, abs=1e-3)
 
 
 def test_slice_counts_wrong_flag(tmp_path, monkeypatch, capsys):
