@@ -120,15 +120,27 @@ $(SWEEP)/%/done: | netlists layout
 	@touch $@
 
 # ------------------------------------------------------------------------------
-# Latch offset sigma over the line levels at tt, recorded in build
+# Latch offset sigma over the line levels at every corner, recorded in build
 # ------------------------------------------------------------------------------
-# V(4), the RL levels of D_HR 3 to 0, and 15 mV below VDD
-SWEEP_CM     := 0.66,0.71,0.84,0.98,1.125,1.185
+# At each corner the common modes of four decisions, from the levels of
+# doc/trim.rst at code 4: V(4) against the RL of D_HR 3, ML(2) against D_HR
+# 2, ML(1) against D_HR 0 and ML(0) against D_HR 0. 30 samples at each, two
+# runs at a time, about 100 CPU minutes in all (each run about 10 s).
 
-latch-sweep: netlists
-	@mkdir -p build
-	@$(SIGNOFF) sim -j 2 signoff/nanta.toml latch_sweep --corner tt --samples 30 --at cm=$(SWEEP_CM) \
-	  > build/latch_sweep.txt; status=$$?; cat build/latch_sweep.txt; exit $$status
+LATCH_SWEEP  := build/latch_sweep
+SWEEP_CM_tt  := 0.684,0.874,1.087,1.160
+SWEEP_CM_ss  := 0.690,0.841,0.998,1.051
+SWEEP_CM_ff  := 0.772,0.964,1.189,1.268
+SWEEP_CM_sf  := 0.689,0.841,0.999,1.053
+SWEEP_CM_fs  := 0.669,0.819,0.987,1.045
+
+latch-sweep: $(CORNERS:%=$(LATCH_SWEEP)/%.txt)
+	$(PYTHON) -m nanta.latch_sweep $(LATCH_SWEEP) | tee $(LATCH_SWEEP)/table.txt
+
+$(LATCH_SWEEP)/%.txt: | netlists
+	@mkdir -p $(LATCH_SWEEP)
+	@$(SIGNOFF) sim -j 2 signoff/nanta.toml latch_sweep --corner $* --samples 30 --at cm=$(SWEEP_CM_$*) \
+	  --out $(LATCH_SWEEP)/$* > $@.part; status=$$?; cat $@.part; test $$status = 0 && mv $@.part $@
 
 # ------------------------------------------------------------------------------
 # Crossing corners, once outside CI, on each block's shortest bench

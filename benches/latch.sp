@@ -24,14 +24,18 @@ Cenb enb vss 200f
 * INP - INN ramps from -30 mV to +30 mV over the 30 cycles, 2 mV a cycle,
 * symmetrically about each latch's common mode. Each input comes through a
 * line-like source (28 squares of rppd, 7.3 kohm, and 100 fF), so the
-* preamplifier's kickback lands on the impedance of a real line. The common
-* modes are the one with the largest sigma in make latch-sweep (1.185 V, 15 mV
-* below VDD at tt, where the preamplifier gain is lowest), V(4) at tt
-* (0.66 V), and VDD, the level of an unloaded ML.
+* preamplifier's kickback lands on the impedance of a real line.
+*
+* The common modes follow the corner's supply. cm_worst is the D_HR 0
+* decision, ML(0) against its RL, which make latch-sweep finds worst at every
+* corner; its line levels put it 27 to 52 mV below VDD over the corners.
+* cm_low is V(4), 0.55 VDD at tt and 40 to 70 mV above that at the other
+* corners, so the bench reads it a little low. The third latch sits at VDD,
+* the level of an unloaded ML.
 .param span     = 0.060
 .param stop     = 300n
-.param cm_worst = 1.185
-.param cm_low   = 0.66
+.param cm_worst = {vdd-0.040}
+.param cm_low   = {0.55*vdd}
 
 Vinp_worst  inp_worst_src   0 PWL(0 {cm_worst-span/4} {stop} {cm_worst+span/4})
 Vinn_worst  inn_worst_src   0 PWL(0 {cm_worst+span/4} {stop} {cm_worst-span/4})
@@ -59,9 +63,9 @@ Cinn_high   inn_high   vss 100f
 xworst inp_worst  inn_worst  clk enb flag_worst vdd vss strongarm_latch m=1
 xlow   inp_low    inn_low    clk enb flag_low   vdd vss strongarm_latch m=1
 xhigh  inp_high   inn_high   clk enb flag_high  vdd vss strongarm_latch m=1
-Cflag_worst flag_worst vss 5f
-Cflag_low   flag_low   vss 5f
-Cflag_high  flag_high  vss 5f
+Cflag_worst flag_worst vss 40f
+Cflag_low   flag_low   vss 40f
+Cflag_high  flag_high  vss 40f
 
 .ic v(xworst.q)=0 v(xworst.qb)=1.0 v(xlow.q)=0 v(xlow.qb)=1.0 v(xhigh.q)=0 v(xhigh.qb)=1.0
 
@@ -72,13 +76,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 option reltol=1e-4
-save v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp)
-+ v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp)
-+ v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp)
+save v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp) v(xworst.set) v(xworst.reset)
++ v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp) v(xlow.set) v(xlow.reset)
++ v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp) v(xhigh.set) v(xhigh.reset)
 tran 100p 300n
 rusage traniter tranpoints trantime
-wrdata latch.dat v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp)
-+ v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp)
-+ v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp)
+wrdata latch.dat v(clk) v(inp_worst) v(inn_worst) v(flag_worst) v(xworst.outn) v(xworst.outp) v(xworst.set)
++ v(xworst.reset) v(inp_low) v(inn_low) v(flag_low) v(xlow.outn) v(xlow.outp) v(xlow.set) v(xlow.reset)
++ v(inp_high) v(inn_high) v(flag_high) v(xhigh.outn) v(xhigh.outp) v(xhigh.set) v(xhigh.reset)
 .endc
 .end

@@ -29,13 +29,18 @@ LATCHES = {"worst": "offset_mv", "low": "offset_low_mv", "high": "offset_high_mv
 SWEEP = {"sweep": "offset_mv"}
 
 
-def nodes(latch):
-    return {"inp": f"v(inp_{latch})", "inn": f"v(inn_{latch})", "flag": f"v(flag_{latch})",
-            "outn": f"v(x{latch}.outn)", "outp": f"v(x{latch}.outp)"}
+def nodes(latch, drives=False):
+    """Saved nodes of one latch; with drives, the buffer outputs that the
+    StrongARM outputs drive as well."""
+    names = {"inp": f"v(inp_{latch})", "inn": f"v(inn_{latch})", "flag": f"v(flag_{latch})",
+             "outn": f"v(x{latch}.outn)", "outp": f"v(x{latch}.outp)"}
+    if drives:
+        names.update({"set": f"v(x{latch}.set)", "reset": f"v(x{latch}.reset)"})
+    return names
 
 
-def columns(latches):
-    return [CLK] + [node for latch in latches for node in nodes(latch).values()]
+def columns(latches, drives=False):
+    return [CLK] + [node for latch in latches for node in nodes(latch, drives).values()]
 
 
 # ------------------------------------------------------------------------------
@@ -81,6 +86,15 @@ def decision_time(table, latch, vdd, at, cycle):
     return (time[window][done[0]] - at) / NS
 
 
+def losing_peaks(table, latch, vdd, instants):
+    """Highest level of the losing side's buffer output in every cycle, from
+    the compare instant until the flag is read."""
+    node = nodes(latch, drives=True)
+    return [measure.losing_drive(table, at, (cycle * CYCLE_NS + FLAG_NS) * NS, vdd,
+                                 [node["outn"], node["outp"]], [node["set"], node["reset"]])
+            for cycle, at in enumerate(instants)]
+
+
 def resolve_times(table, latch, vdd, instants, inputs):
     """Decision time of every cycle whose input is at least RESOLVE_V either
     way. Cycles nearer the offset approach metastability and say nothing about
@@ -97,23 +111,27 @@ def resolve_times(table, latch, vdd, instants, inputs):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(directory, vdd, latches=LATCHES, name="latch.dat"):
-    table = measure.read_table(Path(directory) / name, columns(latches))
+def figures(directory, vdd, latches=LATCHES, name="latch.dat", drives=True):
+    table = measure.read_table(Path(directory) / name, columns(latches, drives))
     instants = compare_instants(table, vdd)
-    times = []
+    times, peaks = [], []
     for latch, figure in latches.items():
         inputs = inputs_at(table, latch, instants)
         try:
             offset = measure.offset_from_ramp(inputs, decisions(table, latch, vdd))
+            if drives:
+                peaks += losing_peaks(table, latch, vdd, instants)
         except MeasureError as error:
             raise MeasureError(f"{latch}: {error}") from None
         times += resolve_times(table, latch, vdd, instants, inputs)
         print(f"{figure} = {1000 * offset:.6g}")
     print(f"decision_ns = {measure.worst(times, max):.6g}")
+    if drives:
+        print(f"dip_margin_v = {measure.dip_margin(peaks, vdd):.6g}")
 
 
 def sweep_figures(directory, vdd):
-    figures(directory, vdd, SWEEP, "latch_sweep.dat")
+    figures(directory, vdd, SWEEP, "latch_sweep.dat", drives=False)
 
 
 
