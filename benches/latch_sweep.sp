@@ -31,7 +31,7 @@ Cinp_sweep inp_sweep vss 100f
 Cinn_sweep inn_sweep vss 100f
 
 xsweep inp_sweep inn_sweep clk enb flag_sweep vdd vss strongarm_latch m=1
-Cflag_sweep flag_sweep vss 5f
+Cflag_sweep flag_sweep vss 40f
 
 .ic v(xsweep.q)=0 v(xsweep.qb)=1.0
 

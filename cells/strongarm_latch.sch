@@ -7,16 +7,16 @@ E {}
 T {strongarm_latch.sch  preamplifier, StrongARM and flag latch} -320 -700 0 0 0.4 0.4 {}
 T {An open-loop nMOS preamplifier on ML and RL, enabled while ENB is low, drives a clocked nMOS-input StrongARM,
 which is buffered into a NOR SR latch. INP above INN pulls outn low and sets FLAG.
-FLAG is a NOR of qb and reset, so reset clears it directly and set reaches it through qb alone, with no series pull-up
-of the SR latch on the way (1.45 ns from CPI to a falling FLAG at ss on the extracted slice with the old output inverter).
+FLAG is a NOR of qb and reset, so reset clears it directly and set reaches it through qb alone. The SR latch's slow
+series pull-ups only have to finish before CLK falls.
 The preamplifier keeps the StrongARM off the lines. Its kickback lands on the 16.5 kohm preamplifier outputs, and the
 preamplifier gain of about 3.7 divides the StrongARM offset. The outputs sit 0.15 to 0.3 V below VDD at every line
 level, so the StrongARM always works at the same common mode and decides fast at ss.
 The pair width sets the Miller load on the lines: a 16/0.25 pair met the offset with more margin but left 3.1 mV of
 ML - RL unsettled at compare (settle bench at ss), against 2.0 mV for 12/0.3.
-At compare the StrongARM pair draws its channel charge from the preamplifier outputs, which fall by 0.2 V and lose
-most of their difference before the latch regenerates. Without the output capacitors this halved the effective gain at
-ff, where the offset sigma was 7.1 mV at 1.27 V.
+At compare the StrongARM pair draws its channel charge from the preamplifier outputs. Without the output capacitors
+they fell by 0.2 V and lost half their difference before the latch regenerated, most of all at ff, where the latch
+is fastest.
 ENB rises after the decision and the SR latch holds the flag while the preamplifier is off.
 Separate instances throughout, so every device draws its own mismatch.} -320 -660 0 0 0.25 0.25 {}
 C {ipin.sym} -280 -260 0 0 {name=p1 lab=INP}

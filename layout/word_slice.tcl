@@ -884,6 +884,8 @@ foreach sign {1 -1} {
 # ------------------------------------------------------------------------------
 # Latch, buffers and flag
 # ------------------------------------------------------------------------------
+# The FLAG NOR's pull-ups (out_pr, out_p) are in series below the axis, where
+# the reset track runs, and out_r sits below out_n after the well.
 
 set latch_end [draw_columns [expr {$pair_end + 0.3}] {
     gap {tail CPI}
