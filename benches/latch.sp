@@ -26,12 +26,13 @@ Cenb enb vss 200f
 * line-like source (28 squares of rppd, 7.3 kohm, and 100 fF), so the
 * preamplifier's kickback lands on the impedance of a real line.
 *
-* The common modes follow the corner's supply. cm_worst is the D_HR 0
-* decision, ML(0) against its RL, which make latch-sweep finds worst at every
-* corner; its line levels put it 27 to 52 mV below VDD over the corners.
-* cm_low is V(4), 0.55 VDD at tt and 40 to 70 mV above that at the other
-* corners, so the bench reads it a little low. The third latch sits at VDD,
-* the level of an unloaded ML.
+* The common modes follow the corner's supply. make latch-sweep finds the
+* largest sigma at one end of the line range, the top at ff and the bottom at
+* ss and fs, so the bench holds both ends. cm_worst is the D_HR 0 decision,
+* ML(0) against its RL, which the line levels put 27 to 52 mV below VDD over
+* the corners. cm_low is V(4), 0.55 VDD at tt and 40 to 70 mV above that at
+* the other corners, so the bench reads it a little low. The third latch sits
+* at VDD, the level of an unloaded ML, which no decision reaches.
 .param span     = 0.060
 .param stop     = 300n
 .param cm_worst = {vdd-0.040}
