@@ -135,25 +135,25 @@ C {lab_pin.sym} 20 990 0 1 {name=l69 lab=set}
 C {lab_pin.sym} -20 1020 0 0 {name=l70 lab=outn}
 C {lab_pin.sym} 20 1050 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 20 1020 0 1 {name=l72 lab=VSS}
-T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays near ground} -20 1065 0 0 0.15 0.15 {}
+T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays below 10 % of VDD} -20 1065 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1020 0 0 {name=Mbuf_np l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 990 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 400 1020 0 0 {name=l74 lab=outn}
 C {lab_pin.sym} 440 1050 0 1 {name=l75 lab=set}
 C {lab_pin.sym} 440 1020 0 1 {name=l76 lab=VDD}
-T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays near ground} 400 1065 0 0 0.15 0.15 {}
+T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays below 10 % of VDD} 400 1065 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1020 0 0 {name=Mbuf_pn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 990 0 1 {name=l77 lab=reset}
 C {lab_pin.sym} 820 1020 0 0 {name=l78 lab=outp}
 C {lab_pin.sym} 860 1050 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 860 1020 0 1 {name=l80 lab=VSS}
-T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays near ground} 820 1065 0 0 0.15 0.15 {}
+T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays below 10 % of VDD} 820 1065 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1190 0 0 {name=Mbuf_pp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1160 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} -20 1190 0 0 {name=l82 lab=outp}
 C {lab_pin.sym} 20 1220 0 1 {name=l83 lab=reset}
 C {lab_pin.sym} 20 1190 0 1 {name=l84 lab=VDD}
-T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays near ground} -20 1235 0 0 0.15 0.15 {}
+T {buffer, 4/1.6 um: trips at 0.46 VDD at ss, and its pull-up is too slow for the losing output's short dip, so the loser's set or reset stays below 10 % of VDD} -20 1235 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1190 0 0 {name=Mset_n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1160 0 1 {name=l85 lab=qb}
 C {lab_pin.sym} 400 1190 0 0 {name=l86 lab=set}
