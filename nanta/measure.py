@@ -42,12 +42,37 @@ def read_table(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
+    data = merge_repeated_times(path, data)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     table = {"time": data[:, 0]}
     for name in names:
         table[name] = data[:, header.index(column(path, header, name))]
     return table
+
+
+# A repeated row differing by more than this share of its column's span is a
+# garbled file, not a solver step
+REPEAT_TOLERANCE = 1e-6
+
+
+def merge_repeated_times(path, data):
+    """ngspice can take steps after a breakpoint that are shorter than the
+    printed time resolution, so one time appears on several rows. Their
+    values agree to within the solver's change over that step, and the last
+    row is kept. Rows at one time whose values differ by more than
+    REPEAT_TOLERANCE of the column's span fail."""
+    repeats = np.nonzero(np.diff(data[:, 0]) == 0)[0]
+    if repeats.size == 0:
+        return data
+    span = np.ptp(data[:, 1:], axis=0) if data.shape[1] > 1 else np.zeros(0)
+    limit = REPEAT_TOLERANCE * np.where(span > 0, span, 1.0)
+    for k in repeats:
+        if np.any(np.abs(data[k + 1, 1:] - data[k, 1:]) > limit):
+            raise MeasureError(f"{path}: time {data[k, 0]:.9g} s repeats with different values")
+    return np.delete(data, repeats, axis=0)
 
 
 def column(path, header, name):
@@ -94,13 +119,17 @@ def crossing(time, values, level, rising, after, before=None):
     raise MeasureError(f"no {direction} crossing of {level:.4g} V after {after:.4g} s")
 
 
+LOW_SHARE  = 0.2
+HIGH_SHARE = 0.8
+
+
 def level(value, vdd, ground=0.0):
     """A flag level read as 0 or 1, or None between 20 % and 80 % of the
     span from ground to vdd."""
     span = vdd - ground
-    if value > ground + 0.8 * span:
+    if value > ground + HIGH_SHARE * span:
         return 1
-    if value < ground + 0.2 * span:
+    if value < ground + LOW_SHARE * span:
         return 0
     return None
 
@@ -206,38 +235,82 @@ def search_errors(table, searches, expected, vdd, flag_node, outputs, budget_ns,
     return errors, times
 
 
-def search_times(table, searches, vdd, flag_node, latch_inputs, start_node="v(ig)", rails=None):
-    """Interrogate edge to latched flag, in ns, for every search. Where the flag
-    changes, the flag's own edge ends the time. Where it repeats, the SR
-    latch input that holds it (latch_inputs: set, reset) rising through
-    mid-supply ends it. With rails, a pair of supply and ground columns, the
-    flag and the latch input are read against the mid-rail of that moving
-    supply; the interrogate pin comes from outside the macro and keeps
-    vdd / 2."""
-    time = table["time"]
+def mid_rail(table, vdd, rails=None):
+    """Mid-supply at every time point: vdd / 2, or the middle of the moving
+    supply and ground columns in rails."""
     if rails is None:
-        middle = np.full_like(time, vdd / 2)
+        return np.full_like(table["time"], vdd / 2)
+    return (table[rails[0]] + table[rails[1]]) / 2
+
+
+def latched_at(table, search, vdd, flag_node, latch_inputs, since, rails=None):
+    """Time (s) after `since` at which this search's flag is latched. Where the
+    flag changes, the flag's own edge through mid-supply counts. Where it
+    repeats, the SR latch input that holds it (latch_inputs: set, reset)
+    rising through mid-supply counts. With rails, levels and mid-supply are
+    those of the moving supply."""
+    time = table["time"]
+    end = (search.compare_fall - 0.1) * NS
+    before = logic(value_at(time, table[flag_node], since), *rails_at(table, since, vdd, rails))
+    after = logic(value_at(time, table[flag_node], end), *rails_at(table, end, vdd, rails))
+    if after != before:
+        node, rising = flag_node, bool(after)
     else:
-        middle = (table[rails[0]] + table[rails[1]]) / 2
+        node, rising = latch_inputs[0] if after else latch_inputs[1], True
+    try:
+        return crossing(time, table[node] - mid_rail(table, vdd, rails), 0.0, rising, after=since, before=end)
+    except MeasureError:
+        raise MeasureError(f"{node} does not cross mid-supply in the search at {search.start:.2f} ns") from None
+
+
+def search_times(table, searches, vdd, flag_node, latch_inputs, start_node="v(ig)", rails=None):
+    """Interrogate edge to latched flag, in ns, for every search. The
+    interrogate pin comes from outside the macro and keeps vdd / 2 under a
+    supply step; the flag is read against rails when given."""
     times = []
     for search in searches:
-        t_start = crossing(time, table[start_node], vdd / 2, True,
+        t_start = crossing(table["time"], table[start_node], vdd / 2, True,
                            after=search.start * NS, before=(search.start + 5.0) * NS)
-        end = (search.compare_fall - 0.1) * NS
-        before = logic(value_at(time, table[flag_node], t_start), *rails_at(table, t_start, vdd, rails))
-        after = logic(value_at(time, table[flag_node], end), *rails_at(table, end, vdd, rails))
-        if after != before:
-            node, rising = flag_node, bool(after)
-        else:
-            node, rising = latch_inputs[0] if after else latch_inputs[1], True
-        try:
-            t_flag = crossing(time, table[node] - middle, 0.0, rising, after=t_start, before=end)
-        except MeasureError:
-            raise MeasureError(f"{node} does not cross mid-supply in the search at {search.start:.2f} ns") from None
-        times.append((t_flag - t_start) / NS)
+        times.append((latched_at(table, search, vdd, flag_node, latch_inputs, t_start, rails) - t_start) / NS)
     if not times:
         raise MeasureError("no search to time")
     return times
+
+
+def flag_delays(table, searches, vdd, flag_node, latch_inputs, clock="v(cpi)"):
+    """Compare instant (the latch clock at mid-supply) to latched flag, in ns,
+    for every search."""
+    times = []
+    for search in searches:
+        at = compare_instant(table, search, vdd, clock)
+        times.append((latched_at(table, search, vdd, flag_node, latch_inputs, at) - at) / NS)
+    if not times:
+        raise MeasureError("no search to time")
+    return times
+
+
+def losing_drive(table, start, stop, vdd, outputs, drives):
+    """Highest level between start and stop (s) of the buffer output driven
+    by the losing StrongARM output, the one of `outputs` that is high at
+    stop. drives lists the buffer outputs in the order of outputs. The loser
+    dips partway while the pair regenerates, and its buffer must leave the
+    flag latch's input low."""
+    time = table["time"]
+    ends = [value_at(time, table[node], stop) for node in outputs]
+    if min(ends) > vdd / 2 or max(ends) < vdd / 2:
+        raise MeasureError(f"the StrongARM outputs do not stand at opposite rails at {stop:.4g} s")
+    loser = 0 if ends[0] > ends[1] else 1
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise MeasureError("the window for the losing output holds no point")
+    return float(np.max(table[drives[loser]][window]))
+
+
+def dip_margin(peaks, vdd):
+    """Smallest margin, in volts, between the highest level of a losing
+    side's buffer output and LOW_SHARE of VDD, below which a level reads as
+    a logic 0."""
+    return LOW_SHARE * vdd - worst(peaks, max)
 
 
 def settling(table, pairs, vdd, plus, minus, clock="v(cpi)"):
