@@ -18,7 +18,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks, measure, runner, trim
+from . import decks, level_trim, measure, runner
 from .measure import MeasureError
 from .stimulus import BITS, KEY_CHANGE, Schedule, check_word, distance, flag
 
@@ -30,7 +30,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 DISTANCES = range(17)
 DHRS = range(4)
-CODES = trim.CODES
+CODES = level_trim.CODES
 MID_CODE = runner.MID_CODE
 
 
@@ -131,7 +131,7 @@ def agreement(pairs):
 
 def smallest_margin(ml, rl):
     """min over D_HR of ML(D_HR) - RL and RL - ML(D_HR + 1), in volts."""
-    return measure.worst(trim.line_margins(ml, rl).values(), min)
+    return measure.worst(level_trim.line_margins(ml, rl).values(), min)
 
 
 def wrong_flags(flags, expected):
@@ -345,8 +345,8 @@ def level_table(bench, table, searches, plan, corner):
 
 
 def trimmed_code(levels):
-    readings = {code: trim.balance(levels.ml, levels.rl_at(code)) for code in CODES}
-    return trim.best_code(readings)
+    readings = {code: level_trim.balance(levels.ml, levels.rl_at(code)) for code in CODES}
+    return level_trim.best_code(readings)
 
 
 def model_bench():
@@ -482,7 +482,7 @@ def sweep_corner(work, image, corner, tables=LEVELS):
         margins[code] = smallest_margin(ml, rl[code])
         errors[code] = wrong_flags([samples[k].flag for k in chosen],
                                    [flag(word, searches[k].key, searches[k].dhr) for k in chosen])
-    code = trim.best_code({c: trim.balance(ml, rl[c]) for c in CODES})
+    code = level_trim.best_code({c: level_trim.balance(ml, rl[c]) for c in CODES})
     return SweepResult(corner, levels, ml, rl, margins, errors, code)
 
 

@@ -11,8 +11,6 @@ from dataclasses import dataclass
 from . import decks, flag_trim
 from .level_trim import (CODES, PINS, Line, bisect_levels, check_falling, code_shift, levels_at, ml_shift,
                          pair_margins, smallest_step, steps, test_shifts, worst_test_shift)
-# nanta.model reads the level decisions under these names
-from .level_trim import balance, best_code, line_margins  # noqa: F401
 from .measure import MeasureError
 from .runner import (MID_CODE, LiveBench, at_compare, describe_wrong, environment, read_decided, sample,
                      show, show_cost, wrong_flags)
