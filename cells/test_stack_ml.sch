@@ -17,7 +17,7 @@ short-channel excess of the doubled stack, so they are drawn at 1.08 um. Its
 shift at compare then lies within 2.8 mV of half the step at every D_HR and
 corner on the extracted slice. The ML's stack moves its line through
 the upper half of a step and the RL's through the lower half, where the steps
-are smaller, so the ML's is drawn 0.04 um longer.} 280 -240 0 0 0.25 0.25 {}
+are smaller, so the ML's is drawn 0.05 um longer.} 280 -240 0 0 0.25 0.25 {}
 C {ipin.sym} -280 -260 0 0 {name=p1 lab=WL}
 C {ipin.sym} -280 -230 0 0 {name=p2 lab=WBL}
 C {ipin.sym} -280 -200 0 0 {name=p3 lab=EN}

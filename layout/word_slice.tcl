@@ -300,7 +300,7 @@ proc test_stack {prefix centre sign side length} {
 
 set test_w      9.2
 set test_c      [expr {$array_end + $test_w / 2.0}]
-set test_length {ml 1.08 rl 1.04}
+set test_length {ml 1.08 rl 1.03}
 foreach sign {1 -1} line {ml rl} {
     set left  [expr {$line eq "ml" ? "test_ml" : "hold_rl"}]
     set right [expr {$line eq "ml" ? "hold_ml" : "test_rl"}]
