@@ -831,3 +831,223 @@ bench and both phases of the model bench (rows ``trim_flags`` and
 each at one corner before the clean-clone run read no such search (trim at
 ss, model at ff).
 
+
+8 Flag path, test stacks and trim from flags
+============================================
+
+Each failure below was met while making the flag path fast, holding the latch
+offset at every corner, adding the two test stacks and trimming from flags.
+Figures are from single ``signoff sim`` runs of one bench at one corner,
+on the extracted slice unless they are marked as schematic.
+
+8.1 Flags taken where the controller takes them
+-----------------------------------------------
+
+Every bench now judges each flag at IG + 5 ns (7.0 ns in the cycle), with
+FLAG loaded by 40 fF for its route to the controller, and a level between
+20 and 80 % of the supply there is a wrong flag. With the landed flag path
+this made the slice bench at ss read 5 wrong flags (every falling flag was
+still between the two levels), the trim bench at ss 8, and the supply bench
+at ss 35 of its searches, 31 of the 56 under a step (every VDD-down search)
+and 4 quiet ones. Timed against the moving rails, the slowest search under a
+step took 5.85 ns (VDD down at 2.50 ns, D_HR 0, distance 1). Before, the
+supply bench read FLAG at 9.4 ns, after the step had been released, and the
+slice bench's 5 fF stood for the flag's load.
+
+8.2 Flag output stage
+---------------------
+
+Of the 1.44 ns from the compare instant to a falling flag at ss, the NOR SR
+latch's series pMOS pull-up and the output inverter took about 0.76 ns. In a
+harness of the latch with the extracted wire loads, skewed buffers enlarged
+from 1.5/0.3 to 4/1.6 um with the same SR latch and inverter still gave 0.86
+to 0.96 ns from CPI to FLAG. FLAG is now a NOR of qb and reset: reset clears
+the flag directly and set reaches it through qb alone, so the SR latch's
+slow pull-ups only have to finish before CLK falls. On the slice bench the
+flag delay from CPI is 0.54 ns at ss and the search time 3.95 ns, against
+4.86 ns before.
+
+The buffers were skewed so that the losing StrongARM output, which dips
+partway while the pair regenerates, never sets the flag latch. Their static
+trip is 0.44 to 0.46 of the supply at ss for every pull-up to pull-down ratio
+from 0.2 to 0.4, above the loser's dip to about 0.50 V, so the static trip
+does not show the protection. What keeps the loser out is the buffer's slow
+pull-up against a dip of about 0.1 ns. The benches therefore print
+``dip_margin_v``, 20 % of the supply less the highest level that the losing
+side's set or reset reaches (rows ``flag_dip`` on the slice and
+``latch_dip`` on the latch's 30 samples): 0.21 to 0.26 V on the slice and at
+least 0.15 V in the latch bench at tt.
+
+8.3 Preamplifier at the fast corner
+-----------------------------------
+
+At compare the StrongARM pair draws its channel charge from the preamplifier
+outputs. Without capacitance on them they fell by 0.2 V and lost half their
+difference within 0.1 ns, most of all at ff, where the latch regenerates
+fastest, so the StrongARM's own offset was divided by less than the
+preamplifier's gain. Half the load resistance with twice the tail current
+did not help (the loss is charge sharing, which the resistance does not
+change at that speed). A 1/2 um MOS capacitor of about 20 fF on each output
+took the ratio of the StrongARM pair's sensitivity from 0.69 to 0.39 at ff.
+Twice that capacitance, and other mixes of load and tail, read 4.48 to
+4.60 mV against 4.64 mV in the ff sweep at 1.28 V, within the bench's 2 mV
+steps, and doubling the capacitor left the preamplifier output 24 % short of
+its final value at CP at ss, against 17 %. A tail biased from a mirror was
+rejected on paper, because its drop at ff grows 1.34 times that at tt,
+against 1.09 times for the tail with its gate at VDD. The loads went from
+96 to 64 squares and the tail from 0.15/0.87 to 0.22/0.87 um, which keeps
+the outputs' time constant and gives 30 uA at tt, 20 uA at ss and 36 uA at
+ff. The larger tail current put more of the pair's gate charge on the lines,
+and the settling at ss rose from 2.76 to 2.89 mV.
+
+The latch bench's worst common mode follows the supply, 40 mV below VDD
+(the D_HR 0 decision, 27 to 52 mV below VDD over the corners), and its low
+one is 0.55 VDD. At ff its 30 samples give 5.95 mV (schematic), because one
+sample of the preamplifier pair is an outlier of -16 to -18 mV. The pair's
+own input offset is 3.9 mV sigma at DC over the 30 samples, and the loads
+add nothing to it (the same run with ideal loads), so only more pair area
+would lower it, which the settling row has no room for. A deck holding only
+the worst latch, to cost a third of the latch bench at ff, drew other
+mismatch (the draws follow the whole netlist), so the row at ff keeps the
+latch bench and the draws of the locked row at tt.
+
+The plan's latch offset budget of 5 mV is not pursued. A preamplifier pair
+that meets it projects to about 4 mV of settling at ss on the extracted
+slice, against the 3 mV row, and a later CP would cost the search-time
+budget. The 6 mV row holds at every corner: 4.83 mV at tt, 5.95 mV at ff and
+5.87 mV at fs over 30 samples (latch bench, schematic).
+
+8.4 Latch offset over the common mode at every corner
+-----------------------------------------------------
+
+``make latch-sweep`` ran once with the committed latch, 30 samples at each
+of four decision common modes at every corner (600 runs, 5,784 s of CPU,
+schematic). The common modes come from the line levels in ``doc/trim.rst``.
+The table gives the sigma in mV with the common mode in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V(4) against RL, D_HR 3
+     - ML(2) against RL, D_HR 2
+     - ML(1) against RL, D_HR 0
+     - ML(0) against RL, D_HR 0
+   * - tt
+     - 4.11 (0.684)
+     - 4.02 (0.874)
+     - 4.02 (1.087)
+     - 4.11 (1.160)
+   * - ss
+     - 3.92 (0.690)
+     - 3.87 (0.841)
+     - 3.87 (0.998)
+     - 3.85 (1.051)
+   * - ff
+     - 4.50 (0.772)
+     - 4.40 (0.964)
+     - 4.43 (1.189)
+     - 4.66 (1.268)
+   * - sf
+     - 4.05 (0.689)
+     - 4.04 (0.841)
+     - 4.04 (0.999)
+     - 4.04 (1.053)
+   * - fs
+     - 4.75 (0.669)
+     - 4.59 (0.819)
+     - 4.59 (0.987)
+     - 4.59 (1.045)
+
+The largest single offset is 9.8 to 11.8 mV at every point. The bench steps
+its input by 2 mV, so differences of about 0.2 mV are within its
+resolution. The sweep ran with FLAG at 5 fF; the deck carries 40 fF now,
+which cannot move the decision.
+
+8.5 Test stacks
+---------------
+
+Each test stack is the data stack's devices twice over in series. With the
+search devices at 1.0 um the doubled stack conducted 0.53 unit at tt (a DC
+run at 0.85 V, schematic), 4.4 mV over half a step, from the short-channel
+excess of the doubled length. One search device of twice the length
+(0.15/2.3 um) tracked the unit worse over the corners, 0.488 to 0.549 unit
+against 0.513 to 0.530 for the doubled stack. With both stacks at the same
+length the shift missed half a step by up to 3.6 mV (schematic), because
+the ML's stack moves its line through the upper half of a step and the RL's
+through the lower half, where the steps are smaller. The ML's stack is drawn
+at 1.08 um and the RL's at 1.04 um, later 1.03 um. A length of 1.035 um was
+snapped to 1.04 um by the device generator, and LVS passed within its
+tolerance while schematic and drawing disagreed, so lengths stay on a
+0.01 um grid.
+
+On the trim bench the RL's stack at 1.04 um fell 3.6 mV short of half the
+step at ff at D_HR 3 and lay 2.0 mV over it at ss. At 1.03 um it reads 3.3 mV
+short at ff and 2.3 mV over at ss. The doubled stack leaves saturation at a
+higher line level than the unit stack, most of all at ff, so its shift
+spreads by about 5.6 mV over the corners at D_HR 3 and no length puts it
+within 3 mV at both ss and ff. The row ``test_shift`` stays in
+``signoff/pending`` with these four attempts. The trim from flags sees the
+mean of both stacks' errors, and its code lies within one code of the level
+procedure's at every corner (row ``flag_code_error``).
+
+With TMR high the ML moves by 1.4 to 4.2 mV at code 4, and the RL by 0.7 to
+3.7 mV with TMM high. The lines are coupled at the compare instant by about
+4 to 5 % of the other line's movement on the extracted slice (2.4 % on the
+schematic), and code 7 alone shows the same ratio (RL down 22 mV, ML down
+0.9 mV), so the coupling is the sense path's and not the test stacks'. The
+held-off copies add about 0.7 mV (schematic, with and without them). The
+movement is common to both test pins and cancels in the mean of the two
+change codes. Row ``ml_code_shift`` holds the code's movement of the ML with
+the test pins low, and the bench also prints it with TMR high.
+
+In the drawn slice the ML test replica's VDD route on Metal4 first crossed
+the RL pull-up's Metal4 track, and LVS merged ``pull_rl`` into VDD; it now
+runs on Metal4 to 4.7 um below the axis and then on Metal3. Abutted chain
+joints failed the Metal1 minimum area in 12 places until a Metal1 strip
+joined each to the shield side.
+
+8.6 Trim range
+--------------
+
+With the trim core at 4.5 um the level procedure's centring codes were 4, 6,
+3, 6 and 4 at tt, ss, ff, sf and fs, so at ss and sf less than one code lay
+above the centre. The thick-oxide legs weigh 0.047 unit a code at ss and
+0.088 at ff, so the centring code spreads in proportion to itself over the
+corners. A 3.8 um core (schematic) centred tt at 3.0 to 3.3, and the drawn
+3.9 um core gives 3, 5, 2, 5 and 3 (trim record, extracted), two codes from
+either end at ff, ss and sf. Codes 3 to 4 at every corner are out of reach
+with these legs.
+
+8.7 Trim from flags on the bench
+--------------------------------
+
+Two test words need up to six bisection searches for each test pin, so
+slots planned before the run would have cost 12 to 14 searches. The trim
+bench now adds each search between halts, so the next code follows from the
+flags just read. A stop set at a transient's own end halted the next
+circuit's transient in the same process, seen in the tests, so no stop is
+set at the end and every load starts with ``delete all``. Failing the whole
+bench on an undecided flag voided every row of the bench; only the figures
+that come from the flags are now left out, with the reason printed. A
+mismatch sample is told from a corner by signoff's seed and by the mismatch
+sections that the header loads, and a disagreement of the two fails the run.
+
+8.8 Margins at one RF code
+--------------------------
+
+An RF stack switched on adds its floating channel to both lines. At ss, ML(1)
+read 970.5 mV in the search at D_HR 0 and 968.1 mV at D_HR 1, so a margin
+composed across the two codes read 2.5 mV high. The trim bench, its record
+and the slice bench's steps now take both levels of a pair from searches at
+one D_HR. The model's level table holds the ML against distance alone, so
+the model still composes ML across RF codes, and its agreement row includes
+that effect.
+
+8.9 Repeated time points
+------------------------
+
+One ff sample of the latch bench wrote 275.7 ns four times, with values a
+few nV apart, and a fs sample had stopped the post on the same kind of
+repeat. Rows at the same time are now merged, keeping the last, when they
+agree within 1e-6 of each column's span; a larger difference fails.
