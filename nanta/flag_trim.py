@@ -74,10 +74,22 @@ def median(values):
     return float(statistics.median(values))
 
 
+def median_in_range(codes):
+    """Median of the change codes of the words whose flag changed inside the
+    range (None marks one that did not). Those are left out, and the median
+    is refused when more than half of the words are."""
+    codes = list(codes)
+    found = [code for code in codes if code is not None]
+    if len(found) * 2 < len(codes) or not found:
+        raise MeasureError(f"{len(codes) - len(found)} of {len(codes)} words change outside the range")
+    return median(found)
+
+
 def centre(tmr_codes, tmm_codes):
     """Mean of the median change code with the RL's test stack on and the
-    median with the ML's test stack on."""
-    return (median(tmr_codes) + median(tmm_codes)) / 2
+    median with the ML's test stack on, each over the words that changed
+    inside the range."""
+    return (median_in_range(tmr_codes) + median_in_range(tmm_codes)) / 2
 
 
 def nearest_code(position, low=CODES[0], high=CODES[-1]):
@@ -97,12 +109,38 @@ def nearest_code(position, low=CODES[0], high=CODES[-1]):
 SWEEP = list(CODES)
 
 
+def outside(flags, low=CODES[0], high=CODES[-1]):
+    """'below' for a word that reads flag 1 at the lowest code, 'above' for
+    one that reads 0 at the highest, else None."""
+    last, first = bracket(flags, low, high)
+    if first == low:
+        return "below"
+    if last == high:
+        return "above"
+    return None
+
+
+def word_changes(flags_by_word, low=CODES[0], high=CODES[-1]):
+    """Each word's change code, or None for a word whose flag changes
+    outside the range, with (word, side) for each of those."""
+    codes, left_out = [], []
+    for number, flags in enumerate(flags_by_word):
+        side = outside(flags, low, high)
+        if side is None:
+            codes.append(change_code(flags, low, high))
+        else:
+            codes.append(None)
+            left_out.append((number, side))
+    return codes, left_out
+
+
 def next_code(flags_by_word, low=CODES[0], high=CODES[-1]):
     """The next code to search with one test pin on, or None once every
-    word's change lies between neighbouring codes searched. flags_by_word
-    holds one {code: flag} map for each word, all read in the same searches.
-    The first code is the middle of the range; after that, the middle of the
-    widest bracket still open, on the lowest word for a tie."""
+    word's change lies between neighbouring codes searched or outside the
+    range. flags_by_word holds one {code: flag} map for each word, all read
+    in the same searches. The first code is the middle of the range; after
+    that, the middle of the widest bracket still open, on the lowest word
+    for a tie."""
     if not flags_by_word:
         raise MeasureError("no word to trim")
     if not any(flags_by_word):
@@ -111,12 +149,10 @@ def next_code(flags_by_word, low=CODES[0], high=CODES[-1]):
     if any(set(flags) != searched for flags in flags_by_word):
         raise MeasureError("the words' flags were not read at the same codes")
     widest = None
-    for number, flags in enumerate(flags_by_word):
+    for flags in flags_by_word:
+        if outside(flags, low, high) is not None:
+            continue
         last, first = bracket(flags, low, high)
-        if first == low:
-            raise MeasureError(f"word {number} reads flag 1 at code {low}, so its change lies below the range")
-        if last == high:
-            raise MeasureError(f"word {number} reads flag 0 at code {high}, so its change lies above the range")
         if first - last > 1 and (widest is None or first - last > widest[1] - widest[0]):
             widest = (last, first)
     if widest is None:

@@ -191,7 +191,10 @@ class Procedure:
                                       f"({pin.upper()} high, D_HR {dhr}, code {code}): {why}")
             print(f"{pin.upper()} high, D_HR {dhr}, code {code}: flags "
                   + ", ".join(f"word {w} {read[code]}" for w, read in enumerate(flags)))
-        return [procedure_step(flag_trim.change_code, read) for read in flags]
+        codes, left_out = procedure_step(flag_trim.word_changes, flags)
+        for w, side in left_out:
+            print(f"{pin.upper()} high, D_HR {dhr}: word {w} left out, its flag changes {side} the range")
+        return codes
 
     def flag_trim(self, dhr):
         """The trim from flags at one D_HR: (change codes by pin, centre,
@@ -205,8 +208,11 @@ class Procedure:
                 failures.append(f"{pin.upper()}: {failure}")
         if failures:
             return changes, None, None, failures
-        centre = procedure_step(flag_trim.centre, changes["tmr"], changes["tmm"])
-        return changes, centre, procedure_step(flag_trim.nearest_code, centre), []
+        try:
+            centre = procedure_step(flag_trim.centre, changes["tmr"], changes["tmm"])
+            return changes, centre, procedure_step(flag_trim.nearest_code, centre), []
+        except TrimFailure as failure:
+            return changes, None, None, [str(failure)]
 
     def level_trim(self, before):
         """The level procedure on word 0 from each word's levels at code 4:
@@ -276,7 +282,8 @@ def trim_bench(record=False):
     show("flag_dhr", dhr)
     for pin, codes in changes.items():
         for w, change in enumerate(codes):
-            show(f"change_{pin}_word{w}", change)
+            if change is not None:
+                show(f"change_{pin}_word{w}", change)
     show("flag_searches", sum(1 for search in schedule.searches() if search.tmr or search.tmm))
     if code is not None:
         show("margin_after_mv", 1000 * smallest_margin(after))

@@ -129,10 +129,27 @@ def test_bisection_of_equal_words_costs_no_more_than_one():
     assert bisect([3.5, 3.5, 3.5, 3.5])[0] == bisect([3.5])[0]
 
 
-@pytest.mark.parametrize("change, message", [(-0.5, "below the range"), (7.5, "above the range")])
-def test_bisection_refuses_a_change_outside_the_range(change, message):
-    with pytest.raises(MeasureError, match=message):
-        bisect([3.5, change])
+@pytest.mark.parametrize("change, side", [(-0.5, "below"), (7.5, "above")])
+def test_bisection_leaves_out_a_word_that_changes_outside_the_range(change, side):
+    for changes, number in (([3.5, change], 1), ([change, 3.5], 0)):
+        searched, flags = bisect(changes)
+        codes, left_out = flag_trim.word_changes(flags)
+        assert left_out == [(number, side)]
+        assert codes[1 - number] == 3.5 and codes[number] is None
+        assert searched[0] == 4 and len(searched) == len(set(searched)) <= 6
+
+
+def test_median_in_range_leaves_out_words_outside_it():
+    assert flag_trim.median_in_range([2.5, None]) == 2.5
+    assert flag_trim.median_in_range([None, 2.5]) == 2.5
+    assert flag_trim.median_in_range([2.5, None, 4.5, 3.5]) == 3.5
+    assert flag_trim.centre([3.5, None], [4.5, 5.5]) == pytest.approx(4.25)
+
+
+@pytest.mark.parametrize("codes", [[None, None], [None, None, 3.5], [None], []])
+def test_median_in_range_refuses_when_more_than_half_are_outside(codes):
+    with pytest.raises(MeasureError):
+        flag_trim.median_in_range(codes)
 
 
 @pytest.mark.parametrize("flags_by_word, message", [

@@ -127,11 +127,18 @@ def test_flag_trim_fails_on_an_undecided_flag_and_runs_the_other_pin(monkeypatch
     assert "TMR: word 1 has no flag at IG + 5 ns" in failures[0] and "code 6): the latch has not decided" in failures[0]
 
 
-def test_flag_trim_fails_on_a_change_outside_the_range(monkeypatch):
+def test_flag_trim_leaves_out_a_word_that_changes_outside_the_range(monkeypatch):
     run = procedure(monkeypatch, {"tmr": [7.5, 6.5], "tmm": [-0.5, 4.5]})
     changes, centre, code, failures = run.flag_trim(0)
-    assert code is None and changes == {}
-    assert "above the range" in failures[0] and "below the range" in failures[1]
+    assert changes == {"tmr": [None, 6.5], "tmm": [None, 4.5]} and not failures
+    assert centre == pytest.approx(5.5) and code == 5
+
+
+def test_flag_trim_fails_when_every_word_changes_outside_the_range(monkeypatch):
+    run = procedure(monkeypatch, {"tmr": [7.5, 7.5], "tmm": [-0.5, 4.5]})
+    changes, centre, code, failures = run.flag_trim(0)
+    assert code is None and centre is None
+    assert len(failures) == 1 and "2 of 2 words change outside the range" in failures[0]
 
 
 def test_flag_trim_passes_on_a_failed_measurement(monkeypatch):
