@@ -81,7 +81,7 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 # Trim procedures at every corner, recorded in doc/trim.rst
 # ------------------------------------------------------------------------------
-# Five runs of about 7 CPU minutes each (54 searches, 398 s at tt), three at a
+# Five runs of 7 to 9.5 CPU minutes each (54 to 62 searches), three at a
 # time. The record of fewer corners is `python3 -m nanta.record trim FOLDER
 # --corners tt`.
 

@@ -36,9 +36,18 @@ written to zero, and the same trim stack held off by its gates. Both lines
 therefore rise alike and need no dummy capacitance (the symmetric NOR technique
 of the paper "Proposal of a Hamming Distance Search CAROM with Symmetric
 NOR-Architecture", Section 3.3). A preamplifier, enabled while IG is high,
-isolates the lines from a clocked StrongARM latch, and a NOR SR latch behind two
-inverters holds the word's flag until the next compare. The macro carries its
-own decoupling, 100 pF of MOS capacitance behind a 3 ohm damping resistor.
+isolates the lines from a clocked StrongARM latch. Two skewed buffers set and
+reset an SR latch that holds the decision until the next compare, and FLAG is
+a NOR of the latch state and the reset, so a falling flag follows the
+StrongARM through two gates. The macro carries its own decoupling, 100 pF of
+MOS capacitance behind a 3 ohm damping resistor.
+
+Each line also carries two test stacks of half a unit, one switched by TMR on
+the RL and one by TMM on the ML, each with a copy held off on the other line,
+so that either pin puts the same floating channels on both lines. They are
+the data stack's devices twice over in series. Both pins are low in normal
+use. A test pin high lowers its line by half a step, which lets the trim be
+found from the flags alone (section 6).
 
 The block diagram below shows one word slice and the parts shared by all 16.
 The search, reference and trim lines are re-driven inside the macro from its
@@ -46,18 +55,20 @@ own supply, so a supply step moves the pull-ups and the stack gates together.
 
 .. code-block:: text
 
-    SL/SLB pins  RF pins  TRIM pins      IG RS CP pins
-         |          |         |               |
-    +----v----------v---------v---+    +------v--------+
-    | line_drivers (macro VDD)    |    | clock_drivers |
-    +----+----------+---------+---+    +--+----+----+--+
-         |          |         |         IGB  RSI  CPI
-    WL<w> WD WDB    |         |           |    |    |
-    +----v----------v---------v-----------v----v--+ |
-    | ML: 16 tcam_bit, RF and trim stacks held off | |
-    | RL: 16 mirror_bit, RF stacks, trim stack     | |
-    |     (replica cells written by WL<w>)         | |
-    +-----------+-----------------+---------------+  |
+    SL/SLB pins  RF pins  TRIM, TMR, TMM pins   IG RS CP pins
+         |          |         |                    |
+    +----v----------v---------v---+         +------v--------+
+    | line_drivers (macro VDD)    |         | clock_drivers |
+    +----+----------+---------+---+         +--+----+----+--+
+         |          |         |              IGB  RSI  CPI
+    WL<w> WD WDB    |         |                |    |    |
+    +----v----------v---------v----------------v----v--+ |
+    | ML: 16 tcam_bit, RF and trim stacks held off,     | |
+    |     TMM test stack, TMR test stack held off       | |
+    | RL: 16 mirror_bit, RF stacks, trim stack,         | |
+    |     TMR test stack, TMM test stack held off       | |
+    |     (replica cells written by WL<w>)              | |
+    +-----------+-----------------+--------------------+  |
                 ML                RL                  |
                 +--> strongarm_latch <----------------+
                            |
@@ -67,10 +78,10 @@ Each word is one drawn slice, shown below.
 
 .. figure:: word_slice_layout.png
 
-   The drawn word slice, 274.5 by 14.6 um: pull-ups at the left, the sixteen
-   bit columns with ML above and RL below the axis, the reference and trim
-   stacks, the trim legs, the preamplifier loads and the latch at the right
-   (``make layout-png``).
+   The drawn word slice, 275.3 by 14.6 um: pull-ups at the left, the sixteen
+   bit columns with ML above and RL below the axis, the test stacks, the
+   reference and trim stacks, the trim legs, the preamplifier loads and the
+   latch at the right (``make layout-png``).
 
 The macro comes with ``nanta_ctrl``, a synchronous 100 MHz controller that
 registers the search word, mask, D_HR and trim code, drives the search and
@@ -110,6 +121,11 @@ lines.
      - in
      - VDD
      - reference trim code, shared by all words (T2 is the MSB)
+   * - TMR, TMM
+     - in
+     - VDD
+     - test pins: high lowers the RL (TMR) or the ML (TMM) by half a step;
+       low in normal use, used by the trim from flags
    * - WL0 to WL15
      - in
      - 0 to 2.5 V
@@ -128,8 +144,8 @@ lines.
      - high when the word's distance is at most D_HR
 
 In ``spice/nanta_array.spice`` VDD and VSS are the first two ports, followed by
-the word lines, data, search, RF, trim, clock and flag pins in the order of the
-table.
+the word lines, data, search, RF, trim, test, clock and flag pins in the order
+of the table.
 
 3 Timing
 ========
@@ -588,80 +604,123 @@ the enable level, and every other block is switched by the clocks.
 ======
 
 The reference is trimmed by a 3-bit code shared by all words. The trim stack
-on every RL has an always-on core of a quarter unit and thick-oxide legs of
-nominally 1/16, 2/16 and 4/16 of a unit stack, switched by T0 to T2, so code 4
-places the RL half a step below the ML level at D_HR. The ML carries the same
-stack with its gates held off, so the code moves the ML by at most 0.49 mV
-(row ``ml_code_shift``).
+on every RL has an always-on thin-oxide core (0.15/3.9 um) and thick-oxide
+legs of nominally 1/16, 2/16 and 4/16 of a unit stack, switched by T0 to T2.
+The legs weigh about 0.05 unit a code at ss and 0.09 at ff, so the code that
+centres the reference spreads over the corners in proportion to itself, and
+the core places it at 2 to 4, at least two codes from either end of the range
+at every corner (row ``code_headroom``). The ML carries the same stack with
+its gates held off, so the code moves the ML by less than 1 mV (row
+``ml_code_shift``).
 
-The procedure (bench ``trim``) runs in one ngspice run:
+6.1 Trim from flags
+-------------------
 
-1. Write the test word once.
-2. At code 4, search at distances 0 to 4 and read ML(0) to ML(4) and the RL
-   of every D_HR at the compare instant.
-3. Find the code by bisection, stepping T0 to T2 between searches: each probe
-   searches every D_HR once at the probed code and reads its RL. Over
-   D_HR 0 to 3, the smallest ML(D_HR) - RL rises with the code and the
-   smallest RL - ML(D_HR + 1) falls with it; bisection brackets the code where
-   they cross and keeps the code read whose smaller margin is larger.
-4. Read every D_HR at the chosen code; the margin after trim is the smallest
-   ML - RL distance to the flag boundary over all D_HR, read in this run.
+A part finds its code from its own flags with the two test pins. With TMR
+high the RL sits half a step lower, so a word at distance D_HR + 1 flags once
+the code has taken the RL below the middle of its two ML levels. With TMM high
+the ML sits half a step lower, and a word at distance D_HR flags from the same
+code. The mean of the two change codes cancels the test stacks' common error,
+and the median over the test words averages the words' own mismatch and
+their latch offsets. The procedure is given below. Every flag is taken where
+the controller takes it, at IG + 5 ns.
 
-``make trim`` runs the same procedure at every corner and then reads the RL of
-every D_HR at each of the eight codes in the same run, on the extracted slice.
-It writes the chosen codes, the RL at every code and the margins before and
-after trim into ``doc/trim.rst``. The codes and margins are given in the table
-below. At every corner the code that the bisection chose is also the best of
-the eight codes for word 0, and every search of both words, at every code,
-latched the right flag within 0.6 ns of CP. One code moves the RL of D_HR 0 by 7.5 mV at tt,
-3.8 mV at ss, 11.3 mV at ff, 3.9 mV at sf and 6.0 mV at fs.
+1. Write the test words. A search key must place each of them at distance
+   D_HR + 1 and another at distance D_HR.
+2. Use D_HR 3, where the step is smallest at every corner.
+3. With TMR high, search the key at distance D_HR + 1 and step the code by
+   bisection from code 4 until each word's flag is known on both sides of
+   its change. A word's change code is the half code between its last code
+   with flag 0 and its first with flag 1. Three searches resolve a change at
+   codes 1.5 to 6.5 and four one at 0.5.
+4. With TMR low and TMM high, do the same with the key at distance D_HR.
+5. For each pin take the median change code over the words. A word whose
+   flag does not change within codes 0 to 7 is left out of that median, and
+   the trim fails, leaving the code at 4, when more than half of the words
+   are left out.
+6. Load the code nearest the mean of the two medians, the lower one on a
+   tie, and return both test pins low.
+
+The trim bench (``trim``) runs this procedure on two words that mismatch the
+keys at disjoint sets of bits, in one ngspice run on the extracted slice.
+``make trim`` runs it at every corner, together with the level procedure of
+section 6.2 and the RL at every code, into ``doc/trim.rst``. The codes and
+margins of that record are given below. Every margin is the smaller of the two
+words, with both ML levels of each D_HR read in searches at that D_HR.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 24 24 24
+   :widths: 12 12 12 14 16 16 18
 
    * - Corner
-     - Code
-     - Margin before trim (mV)
-     - Margin after trim (mV)
-     - Margin at code 0 / 7, word 0 (mV)
+     - Level code
+     - Flag code
+     - Flag centre
+     - Margin at code 4 (mV)
+     - Margin at flag code (mV)
+     - Flag searches
    * - tt
-     - 4
-     - 58.0
-     - 58.0
-     - 33.5 / 42.1
-   * - ss
-     - 6
-     - 43.2
-     - 47.2
-     - 29.5 / 43.8
-   * - ff
      - 3
-     - 50.4
-     - 57.6
-     - 31.8 / 26.1
-   * - sf
+     - 3
+     - 3.50
+     - 54.3
+     - 57.3
      - 6
-     - 43.1
-     - 47.2
-     - 29.0 / 43.8
-   * - fs
+   * - ss
      - 4
+     - 4
+     - 4.50
+     - 46.7
+     - 46.7
+     - 8
+   * - ff
+     - 2
+     - 3
+     - 2.75
      - 45.8
-     - 45.8
-     - 25.5 / 32.8
+     - 52.8
+     - 6
+   * - sf
+     - 4
+     - 4
+     - 4.50
+     - 46.5
+     - 46.5
+     - 8
+   * - fs
+     - 3
+     - 4
+     - 3.75
+     - 43.1
+     - 43.1
+     - 6
 
-The margins before and after trim are those of the trim bench in section 5,
-the smaller of its two words. Over the 16 mismatch samples at tt the procedure
-chose codes 2 to 5, and in 2 of the 16 the margin after trim is below the
-margin before, by 1.6 and 5.2 mV, because the code is set on word 0 alone.
+Each test stack's shift of its own line at compare lies within 2.6 mV of half
+the step at D_HR 3 at every corner but ff, where the RL's stack falls 3.3 mV
+short (row ``test_shift``, listed in ``signoff/pending``). The code found
+from flags lies within one code of the level procedure's at every corner (row
+``flag_code_error``).
+
+MISMATCH_TEXT
+
+6.2 Level procedure
+-------------------
+
+The level procedure reads the line levels, which a part cannot bring out, so
+it serves characterisation and the comparison of row ``flag_code_error``
+only. In the same run as the trim from flags, it reads ML(D_HR), ML(D_HR + 1)
+and the RL of every D_HR at code 4, then finds by bisection on word 0, with
+T0 to T2 stepped between searches, the code whose smallest margin over D_HR
+0 to 3 is largest. Over D_HR 0 to 3 the smallest ML(D_HR) - RL rises with
+the code and the smallest RL - ML(D_HR + 1) falls with it, so three probes
+bracket the code where they cross.
 
 .. figure:: trim_curve.png
 
-   Smallest margin of word 0 at every code and corner, with the chosen code
-   circled, and the RL of each D_HR about the midpoint of its two ML levels
-   at tt (``make trim`` runs, extracted slice; drawn by ``nanta.plots`` in
-   ``make plots``).
+   Smallest margin of word 0 at every code and corner, with the code found
+   from flags circled, and the RL of each D_HR about the midpoint of its two
+   ML levels at tt (``make trim`` runs, extracted slice; drawn by
+   ``nanta.plots`` in ``make plots``).
 
 7 Model
 =======

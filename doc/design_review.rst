@@ -371,7 +371,12 @@ shown.
        search time was 4.86 ns.
      - Search time fails under the supply step; the controller's 7.0 ns
        FLAG constraint was false
-     - FLAG_FIX
+     - FLAG is a NOR of the SR latch's state and its reset, so a falling
+       flag follows the StrongARM through two gates; larger skewed buffers,
+       whose losing side's peak is printed against the logic threshold
+       (rows ``flag_dip`` and ``latch_dip``). FLAG carries 40 fF in every
+       bench, every supply step is held through the flag read, and every
+       search is timed against the moving rails.
      - Rows ``flag_delay`` and ``search_time_budget`` (slice, ss),
        ``supply_search_time`` and ``supply_flags`` (supply, every corner),
        with every flag of every bench judged at IG + 5 ns and FLAG at 40 fF.
@@ -408,7 +413,10 @@ shown.
        ff, at the D_HR 0 decision's common mode (1.27 V), 30 samples gave
        7.91 mV sigma, and 10.7 mV 15 mV below the supply.
      - Offset row missed at ff
-     - LATCH_FIX
+     - MOS capacitors of about 20 fF on the preamplifier outputs hold the
+       StrongARM pair's charge at compare, with 64-square loads and a
+       0.22/0.87 um tail; the latch bench's common modes follow the supply,
+       and ``make latch-sweep`` covers every corner.
      - Row ``latch_offset_corner`` (30 samples at ff); the latch bench
        takes its common modes from its corner's supply and levels.
 
