@@ -15,7 +15,7 @@ from . import decks, measure
 from .measure import MeasureError
 from .runner import MID_CODE, NS, RAILS, Bench, environment, judge, latch_inputs, show, show_cost
 from .stimulus import KEY_CHANGE, Schedule, distance, flag
-from .trim import load_test_words, plan_trim, trim
+from .trim import FlagPlan, TrimFailure, load_test_words, plan_flag_trim, planned_flag_trim
 
 # supply network, per rail
 SUPPLY_OHMS = 1.0
@@ -38,6 +38,10 @@ SWEEP_STARTS = [2.0 + 0.25 * k for k in range(18)]
 # halves its cost; CI runs every D_HR at the starts that it picks.
 SWEEP_DHR = (0, 3)
 DIRECTIONS = {"down": 1, "up": -1}
+
+# The trim from flags runs at D_HR 3 without reading levels first, because
+# D_HR 3 has the smallest step at every corner in the trim bench's runs.
+TRIM_DHR = 3
 
 
 def step_sources(steps, vdd):
@@ -68,18 +72,28 @@ def step_sources(steps, vdd):
 
 
 
-def supply_run(name, starts, dhrs=range(4)):
+@dataclass
+class SupplyPlan:
+    """The whole schedule of a supply run: the trim from flags on word 0,
+    two quiet searches at the trim D_HR and distances D_HR and D_HR + 1, and
+    the steps as (search, direction, start ns)."""
+
+    schedule: Schedule
+    trim: FlagPlan
+    quiet: list
+    steps: list
+
+
+def plan_supply(word, keys, starts, dhrs=range(4)):
     """Trim at a quiet supply, then each D_HR of dhrs at distance D_HR and
     D_HR + 1 under each step of starts ({direction: [ns into the cycle]})."""
-    folder, header, netlist, vdd = environment()
-    words, keys = load_test_words()
-    word = words[0]
     schedule = Schedule(word_lines=2)
     # the rail inductors start with no current
     schedule.idle(3.0)
     schedule.write({0: word})
     schedule.write({1: decks.copy_word(word)})
-    levels, slots = plan_trim(schedule, keys)
+    trim = plan_flag_trim(schedule, keys, TRIM_DHR)
+    quiet = [schedule.search(keys[d], TRIM_DHR, MID_CODE) for d in (TRIM_DHR, TRIM_DHR + 1)]
 
     steps = []
     for direction, times in starts.items():
@@ -87,37 +101,44 @@ def supply_run(name, starts, dhrs=range(4)):
             for dhr in dhrs:
                 for d in (dhr, dhr + 1):
                     steps.append((schedule.search(keys[d], dhr, MID_CODE), DIRECTIONS[direction], start))
+    return SupplyPlan(schedule, trim, quiet, steps)
 
-    bench = Bench(name, folder, header, netlist, vdd, 1, schedule, supply=step_sources(steps, vdd))
+
+def supply_run(name, starts, dhrs=range(4)):
+    folder, header, netlist, vdd = environment()
+    words, keys = load_test_words()
+    word = words[0]
+    plan = plan_supply(word, keys, starts, dhrs)
+
+    bench = Bench(name, folder, header, netlist, vdd, 1, plan.schedule, supply=step_sources(plan.steps, vdd))
     bench.start()
-    result = trim(bench, levels, slots, steps[0][0].start + KEY_CHANGE)
-    bench.set_code(steps[0][0], result.code, math.inf)
+    result = planned_flag_trim(bench, plan.trim, plan.quiet[0].start + KEY_CHANGE)
+    bench.set_code(plan.quiet[0], result.code, math.inf)
     table = bench.finish()
 
     np.savez_compressed(folder / f"{name}.npz", **table)
 
-    searches = schedule.searches()
+    # a search with a test pin high has no expected flag, so only the trim reads it
+    searches = [search for search in plan.schedule.searches() if not (search.tmr or search.tmm)]
     expected = [int(flag(word, search.key, search.dhr)) for search in searches]
     wrong = [judge(table, search, want, vdd, rails=RAILS) for search, want in zip(searches, expected)]
     times = measure.search_times(table, searches, vdd, "v(flag0)", latch_inputs(0), rails=RAILS)
+    diffs = measure.differences(table, searches, vdd, "v(xword0.ml)", "v(xword0.rl)")
+    margins = measure.margins(diffs, expected)
 
-    held = {search.start: (direction, start) for search, direction, start in steps}
-    stepped = [k for k, search in enumerate(searches) if search.start in held]
-    diffs = measure.differences(table, [searches[k] for k in stepped], vdd, "v(xword0.ml)", "v(xword0.rl)")
-    margins = [None] * len(searches)
-    for k, value in zip(stepped, measure.margins(diffs, [expected[k] for k in stepped])):
-        margins[k] = value
-    rails = rail_figures(table, vdd, levels[0].start, slots[-1][-1].start + 10.0, steps)
+    held = {search.start: (direction, start) for search, direction, start in plan.steps}
+    rails = rail_figures(table, vdd, plan.trim.slots["tmr"][0].start, plan.quiet[-1].start + plan.quiet[-1].length,
+                         plan.steps)
     outcome = Outcome(word, searches, [held.get(search.start) for search in searches], wrong, times, margins, rails)
     return bench, result, outcome
 
 
 @dataclass
 class Outcome:
-    """Figures of every search of a supply run on the test word, in order:
-    its step (direction, start ns) or None at a quiet supply, why its flag
-    is wrong ('' when right), its search time and its signed margin (None
-    at a quiet supply)."""
+    """Figures of every search of a supply run on the test word with the
+    test pins low, in order: its step (direction, start ns) or None at a
+    quiet supply, why its flag is wrong ('' when right), its search time and
+    its signed margin."""
 
     word: str
     searches: list
@@ -130,6 +151,9 @@ class Outcome:
     def stepped(self, start=None):
         """Indices of the searches under a step, or under steps from start."""
         return [k for k, step in enumerate(self.steps) if step is not None and start in (None, step[1])]
+
+    def quiet(self):
+        return [k for k, step in enumerate(self.steps) if step is None]
 
 
 def rail_figures(table, vdd, quiet_start, quiet_stop, steps):
@@ -162,18 +186,21 @@ def label(outcome, k):
 def show_supply(result, outcome):
     for k, why in enumerate(outcome.wrong):
         if why:
-            margin = outcome.margins[k]
-            extra = "" if margin is None else f", margin {1000 * margin:+.1f} mV"
-            print(f"wrong flag: {label(outcome, k)}{extra}, {why}")
+            print(f"wrong flag: {label(outcome, k)}, margin {1000 * outcome.margins[k]:+.1f} mV, {why}")
     slowest = max(range(len(outcome.times)), key=outcome.times.__getitem__)
     print(f"slowest flag: {outcome.times[slowest]:.3f} ns, {label(outcome, slowest)}")
     show("flag_errors", sum(1 for why in outcome.wrong if why))
     show("search_time_ns", measure.worst(outcome.times, max))
     show("margin_mv", 1000 * measure.worst([outcome.margins[k] for k in outcome.stepped()], min))
     show("code", result.code)
-    show("margin_quiet_mv", 1000 * result.after[0])
-    show("ml_code_shift_mv", 1000 * result.shift)
-    show("searches", len(outcome.searches))
+    show("flag_dhr", result.dhr)
+    for pin, change in result.changes.items():
+        show(f"change_{pin}", change)
+    show("flag_centre", result.centre)
+    # at the trim D_HR alone, from the quiet searches at the code found
+    show("margin_quiet_mv", 1000 * measure.worst([outcome.margins[k] for k in outcome.quiet()], min))
+    show("flag_searches", result.searches)
+    show("searches", result.searches + len(outcome.searches))
     show("step_searches", len(outcome.stepped()))
     show("rail_quiet_mv", 1000 * outcome.rails[0])
     show("rail_excursion_mv", 1000 * outcome.rails[1])
@@ -215,6 +242,10 @@ def main(argv=None):
             sweep_bench(args.sweep)
         else:
             supply_bench()
+    except TrimFailure as failure:
+        print(f"supply bench failed: the trim from flags found no code, so no step can be judged: {failure}",
+              file=sys.stderr)
+        return 1
     except MeasureError as failure:
         print(f"supply bench failed: {failure}", file=sys.stderr)
         return 1

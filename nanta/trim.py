@@ -135,12 +135,19 @@ class TrimFailure(MeasureError):
     reads: a flag undecided at IG + 5 ns or a sequence that it cannot use."""
 
 
-def procedure_step(decide, *args):
-    """A decision of flag_trim, its refusal taken as a failure of the trim."""
+def procedure_step(decide, *args, where=None):
+    """A decision of flag_trim, its refusal taken as a failure of the trim,
+    told where when given."""
     try:
         return decide(*args)
     except MeasureError as failure:
-        raise TrimFailure(str(failure)) from None
+        raise TrimFailure(str(failure) if where is None else f"{where}: {failure}") from None
+
+
+def pin_key(keys, dhr, pin):
+    """The key of a test pin's searches at D_HR: distance D_HR + 1 from the
+    test word with TMR, D_HR with TMM."""
+    return keys[dhr + 1 if pin == "tmr" else dhr]
 
 
 class Procedure:
@@ -177,7 +184,7 @@ class Procedure:
     def change_codes(self, dhr, pin):
         """Each word's change code at D_HR with one test pin high: words at
         D_HR + 1 with TMR, words at D_HR with TMM."""
-        key = self.keys[dhr + 1 if pin == "tmr" else dhr]
+        key = pin_key(self.keys, dhr, pin)
         flags = [{} for _ in self.words]
         while (code := procedure_step(flag_trim.next_code, flags)) is not None:
             if len(flags[0]) == len(CODES):
@@ -228,6 +235,82 @@ class Procedure:
             rl[line.code][line.dhr] = line.rl
         check_falling(rl)
         return rl, {code: min(pair_margins(pairs, levels).values()) for code, levels in rl.items()}
+
+
+# ------------------------------------------------------------------------------
+# Trim from flags on a planned schedule
+# ------------------------------------------------------------------------------
+# The supply bench plans every pin but the code before the run, so each test
+# pin gets the slots of the longest bisection over one word: four searches
+# find a change at code 0.5 or refuse one outside the range. A slot left over
+# re-reads the last code searched, which must give the same flag again.
+
+FLAG_SLOTS = 4
+
+
+@dataclass
+class FlagPlan:
+    dhr: int
+    slots: dict
+
+
+@dataclass
+class FlagTrim:
+    """Word 0's flags read with each test pin high, as (code, flag) in slot
+    order, the change codes, their centre and the code nearest it."""
+
+    dhr: int
+    reads: dict
+    changes: dict
+    centre: float
+    code: int
+
+    @property
+    def searches(self):
+        return sum(len(read) for read in self.reads.values())
+
+
+def plan_flag_trim(schedule, keys, dhr):
+    """FLAG_SLOTS searches at D_HR with TMR high, then as many with TMM high."""
+    slots = {pin: [schedule.search(pin_key(keys, dhr, pin), dhr, MID_CODE, tmr=pin == "tmr", tmm=pin == "tmm")
+                   for _ in range(FLAG_SLOTS)] for pin in PINS}
+    return FlagPlan(dhr, slots)
+
+
+def planned_flag_trim(bench, plan, next_change):
+    """The trim from flags on word 0 of a planned bench, each slot's code
+    set from the flags read before it at IG + 5 ns. next_change is the time
+    (ns) of the first code change after the last slot. An undecided flag, a
+    re-read that disagrees or a sequence that flag_trim refuses fails the
+    trim at once."""
+    starts = [search.start for pin in PINS for search in plan.slots[pin]]
+    horizons = dict(zip(starts, [start + KEY_CHANGE for start in starts[1:]] + [next_change]))
+    reads, changes = {}, {}
+    for pin in PINS:
+        where = f"{pin.upper()} high, D_HR {plan.dhr}"
+        read = []
+        for search in plan.slots[pin]:
+            code = procedure_step(flag_trim.next_code, [dict(read)], where=where)
+            again = code is None
+            if again:
+                code = read[-1][0]
+            bench.set_code(search, code, horizons[search.start])
+            table = bench.run_to(search.compare_fall)
+            value, why = read_decided(table, search, bench.vdd)
+            if value is None:
+                raise TrimFailure(f"{where}, code {code}: word 0 has no flag at IG + 5 ns in the search at "
+                                  f"{search.start:.1f} ns: {why}")
+            if again and value != read[-1][1]:
+                raise TrimFailure(f"{where}, code {code}: word 0 reads flag {value} in the search at "
+                                  f"{search.start:.1f} ns and {read[-1][1]} in the one before")
+            read.append((code, value))
+            print(f"{where}, code {code}: flag {value}" + (", re-read" if again else ""))
+        if procedure_step(flag_trim.next_code, [dict(read)], where=where) is not None:
+            raise TrimFailure(f"{where}: no change found in {len(read)} searches")
+        reads[pin] = read
+        changes[pin] = procedure_step(flag_trim.change_code, dict(read), where=where)
+    centre = procedure_step(flag_trim.centre, [changes["tmr"]], [changes["tmm"]])
+    return FlagTrim(plan.dhr, reads, changes, centre, procedure_step(flag_trim.nearest_code, centre))
 
 
 # ------------------------------------------------------------------------------

@@ -5,9 +5,10 @@
 import numpy as np
 import pytest
 
-from nanta import supply
+from nanta import supply, trim
 from nanta.measure import MeasureError
-from nanta.stimulus import Schedule
+from nanta.stimulus import Schedule, distance
+from nanta.trim import TrimFailure
 
 KEY = "1X01011001X0X101"
 
@@ -88,21 +89,48 @@ def test_step_released_before_the_flag_read_is_refused(monkeypatch):
 
 
 # ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+def test_supply_plan_trims_then_reads_the_quiet_margin_then_steps():
+    words, keys = trim.load_test_words()
+    plan = supply.plan_supply(words[0], keys, supply.SUPPLY_STARTS)
+    searches = plan.schedule.searches()
+    assert len(searches) == 8 + 2 + 56 and len(plan.steps) == 56
+    assert searches[:8] == plan.trim.slots["tmr"] + plan.trim.slots["tmm"]
+    assert plan.trim.dhr == supply.TRIM_DHR == 3
+    assert searches[8:10] == plan.quiet and searches[10:] == [search for search, _, _ in plan.steps]
+    assert [(search.dhr, distance(words[0], search.key)) for search in plan.quiet] == [(3, 3), (3, 4)]
+    assert not any(search.tmr or search.tmm for search in searches[8:])
+    assert plan.steps[0][0].start == plan.quiet[-1].start + plan.quiet[-1].length
+    assert plan.trim.slots["tmr"][0].start == pytest.approx(3.0 + 2 * 4.0)
+    supply.step_sources(plan.steps, 1.2)
+
+
+def test_sweep_plan_takes_its_two_dhrs_at_every_start():
+    words, keys = trim.load_test_words()
+    plan = supply.plan_supply(words[0], keys, {"up": supply.SWEEP_STARTS}, supply.SWEEP_DHR)
+    assert len(plan.schedule.searches()) == 8 + 2 + 4 * len(supply.SWEEP_STARTS)
+    assert {search.dhr for search, _, _ in plan.steps} == {0, 3}
+    assert {direction for _, direction, _ in plan.steps} == {-1}
+
+
+# ------------------------------------------------------------------------------
 # Figures of a run
 # ------------------------------------------------------------------------------
 
 def outcome(order=1):
     """Two quiet searches, then two under VDD down at 2.0 ns and two under
-    VDD up at 4.75 ns. The slowest flag and the smallest margin sit in
-    different searches, and order -1 reverses the stepped ones."""
+    VDD up at 4.75 ns. The slowest flag and the smallest margins sit in
+    different searches, and order -1 reverses the quiet and the stepped
+    ones."""
     schedule = Schedule()
     searches = [schedule.search(KEY, 0, 4) for _ in range(6)]
     steps = [None, None, (1, 2.0), (1, 2.0), (-1, 4.75), (-1, 4.75)]
     wrong = ["", "FLAG at IG + 5 ns is not the decided flag", "", "no decision before CP falls", "", ""]
     times = [4.1, 5.3, 4.9, 5.6, 4.2, 4.4]
-    margins = [None, None, 0.031, 0.044, 0.052, 0.027]
-    stepped = list(range(2, 6))[::order]
-    order_of = list(range(2)) + stepped
+    margins = [0.046, 0.039, 0.031, 0.044, 0.052, 0.027]
+    order_of = list(range(2))[::order] + list(range(2, 6))[::order]
     return supply.Outcome(KEY, [searches[k] for k in order_of], [steps[k] for k in order_of],
                           [wrong[k] for k in order_of], [times[k] for k in order_of],
                           [margins[k] for k in order_of], (0.012, 0.020))
@@ -113,7 +141,8 @@ def figures(text):
 
 
 class Trimmed:
-    code, after, shift = 5, {0: 0.0479}, 0.0004
+    code, dhr, centre, searches = 5, 3, 5.0, 8
+    changes = {"tmr": 6.5, "tmm": 3.5}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -124,9 +153,12 @@ def test_show_supply_takes_every_search_in_either_order(capsys, order):
     assert found["flag_errors"] == 2
     assert found["search_time_ns"] == pytest.approx(5.6)
     assert found["margin_mv"] == pytest.approx(27.0)
-    assert found["searches"] == 6 and found["step_searches"] == 4
+    assert found["margin_quiet_mv"] == pytest.approx(39.0)
+    assert found["searches"] == 14 and found["step_searches"] == 4 and found["flag_searches"] == 8
+    assert (found["code"], found["change_tmr"], found["change_tmm"], found["flag_centre"]) == (5, 6.5, 3.5, 5.0)
     assert "wrong flag: quiet supply" in text and "wrong flag: VDD down at 2.00 ns" in text
     assert "margin +44.0 mV, no decision before CP falls" in text
+    assert "margin +39.0 mV, FLAG at IG + 5 ns" in text
     assert "slowest flag: 5.600 ns, VDD down at 2.00 ns" in text
 
 
@@ -142,3 +174,17 @@ def test_start_figures_keep_to_their_start(order):
 def test_start_figures_refuse_a_start_not_run():
     with pytest.raises(MeasureError):
         supply.start_figures(outcome(), 3.0)
+
+
+@pytest.mark.parametrize("failure, message", [
+    (TrimFailure("TMR high, D_HR 3, code 6: word 0 has no flag at IG + 5 ns"),
+     "the trim from flags found no code, so no step can be judged: TMR high, D_HR 3, code 6"),
+    (MeasureError("vector v(flag0) holds no data"), "supply bench failed: vector v(flag0) holds no data"),
+])
+def test_bench_fails_without_a_trim_or_a_measurement(monkeypatch, capsys, failure, message):
+    def run(*args):
+        raise failure
+
+    monkeypatch.setattr(supply, "supply_run", run)
+    assert supply.main([]) == 1 and supply.main(["--sweep", "down"]) == 1
+    assert message in capsys.readouterr().err

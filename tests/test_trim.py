@@ -222,3 +222,115 @@ def test_planned_trim_fills_its_slots_and_rereads_the_code_chosen(monkeypatch, o
     assert result.after[0] == pytest.approx(min((ML[d] - ML[d + 1]) / 2 - abs(offset - 0.006 * (code - 4))
                                                 for d in range(4)))
     assert result.shift == 0.0 and result.searches == 20
+
+
+# ------------------------------------------------------------------------------
+# Trim from flags on a planned schedule
+# ------------------------------------------------------------------------------
+
+class FlagBench(PlannedBench):
+    vdd = 1.2
+
+    def __init__(self):
+        super().__init__()
+        self.halts = []
+
+    def run_to(self, time_ns):
+        self.halts.append(time_ns)
+        return {}
+
+
+def planned(monkeypatch, changes, undecided=None, read=None, dhr=3):
+    """A plan at D_HR 3 on one word and a bench whose flags change at the
+    given half codes, or as read(pin, code, reads so far) gives them."""
+    words, keys = trim.load_test_words()
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    plan = trim.plan_flag_trim(schedule, keys, dhr)
+    bench = FlagBench()
+    seen = []
+
+    def read_decided(table, search, vdd):
+        pin = "tmr" if search.tmr else "tmm"
+        code = bench.code_at(search.start)
+        seen.append((pin, code))
+        if (pin, code) == undecided:
+            return None, "the latch has not decided"
+        if read is not None:
+            return read(pin, code, seen.count((pin, code))), ""
+        return int(code > changes[pin]), ""
+
+    monkeypatch.setattr(trim, "read_decided", read_decided)
+    return words, plan, bench
+
+
+def test_flag_plan_holds_four_searches_for_each_pin():
+    words, keys = trim.load_test_words()
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    plan = trim.plan_flag_trim(schedule, keys, 3)
+    assert schedule.searches() == plan.slots["tmr"] + plan.slots["tmm"]
+    assert schedule.time == pytest.approx(1.0 + 8 * 10.0)
+    assert all(search.tmr and not search.tmm for search in plan.slots["tmr"])
+    assert all(search.tmm and not search.tmr for search in plan.slots["tmm"])
+    assert {trim.distance(words[0], search.key) for search in plan.slots["tmr"]} == {4}
+    assert {trim.distance(words[0], search.key) for search in plan.slots["tmm"]} == {3}
+    assert {search.dhr for search in schedule.searches()} == {3}
+    plan = trim.plan_flag_trim(schedule, keys, 0)
+    assert [trim.distance(words[0], plan.slots[pin][0].key) for pin in trim.PINS] == [1, 0]
+
+
+@pytest.mark.parametrize("change", [x - 0.5 for x in range(10)])
+def test_one_word_decides_within_the_slots(change):
+    flags, searched = {}, 0
+    try:
+        while (code := trim.flag_trim.next_code([flags])) is not None:
+            flags[code] = int(code > change)
+            searched += 1
+            assert searched <= trim.FLAG_SLOTS
+    except MeasureError:
+        assert change < 0 or change > 7
+    else:
+        assert trim.flag_trim.change_code(flags) == change
+
+
+@pytest.mark.parametrize("changes, codes, centre, code", [
+    ({"tmr": 5.5, "tmm": 2.5}, [4, 6, 5, 5, 4, 2, 3, 3], 4.0, 4),
+    ({"tmr": 6.5, "tmm": 3.5}, [4, 6, 7, 7, 4, 2, 3, 3], 5.0, 5),
+    # a centre on a half code takes the lower code, in either order
+    ({"tmr": 5.5, "tmm": 3.5}, [4, 6, 5, 5, 4, 2, 3, 3], 4.5, 4),
+    ({"tmr": 3.5, "tmm": 5.5}, [4, 2, 3, 3, 4, 6, 5, 5], 4.5, 4),
+    ({"tmr": 0.5, "tmm": 0.5}, [4, 2, 1, 0, 4, 2, 1, 0], 0.5, 0),
+])
+def test_planned_flag_trim_takes_the_code_nearest_the_centre(monkeypatch, changes, codes, centre, code):
+    _, plan, bench = planned(monkeypatch, changes)
+    result = trim.planned_flag_trim(bench, plan, 500.0)
+    slots = plan.slots["tmr"] + plan.slots["tmm"]
+    assert (result.centre, result.code, result.changes) == (centre, code, changes)
+    assert [applied for _, applied, _ in bench.codes] == codes
+    assert [when for when, _, _ in bench.codes] == [slot.start for slot in slots]
+    assert [horizon for _, _, horizon in bench.codes] == [slot.start + 0.2 for slot in slots[1:]] + [500.0]
+    assert bench.halts == [slot.compare_fall for slot in slots]
+    assert result.searches == 8 and result.dhr == 3
+
+
+def test_planned_flag_trim_fails_on_an_undecided_flag(monkeypatch):
+    _, plan, bench = planned(monkeypatch, {"tmr": 5.5, "tmm": 2.5}, undecided=("tmm", 2))
+    with pytest.raises(trim.TrimFailure, match="TMM high, D_HR 3, code 2: word 0 has no flag at IG \\+ 5 ns") as raised:
+        trim.planned_flag_trim(bench, plan, 500.0)
+    assert "the latch has not decided" in str(raised.value)
+    assert [code for _, code, _ in bench.codes] == [4, 6, 5, 5, 4, 2]
+
+
+@pytest.mark.parametrize("changes, read, message, searched", [
+    ({"tmr": 7.5, "tmm": 2.5}, None, "TMR high, D_HR 3: word 0 reads flag 0 at code 7, so its change lies above", 3),
+    ({"tmr": 5.5, "tmm": -0.5}, None, "TMM high, D_HR 3: word 0 reads flag 1 at code 0, so its change lies below", 8),
+    ({}, lambda pin, code, count: int(code > 4.5) if count == 1 else 0,
+     "TMR high, D_HR 3, code 5: word 0 reads flag 0 in the search at 31.0 ns and 1 in the one before", 4),
+    ({}, lambda pin, code, count: 2, "TMR high, D_HR 3: flag at code 4 reads 2, not 0 or 1", 1),
+])
+def test_planned_flag_trim_refuses_flags_it_cannot_use(monkeypatch, changes, read, message, searched):
+    _, plan, bench = planned(monkeypatch, changes, read=read)
+    with pytest.raises(trim.TrimFailure, match=message):
+        trim.planned_flag_trim(bench, plan, 500.0)
+    assert len(bench.codes) == searched
