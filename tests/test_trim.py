@@ -334,3 +334,10 @@ def test_planned_flag_trim_refuses_flags_it_cannot_use(monkeypatch, changes, rea
     with pytest.raises(trim.TrimFailure, match=message):
         trim.planned_flag_trim(bench, plan, 500.0)
     assert len(bench.codes) == searched
+
+
+def test_planned_flag_trim_fails_when_its_slots_run_out(monkeypatch):
+    _, plan, bench = planned(monkeypatch, {"tmr": 5.5, "tmm": 2.5})
+    plan.slots = {pin: searches[:2] for pin, searches in plan.slots.items()}
+    with pytest.raises(trim.TrimFailure, match="TMR high, D_HR 3: no change found in 2 searches"):
+        trim.planned_flag_trim(bench, plan, 500.0)
