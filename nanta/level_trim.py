@@ -127,17 +127,6 @@ def bisect_levels(pairs, rl, probe, probes):
     return best_code(readings), rl_by_code
 
 
-def code_shift(reference, readings):
-    """Largest movement of any ML level against its code-4 reading."""
-    moves = []
-    for reading in readings:
-        for key, level in reading.items():
-            if key not in reference:
-                raise MeasureError(f"no code-4 ML level for {key}")
-            moves.append(abs(level - reference[key]))
-    return measure.worst(moves, max)
-
-
 # ------------------------------------------------------------------------------
 # Line levels of single searches
 # ------------------------------------------------------------------------------

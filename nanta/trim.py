@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 
 from . import decks, flag_trim
-from .level_trim import (CODES, PINS, Line, bisect_levels, check_falling, code_shift, levels_at, ml_shift,
+from .level_trim import (CODES, PINS, Line, bisect_levels, check_falling, levels_at, ml_shift,
                          pair_margins, smallest_step, steps, test_shifts, worst_test_shift)
 from .measure import MeasureError
 from .runner import (MID_CODE, LiveBench, at_compare, describe_wrong, environment, read_decided, sample,
@@ -56,74 +56,6 @@ def load_test_words():
 
 def plan_levels(schedule, keys, code):
     return [schedule.search(keys[d], dhr, code) for d, dhr in LEVEL_PLAN]
-
-
-# ------------------------------------------------------------------------------
-# Level procedure on a planned schedule
-# ------------------------------------------------------------------------------
-# The supply bench plans its whole schedule before the run, so the probes'
-# slots are fixed and those left over read the chosen code again.
-
-@dataclass
-class TrimResult:
-    code: int
-    before: dict
-    after: dict
-    pairs: dict
-    rl_by_code: dict
-    shift: float
-    searches: int
-
-
-def plan_trim(schedule, keys):
-    levels = plan_levels(schedule, keys, MID_CODE)
-    slots = [[schedule.search(keys[dhr], dhr, MID_CODE) for dhr in range(4)] for _ in range(PROBES)]
-    return levels, slots
-
-
-def trim(bench, levels, slots, next_change):
-    """Levels at code 4, then bisection on word 0 with TRIM stepped between
-    searches, all in this one run. next_change is the time (ns) of the
-    first code change after the procedure."""
-    words = range(bench.words)
-    bench.code.horizon = slots[0][0].start + KEY_CHANGE
-    table = bench.run_to(levels[-1].compare_fall)
-
-    reads = {w: {} for w in words}
-    rl = {w: {} for w in words}
-    for (d, dhr), search in zip(LEVEL_PLAN, levels):
-        for w in words:
-            reads[w][(d, dhr)] = at_compare(bench, table, search, f"v(xword{w}.ml)")
-            rl[w].setdefault(dhr, at_compare(bench, table, search, f"v(xword{w}.rl)"))
-    pairs = {w: {dhr: (reads[w][(dhr, dhr)], reads[w][(dhr + 1, dhr)]) for dhr in rl[w]} for w in words}
-    reference = {w: {dhr: pair[0] for dhr, pair in pairs[w].items()} for w in words}
-    before = {w: min(pair_margins(pairs[w], rl[w]).values()) for w in words}
-    probed = {w: [] for w in words}
-    left = list(range(len(slots)))
-
-    def probe(code):
-        index = left.pop(0)
-        slot = slots[index]
-        later = slots[index + 1][0].start + KEY_CHANGE if index + 1 < len(slots) else next_change
-        bench.set_code(slot[0], code, later)
-        table = bench.run_to(slot[-1].compare_fall)
-        levels = {}
-        for w in words:
-            levels[w] = {s.dhr: at_compare(bench, table, s, f"v(xword{w}.rl)") for s in slot}
-            probed[w].append({s.dhr: at_compare(bench, table, s, f"v(xword{w}.ml)") for s in slot})
-            moves = {dhr: 1000 * (level - reference[w][dhr]) for dhr, level in probed[w][-1].items()}
-            print(f"ML against code 4, word {w}, slot {index + 1} at code {code}: "
-                  + ", ".join(f"distance {d} {move:+.2f} mV" for d, move in sorted(moves.items())))
-        return levels
-
-    chosen, rl_by_code = bisect_levels(pairs, rl, probe, len(slots))
-    while left:
-        for w, reread in probe(chosen).items():
-            rl_by_code[w][chosen] = reread
-    shift = max(code_shift(reference[w], probed[w]) for w in words)
-    after = {w: min(pair_margins(pairs[w], rl_by_code[w][chosen]).values()) for w in words}
-    return TrimResult(chosen, before, after, pairs, rl_by_code, shift,
-                      len(levels) + sum(len(slot) for slot in slots))
 
 
 # ------------------------------------------------------------------------------
@@ -283,6 +215,15 @@ def plan_flag_trim(schedule, keys, dhr):
     return FlagPlan(dhr, slots)
 
 
+def refuse_outside(read, where):
+    """A trim on one word fails once that word's flag is seen to change
+    outside the range."""
+    side = read and procedure_step(flag_trim.outside, dict(read), where=where)
+    if side:
+        edge, level = (CODES[0], 1) if side == "below" else (CODES[-1], 0)
+        raise TrimFailure(f"{where}: word 0 reads flag {level} at code {edge}, so its change lies {side} the range")
+
+
 def planned_flag_trim(bench, plan, next_change):
     """The trim from flags on word 0 of a planned bench, each slot's code
     set from the flags read before it at IG + 5 ns. next_change is the time
@@ -297,6 +238,7 @@ def planned_flag_trim(bench, plan, next_change):
         read = []
         for search in plan.slots[pin]:
             code = procedure_step(flag_trim.next_code, [dict(read)], where=where)
+            refuse_outside(read, where)
             again = code is None
             if again:
                 code = read[-1][0]
@@ -311,6 +253,7 @@ def planned_flag_trim(bench, plan, next_change):
                                   f"{search.start:.1f} ns and {read[-1][1]} in the one before")
             read.append((code, value))
             print(f"{where}, code {code}: flag {value}" + (", re-read" if again else ""))
+        refuse_outside(read, where)
         if procedure_step(flag_trim.next_code, [dict(read)], where=where) is not None:
             raise TrimFailure(f"{where}: no change found in {len(read)} searches")
         reads[pin] = read

@@ -183,23 +183,6 @@ def test_check_falling_refuses_a_rise():
         level_trim.check_falling(levels)
 
 
-def test_code_shift_takes_the_largest_movement():
-    probes = [{0: ML[0] + 0.0005, 1: ML[1]}, {0: ML[0], 3: ML[3] - 0.0021}]
-    assert level_trim.code_shift(ML, probes) == pytest.approx(0.0021)
-    assert level_trim.code_shift(ML, list(reversed(probes))) == pytest.approx(0.0021)
-
-
-def test_code_shift_needs_readings():
-    with pytest.raises(MeasureError):
-        level_trim.code_shift(ML, [])
-
-
-
-
-# ------------------------------------------------------------------------------
-# Line levels of single searches
-# ------------------------------------------------------------------------------
-
 def plan(code, ml=ML, rl_offset=0.0):
     """Readings of the level plan at a code: ML(D_HR) and ML(D_HR + 1) at
     each D_HR, the RL midway."""

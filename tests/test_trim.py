@@ -206,31 +206,6 @@ class PlannedBench:
         return {}
 
 
-@pytest.mark.parametrize("offset, code, probed", [(+0.011, 6, [6, 5, 6]), (-0.011, 2, [2, 3, 2]),
-                                                  (0.0, 4, [2, 3, 4])])
-def test_planned_trim_fills_its_slots_and_rereads_the_code_chosen(monkeypatch, offset, code, probed):
-    words, keys = trim.load_test_words()
-    schedule = Schedule(word_lines=1)
-    schedule.idle(1.0)
-    levels, slots = trim.plan_trim(schedule, keys)
-    bench = PlannedBench()
-
-    def at_compare(bench, table, search, node):
-        if node.endswith(".ml)"):
-            return ML[trim.distance(words[0], search.key)]
-        return (ML[search.dhr] + ML[search.dhr + 1]) / 2 + offset - 0.006 * (bench.code_at(search.start) - 4)
-
-    monkeypatch.setattr(trim, "at_compare", at_compare)
-    result = trim.trim(bench, levels, slots, 500.0)
-    assert result.code == code
-    assert [applied for _, applied, _ in bench.codes] == probed
-    assert [when for when, _, _ in bench.codes] == [slot[0].start for slot in slots]
-    assert bench.codes[-1][2] == 500.0 and bench.codes[0][2] == slots[1][0].start + 0.2
-    assert result.after[0] == pytest.approx(min((ML[d] - ML[d + 1]) / 2 - abs(offset - 0.006 * (code - 4))
-                                                for d in range(4)))
-    assert result.shift == 0.0 and result.searches == 20
-
-
 # ------------------------------------------------------------------------------
 # Trim from flags on a planned schedule
 # ------------------------------------------------------------------------------
@@ -290,13 +265,12 @@ def test_flag_plan_holds_four_searches_for_each_pin():
 @pytest.mark.parametrize("change", [x - 0.5 for x in range(10)])
 def test_one_word_decides_within_the_slots(change):
     flags, searched = {}, 0
-    try:
-        while (code := trim.flag_trim.next_code([flags])) is not None:
-            flags[code] = int(code > change)
-            searched += 1
-            assert searched <= trim.FLAG_SLOTS
-    except MeasureError:
-        assert change < 0 or change > 7
+    while (code := trim.flag_trim.next_code([flags])) is not None:
+        flags[code] = int(code > change)
+        searched += 1
+        assert searched <= trim.FLAG_SLOTS
+    if change < 0 or change > 7:
+        assert trim.flag_trim.outside(flags) == ("below" if change < 0 else "above")
     else:
         assert trim.flag_trim.change_code(flags) == change
 
