@@ -107,13 +107,13 @@ logic`, `make flow` and `make plots` (the datasheet's figures).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem cells and symbols: `gain_cell`, `tcam_bit`, `mirror_bit`, `ref_stack`, `trim_stack`, `strongarm_latch` |
+| `cells/` | xschem cells and symbols: `gain_cell`, `tcam_bit`, `mirror_bit`, `ref_stack`, `test_stack_ml`, `test_stack_rl`, `trim_stack`, `strongarm_latch` |
 | `spice/` | hand-written levels above the cells: `word_slice`, `line_drivers`, `clock_drivers`, `macro_decap`, `nanta_array` |
 | `layout/` | `word_slice.tcl`, the Magic script that draws the slice, and `png.py` for its picture |
 | `rtl/` | `nanta_ctrl.sv` (control logic), `nanta_model.sv` (real-number model) and `levels/`, the model's level table of each corner |
 | `flow/` | `config.mk` and `constraint.sdc` for the stock OpenROAD flow of `nanta_ctrl`, and its Tcl scripts |
 | `benches/` | ngspice decks (`latch.sp` and `latch_sweep.sp` are hand-written, the others are written by `nanta/decks.py` from `tests/cases/`) and the Icarus testbenches of the model and the control logic |
-| `nanta/` | Python package: stimulus, deck writer, measurements, trim procedure, supply benches, model bench, logic bench and flow bench |
+| `nanta/` | Python package: stimulus, deck writer, measurements, the libngspice runner, the trim procedures (from flags and from levels) and their bench, the supply bench, records, latch post steps, model bench, logic bench and flow bench |
 | `signoff/` | sign-off configurations, the locked limits copies, the pending list, and `crossings/` for the corners run once outside CI |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted faults) |
 | `doc/` | datasheet, design review, design notes, figures |
