@@ -174,8 +174,11 @@ from 50 ohm sources, as every bench drives them.
    * - CP falls, latch precharges
      - 9.5
 
-SL, SLB, RF and the trim code may settle as late as 1.5 ns, as RS falls, which
-is the limit that the controller's constraints hold its pins to. The slice
+SL, SLB, RF, the trim code and the test pins may settle as late as 1.5 ns, as
+RS falls, which is the limit that the controller's constraints hold its pins
+to. FLAG is valid at IG + 5 ns (7.0 ns), where the controller takes it, with
+40 fF of route and input load, at every corner and under the supply steps of
+section 5. The slice
 bench run with their edges at 1.4 to 1.5 ns read no wrong flag at ss (row
 ``flags_late_key``).
 
@@ -246,6 +249,9 @@ The ports are listed in the table below.
    * - SL, SLB, RF1 to RF3, TRIM, WD, WDB, WSEL
      - out
      - macro pins of section 2; WSEL goes to the word-line level shifters
+   * - TMR, TMM
+     - out
+     - test pins of section 2, driven low
    * - FLAG[15:0]
      - in
      - macro flags
@@ -738,7 +744,8 @@ settled before RS fell, and IG rose at least 3.25 ns before CP. The offset of ea
 is zero, or a fixed-seed normal draw when ``+offset_sigma_mv`` is given. A
 bit is stored as WL falls, and becomes X if WD or WDB changed from 0.5 ns
 before WL rose to 0.5 ns after it fell. FLAG is X for a word never written,
-for IG low or RS high at CP, for an RF code that is not a thermometer code,
+for IG low or RS high at CP, for a search with a test pin not low (the model carries no test stack
+levels), for an RF code that is not a thermometer code,
 for any unknown bit that counts, and for a supply more than 5 % away from the
 table's.
 
@@ -789,6 +796,11 @@ about 3 mV in the next 5 us and 30 mV in 50 us. The largest droop is therefore 2
 and every flag was right at both times with 49.8 mV of margin. The plan
 budgets 50 mV of droop, so the refresh interval is 50 us at ff and 85 C. A
 refresh controller is not part of the macro.
+
+The replica of each test stack carries two storage gates on its node, so it
+leaks about twice as fast as a data cell. The trim from flags is run right
+after its test words are written, as in the trim bench, and the droop of the
+test replicas was not simulated.
 
 9 Open items
 ============
