@@ -14,8 +14,8 @@ module logic_tb;
   localparam real PIN_CHECK        = 0.5;
   localparam real RESET_FALL       = 1.5;
   localparam real INTERROGATE_RISE = 2.0;
-  localparam real COMPARE_RISE     = 5.25;
-  localparam real INTERROGATE_FALL = 5.85;
+  localparam real COMPARE_RISE     = 5.30;
+  localparam real INTERROGATE_FALL = 5.90;
   localparam real COMPARE_FALL     = 9.5;
   localparam real DRIVE            = 1.0;
 

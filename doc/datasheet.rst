@@ -168,9 +168,9 @@ from 50 ohm sources, as every bench drives them.
    * - IG rises, pull-ups on
      - 2.0
    * - CP rises, latch decides
-     - 5.25
+     - 5.30
    * - IG falls, pull-ups and preamplifier off
-     - 5.85
+     - 5.90
    * - CP falls, latch precharges
      - 9.5
 
@@ -738,9 +738,9 @@ with SL high, so don't-care and masked bits never count. At CP rising it takes
 ML = T_ML(n) and RL = T_RL(D_HR, code) from the level table of its corner and
 decides FLAG = (ML - RL + offset > 0), which reaches the pin after the
 table's flag delay and holds until the next decision. The tables hold lines
-that were reset and then pulled up for 3.25 ns with every pin settled, so a
+that were reset and then pulled up for 3.30 ns with every pin settled, so a
 decision is X unless RS pulsed since the last compare, SL, SLB, RF and TRIM
-settled before RS fell, and IG rose at least 3.25 ns before CP. The offset of each word
+settled before RS fell, and IG rose at least 3.30 ns before CP. The offset of each word
 is zero, or a fixed-seed normal draw when ``+offset_sigma_mv`` is given. A
 bit is stored as WL falls, and becomes X if WD or WDB changed from 0.5 ns
 before WL rose to 0.5 ns after it fell. FLAG is X for a word never written,

@@ -317,7 +317,8 @@ findings below were fixed as shown.
        a cycle with no RS pulse still gave a definite flag.
      - Model hides late pins
      - The model gives X unless RS pulsed since the last compare, the pins
-       settled before RS fell, and IG rose at least 3.25 ns before CP.
+       settled before RS fell, and IG rose at least 3.30 ns before CP (3.25 ns
+       before CP moved to 5.30 ns).
      - ``tests/test_model.py``: each of the three cases expects X, and an
        on-time search decides.
    * - L4

@@ -597,9 +597,17 @@ are listed below. Every row of the specification that they feed is met.
      - Result
      - Reason
    * - Latch offset sigma at the worst common mode, 5 mV (row 6 mV)
-     - 5.30 mV (latch bench, 30 samples at tt, schematic)
-     - One sample holds a 4.6 sigma preamplifier pair. A wider pair met 5 mV
-       but raised the settling error to 3.05 mV at ss.
+     - 4.83 mV at tt, 5.95 mV at ff, 5.87 mV at fs (latch bench, 30
+       samples, schematic, section 8.3)
+     - Not pursued. One sample holds a 4.6 sigma preamplifier pair. A wider
+       pair met 5 mV at tt but raised the settling error to 3.05 mV at ss,
+       and a pair meeting it at ff projects to about 4 mV of settling.
+   * - Test stack shift against half the step, within 3 mV (row
+       ``test_shift``)
+     - 3.33 mV at ff with TMR high, 2.6 mV or less elsewhere (trim bench,
+       extracted, section 8.5)
+     - Open in ``signoff/pending``: four lengths of RL's test stack tried,
+       none holds both ss and ff.
    * - Trim residual, half an LSB, 3 mV
      - 1.7 to 1.8 mV at ss and sf, 2.3 to 2.5 mV at fs, 2.8 to 3.0 mV at tt,
        3.6 to 4.6 mV at ff (half the RL step between probed codes at
@@ -1051,3 +1059,27 @@ One ff sample of the latch bench wrote 275.7 ns four times, with values a
 few nV apart, and a fs sample had stopped the post on the same kind of
 repeat. Rows at the same time are now merged, keeping the last, when they
 agree within 1e-6 of each column's span; a larger difference fails.
+
+8.10 Settling with the test stacks
+----------------------------------
+
+The clean-clone run of the test stacks and the new trim range read a
+settling error of 3.003 mV at ss against the 3 mV row (``settle`` bench,
+extracted slice), where section 8.3 had read 2.89 mV. The worst search is
+D_HR 0 at distance 1 and code 4, where both lines carry the fewest
+conducting stacks and move slowest; a single ss run of the bench gave the
+same 3.0033 mV. The slice now carries both test stacks, their held-off
+copies and the trim core of 3.9 um; how much of the rise each of these
+brings was not measured.
+
+CP now rises 0.05 ns later, at 5.30 ns, and IG falls at 5.90 ns, 0.6 ns
+after CP as before. The settle bench gives 2.85 mV at ss and the slice bench
+a search time of 3.995 ns and a flag delay of 0.542 ns at ss (single ss runs
+with ``signoff sim``, extracted slice), so the step costs 0.05 ns of the
+0.55 ns left in the 4.5 ns search-time budget and stays inside the plan's
+window of about 3.8 ns from IG to CP. The model's window, the logic bench's
+pulses and the flow's earliest FLAG change moved with it, and ``make trim``,
+``make model-levels``, ``make model-sweep`` and ``make plots`` were run
+again. The supply bench's step-start sweep ran with CP at 5.25 ns and was
+not run again; its step starts keep one step whose edge spans CP.
+

@@ -33,9 +33,9 @@ set_output_delay -max [expr {$clk_period - 1.5}] -clock clk $macro_outputs
 set_output_delay -min 0.0                       -clock clk $macro_outputs
 
 # FLAG is valid by 7.0 ns after the edge, IG at 2.0 ns plus the 5 ns search
-# time, and can start to move when CP rises at 5.25 ns
+# time, and can start to move when CP rises at 5.30 ns
 set_input_delay  -max 7.0                       -clock clk $macro_inputs
-set_input_delay  -min 5.25                      -clock clk $macro_inputs
+set_input_delay  -min 5.30                      -clock clk $macro_inputs
 
 # ------------------------------------------------------------------------------
 # Host side

@@ -22,8 +22,8 @@ KEY_CHANGE = 0.2
 LATE_KEY_CHANGE = 1.4
 RESET_FALL = 1.5
 INTERROGATE_RISE = 2.0
-COMPARE_RISE = 5.25
-INTERROGATE_FALL = 5.85
+COMPARE_RISE = 5.30
+INTERROGATE_FALL = 5.90
 COMPARE_FALL = 9.5
 # the controller takes FLAG at IG + 5 ns, the search time that the
 # specification allows; a flag not settled there is a wrong flag

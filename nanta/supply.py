@@ -30,7 +30,8 @@ STEP_RELEASE = 7.5
 # Step starts in ns into the cycle: the worst start of each direction in the
 # sweep (make supply-sweep; 2.25 ns falling, 4.75 ns rising, over the five
 # corners) with 0.25 ns either side, and a step whose edge spans CP at
-# 5.25 ns. The worst rising step already spans CP.
+# 5.30 ns. The worst rising step already spans CP. The sweep ran with CP at
+# 5.25 ns and has not been run again for CP at 5.30 ns.
 SUPPLY_STARTS = {"down": [2.0, 2.25, 2.5, 4.75], "up": [4.5, 4.75, 5.0]}
 SWEEP_STARTS = [2.0 + 0.25 * k for k in range(18)]
 

@@ -24,8 +24,8 @@ module nanta_model (
   localparam real   HOLD_NS    = 0.5;
   localparam real   SLACK_NS   = 1e-6;
   localparam real   SUPPLY_TOL = 0.05;
-  // the level tables hold the lines 3.25 ns after IG rose
-  localparam real   WINDOW_NS  = 3.25;
+  // the level tables hold the lines 3.30 ns after IG rose
+  localparam real   WINDOW_NS  = 3.30;
 
   // ------------------------------------------------------------------------------
   // Level table

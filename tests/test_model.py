@@ -131,7 +131,7 @@ def waveforms(flags, delays, ml, rl):
         ml_line[inside], rl_line[inside] = ml_level, rl_level
         switch = search.compare + delay
         flag[inside] = np.where(time[inside] < switch - 0.05, level, want)
-        edge = inside & (np.abs(time - switch) <= 0.05)
+        edge = inside & (time >= switch - 0.05) & (time <= switch + 0.05)
         flag[edge] = level + (want - level) * (time[edge] - switch + 0.05) / 0.1
         level = want
     table = {"time": time * 1e-9, "v(cpi)": cpi, "v(flag0)": 1.2 * flag,

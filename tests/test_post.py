@@ -40,7 +40,7 @@ DIP_RESET   = 8
 def slice_run(directory, drop=None, wrong=(), undecided=(), late=(), settled=False, per_dhr=0.0, dips=None):
     """Write slice.dat for the slice bench's own schedule. Every flag, or the
     SR input that holds a repeated flag, moves 3.9 ns after the interrogate
-    edge, 0.65 ns after the compare edge (4.2 ns for SLOW_FLAG, 4.4 ns for
+    edge, 0.60 ns after the compare edge (4.2 ns for SLOW_FLAG, 4.4 ns for
     SLOW_REPEAT, whose flag repeats).
     Every margin is 50 mV (35 mV for NARROW), every kick 20 mV (25 mV for
     HARD_KICK), and the settled repeat of each search sees the same margin
@@ -154,7 +154,7 @@ def test_slice_figures_of_synthetic_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["slice", "--dir", str(tmp_path)]) == 0
     result = figures(capsys.readouterr().out)
-    expected = {"flag_errors": 0, "searches": 14, "search_time_ns": 4.4, "flag_delay_ns": 1.15,
+    expected = {"flag_errors": 0, "searches": 14, "search_time_ns": 4.4, "flag_delay_ns": 1.10,
                 "undecided": 0, "decision_ns": 0.45, "step_0_mv": 80, "step_1_mv": 90,
                 "step_2_mv": 80, "step_3_mv": 90, "level_4_v": 0.66, "margin_mv": 35,
                 "kickback_mv": 25, "dip_margin_v": 0.24}

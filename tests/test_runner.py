@@ -188,7 +188,7 @@ def test_read_decided_needs_the_latch_and_flag_to_agree(monkeypatch, decided, la
     value, reason = runner.read_decided({}, search, 1.2, 1)
     assert value == read and why in reason and bool(reason) == (read is None)
     # the latch may take until the controller reads FLAG, IG + 5 ns
-    assert windows == [pytest.approx(1.75)]
+    assert windows == [pytest.approx(1.70)]
 
 
 # ------------------------------------------------------------------------------

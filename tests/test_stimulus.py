@@ -186,8 +186,8 @@ def two_searches():
 
 def test_search_objects_carry_start_and_compare():
     schedule, first, second = two_searches()
-    assert (first.start, first.interrogate, first.compare) == (1.0, 3.0, 6.25)
-    assert (second.start, second.interrogate, second.compare) == (11.0, 13.0, 16.25)
+    assert (first.start, first.interrogate, first.compare) == (1.0, 3.0, 6.3)
+    assert (second.start, second.interrogate, second.compare) == (11.0, 13.0, 16.3)
     assert (second.key, second.dhr, second.code) == ("10" + "X" * 14, 3, 6)
     assert schedule.searches() == [first, second]
     assert schedule.time == 21.0
@@ -196,8 +196,8 @@ def test_search_objects_carry_start_and_compare():
 def test_search_reset_interrogate_and_compare_edges():
     schedule, _, _ = two_searches()
     assert schedule.events["RS"] == [(0.0, 1), (2.5, 0), (11.0, 1), (12.5, 0)]
-    assert schedule.events["IG"] == [(0.0, 0), (3.0, 1), (6.85, 0), (13.0, 1), (16.85, 0)]
-    assert schedule.events["CP"] == [(0.0, 0), (6.25, 1), (10.5, 0), (16.25, 1), (20.5, 0)]
+    assert schedule.events["IG"] == [(0.0, 0), (3.0, 1), (6.9, 0), (13.0, 1), (16.9, 0)]
+    assert schedule.events["CP"] == [(0.0, 0), (6.3, 1), (10.5, 0), (16.3, 1), (20.5, 0)]
 
 
 def test_search_key_reference_and_trim_pins():
@@ -246,7 +246,7 @@ def test_pwl_edges_of_one_search():
     schedule = Schedule()
     schedule.idle(1.0)
     schedule.search(KEY, 0)
-    assert schedule.pwl("IG", "{vdd}") == "0 0 3.0000n 0 3.1000n {vdd} 6.8500n {vdd} 6.9500n 0"
+    assert schedule.pwl("IG", "{vdd}") == "0 0 3.0000n 0 3.1000n {vdd} 6.9000n {vdd} 7.0000n 0"
     assert schedule.pwl("RS", "{vdd}") == "0 {vdd} 2.5000n {vdd} 2.6000n 0"
 
 

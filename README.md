@@ -17,20 +17,22 @@ real-number SystemVerilog model, `nanta_model`, carries the line levels of
 every corner.
 
 ```
- SL/SLB pins  RF pins  TRIM pins      IG RS CP pins
-      |          |         |               |
- +----v----------v---------v---+    +------v--------+
- | line_drivers (macro VDD)    |    | clock_drivers |
- +----+----------+---------+---+    +--+----+----+--+
-      |          |         |         IGB  RSI  CPI
- WL<w> WD WDB    |         |           |    |    |
- +----v----------v---------v-----------v----v--+ |
- | ML: 16 tcam_bit, RF and trim stacks held off | |
- | RL: 16 mirror_bit, RF stacks, trim stack     | |
- |     (replica cells written by WL<w>)         | |
- +-----------+-----------------+---------------+  |
-             ML                RL                  |
-             +--> strongarm_latch <----------------+
+ SL/SLB pins  RF pins  TRIM pins  TMR TMM    IG RS CP pins
+      |          |         |        |   |          |
+ +----v----------v---------v--------v---v--+ +-----v---------+
+ | line_drivers (macro VDD)                | | clock_drivers |
+ +----+----------+---------+--------+---+--+ +--+----+----+--+
+      |          |         |        |   |     IGB  RSI  CPI
+ WL<w> WD WDB    |         |        |   |       |    |    |
+ +----v----------v---------v--------v---v-------v----v--+ |
+ | ML: 16 tcam_bit, RF and trim stacks held off,         | |
+ |     test_stack_ml (TMM), test_stack_rl held off       | |
+ | RL: 16 mirror_bit, RF stacks, trim stack,             | |
+ |     test_stack_rl (TMR), test_stack_ml held off       | |
+ |     (replica cells written by WL<w>)                  | |
+ +-----------+-----------------+--------------------------+ |
+             ML                RL                           |
+             +--> strongarm_latch <-------------------------+
                         |
                      FLAG<w>
 ```
