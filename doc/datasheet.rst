@@ -423,20 +423,28 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - 0
      - 0
      - extracted
-   * - Search time, IG to latched flag, ns (slice)
-     - 5 at ss
-     - 4.06
-     - 4.60
-     - 3.81
-     - 4.25
-     - 4.30
+   * - Search time, IG to FLAG at mid-rail, ns (slice)
+     - 5; 4.5 at ss (project)
+     - 3.74
+     - 4.00
+     - 3.63
+     - 3.85
+     - 3.88
+     - extracted
+   * - CP to FLAG, ns (slice, project)
+     - 1.0 at ss
+     - 0.33
+     - 0.54
+     - 0.24
+     - 0.42
+     - 0.45
      - extracted
    * - Latch decision after CP, ns (slice)
      - 0.6
      - 0.21
-     - 0.34
+     - 0.33
      - 0.19
-     - 0.31
+     - 0.29
      - 0.29
      - extracted
    * - Wrong flags with the key edge at 1.4 to 1.5 ns (slice_late)
@@ -447,53 +455,53 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - \-
      - \-
      - extracted
-   * - Settling of ML - RL at compare, mV (settle)
+   * - Settling of ML - RL at compare, mV (settle, project)
      - 3 at ss
      - \-
-     - 2.76
+     - 2.85
      - \-
      - \-
      - \-
      - extracted
-   * - Kickback, mV (slice)
+   * - Kickback, mV (slice, project)
      - 10
-     - 3.19
-     - 0.70
-     - 8.87
-     - 0.89
-     - 3.94
+     - 1.92
+     - 0.87
+     - 7.47
+     - 1.06
+     - 1.81
      - extracted
    * - Smallest step, V(3) - V(4), mV (trim)
      - 
+     - 117.5
+     - 97.0
      - 117.6
-     - 97.4
-     - 117.6
-     - 97.2
+     - 96.8
      - 93.0
      - extracted
-   * - Trim code chosen (trim)
+   * - Trim code found from flags (trim)
      - 
-     - 4
-     - 6
      - 3
-     - 6
+     - 4
+     - 3
+     - 4
      - 4
      - extracted
-   * - Margin before trim, mV (trim, stretch)
+   * - Margin at code 4, mV (trim, stretch)
      - 30
-     - 58.0
+     - 54.4
+     - 46.7
+     - 45.8
+     - 46.6
      - 43.2
-     - 50.4
-     - 43.1
-     - 45.8
      - extracted
-   * - Margin after trim, mV (trim)
+   * - Margin at the code found from flags, mV (trim)
      - 30
-     - 58.0
-     - 47.2
-     - 57.6
-     - 47.2
-     - 45.8
+     - 57.4
+     - 46.7
+     - 52.8
+     - 46.6
+     - 43.2
      - extracted
    * - Wrong, undecided or late flags, every search of both words (trim)
      - 0
@@ -503,15 +511,39 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - 0
      - 0
      - extracted
-   * - ML shift with the trim code, mV (trim)
+   * - ML shift with the trim code, test pins low, mV (trim, project)
      - 2
+     - 0.20
      - 0.49
-     - 0.16
-     - 0.44
-     - 0.13
-     - 0.45
+     - 0.32
+     - 0.27
+     - 0.34
      - extracted
-   * - Wrong flags under supply steps, 56 searches (supply)
+   * - Test stack shift against half the step, mV (trim, project)
+     - 3
+     - 2.54
+     - 2.33
+     - 3.20
+     - 1.90
+     - 1.06
+     - extracted
+   * - Centring code from either end of the range, codes (trim, project)
+     - 2 at least
+     - 3
+     - 3
+     - 2
+     - 3
+     - 3
+     - extracted
+   * - Code from flags against the level procedure's, codes (trim, project)
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - extracted
+   * - Wrong flags under supply steps, 66 searches (supply)
      - 0
      - 0
      - 0
@@ -521,19 +553,27 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - extracted
    * - Margin under supply steps, mV (supply)
      - 15
-     - 42.2
-     - 28.7
-     - 47.4
-     - 29.2
-     - 32.4
+     - 42.7
+     - 29.8
+     - 44.7
+     - 30.2
+     - 32.8
+     - extracted
+   * - Search time under supply steps, ns (supply, project)
+     - 5
+     - 3.90
+     - 4.42
+     - 3.71
+     - 4.12
+     - 4.14
      - extracted
    * - Macro rail noise, quiet searches, mV (supply)
      - 
-     - 27.8
-     - 18.7
-     - 36.8
-     - 23.0
-     - 19.4
+     - 28.2
+     - 19.1
+     - 38.1
+     - 23.5
+     - 19.8
      - extracted
    * - Wrong flags 5 us / 50 us after writing (retention, 85 C)
      - 0
@@ -552,8 +592,8 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - \-
      - extracted
    * - Supply current, every word mismatching, mA (power)
-     - 2.5
-     - 1.58
+     - 2.5; 2.0 (project)
+     - 1.67
      - \-
      - \-
      - \-
@@ -561,11 +601,11 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - extracted
    * - Model against transistors, largest level error at distances 0 to 4, mV (model)
      - 20
-     - 4.80
-     - 4.96
-     - 8.18
      - 4.90
-     - 4.57
+     - 5.88
+     - 6.87
+     - 5.04
+     - 4.50
      - model, extracted
    * - Wrong flags of the model bench, transistors over all 40 searches /
        model over the 8 reference searches (model)
@@ -578,20 +618,22 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - extracted / model
    * - Model margin at code 4, the centre of the trim range, mV (model, project)
      - 30
-     - 56.1
+     - 51.6
      - 46.4
-     - 48.4
-     - 46.8
-     - 43.7
+     - 44.1
+     - 47.0
+     - 40.3
      - model
 
-With mismatch, the smallest margin after trim over 16 samples at tt is
-41.7 mV against a 15 mV limit (trim bench, extracted). The latch offset sigma
-over 30 mismatch samples at tt is 5.30 mV at the worst input common mode of
-1.185 V, 3.78 mV at 0.66 V and 4.73 mV at VDD, against 6 mV (latch bench,
-schematic of the latch alone). The drawn slice has no DRC error, matches its
-schematic in LVS, and reads no wrong flag extracted at tt, ss and ff
-(``signoff run signoff/word_slice.toml``).
+With mismatch, the smallest margin at the code found from flags over 16
+samples at tt is 38.5 mV against a 15 mV limit, and every sample trimmed
+(trim bench, extracted, codes 1 to 6). The latch offset sigma over 30
+mismatch samples is 4.83 mV at tt at the worst input common mode, 40 mV
+below VDD, 3.04 mV at 0.66 V and 4.75 mV at VDD, and 5.95 mV at ff at its
+worst common mode, against 6 mV (latch bench, schematic of the latch alone).
+The drawn slice has no DRC error, matches its schematic in LVS, and reads no
+wrong flag extracted at tt, ss and ff (``signoff run
+signoff/word_slice.toml``).
 
 The model rows compare the model, built from the level table of the first
 phase of the model bench, with the transistors of its second phase in the same
@@ -669,8 +711,8 @@ words, with both ML levels of each D_HR read in searches at that D_HR.
      - 3
      - 3
      - 3.50
-     - 54.3
-     - 57.3
+     - 54.4
+     - 57.4
      - 6
    * - ss
      - 4
@@ -690,24 +732,32 @@ words, with both ML levels of each D_HR read in searches at that D_HR.
      - 4
      - 4
      - 4.50
-     - 46.5
-     - 46.5
+     - 46.6
+     - 46.6
      - 8
    * - fs
      - 3
      - 4
      - 3.75
-     - 43.1
-     - 43.1
+     - 43.2
+     - 43.2
      - 6
 
 Each test stack's shift of its own line at compare lies within 2.6 mV of half
-the step at D_HR 3 at every corner but ff, where the RL's stack falls 3.3 mV
+the step at D_HR 3 at every corner but ff, where the RL's stack falls 3.2 mV
 short (row ``test_shift``, listed in ``signoff/pending``). The code found
 from flags lies within one code of the level procedure's at every corner (row
 ``flag_code_error``).
 
-MISMATCH_TEXT
+The trim bench's 16 mismatch samples at tt trim from flags alone, each in one
+ngspice run that draws its own mismatch for every device of both words
+(clean-clone run of section 5). Every sample found a code, from 1 to 6, and
+the smallest margin at its code is 38.5 mV against the 15 mV limit. In three
+samples (7, 12 and 15) one word changed its flag above code 7 with TMR high
+and was left out of that median, as step 5 allows. The two words' change
+codes under one pin differ by up to five codes within a sample (the words'
+own stack and latch mismatch), so the bench's two words are the least that
+the procedure can run on, and a part takes its medians over more words.
 
 6.2 Level procedure
 -------------------
@@ -755,8 +805,9 @@ In one ngspice run on the extracted slice, the bench first writes a word of
 plain bits and searches it 32 times, every D_HR at every code with the
 mismatches from bit 0 upwards and the distance cycling over 0 to 16. The ML
 levels at compare give T_ML, the RL levels give T_RL, and the slowest flag
-after CP gives the flag delay (0.87 ns at tt, 1.41 ns at ss, 0.62 ns at ff,
-1.06 ns at sf and 1.11 ns at fs, from the CP pin to the flag's half swing).
+after CP gives the flag delay (0.51 ns at tt, 0.78 ns at ss, 0.40 ns at ff,
+0.63 ns at sf and 0.66 ns at fs, from the CP pin to the flag's half swing,
+``make model-levels``).
 It then writes a second word with don't-care bits and searches it with masked
 bits and mismatches from bit 15 downwards, at distances D_HR and D_HR + 1 for
 every D_HR, at the code that the trim rule picks from the first phase. The
@@ -772,7 +823,7 @@ model nor the transistors gave a wrong flag at any corner.
 ``make model-sweep`` runs the model alone at every D_HR against distances 0
 to 16 at every code and corner, 544 searches a corner, into
 ``doc/model_sweep.rst``. The model gives no wrong flag at any code or corner,
-and its smallest margin is 24.1 mV, at ff and code 7.
+and its smallest margin is 20.3 mV, at ff and code 7.
 
 .. figure:: model_levels.png
 
@@ -805,7 +856,12 @@ test replicas was not simulated.
 9 Open items
 ============
 
-Every row of the specification is met and every part is built, so
-``signoff/pending`` lists no row. The plan's budgets that are not met (latch
-offset sigma of 5 mV, trim residual of 3 mV at ff) are recorded with their
-figures in ``doc/notes.rst``, section 5.
+``signoff/pending`` lists what is not met or not built yet, and CI prints it.
+The test stack on the RL falls 3.20 mV short of half the step at D_HR 3 at
+ff, against 3 mV (row ``test_shift``, trim bench, extracted, clean-clone run
+of section 5), after the four lengths recorded in ``doc/notes.rst``, section
+8.5. The refresh from a copy of every word, with its read-back check, and
+the writes in the back half of a search cycle that it needs are not built
+yet. The plan's budgets that are not met (latch offset sigma of 5 mV, trim
+residual of 3 mV at ff) are recorded with their figures in
+``doc/notes.rst``, section 5.

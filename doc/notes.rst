@@ -604,8 +604,8 @@ are listed below. Every row of the specification that they feed is met.
        and a pair meeting it at ff projects to about 4 mV of settling.
    * - Test stack shift against half the step, within 3 mV (row
        ``test_shift``)
-     - 3.33 mV at ff with TMR high, 2.6 mV or less elsewhere (trim bench,
-       extracted, section 8.5)
+     - 3.20 mV at ff with TMR high, 2.6 mV or less elsewhere (trim bench,
+       extracted, clean-clone run of section 8.10)
      - Open in ``signoff/pending``: four lengths of RL's test stack tried,
        none holds both ss and ff.
    * - Trim residual, half an LSB, 3 mV
@@ -992,7 +992,8 @@ tolerance while schematic and drawing disagreed, so lengths stay on a
 On the trim bench the RL's stack at 1.04 um fell 3.6 mV short of half the
 step at ff at D_HR 3 and lay 2.0 mV over it at ss. At 1.03 um it reads 3.3 mV
 short at ff and 2.3 mV over at ss. The doubled stack leaves saturation at a
-higher line level than the unit stack, most of all at ff, so its shift
+higher line level than the unit stack, most of all at ff (3.20 mV short
+with CP at 5.30 ns, section 8.10), so its shift
 spreads by about 5.6 mV over the corners at D_HR 3 and no length puts it
 within 3 mV at both ss and ff. The row ``test_shift`` stays in
 ``signoff/pending`` with these four attempts. The trim from flags sees the
@@ -1082,4 +1083,37 @@ pulses and the flow's earliest FLAG change moved with it, and ``make trim``,
 ``make model-levels``, ``make model-sweep`` and ``make plots`` were run
 again. The supply bench's step-start sweep ran with CP at 5.25 ns and was
 not run again; its step starts keep one step whose edge spans CP.
+
+The clean-clone run of 2026-12-21 with CP at 5.30 ns read 2.85 mV of
+settling at ss, and every row met but ``test_shift`` (3.20 mV at ff, open
+in ``signoff/pending``). The whole of ``.ci/run`` took 2,507 s (41.8
+minutes), over its 30-minute aim; the nanta spec check took 2,069 s of wall
+time and its faults 377 s, while other work shared the machine. The CPU
+times of the benches that changed in this stage, from that run, are below.
+The supply bench runs late in signoff's order, behind the locked rows'
+trim samples and latch samples, and sets the tail, and
+``latch_offset_corner`` adds 30 latch runs at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Bench
+     - Run
+     - CPU time
+   * - trim
+     - trim from flags and level procedure, 5 corners
+     - 192 to 278 s
+   * - trim
+     - trim from flags only, 16 samples at tt
+     - 144 to 242 s
+   * - supply
+     - trim from flags and 66 step searches, 5 corners
+     - 548 to 602 s
+   * - model
+     - 2 phases and Icarus, 5 corners
+     - 147 to 203 s
+   * - flow
+     - OpenROAD flow and OpenSTA
+     - 303 s
 

@@ -40,7 +40,7 @@ every corner.
 ## Results
 
 Every figure below comes from the last `bash .ci/run` in a clean clone on
-2026-12-21 (`make check`, 32.0 minutes on 8 cores, `signoff run` on
+2026-12-21 (`make check`, 41.8 minutes on 8 cores, `signoff run` on
 `signoff/nanta.toml` and `signoff/word_slice.toml`), at the corners given.
 The worst corner is named where a row runs at several. "Extracted" means that the bench holds the drawn
 word slice as extracted by signoff (capacitance only), with the line and
@@ -53,35 +53,43 @@ specification's; rows marked (project) are the project's own budgets.
 | Wrong flags, whole 16 x 16 macro, D_HR 0 to 3 | 0 | 0 | extracted | array | tt, ss, ff, sf, fs |
 | Wrong flags, one slice, 14 searches | 0 | 0 | extracted | slice | tt, ss, ff, sf, fs |
 | Wrong flags, one slice, drawn-slice sign-off | 0 | 0 | extracted | slice (word_slice) | tt, ss, ff |
-| Search time, interrogate to latched flag | 5 ns | 4.60 ns | extracted | slice | ss |
+| Search time, IG to FLAG at mid-rail, FLAG into 40 fF | 5 ns (4.5 project) | 4.00 ns | extracted | slice | ss |
+| CP to FLAG (project) | 1.0 ns | 0.54 ns | extracted | slice | ss |
+| Search time under supply steps (project) | 5 ns | 4.42 ns (ss) | extracted | supply | tt, ss, ff, sf, fs |
 | Wrong flags with the key edge at 1.4 to 1.5 ns, the controller's latest (project) | 0 | 0 | extracted | slice_late | ss |
-| Settling of ML - RL at compare (project) | 3 mV | 2.76 mV | extracted | settle | ss |
-| Kickback, ML - RL movement to the decision (project) | 10 mV | 8.87 mV (ff) | extracted | slice | tt, ss, ff, sf, fs |
-| Margin at compare after trim | 30 mV | 45.8 mV (fs) | extracted | trim | tt, ss, ff, sf, fs |
-| Margin at compare before trim (stretch) | 30 mV | 43.1 mV (sf) | extracted | trim | tt, ss, ff, sf, fs |
+| Settling of ML - RL at compare (project) | 3 mV | 2.85 mV | extracted | settle | ss |
+| Kickback, ML - RL movement to the decision (project) | 10 mV | 7.47 mV (ff) | extracted | slice | tt, ss, ff, sf, fs |
+| Margin at compare at the code found from flags | 30 mV | 43.2 mV (fs) | extracted | trim | tt, ss, ff, sf, fs |
+| Margin at compare at code 4 (stretch) | 30 mV | 43.2 mV (fs) | extracted | trim | tt, ss, ff, sf, fs |
 | Wrong, undecided or late flags over every search of the trim bench (project) | 0 | 0 | extracted | trim | tt, ss, ff, sf, fs |
-| ML shift with the trim code (project) | 2 mV | 0.49 mV (tt) | extracted | trim | tt, ss, ff, sf, fs |
-| Margin after trim with mismatch, 16 samples | 15 mV | 41.7 mV (smallest) | extracted | trim | tt |
-| Latch offset sigma, 30 samples, worst common mode 1.185 V | 6 mV | 5.30 mV | schematic | latch | tt |
-| Latch offset sigma at 0.66 V and at VDD (project) | 6 mV | 3.78 and 4.73 mV | schematic | latch | tt |
+| ML shift with the trim code, test pins low (project) | 2 mV | 0.49 mV (ss) | extracted | trim | tt, ss, ff, sf, fs |
+| Test stack shift against half the step (project) | 3 mV | 3.20 mV (ff), open | extracted | trim | tt, ss, ff, sf, fs |
+| Centring code from either end of the trim range (project) | 2 codes | 2 (ff) | extracted | trim | tt, ss, ff, sf, fs |
+| Code from flags against the level procedure's (project) | 1 code | 1 (ff, fs) | extracted | trim | tt, ss, ff, sf, fs |
+| Margin at the code found from flags with mismatch, 16 samples | 15 mV | 38.5 mV (smallest) | extracted | trim | tt |
+| Latch offset sigma, 30 samples, worst common mode | 6 mV | 4.83 mV (tt), 5.95 mV (ff) | schematic | latch | tt, ff |
+| Latch offset sigma at 0.66 V and at VDD (project) | 6 mV | 3.04 and 4.75 mV | schematic | latch | tt |
 | Wrong flags 5 us and 50 us after writing | 0 | 0 and 0 | extracted | retention | ff, 85 C |
 | Storage-node droop in 5 us and 50 us | | 21.3 and 49.0 mV | extracted | retention | ff, 85 C |
-| Wrong flags under supply steps, 56 searches | 0 | 0 | extracted | supply | tt, ss, ff, sf, fs |
-| Margin under supply steps | 15 mV | 28.7 mV (ss) | extracted | supply | tt, ss, ff, sf, fs |
-| Supply current, every word mismatching | 2.5 mA (2.0 project) | 1.58 mA | extracted | power | tt |
-| Model against transistors, largest level error at distances 0 to 4 | 20 mV | 8.18 mV (ff) | model, extracted | model | tt, ss, ff, sf, fs |
-| Model margin at code 4, the centre of the trim range (project) | 30 mV | 43.7 mV (fs) | model | model | tt, ss, ff, sf, fs |
+| Wrong flags under supply steps, 66 searches | 0 | 0 | extracted | supply | tt, ss, ff, sf, fs |
+| Margin under supply steps | 15 mV | 29.8 mV (ss) | extracted | supply | tt, ss, ff, sf, fs |
+| Supply current, every word mismatching | 2.5 mA (2.0 project) | 1.67 mA | extracted | power | tt |
+| Model against transistors, largest level error at distances 0 to 4 | 20 mV | 6.87 mV (ff) | model, extracted | model | tt, ss, ff, sf, fs |
+| Model margin at code 4, the centre of the trim range (project) | 30 mV | 40.3 mV (fs) | model | model | tt, ss, ff, sf, fs |
 | Wrong flags of the model bench, transistors over all 40 searches and model over the 8 reference searches (project) | 0 | 0 and 0 | extracted, model | model | tt, ss, ff, sf, fs |
-| Control logic testbench failures, 76,114 checks with each of the tt and ss level tables | 0 | 0 | RTL | logic | |
+| Control logic testbench failures, 81,600 checks with each of the tt and ss level tables | 0 | 0 | RTL | logic | |
 | Control logic outputs X or Z after reset | 0 | 0 | RTL | logic | |
 | Control logic routing DRC, antenna and unrouted nets | 0 | 0 | routed | flow | |
-| Control logic worst slack, slow and fast corner, 5 % derate | 0 ns | 0.150 and 0.124 ns | routed | flow | slow, fast Liberty |
+| Control logic worst slack, slow and fast corner, 5 % derate | 0 ns | 0.164 and 0.117 ns | routed | flow | slow, fast Liberty |
 | Slice DRC errors, LVS | 0, match | 0, match | layout | word_slice | |
 | Planted faults caught: bit 0 paired with SL (flags), RL replicas written from VSS in the layout script (LVS), trim core at half a unit (reference_centre), D_HR 1 coded as 110 (logic_bench) | 4 | 4 | extracted, layout, RTL | word_slice, model, logic | |
 
-The drawn slice measures 274.5 by 14.6 um. The controller has 757 cells
-(135 flip-flops, 12,888 um2) in a 180 by 180 um block. `signoff/pending`
-lists no row, and that run ended in `SIGNOFF PASS` on both configurations.
+The drawn slice measures 275.3 by 14.6 um. The controller has 758 cells in a
+180 by 180 um block. `signoff/pending` lists the test stack's shift at ff
+(3.20 mV against 3 mV) and the parts not built yet (the refresh with its
+read-back check, and writes in the back half of a search cycle), so that run
+ended in `SIGNOFF OPEN` on `signoff/nanta.toml` and `SIGNOFF PASS` on
+`signoff/word_slice.toml`. Only `SIGNOFF PASS` is signed off.
 
 ## Commands
 
@@ -91,7 +99,7 @@ the typical corner, printing its flag table:
     make
 
 Run the tests and the sign-off on every configuration in `signoff/` (the
-command that CI runs; about 32 minutes on 8 cores):
+command that CI runs; about 42 minutes on 8 cores):
 
     make check
 
