@@ -158,17 +158,21 @@ crossings: netlists decks layout
 # ------------------------------------------------------------------------------
 # Model level tables and sweep
 # ------------------------------------------------------------------------------
-# The level tables in rtl/levels come from the model bench at each corner, two
-# corners at a time with make -j2. The sweep runs the model alone over every
-# D_HR, distance and code, into doc/model_sweep.rst and doc/model_levels.png.
+# The level tables in rtl/levels come from the model bench and the retention
+# bench at each corner, ten runs of about 3 CPU minutes, two at a time with
+# make -j2. The sweep runs the model alone over every D_HR, distance and code,
+# into doc/model_sweep.rst and doc/model_levels.png.
 
 MODEL_RUNS    := build/model_levels
 
-model-levels: $(CORNERS:%=model-levels-%)
+model-levels: $(CORNERS:%=model-levels-%) $(CORNERS:%=retention-levels-%)
 	$(PYTHON) -m nanta.model tables $(MODEL_RUNS)
 
 model-levels-%: | netlists layout
 	$(SIGNOFF) sim signoff/nanta.toml model --corner $* --out $(MODEL_RUNS)/$*
+
+retention-levels-%: | netlists layout
+	$(SIGNOFF) sim signoff/nanta.toml retention --corner $* --out $(MODEL_RUNS)/retention-$*
 
 model-sweep:
 	$(PYTHON) -m nanta.model sweep

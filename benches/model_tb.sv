@@ -26,7 +26,8 @@ module model_tb;
   reg [8*1024:1] stimulus_path;
   reg [8*256:1]  line;
   reg [7:0]      kind;
-  int            handle, fields, number, index, word, samples;
+  int            handle, fields, number, index, word, position, samples;
+  bit            complement;
   real           at;
   logic [15:0]   wl, wd, wdb, sl, slb;
   logic [2:0]    rf, trim;
@@ -51,6 +52,7 @@ module model_tb;
     // stimulus lines, times in ns from the start
     //   p TIME WL WD WDB SL SLB RF1RF2RF3 T2T1T0 TMRTMM RS IG CP   pin levels, buses in binary
     //   s TIME INDEX WORD                                    sample of one word
+    //   k TIME WORD BIT COMPLEMENT                           gain cell stuck low from then on
     number = 0;
     samples = 0;
     while (!$feof(handle)) begin
@@ -77,6 +79,11 @@ module model_tb;
         $display("sample %0d word %0d flag %b stacks %0d ml %.6f rl %.6f offset %.6f", index, word,
                  FLAG[word], dut.stacks[word], dut.ml_level[word], dut.rl_level[word], dut.offset[word]);
         samples++;
+      end else if (kind == "k") begin
+        fields = $sscanf(line, "%c %g %d %d %b", kind, at, word, position, complement);
+        if (fields != 5)
+          $fatal(1, "model_tb: stimulus line %0d is not a stuck-cell line", number);
+        dut.stick_low(word, position, complement);
       end else begin
         $fatal(1, "model_tb: stimulus line %0d has unknown kind %c", number, kind);
       end

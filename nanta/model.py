@@ -18,7 +18,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import decks, level_trim, measure, runner
+from . import decks, droop, level_trim, measure, runner
 from .measure import MeasureError
 from .stimulus import BITS, KEY_CHANGE, Schedule, check_word, distance, flag
 
@@ -32,6 +32,8 @@ DISTANCES = range(17)
 DHRS = range(4)
 CODES = level_trim.CODES
 MID_CODE = runner.MID_CODE
+# waits of the droop entries that nanta_model.sv holds
+MODEL_WAITS = 4
 
 
 # ------------------------------------------------------------------------------
@@ -45,17 +47,34 @@ class Levels:
     decision_ns: float
     ml: dict = field(default_factory=dict)
     rl: dict = field(default_factory=dict)
+    ml_tmm: dict = field(default_factory=dict)
+    rl_tmr: dict = field(default_factory=dict)
+    temp_c: float = 27.0
+    retention_us: object = None
+    droop: dict = field(default_factory=dict)
+    share: dict = field(default_factory=dict)
 
     def rl_at(self, code):
         return {dhr: self.rl[(dhr, code)] for dhr in DHRS}
 
+    @property
+    def has_droop(self):
+        return self.retention_us is not None
+
 
 def level_lines(levels):
-    lines = [f"corner      {levels.corner}",
-             f"vdd         {levels.vdd:.4f}",
-             f"decision_ns {levels.decision_ns:.4f}"]
-    lines += [f"ml {d:2d}    {levels.ml[d]:.6f}" for d in DISTANCES]
-    lines += [f"rl {dhr} {code}   {levels.rl[(dhr, code)]:.6f}" for dhr in DHRS for code in CODES]
+    lines = [f"corner       {levels.corner}",
+             f"vdd          {levels.vdd:.4f}",
+             f"temp_c       {levels.temp_c:g}",
+             f"decision_ns  {levels.decision_ns:.4f}"]
+    lines += [f"ml     {d:2d}    {levels.ml[d]:.6f}" for d in DISTANCES]
+    lines += [f"rl     {dhr} {code}   {levels.rl[(dhr, code)]:.6f}" for dhr in DHRS for code in CODES]
+    lines += [f"ml_tmm {d:2d}    {levels.ml_tmm[d]:.6f}" for d in DISTANCES]
+    lines += [f"rl_tmr {dhr} {code}   {levels.rl_tmr[(dhr, code)]:.6f}" for dhr in DHRS for code in CODES]
+    if levels.has_droop:
+        lines.append(f"retention_us {levels.retention_us:g}")
+        lines += [f"droop  {wait:2g}    {levels.droop[wait]:.6f}" for wait in sorted(levels.droop)]
+        lines += [f"share  {wait:2g}    {levels.share[wait]:.6f}" for wait in sorted(levels.share)]
     return lines
 
 
@@ -65,24 +84,71 @@ def write_levels(path, levels, comments):
     Path(path).write_text("\n".join(text) + "\n")
 
 
-def check_levels(levels, path):
-    missing = [f"ml {d}" for d in DISTANCES if d not in levels.ml]
-    missing += [f"rl {dhr} {code}" for dhr in DHRS for code in CODES if (dhr, code) not in levels.rl]
+def check_levels(levels, path, droop=None):
+    """droop True requires the droop entries, False forbids them, None takes
+    either."""
+    missing = [f"{name} {d}" for name in ("ml", "ml_tmm") for d in DISTANCES
+               if d not in getattr(levels, name)]
+    missing += [f"{name} {dhr} {code}" for name in ("rl", "rl_tmr") for dhr in DHRS for code in CODES
+                if (dhr, code) not in getattr(levels, name)]
     if missing:
         raise MeasureError(f"{path}: no level for {', '.join(missing[:4])}")
-    values = [levels.vdd, levels.decision_ns, *levels.ml.values(), *levels.rl.values()]
+    values = [levels.vdd, levels.decision_ns, levels.temp_c, *levels.ml.values(), *levels.rl.values(),
+              *levels.ml_tmm.values(), *levels.rl_tmr.values(), *levels.droop.values(), *levels.share.values()]
+    if levels.has_droop:
+        values.append(levels.retention_us)
     if not all(isinstance(value, float) and math.isfinite(value) for value in values):
         raise MeasureError(f"{path}: a level that is not a finite number")
     if levels.vdd <= 0 or not 0 < levels.decision_ns < 5:
         raise MeasureError(f"{path}: vdd {levels.vdd} or decision_ns {levels.decision_ns} out of range")
+    if any(levels.ml[d] >= levels.ml[d - 1] for d in DISTANCES if d > 0):
+        raise MeasureError(f"{path}: ML does not fall with distance")
+    if droop is not None and droop != levels.has_droop:
+        raise MeasureError(f"{path}: droop entries {'missing' if droop else 'not expected'}")
+    if levels.has_droop:
+        check_droop(levels, path)
 
 
-def read_levels(path):
-    """The table as the model reads it; anything it would refuse raises."""
+def check_droop(levels, path):
+    waits = sorted(levels.droop)
+    if not waits or sorted(levels.share) != waits or waits[0] <= 0:
+        raise MeasureError(f"{path}: droop and share entries must pair up at the same positive waits")
+    if len(waits) > MODEL_WAITS:
+        raise MeasureError(f"{path}: {len(waits)} waits, the model holds {MODEL_WAITS}")
+    if not 0 <= levels.retention_us <= waits[-1]:
+        raise MeasureError(f"{path}: retention of {levels.retention_us} us outside 0 to {waits[-1]} us")
+    if any(value < 0 for value in levels.droop.values()) or not all(0 < v < 2 for v in levels.share.values()):
+        raise MeasureError(f"{path}: a negative droop or a share outside 0 to 2")
+
+
+ENTRIES = {"ml": ("ml", 1), "rl": ("rl", 2), "ml_tmm": ("ml_tmm", 1), "rl_tmr": ("rl_tmr", 2),
+           "droop": ("droop", 1), "share": ("share", 1)}
+SINGLE = {"corner": str, "vdd": float, "temp_c": float, "decision_ns": float, "retention_us": float}
+
+
+def entry_key(name, rest):
+    if name in ("ml", "ml_tmm"):
+        key = int(rest[0])
+        if key not in DISTANCES:
+            raise ValueError(f"distance {key}")
+    elif name in ("rl", "rl_tmr"):
+        key = (int(rest[0]), int(rest[1]))
+        if key[0] not in DHRS or key[1] not in CODES:
+            raise ValueError(f"D_HR {key[0]}, code {key[1]}")
+    else:
+        key = float(rest[0])
+        if not key > 0:
+            raise ValueError(f"wait {key} us")
+    return key
+
+
+def read_levels(path, droop=None):
+    """The table as the model reads it; anything it would refuse raises.
+    droop as in check_levels."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no level table")
-    found = {"ml": {}, "rl": {}}
+    found = {name: {} for name in ENTRIES}
     single = {}
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         fields = raw.split()
@@ -91,20 +157,10 @@ def read_levels(path):
         name, rest = fields[0], fields[1:]
         where = f"{path}:{number}"
         try:
-            if name == "ml" and len(rest) == 2:
-                key, value = int(rest[0]), float(rest[1])
-                if key not in DISTANCES:
-                    raise ValueError(f"distance {key}")
-                slot = found["ml"]
-            elif name == "rl" and len(rest) == 3:
-                key, value = (int(rest[0]), int(rest[1])), float(rest[2])
-                if key[0] not in DHRS or key[1] not in CODES:
-                    raise ValueError(f"D_HR {key[0]}, code {key[1]}")
-                slot = found["rl"]
-            elif name in ("vdd", "decision_ns") and len(rest) == 1:
-                key, value, slot = name, float(rest[0]), single
-            elif name == "corner" and len(rest) == 1:
-                key, value, slot = name, rest[0], single
+            if name in ENTRIES and len(rest) == ENTRIES[name][1] + 1:
+                key, value, slot = entry_key(name, rest), float(rest[-1]), found[name]
+            elif name in SINGLE and len(rest) == 1:
+                key, value, slot = name, SINGLE[name](rest[0]), single
             else:
                 raise ValueError(f"'{raw.strip()}'")
         except ValueError as error:
@@ -112,11 +168,15 @@ def read_levels(path):
         if key in slot:
             raise MeasureError(f"{where}: {name} {key} given twice")
         slot[key] = value
-    for name in ("corner", "vdd", "decision_ns"):
+    for name in ("corner", "vdd", "temp_c", "decision_ns"):
         if name not in single:
             raise MeasureError(f"{path}: no {name}")
-    levels = Levels(single["corner"], single["vdd"], single["decision_ns"], found["ml"], found["rl"])
-    check_levels(levels, path)
+    levels = Levels(single["corner"], single["vdd"], single["decision_ns"], found["ml"], found["rl"],
+                    found["ml_tmm"], found["rl_tmr"], single["temp_c"], single.get("retention_us"),
+                    found["droop"], found["share"])
+    if not levels.has_droop and (levels.droop or levels.share):
+        raise MeasureError(f"{path}: droop entries without retention_us")
+    check_levels(levels, path, droop)
     return levels
 
 
@@ -194,6 +254,11 @@ def reference_plan():
     return [(d, dhr) for dhr in DHRS for d in (dhr, dhr + 1)]
 
 
+# (distance, D_HR, test pin) of the reference word's test-stack searches:
+# each line's test level at both ends of the D_HR range, one pin at a time
+TEST_CHECKS = [(1, 0, "tmr"), (4, 3, "tmr"), (0, 0, "tmm"), (3, 3, "tmm")]
+
+
 # ------------------------------------------------------------------------------
 # Icarus
 # ------------------------------------------------------------------------------
@@ -230,13 +295,16 @@ def pin_state(schedule, time):
                      str(level("RS")), str(level("IG")), str(level("CP"))])
 
 
-def stimulus(schedule, searches, word=0):
+def stimulus(schedule, searches, word=0, stuck=()):
     """Stimulus lines for benches/model_tb.sv: the schedule's pin levels at
-    every change, and a sample of one word late in each search."""
+    every change, a sample of one word late in each search, and the gain
+    cells in stuck, (time, word, bit, complement) each, held low from then on."""
     times = sorted({when for steps in schedule.events.values() for when, _ in steps})
     lines = [(when, 0, f"p {when:.4f} {pin_state(schedule, when)}") for when in times]
     lines += [(search.flag_read, 1, f"s {search.flag_read:.4f} {index} {word}")
               for index, search in enumerate(searches)]
+    lines += [(when, 2, f"k {when:.4f} {cell_word} {bit} {int(complement)}")
+              for when, cell_word, bit, complement in stuck]
     return [text for _, _, text in sorted(lines)]
 
 
@@ -328,7 +396,8 @@ def decision_time(table, searches, vdd):
     return measure.worst(times.values(), max), slowest
 
 
-def level_table(bench, table, searches, plan, corner):
+def line_levels(bench, table, searches, plan):
+    """{distance: ML}, averaged over repeats, and {(D_HR, code): RL}."""
     ml_reads = {d: [] for d in DISTANCES}
     rl = {}
     for search, (d, dhr, code) in zip(searches, plan, strict=True):
@@ -337,11 +406,33 @@ def level_table(bench, table, searches, plan, corner):
     missing = [d for d, reads in ml_reads.items() if not reads]
     if missing:
         raise MeasureError(f"no level search at distance {missing}")
-    ml = {d: sum(reads) / len(reads) for d, reads in ml_reads.items()}
+    return {d: sum(reads) / len(reads) for d, reads in ml_reads.items()}, rl
+
+
+def level_table(bench, table, searches, plan, corner, tested=None):
+    """Levels of the plain searches; tested, the same plan searched with
+    both test pins high, gives the test-stack levels."""
+    ml, rl = line_levels(bench, table, searches, plan)
     decision, slowest = decision_time(table, searches, bench.vdd)
     d, dhr, code = plan[slowest]
     print(f"slowest flag: {decision:.3f} ns, level search {slowest} (distance {d}, D_HR {dhr}, code {code})")
-    return Levels(corner, bench.vdd, decision, ml, rl)
+    levels = Levels(corner, bench.vdd, decision, ml, rl)
+    if tested is not None:
+        levels.ml_tmm, levels.rl_tmr = line_levels(bench, table, tested, plan)
+    return levels
+
+
+def undecided(bench, table, searches):
+    """Searches with a test pin high whose latch has not decided, or whose
+    FLAG does not hold the decision, at IG + 5 ns."""
+    count = 0
+    for search in searches:
+        read, why = runner.read_decided(table, search, bench.vdd)
+        if read is None:
+            print(f"undecided: search at {search.start:.1f} ns, D_HR {search.dhr}, code {search.code}, "
+                  f"TMR {int(search.tmr)}, TMM {int(search.tmm)}: {why}")
+            count += 1
+    return count
 
 
 def trimmed_code(levels):
@@ -354,18 +445,25 @@ def model_bench():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not re.fullmatch(r"\w+", corner):
         raise MeasureError("SIGNOFF_CORNER is not set")
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_TEMP is not set to a temperature") from None
     case = load_model_case()
     word, keys = case["levels"]
     reference_word, reference_keys = case["reference"]
 
-    # one transient: level searches, then the reference word and its searches
+    # one transient: level searches plain and with both test pins high, then
+    # the reference word and its searches
     schedule = Schedule(word_lines=1)
     schedule.idle(1.0)
     schedule.write({0: word})
     plan = level_plan()
     searches = [schedule.search(keys[d], dhr, code) for d, dhr, code in plan]
+    tested = [schedule.search(keys[d], dhr, code, tmr=True, tmm=True) for d, dhr, code in plan]
     schedule.write({0: reference_word})
     checks = [schedule.search(reference_keys[d], dhr, MID_CODE) for d, dhr in reference_plan()]
+    test_checks = [schedule.search(reference_keys[d], dhr, MID_CODE, **{pin: True}) for d, dhr, pin in TEST_CHECKS]
     expected = [int(flag(reference_word, search.key, search.dhr)) for search in checks]
 
     bench = runner.Bench("model", folder, header, netlist, vdd, 1, schedule, flags=True)
@@ -373,48 +471,61 @@ def model_bench():
 
     # trim code of every level search, placed once the transient runs as
     # the trim procedure places it
+    level_searches = searches + tested
     bench.code.horizon = searches[0].start + KEY_CHANGE
     bench.run_to(searches[0].start)
-    for index, (search, (_, _, code)) in enumerate(zip(searches, plan)):
-        later = searches[index + 1] if index + 1 < len(searches) else checks[0]
+    for index, (search, code) in enumerate(zip(level_searches, [code for _, _, code in plan] * 2)):
+        later = level_searches[index + 1] if index + 1 < len(level_searches) else checks[0]
         bench.set_code(search, code, later.start + KEY_CHANGE)
-    table = bench.run_to(searches[-1].compare_fall)
-    levels = level_table(bench, table, searches, plan, corner)
+    table = bench.run_to(tested[-1].compare_fall)
+    levels = level_table(bench, table, searches, plan, corner, tested)
+    levels.temp_c = temp_c
     levels_path = folder / "levels.txt"
     write_levels(levels_path, levels, [f"Level table at {corner}, from the model bench's level searches"])
 
     code = trimmed_code(levels)
     bench.set_code(checks[0], code, math.inf)
     table = bench.finish()
-    ml_spice = [runner.at_compare(bench, table, search, "v(xword0.ml)") for search in checks]
-    rl_spice = [runner.at_compare(bench, table, search, "v(xword0.rl)") for search in checks]
-    # every search of the run, level searches too, must decide in time
+    ml_spice = [runner.at_compare(bench, table, search, "v(xword0.ml)") for search in checks + test_checks]
+    rl_spice = [runner.at_compare(bench, table, search, "v(xword0.rl)") for search in checks + test_checks]
+    # every search of the run, level searches too, must decide in time; with
+    # a test pin high the flag has no expected value, so only the decision counts
     errors_spice = (runner.flag_errors(bench, table, searches, word)
-                    + runner.flag_errors(bench, table, checks, reference_word))
+                    + runner.flag_errors(bench, table, checks, reference_word)
+                    + undecided(bench, table, tested + test_checks))
 
-    # the model: the reference write and searches at the trimmed code, then again at code 4
+    # the model: the reference write and searches at the trimmed code, then
+    # again at code 4, then the test searches at the trimmed code. Its table
+    # holds no droop, and the bench reads every word just after its write.
     replay = Schedule(word_lines=1)
     replay.idle(1.0)
     replay.write({0: reference_word})
     trimmed = [replay.search(search.key, search.dhr, code) for search in checks]
     centred = [replay.search(search.key, search.dhr, MID_CODE) for search in checks]
+    test_replay = [replay.search(search.key, search.dhr, code, tmr=search.tmr, tmm=search.tmm)
+                   for search in test_checks]
     image = compile_model(folder)
-    samples = run_model(folder, image, levels_path, stimulus(replay, trimmed + centred),
-                        2 * len(checks), vdd)
-    at_code, at_centre = samples[:len(checks)], samples[len(checks):]
+    samples = run_model(folder, image, levels_path, stimulus(replay, trimmed + centred + test_replay),
+                        2 * len(checks) + len(test_checks), vdd, plusargs=("+no_droop",))
+    at_code, at_centre = samples[:len(checks)], samples[len(checks):2 * len(checks)]
+    at_test = samples[2 * len(checks):]
 
     ml_model, rl_model = levels_by_search(at_code, trimmed, reference_word)
     _, rl_centre = levels_by_search(at_centre, centred, reference_word)
-    for search, sample, ml, rl in zip(trimmed, at_code, ml_spice, rl_spice):
-        print(f"reference search, distance {distance(reference_word, search.key)}, D_HR {search.dhr}: "
+    for search, sample, ml, rl in zip(trimmed + test_replay, at_code + at_test, ml_spice, rl_spice):
+        pins = f", TMR {int(search.tmr)}, TMM {int(search.tmm)}" if search.tmr or search.tmm else ""
+        print(f"reference search, distance {distance(reference_word, search.key)}, D_HR {search.dhr}{pins}: "
               f"ML {sample.ml:.4f} V model, {ml:.4f} V transistors; "
               f"RL {sample.rl:.4f} V model, {rl:.4f} V transistors")
-    error_ml = agreement(zip([sample.ml for sample in at_code], ml_spice))
-    error_rl = agreement(zip([sample.rl for sample in at_code], rl_spice))
+    count = len(checks)
+    error_ml = agreement(zip([sample.ml for sample in at_code], ml_spice[:count]))
+    error_rl = agreement(zip([sample.rl for sample in at_code], rl_spice[:count]))
+    error_test = test_agreement(test_replay, at_test, ml_spice[count:], rl_spice[count:])
 
     runner.show("error_mv", 1000 * max(error_ml, error_rl))
     runner.show("error_ml_mv", 1000 * error_ml)
     runner.show("error_rl_mv", 1000 * error_rl)
+    runner.show("error_test_mv", 1000 * error_test)
     runner.show("code", code)
     runner.show("margin_mv", 1000 * smallest_margin(ml_model, rl_model))
     runner.show("margin_untrimmed_mv", 1000 * smallest_margin(ml_model, rl_centre))
@@ -424,6 +535,17 @@ def model_bench():
     runner.show("iterations", bench.spice.iterations())
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     runner.show("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+
+def test_agreement(searches, samples, ml_spice, rl_spice):
+    """Largest |model - transistor| of the line whose test stack is on: RL
+    with TMR high, ML with TMM high."""
+    pairs = []
+    for search, sample, ml, rl in zip(searches, samples, ml_spice, rl_spice, strict=True):
+        if search.tmr == search.tmm:
+            raise MeasureError("a test-stack check needs exactly one test pin high")
+        pairs.append((sample.rl, rl) if search.tmr else (sample.ml, ml))
+    return agreement(pairs)
 
 
 # ------------------------------------------------------------------------------
@@ -438,16 +560,23 @@ def copy_tables(folder, corners=CORNERS, target=LEVELS):
     target = Path(target)
     target.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        levels = read_levels(run_levels(folder, corner))
+        levels = read_levels(run_levels(folder, corner), droop=False)
         if levels.corner != corner:
             raise MeasureError(f"the {corner} run holds a table for corner {levels.corner}")
+        source = droop.retention_folder(folder, corner)
+        droop.add_droop(levels, source)
         rule = "-" * 78
         write_levels(target / f"{corner}.txt", levels,
                      [rule, f"{corner}.txt  model level table at the {corner} corner", rule,
-                      f"Generated by `make model-levels` from the model bench at {corner} on the extracted",
-                      "word slice (its first phase, plain bits); do not edit.",
-                      "Volts at the compare instant; decision_ns runs from CP rising to the flag's half swing."])
-        print(f"{target / f'{corner}.txt'}: from {run_levels(folder, corner)}")
+                      f"Generated by `make model-levels` from the model bench and the retention bench at",
+                      f"{corner} ({levels.temp_c:g} C) on the extracted word slice; do not edit.",
+                      "Volts at the compare instant; decision_ns runs from CP rising to the flag's half swing.",
+                      "ml and rl: plain searches. ml_tmm and rl_tmr: the same searches with TMM and TMR",
+                      "both high, each taken for its own line.",
+                      "droop: largest stored-one fall at each wait of the retention bench (us, V).",
+                      "share: stack share at that wait, the retention run's ML read at an effective",
+                      "distance in this table. retention_us: longest wait with every flag right."])
+        print(f"{target / f'{corner}.txt'}: from {run_levels(folder, corner)} and {source}")
 
 
 # ------------------------------------------------------------------------------
@@ -467,7 +596,7 @@ class SweepResult:
 
 def sweep_corner(work, image, corner, tables=LEVELS):
     path = Path(tables) / f"{corner}.txt"
-    levels = read_levels(path)
+    levels = read_levels(path, droop=True)
     word, keys = load_model_case()["levels"]
     schedule = Schedule(word_lines=1)
     schedule.idle(1.0)

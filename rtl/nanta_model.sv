@@ -20,6 +20,7 @@ module nanta_model (
   localparam int    DISTANCES  = 17;
   localparam int    CODES      = 8;
   localparam int    DHRS       = 4;
+  localparam int    WAITS      = 4;
   localparam real   SETUP_NS   = 0.5;
   localparam real   HOLD_NS    = 0.5;
   localparam real   SLACK_NS   = 1e-6;
@@ -31,20 +32,34 @@ module nanta_model (
   // Level table
   // ------------------------------------------------------------------------------
 
-  real         ml_table [0:DISTANCES-1];
-  real         rl_table [0:DHRS*CODES-1];
-  bit          ml_seen  [0:DISTANCES-1];
-  bit          rl_seen  [0:DHRS*CODES-1];
+  real         ml_table     [0:DISTANCES-1];
+  real         rl_table     [0:DHRS*CODES-1];
+  real         ml_tmm_table [0:DISTANCES-1];
+  real         rl_tmr_table [0:DHRS*CODES-1];
+  bit          ml_seen      [0:DISTANCES-1];
+  bit          rl_seen      [0:DHRS*CODES-1];
+  bit          ml_tmm_seen  [0:DISTANCES-1];
+  bit          rl_tmr_seen  [0:DHRS*CODES-1];
   real         table_vdd;
+  real         table_temp;
   real         decision_ns;
   reg [8*16:1] corner;
+
+  // droop after a write, at the retention bench's waits in ascending order
+  real         wait_us      [0:WAITS-1];
+  real         droop_table  [0:WAITS-1];
+  real         share_table  [0:WAITS-1];
+  bit          share_seen   [0:WAITS-1];
+  int          waits;
+  real         retention_us;
+  bit          no_droop;
 
   reg [8*512:1] levels_path;
   reg [8*256:1] line;
   reg [8*32:1]  name, extra;
   int           handle, fields, number, first, second;
-  real          value;
-  bit           seen_vdd, seen_decision, seen_corner;
+  real          value, at_us;
+  bit           seen_vdd, seen_temp, seen_decision, seen_corner, seen_retention;
 
   function automatic bit blank_or_comment(input reg [8*256:1] text);
     reg [7:0] char;
@@ -56,18 +71,41 @@ module nanta_model (
     return 1;
   endfunction
 
+  // slot of a wait in the droop entries, added in ascending order
+  function automatic int wait_slot(input real at);
+    for (int k = 0; k < waits; k++)
+      if (wait_us[k] == at) return k;
+    if (waits == WAITS || (waits > 0 && at < wait_us[waits-1]) || !(at > 0.0))
+      return -1;
+    wait_us[waits] = at;
+    droop_table[waits] = -1.0;
+    share_seen[waits] = 0;
+    waits++;
+    return waits - 1;
+  endfunction
+
   initial begin
     if (!$value$plusargs("levels=%s", levels_path))
       levels_path = "rtl/levels/tt.txt";
+    no_droop = $test$plusargs("no_droop");
     handle = $fopen(levels_path, "r");
     if (handle == 0)
       $fatal(1, "nanta_model: level table %0s cannot be opened", levels_path);
 
-    foreach (ml_seen[d]) ml_seen[d] = 0;
-    foreach (rl_seen[k]) rl_seen[k] = 0;
+    foreach (ml_seen[d]) begin
+      ml_seen[d] = 0;
+      ml_tmm_seen[d] = 0;
+    end
+    foreach (rl_seen[k]) begin
+      rl_seen[k] = 0;
+      rl_tmr_seen[k] = 0;
+    end
     seen_vdd = 0;
+    seen_temp = 0;
     seen_decision = 0;
     seen_corner = 0;
+    seen_retention = 0;
+    waits = 0;
     number = 0;
 
     while (!$feof(handle)) begin
@@ -77,25 +115,62 @@ module nanta_model (
       if (blank_or_comment(line)) continue;
       extra = 0;
       fields = $sscanf(line, "%s", name);
-      if (name == "ml") begin
+      if (name == "ml" || name == "ml_tmm") begin
         fields = $sscanf(line, "%s %d %g %s", name, first, value, extra);
-        if (fields != 3 || first < 0 || first >= DISTANCES || ml_seen[first] || value != value)
-          $fatal(1, "nanta_model: %0s line %0d is not 'ml DISTANCE VOLTS'", levels_path, number);
-        ml_table[first] = value;
-        ml_seen[first] = 1;
-      end else if (name == "rl") begin
+        if (fields != 3 || first < 0 || first >= DISTANCES || value != value
+            || (name == "ml" ? ml_seen[first] : ml_tmm_seen[first]))
+          $fatal(1, "nanta_model: %0s line %0d is not '%0s DISTANCE VOLTS'", levels_path, number, name);
+        if (name == "ml") begin
+          ml_table[first] = value;
+          ml_seen[first] = 1;
+        end else begin
+          ml_tmm_table[first] = value;
+          ml_tmm_seen[first] = 1;
+        end
+      end else if (name == "rl" || name == "rl_tmr") begin
         fields = $sscanf(line, "%s %d %d %g %s", name, first, second, value, extra);
-        if (fields != 4 || first < 0 || first >= DHRS || second < 0 || second >= CODES
-            || rl_seen[first*CODES + second] || value != value)
-          $fatal(1, "nanta_model: %0s line %0d is not 'rl D_HR CODE VOLTS'", levels_path, number);
-        rl_table[first*CODES + second] = value;
-        rl_seen[first*CODES + second] = 1;
+        if (fields != 4 || first < 0 || first >= DHRS || second < 0 || second >= CODES || value != value
+            || (name == "rl" ? rl_seen[first*CODES + second] : rl_tmr_seen[first*CODES + second]))
+          $fatal(1, "nanta_model: %0s line %0d is not '%0s D_HR CODE VOLTS'", levels_path, number, name);
+        if (name == "rl") begin
+          rl_table[first*CODES + second] = value;
+          rl_seen[first*CODES + second] = 1;
+        end else begin
+          rl_tmr_table[first*CODES + second] = value;
+          rl_tmr_seen[first*CODES + second] = 1;
+        end
+      end else if (name == "droop" || name == "share") begin
+        fields = $sscanf(line, "%s %g %g %s", name, at_us, value, extra);
+        first = (fields == 3) ? wait_slot(at_us) : -1;
+        if (first < 0 || value != value
+            || (name == "droop" ? droop_table[first] >= 0.0 : share_seen[first])
+            || (name == "droop" ? value < 0.0 : !(value > 0.0 && value < 2.0)))
+          $fatal(1, "nanta_model: %0s line %0d is not '%0s MICROSECONDS VALUE' at a new, later wait",
+                 levels_path, number, name);
+        if (name == "droop") begin
+          droop_table[first] = value;
+        end else begin
+          share_table[first] = value;
+          share_seen[first] = 1;
+        end
+      end else if (name == "retention_us") begin
+        fields = $sscanf(line, "%s %g %s", name, value, extra);
+        if (fields != 2 || seen_retention || !(value >= 0.0))
+          $fatal(1, "nanta_model: %0s line %0d is not 'retention_us MICROSECONDS'", levels_path, number);
+        retention_us = value;
+        seen_retention = 1;
       end else if (name == "vdd") begin
         fields = $sscanf(line, "%s %g %s", name, value, extra);
         if (fields != 2 || seen_vdd || !(value > 0.0))
           $fatal(1, "nanta_model: %0s line %0d is not 'vdd VOLTS'", levels_path, number);
         table_vdd = value;
         seen_vdd = 1;
+      end else if (name == "temp_c") begin
+        fields = $sscanf(line, "%s %g %s", name, value, extra);
+        if (fields != 2 || seen_temp || value != value)
+          $fatal(1, "nanta_model: %0s line %0d is not 'temp_c CELSIUS'", levels_path, number);
+        table_temp = value;
+        seen_temp = 1;
       end else if (name == "decision_ns") begin
         fields = $sscanf(line, "%s %g %s", name, value, extra);
         if (fields != 2 || seen_decision || !(value > 0.0 && value < 5.0))
@@ -115,12 +190,29 @@ module nanta_model (
 
     // short table
     foreach (ml_seen[d])
-      if (!ml_seen[d]) $fatal(1, "nanta_model: %0s has no ML level at distance %0d", levels_path, d);
+      if (!ml_seen[d] || !ml_tmm_seen[d])
+        $fatal(1, "nanta_model: %0s has no ML or ML-with-TMM level at distance %0d", levels_path, d);
     foreach (rl_seen[k])
-      if (!rl_seen[k])
-        $fatal(1, "nanta_model: %0s has no RL level at D_HR %0d, code %0d", levels_path, k / CODES, k % CODES);
-    if (!seen_vdd || !seen_decision || !seen_corner)
-      $fatal(1, "nanta_model: %0s lacks vdd, decision_ns or corner", levels_path);
+      if (!rl_seen[k] || !rl_tmr_seen[k])
+        $fatal(1, "nanta_model: %0s has no RL or RL-with-TMR level at D_HR %0d, code %0d", levels_path,
+               k / CODES, k % CODES);
+    if (!seen_vdd || !seen_temp || !seen_decision || !seen_corner)
+      $fatal(1, "nanta_model: %0s lacks vdd, temp_c, decision_ns or corner", levels_path);
+    for (int d = 1; d < DISTANCES; d++)
+      if (!(ml_table[d] < ml_table[d-1]))
+        $fatal(1, "nanta_model: %0s: ML does not fall from distance %0d to %0d", levels_path, d - 1, d);
+
+    // The model bench's own table is read just after its write and carries
+    // no droop; every other table must
+    if (!no_droop) begin
+      if (!seen_retention || waits == 0)
+        $fatal(1, "nanta_model: %0s has no retention_us or droop entries", levels_path);
+      for (int k = 0; k < waits; k++)
+        if (droop_table[k] < 0.0 || !share_seen[k])
+          $fatal(1, "nanta_model: %0s has no droop and share pair at %g us", levels_path, wait_us[k]);
+      if (retention_us > wait_us[waits-1])
+        $fatal(1, "nanta_model: %0s: retention %g us beyond the last droop wait", levels_path, retention_us);
+    end
   end
 
   // ------------------------------------------------------------------------------
@@ -153,6 +245,9 @@ module nanta_model (
   bit              written         [0:WORDS-1];
   realtime         rise_time       [0:WORDS-1];
   realtime         hold_end        [0:WORDS-1];
+  realtime         write_time      [0:WORDS-1];
+  logic [BITS-1:0] stuck_value     [0:WORDS-1];
+  logic [BITS-1:0] stuck_complement[0:WORDS-1];
   realtime         data_time       [0:BITS-1];
   logic [WORDS-1:0] wl_last;
   logic [BITS-1:0]  wd_last, wdb_last;
@@ -164,6 +259,9 @@ module nanta_model (
       written[w] = 0;
       rise_time[w] = 0.0;
       hold_end[w] = -1.0;
+      write_time[w] = 0.0;
+      stuck_value[w] = '0;
+      stuck_complement[w] = '0;
     end
     foreach (data_time[b]) data_time[b] = -1.0;
     wl_last = '0;
@@ -206,6 +304,7 @@ module nanta_model (
             end
           end
           hold_end[w] = $realtime + HOLD_NS;
+          write_time[w] = $realtime;
           written[w] = 1;
         end else begin
           value_cell[w] = 'x;
@@ -217,6 +316,17 @@ module nanta_model (
     end
     wl_last = WL;
   end
+
+  // A defective gain cell: its stored level stays at zero from now on, and
+  // later writes do not restore it
+  task automatic stick_low(input int word, input int position, input bit complement);
+    if (word < 0 || word >= WORDS || position < 0 || position >= BITS)
+      $fatal(1, "nanta_model: stick_low of word %0d, bit %0d, which does not exist", word, position);
+    if (complement)
+      stuck_complement[word][position] = 1'b1;
+    else
+      stuck_value[word][position] = 1'b1;
+  endtask
 
   // ------------------------------------------------------------------------------
   // Cycle timing
@@ -268,10 +378,61 @@ module nanta_model (
     supply_warned = 0;
   end
 
-  // The tables hold no level with a test stack on, so a search with either
-  // test pin not low decides nothing
-  function automatic bit test_stacks_off();
-    return TMR === 1'b0 && TMM === 1'b0;
+  // One test stack at a time; the tables hold no level with both on
+  function automatic bit test_pins_valid();
+    return !$isunknown({TMR, TMM}) && !(TMR && TMM);
+  endfunction
+
+  // ------------------------------------------------------------------------------
+  // Droop
+  // ------------------------------------------------------------------------------
+
+  // Every conducting stack, data, reference, trim and test alike, takes its
+  // gate from a gain cell written to one by the word's own WL, so all of them
+  // droop together. A stored one falls by droop(t) after the write, and each
+  // stack then carries share(t) of its current just after the write. With the
+  // linear pull-up the line sits where a fresh line with share(t) times as
+  // many stacks would sit, so every level L is read at the effective distance
+  // share(t) * x(L), where x(L) is the distance at which the ML table gives L:
+  //
+  //   L(t) = ML(share(t) * x(L))
+  //
+  // droop(t) and share(t) are piecewise linear in t through droop 0 and share
+  // 1 at the write and the table's entries at the retention bench's waits.
+  // A word whose last write lies more than retention_us back reads X.
+
+  // ML at a fractional distance, extended along the end segments
+  function automatic real ml_at(input real x);
+    int k;
+    k = (x < 1.0) ? 0 : (x >= DISTANCES - 1) ? DISTANCES - 2 : $rtoi($floor(x));
+    return ml_table[k] + (ml_table[k+1] - ml_table[k]) * (x - k);
+  endfunction
+
+  // distance at which the ML table gives a level; inverse of ml_at
+  function automatic real distance_of(input real level);
+    int k;
+    k = 0;
+    while (k < DISTANCES - 2 && level < ml_table[k+1])
+      k++;
+    return k + (ml_table[k] - level) / (ml_table[k] - ml_table[k+1]);
+  endfunction
+
+  function automatic real after_write(input real age_us, input bit of_share);
+    real at_last, value_last, here;
+    at_last = 0.0;
+    value_last = of_share ? 1.0 : 0.0;
+    for (int k = 0; k < waits; k++) begin
+      here = of_share ? share_table[k] : droop_table[k];
+      if (age_us <= wait_us[k])
+        return value_last + (here - value_last) * (age_us - at_last) / (wait_us[k] - at_last);
+      at_last = wait_us[k];
+      value_last = here;
+    end
+    return value_last;
+  endfunction
+
+  function automatic real drooped(input real level, input real share);
+    return (share == 1.0) ? level : ml_at(share * distance_of(level));
   endfunction
 
   // Conducting stacks of one word, or -1 when a stored bit or a search line
@@ -286,6 +447,12 @@ module nanta_model (
   endfunction
 
   bit in_order;
+
+  real  age_us         [0:WORDS-1];
+  real  share          [0:WORDS-1];
+  real  droop          [0:WORDS-1];
+  bit   expired;
+  int   top;
 
   always @(posedge CP) begin
     in_order = cycle_in_order($realtime);
@@ -302,13 +469,28 @@ module nanta_model (
     end
 
     for (int w = 0; w < WORDS; w++) begin
-      stacks[w] = count_stacks(value_cell[w], complement_cell[w], SL, SLB);
-      // more than 16 stacks only with SL and SLB both high; taken as 16
-      ml_level[w] = (stacks[w] < 0) ? 0.0 : ml_table[(stacks[w] < DISTANCES) ? stacks[w] : DISTANCES - 1];
-      rl_level[w] = (dhr < 0 || code < 0) ? 0.0 : rl_table[dhr*CODES + code];
+      stacks[w] = count_stacks(value_cell[w] & ~stuck_value[w], complement_cell[w] & ~stuck_complement[w], SL, SLB);
+      age_us[w] = ($realtime - write_time[w]) / 1000.0;
+      expired = !no_droop && written[w] && age_us[w] > retention_us;
+      share[w] = (no_droop || expired) ? 1.0 : after_write(age_us[w], 1);
+      droop[w] = (no_droop || expired) ? 0.0 : after_write(age_us[w], 0);
 
-      if (CP !== 1'b1 || IG !== 1'b1 || RS !== 1'b0 || !in_order || !written[w] || stacks[w] < 0 || dhr < 0 || code < 0
-          || !test_stacks_off()
+      // more than 16 stacks only with SL and SLB both high; taken as 16
+      ml_level[w] = 0.0;
+      rl_level[w] = 0.0;
+      if (stacks[w] >= 0) begin
+        top = (stacks[w] < DISTANCES) ? stacks[w] : DISTANCES - 1;
+        ml_level[w] = (TMM === 1'b1) ? ml_tmm_table[top] : ml_table[top];
+      end
+      if (dhr >= 0 && code >= 0)
+        rl_level[w] = (TMR === 1'b1) ? rl_tmr_table[dhr*CODES + code] : rl_table[dhr*CODES + code];
+      if (stacks[w] >= 0 && dhr >= 0 && code >= 0) begin
+        ml_level[w] = drooped(ml_level[w], share[w]);
+        rl_level[w] = drooped(rl_level[w], share[w]);
+      end
+
+      if (CP !== 1'b1 || IG !== 1'b1 || RS !== 1'b0 || !in_order || !written[w] || expired || stacks[w] < 0 || dhr < 0
+          || code < 0 || !test_pins_valid()
           || VDD - VSS > table_vdd * (1.0 + SUPPLY_TOL) || VDD - VSS < table_vdd * (1.0 - SUPPLY_TOL))
         decided[w] = 1'bx;
       else

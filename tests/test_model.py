@@ -9,27 +9,38 @@ import pytest
 
 from nanta import model
 from nanta.measure import MeasureError
-from nanta.stimulus import Schedule, distance
+from nanta.stimulus import COMPARE_RISE, Schedule, distance
 
 WORD = "1011001110001101"
 
 
-def made_up_levels(corner="tt"):
-    """ML 100 mV a distance apart, RL midway at code 4, 4 mV lower a code."""
+def made_up_levels(corner="tt", droop=True):
+    """ML 100 mV a distance apart, RL midway at code 4, 4 mV lower a code;
+    each test stack half a step lower; stacks at 0.9 of their current after
+    5 us and 0.8 after 50 us, the retention."""
     ml = {d: round(1.1 - 0.1 * d, 6) for d in model.DISTANCES}
     rl = {(dhr, code): round(1.05 - 0.1 * dhr - 0.004 * (code - 4), 6)
           for dhr in model.DHRS for code in model.CODES}
-    return model.Levels(corner, 1.2, 0.35, ml, rl)
+    ml_tmm = {d: round(level - 0.05, 6) for d, level in ml.items()}
+    rl_tmr = {key: round(level - 0.05, 6) for key, level in rl.items()}
+    levels = model.Levels(corner, 1.2, 0.35, ml, rl, ml_tmm, rl_tmr, 27.0)
+    if droop:
+        levels.retention_us, levels.droop, levels.share = 50.0, {5.0: 0.02, 50.0: 0.05}, {5.0: 0.9, 50.0: 0.8}
+    return levels
 
 
-def table_text(tmp_path, drop=None, replace=None):
+def starts(line, prefix):
+    return line.split()[:len(prefix.split())] == prefix.split()
+
+
+def table_text(tmp_path, drop=None, replace=None, levels=None):
     path = tmp_path / "levels.txt"
-    model.write_levels(path, made_up_levels(), ["made-up table"])
+    model.write_levels(path, levels or made_up_levels(), ["made-up table"])
     lines = path.read_text().splitlines()
     if drop is not None:
-        lines = [line for line in lines if not line.startswith(drop)]
+        lines = [line for line in lines if not starts(line, drop)]
     if replace is not None:
-        lines = [replace[1] if line.startswith(replace[0]) else line for line in lines]
+        lines = [replace[1] if starts(line, replace[0]) else line for line in lines]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -40,25 +51,47 @@ def table_text(tmp_path, drop=None, replace=None):
 
 def test_levels_round_trip(tmp_path):
     path = table_text(tmp_path)
-    levels = model.read_levels(path)
-    assert levels.corner == "tt" and levels.vdd == 1.2 and levels.decision_ns == 0.35
+    levels = model.read_levels(path, droop=True)
+    assert levels.corner == "tt" and levels.vdd == 1.2 and levels.decision_ns == 0.35 and levels.temp_c == 27
     assert levels.ml[0] == 1.1 and levels.ml[16] == pytest.approx(-0.5)
     assert levels.rl[(2, 7)] == pytest.approx(0.838)
     assert levels.rl_at(0) == {0: 1.066, 1: 0.966, 2: 0.866, 3: 0.766}
+    assert levels.ml_tmm[3] == pytest.approx(0.75) and levels.rl_tmr[(2, 7)] == pytest.approx(0.788)
+    assert levels.retention_us == 50 and levels.droop == {5: 0.02, 50: 0.05} and levels.share == {5: 0.9, 50: 0.8}
+
+
+def test_table_without_droop_is_the_bench_table(tmp_path):
+    path = table_text(tmp_path, levels=made_up_levels(droop=False))
+    assert not model.read_levels(path, droop=False).has_droop
+    with pytest.raises(MeasureError):
+        model.read_levels(path, droop=True)
+    with pytest.raises(MeasureError):
+        model.read_levels(table_text(tmp_path), droop=False)
 
 
 @pytest.mark.parametrize("drop, replace", [
     ("rl 3 7", None),
     ("ml 16", None),
+    ("ml_tmm 16", None),
+    ("rl_tmr 0 0", None),
     ("decision_ns", None),
     ("corner", None),
-    (None, ("ml  4", "ml  4    0.7x")),
-    (None, ("ml  4", "ml  4    0.7 0.8")),
-    (None, ("ml  4", "ml 17    0.7")),
+    ("temp_c", None),
+    ("share 50", None),
+    ("retention_us", None),
+    (None, ("ml 4", "ml  4    0.7x")),
+    (None, ("ml 4", "ml  4    0.7 0.8")),
+    (None, ("ml 4", "ml 17    0.7")),
     (None, ("rl 1 2", "rl 1 8   0.9")),
-    (None, ("ml  4", "ml  3    0.8")),
+    (None, ("ml 4", "ml  3    0.8")),
+    (None, ("ml 4", "ml  4    0.85")),
     (None, ("vdd", "vdd nan")),
-    (None, ("ml  4", "ml_level 4 0.7")),
+    (None, ("ml 4", "ml_level 4 0.7")),
+    (None, ("rl_tmr 1 2", "rl_tmr 1 2 0.9 0.8")),
+    (None, ("retention_us", "retention_us 60")),
+    (None, ("share 5", "share  5    -0.1")),
+    (None, ("droop 5", "droop  5    -0.01")),
+    (None, ("share 5", "share 50    0.9")),
 ])
 def test_bad_table_raises(tmp_path, drop, replace):
     with pytest.raises(MeasureError):
@@ -70,9 +103,10 @@ def test_missing_table_raises(tmp_path):
         model.read_levels(tmp_path / "none.txt")
 
 
-def test_short_table_is_not_written(tmp_path):
+@pytest.mark.parametrize("entry, key", [("rl", (0, 3)), ("rl_tmr", (3, 7)), ("ml_tmm", 0), ("share", 5.0)])
+def test_short_table_is_not_written(tmp_path, entry, key):
     levels = made_up_levels()
-    del levels.rl[(0, 3)]
+    del getattr(levels, entry)[key]
     with pytest.raises(MeasureError):
         model.write_levels(tmp_path / "levels.txt", levels, [])
 
@@ -219,7 +253,7 @@ def test_model_flags_and_levels(tmp_path):
     schedule.write({0: word})
     plan = [(0, 0, 4), (1, 0, 4), (1, 1, 7), (2, 1, 0), (3, 3, 2), (4, 3, 5)]
     searches = [schedule.search(keys[d], dhr, code) for d, dhr, code in plan]
-    samples = run(tmp_path, schedule, searches)
+    samples = run(tmp_path, schedule, searches, plusargs=("+no_droop",))
     levels = made_up_levels()
     for sample, (d, dhr, code) in zip(samples, plan):
         assert sample.stacks == d
@@ -265,15 +299,23 @@ def test_data_change_in_the_hold_window_stores_unknown(tmp_path):
     assert run(tmp_path, schedule, searches)[0].flag == 1
 
 
-@pytest.mark.parametrize("pin", ["tmr", "tmm"])
-def test_test_pin_high_flags_unknown(tmp_path, pin):
-    # the tables hold no level with a test stack on, so only that search is X
+def test_test_pins_take_their_own_levels(tmp_path):
+    # one bit away at D_HR 0, code 4: ML 1.00 V against RL 1.05 V. TMR takes
+    # RL to 1.00 V less 4 mV at code 5, TMM takes ML to 0.95 V, and both
+    # high are X
+    flipped = WORD[:-1] + ("0" if WORD[-1] == "1" else "1")
     schedule = Schedule(word_lines=1)
     schedule.idle(1.0)
     schedule.write({0: WORD})
-    searches = [schedule.search(WORD, 0, 4), schedule.search(WORD, 0, 4, **{pin: True}),
+    searches = [schedule.search(flipped, 0, 4), schedule.search(flipped, 0, 5, tmr=True),
+                schedule.search(flipped, 0, 4, tmm=True), schedule.search(flipped, 0, 4, tmr=True, tmm=True),
                 schedule.search(WORD, 0, 4)]
-    assert [sample.flag for sample in run(tmp_path, schedule, searches)] == [1, None, 1]
+    samples = run(tmp_path, schedule, searches, plusargs=("+no_droop",))
+    assert [(sample.ml, sample.rl) for sample in samples[:3]] == [
+        (pytest.approx(1.00, abs=1e-6), pytest.approx(1.05, abs=1e-6)),
+        (pytest.approx(1.00, abs=1e-6), pytest.approx(0.996, abs=1e-6)),
+        (pytest.approx(0.95, abs=1e-6), pytest.approx(1.05, abs=1e-6))]
+    assert [sample.flag for sample in samples] == [0, 1, 0, None, 1]
 
 
 def test_pin_state_places_the_test_pins_between_trim_and_reset():
@@ -398,3 +440,100 @@ def test_missing_reset_pulse_flags_unknown(tmp_path):
                              if not searches[1].start <= time < searches[1].interrogate]
     samples = run(tmp_path, schedule, searches)
     assert samples[0].flag == 1 and samples[1].flag is None
+
+
+# ------------------------------------------------------------------------------
+# Droop, retention and a stuck cell in the model
+# ------------------------------------------------------------------------------
+
+def waited(wait_us, key=WORD, dhr=0, code=4, **pins):
+    """A write, then one search whose CP rises wait_us after the word line
+    falls; its age at compare in us."""
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    write = schedule.write({0: WORD})
+    written = write.start + 2.5
+    schedule.idle(written + 1000 * wait_us - COMPARE_RISE - schedule.time)
+    search = schedule.search(key, dhr, code, **pins)
+    return schedule, [search], (search.compare - written) / 1000
+
+
+@pytest.mark.parametrize("wait_us, share", [(5.0, 0.9), (27.5, 0.85), (2.5, 0.95)])
+def test_droop_reads_every_level_at_its_effective_distance(tmp_path, wait_us, share):
+    # the made-up ML is 1.1 - 0.1 d, so a level at distance x reads 1.1 - 0.1 share x
+    key = WORD[:-3] + "".join("0" if bit == "1" else "1" for bit in WORD[-3:])
+    schedule, searches, age_us = waited(wait_us, key, dhr=2)
+    sample = run(tmp_path, schedule, searches)[0]
+    share_now = share if wait_us != 2.5 else 1 - 0.1 * age_us / 5
+    assert sample.stacks == 3
+    assert sample.ml == pytest.approx(1.1 - 0.1 * share_now * 3, abs=2e-5)
+    assert sample.rl == pytest.approx(1.1 - 0.1 * share_now * 2.5, abs=2e-5)
+    assert sample.flag == 0
+
+
+def test_droop_moves_the_test_levels_alike(tmp_path):
+    schedule, searches, _ = waited(50.0, WORD, dhr=1, tmr=True)
+    sample = run(tmp_path, schedule, searches)[0]
+    # RL with TMR at D_HR 1, code 4 lies at distance 2.0, ML(0) carries no stack
+    assert sample.rl == pytest.approx(1.1 - 0.1 * 0.8 * 2.0, abs=2e-5)
+    assert sample.ml == pytest.approx(1.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("wait_us, flag", [(49.9, 1), (50.1, None)])
+def test_word_past_its_retention_flags_unknown(tmp_path, wait_us, flag):
+    schedule, searches, age_us = waited(wait_us)
+    assert (age_us > 50) == (flag is None)
+    assert run(tmp_path, schedule, searches)[0].flag == flag
+
+
+def test_rewrite_restores_a_word_past_its_retention(tmp_path):
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    schedule.write({0: WORD})
+    schedule.idle(60000.0)
+    first = schedule.search(WORD, 0, 4)
+    schedule.write({0: WORD})
+    second = schedule.search(WORD, 0, 4)
+    assert [sample.flag for sample in run(tmp_path, schedule, [first, second])] == [None, 1]
+
+
+def test_table_without_droop_stops_the_model(tmp_path):
+    schedule, searches = one_search()
+    path = table_text(tmp_path, levels=made_up_levels(droop=False))
+    with pytest.raises(MeasureError):
+        run(tmp_path, schedule, searches, levels_path=path)
+    assert run(tmp_path, schedule, searches, levels_path=path, plusargs=("+no_droop",))[0].flag == 1
+
+
+# bit 0 of WORD stores one (value cell high), bit 1 stores zero (complement
+# cell high); each key differs from WORD in one of them
+@pytest.mark.parametrize("position, complement, flags", [
+    (0, 0, [0, 1, 1]),
+    (0, 1, [0, 0, 0]),
+    (1, 1, [0, 1, 1]),
+    (1, 0, [0, 0, 0]),
+])
+def test_stuck_cell_reads_as_dont_care_at_its_value(tmp_path, position, complement, flags):
+    assert WORD[-1] == "1" and WORD[-2] == "0"
+    key = list(WORD)
+    key[15 - position] = "1" if WORD[15 - position] == "0" else "0"
+    key = "".join(key)
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    schedule.write({0: WORD})
+    first = schedule.search(key, 0, 4)
+    second = schedule.search(key, 0, 4)
+    schedule.write({0: WORD})
+    third = schedule.search(key, 0, 4)
+    image = model.compile_model(tmp_path)
+    lines = model.stimulus(schedule, [first, second, third], stuck=[(first.start + 9.6, 0, position, complement)])
+    samples = model.run_model(tmp_path, image, table_text(tmp_path), lines, 3, 1.2)
+    assert [sample.flag for sample in samples] == flags
+
+
+def test_stuck_cell_of_no_word_stops_the_model(tmp_path):
+    schedule, searches = one_search()
+    image = model.compile_model(tmp_path)
+    lines = model.stimulus(schedule, searches, stuck=[(0.5, 16, 0, 0)])
+    with pytest.raises(MeasureError):
+        model.run_model(tmp_path, image, table_text(tmp_path), lines, 1, 1.2)
