@@ -537,3 +537,31 @@ def test_stuck_cell_of_no_word_stops_the_model(tmp_path):
     lines = model.stimulus(schedule, searches, stuck=[(0.5, 16, 0, 0)])
     with pytest.raises(MeasureError):
         model.run_model(tmp_path, image, table_text(tmp_path), lines, 1, 1.2)
+
+
+def test_sweep_margins_shrink_with_the_share(tmp_path):
+    # RL midway at code 4 gives 50 mV fresh; at a share of 0.9 and 0.8 every
+    # level moves toward ML(0), so the margins read 45 and 40 mV
+    tables = tmp_path / "levels"
+    tables.mkdir()
+    model.write_levels(tables / "tt.txt", made_up_levels(), ["made-up table"])
+    result = model.sweep_corner(tmp_path, model.compile_model(tmp_path), "tt", tables)
+    assert result.code == 4 and result.margins[4] == pytest.approx(0.050, abs=1e-6)
+    # the first group is searched within 0.1 us of the write
+    assert result.aged[0.0] == (pytest.approx(0.050, abs=1e-4), 0) and result.aged[0.0][0] < 0.050
+    assert result.aged[5.0] == (pytest.approx(0.045, abs=5e-5), 0)
+    assert result.aged[50.0] == (pytest.approx(0.040, abs=5e-5), 0)
+    assert model.test_shift_errors(result.levels, 4) == (pytest.approx(0.0), pytest.approx(0.0))
+    text = "\n".join(model.sweep_document([result], ["tt.txt"]))
+    assert "1.3 Droop and retention" in text and "1.4 Test stacks" in text
+
+
+def test_search_margins_pick_the_worst_side_in_either_order():
+    low = model.Sample(0, 0, 0, 1, 0.98, 1.00, 0.0)
+    high = model.Sample(1, 0, 1, 0, 1.05, 1.00, 0.0)
+    flipped = WORD[:-1] + ("0" if WORD[-1] == "1" else "1")
+    searches = [SimpleNamespace(key=flipped, dhr=0), SimpleNamespace(key=WORD, dhr=0)]
+    assert model.search_margins([low, high], searches, WORD) == pytest.approx(0.020)
+    assert model.search_margins([high, low], searches[::-1], WORD) == pytest.approx(0.020)
+    # a level on the wrong side reads negative
+    assert model.search_margins([high], searches[:1], WORD) == pytest.approx(-0.050)
