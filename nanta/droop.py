@@ -66,14 +66,25 @@ def distance_of(ml, level):
     return k + (ml[k] - level) / (ml[k] - ml[k + 1])
 
 
-def share(ml, reads):
-    """Stack share from (distance, ML) reads of a drooped word: the sum of
-    their effective distances in the fresh ML table over the sum of their
-    distances. Reads at distance 0 carry no stack and are left out."""
-    counted = [(d, level) for d, level in reads if d > 0]
+def effective_distance(ml, reads):
+    """Sum of the effective distances in the ML table of (distance, ML)
+    reads, over those with a conducting stack."""
+    counted = [level for d, level in reads if d > 0]
     if not counted:
-        raise MeasureError("no read with a conducting stack, so no share")
-    return sum(distance_of(ml, level) for _, level in counted) / sum(d for d, _ in counted)
+        raise MeasureError("no read with a conducting stack")
+    return sum(distance_of(ml, level) for level in counted)
+
+
+def shares(ml, reads):
+    """{wait: share} against the first wait's searches: the effective
+    distance of each wait's reads over the first wait's, the same searches
+    of one run. A share below 1 means weaker stacks."""
+    waits = sorted(reads)
+    keys = [[d for d, _ in reads[wait]] for wait in waits]
+    if any(key != keys[0] for key in keys):
+        raise MeasureError("the waits of the retention run searched different distances")
+    first = effective_distance(ml, reads[waits[0]])
+    return {wait: effective_distance(ml, reads[wait]) / first for wait in waits}
 
 
 def ml_reads(folder, vdd):
@@ -94,12 +105,16 @@ def ml_reads(folder, vdd):
 
 def add_droop(levels, folder):
     """retention_us, droop and share of a level table, from the retention run
-    of the same corner in folder."""
+    of the same corner in folder. The run has no search just after its write,
+    and the level table's word differs in its masks, which moves the lines by
+    more than the droop does before the first wait (10 mV common to both
+    lines at tt), so the share is 1 at the first wait and follows the run's
+    own levels from there."""
     folder = Path(folder)
     figures = read_figures(folder / "post.log")
     waits = decks.load_case("retention")["waits_us"]
     levels.retention_us = float(retention(figures, waits, folder))
     reads = ml_reads(folder, levels.vdd)
     levels.droop = {float(wait): figure(figures, f"droop_{wait}us_mv", folder) / 1000 for wait in waits}
-    levels.share = {float(wait): share(levels.ml, reads[wait]) for wait in waits}
+    levels.share = {float(wait): value for wait, value in shares(levels.ml, reads).items()}
     return levels

@@ -574,8 +574,8 @@ def copy_tables(folder, corners=CORNERS, target=LEVELS):
                       "ml and rl: plain searches. ml_tmm and rl_tmr: the same searches with TMM and TMR",
                       "both high, each taken for its own line.",
                       "droop: largest stored-one fall at each wait of the retention bench (us, V).",
-                      "share: stack share at that wait, the retention run's ML read at an effective",
-                      "distance in this table. retention_us: longest wait with every flag right."])
+                      "share: stack share at that wait against the first, the retention run's ML read at",
+                      "an effective distance in this table. retention_us: longest wait with every flag right."])
         print(f"{target / f'{corner}.txt'}: from {run_levels(folder, corner)} and {source}")
 
 
@@ -710,9 +710,13 @@ def sweep_document(results, sources):
               "time t since the last write, through 1 and 0 at the write and the table's entries at the "
               "retention bench's waits, and a word whose last write lies beyond the retention reads X. "
               "The droop is the retention bench's largest stored-one fall (data lines at the complement of "
-              "the word, the worst case), the share is the retention run's ML read at an effective distance "
-              "in the fresh table, and the retention is its longest wait with every flag right, each at the "
-              "corner's own temperature. The following table gives these entries with the model's smallest "
+              "the word, the worst case) and the retention is its longest wait with every flag right, each "
+              "at the corner's own temperature. The share is 1 up to the retention bench's first wait and "
+              "then follows that run's own ML levels, read at an effective distance in the fresh table, "
+              "against its searches at the first wait. That run has no search just after its write, and "
+              "the level table's word, with other masks, moves the lines by more than the droop does "
+              "before the first wait, so the droop before 5 us does not move the model's levels. "
+              "The following table gives these entries with the model's smallest "
               "margin at the trimmed code over D_HR 0 to 3, the last CP of each group at "
               f"{', '.join(f'{age:g}' for age in SWEEP_AGES[1:])} us after the write and, as fresh, within "
               "0.1 us of it.", ""]

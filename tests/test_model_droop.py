@@ -21,14 +21,18 @@ def test_distance_of_inverts_the_table():
     assert droop.distance_of(ML, -0.6) == pytest.approx(17.0)
 
 
-def test_share_is_the_effective_distance_over_the_distance():
-    # every stack at 0.9 of its current: ML(d) reads 1.1 - 0.09 d
-    reads = [(d, 1.1 - 0.09 * d) for d in (0, 1, 1, 2, 2, 3, 3, 4)]
-    assert droop.share(ML, reads) == pytest.approx(0.9)
-    # a stronger stack reads above 1, so a swapped sign shows
-    assert droop.share(ML, [(2, 1.1 - 0.22)]) == pytest.approx(1.1)
+def test_share_is_the_effective_distance_against_the_first_wait():
+    # stacks at 0.95 and 0.855 of a unit: the second wait reads 0.9 of the first
+    distances = (0, 1, 1, 2, 2, 3, 3, 4)
+    reads = {5: [(d, 1.1 - 0.095 * d) for d in distances], 50: [(d, 1.1 - 0.0855 * d) for d in distances]}
+    assert droop.shares(ML, reads) == {5: pytest.approx(1.0), 50: pytest.approx(0.9)}
+    # in either order of the waits, and stronger stacks read above 1
+    swapped = {50: reads[5], 5: reads[50]}
+    assert droop.shares(ML, swapped) == {5: pytest.approx(1.0), 50: pytest.approx(1 / 0.9)}
     with pytest.raises(MeasureError):
-        droop.share(ML, [(0, 1.1)])
+        droop.shares(ML, {5: [(0, 1.1)], 50: [(0, 1.1)]})
+    with pytest.raises(MeasureError):
+        droop.shares(ML, {5: reads[5], 50: reads[50][:-1]})
 
 
 @pytest.mark.parametrize("errors, held", [
@@ -94,7 +98,7 @@ def test_droop_entries_of_a_run(tmp_path):
     levels = droop.add_droop(Table(), folder)
     assert levels.retention_us == 50
     assert levels.droop == {5.0: pytest.approx(0.0213), 50.0: pytest.approx(0.049)}
-    assert levels.share == {5.0: pytest.approx(0.95, abs=1e-6), 50.0: pytest.approx(0.85, abs=1e-6)}
+    assert levels.share == {5.0: pytest.approx(1.0), 50.0: pytest.approx(0.85 / 0.95, abs=1e-6)}
 
 
 @pytest.mark.parametrize("drop", ["droop_50us_mv", "errors_5us"])
