@@ -736,7 +736,10 @@ def sweep_document(results, sources):
               "with TMR and TMM both high, each taken for its own line. The model takes RL from rl_tmr while "
               "TMR is high and ML from ml_tmm while TMM is high, and gives X with both high. The following "
               "table gives, at the trimmed code, the largest difference over D_HR 0 to 3 between each test "
-              "stack's shift and half the step at D_HR, ML(D_HR) - ML(D_HR + 1).", ""]
+              "stack's shift and half the step at D_HR, ML(D_HR) - ML(D_HR + 1). Each test level here "
+              "carries the other pin's held-off channel on its line, and the table's ML is averaged over "
+              "RF codes, so these read above the trim bench's test-stack figure, which takes one pin at a "
+              "time and both levels of a pair at one RF code.", ""]
     rows = [("Corner", "Code", "RL test stack (mV)", "ML test stack (mV)")]
     for r in results:
         rl_error, ml_error = test_shift_errors(r.levels, r.code)
