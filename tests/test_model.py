@@ -565,3 +565,24 @@ def test_search_margins_pick_the_worst_side_in_either_order():
     assert model.search_margins([high, low], searches[::-1], WORD) == pytest.approx(0.020)
     # a level on the wrong side reads negative
     assert model.search_margins([high], searches[:1], WORD) == pytest.approx(-0.050)
+
+
+def test_test_shift_errors_pick_the_worst_d_hr():
+    levels = made_up_levels()
+    levels.rl_tmr[(1, 4)] -= 0.003
+    levels.ml_tmm[2] += 0.002
+    assert model.test_shift_errors(levels, 4) == (pytest.approx(0.003), pytest.approx(0.002))
+    levels.rl_tmr[(3, 4)] += 0.005
+    assert model.test_shift_errors(levels, 4)[0] == pytest.approx(0.005)
+
+
+def test_test_agreement_reads_the_line_of_the_high_pin():
+    tmr, tmm = SimpleNamespace(tmr=True, tmm=False), SimpleNamespace(tmr=False, tmm=True)
+    samples = [model.Sample(0, 0, 1, 0, 1.00, 0.90, 0.0), model.Sample(1, 0, 1, 0, 0.80, 0.70, 0.0)]
+    # RL of the TMR search is 4 mV off, ML of the TMM search 6 mV off; the other lines 50 mV off
+    error = model.test_agreement([tmr, tmm], samples, [1.05, 0.806], [0.904, 0.75])
+    assert error == pytest.approx(0.006)
+    error = model.test_agreement([tmm, tmr], samples[::-1], [0.806, 1.05], [0.75, 0.904])
+    assert error == pytest.approx(0.006)
+    with pytest.raises(MeasureError):
+        model.test_agreement([SimpleNamespace(tmr=True, tmm=True)], samples[:1], [1.0], [0.9])
