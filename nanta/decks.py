@@ -366,9 +366,199 @@ def retention_deck():
     return out
 
 
+# ------------------------------------------------------------------------------
+# Writes in the back half of a search cycle
+# ------------------------------------------------------------------------------
+
+# word 0 written, word 1 its neighbour, the copy on word line 2
+HIDDEN_WORDS = 2
+
+
+def hidden_setup(case):
+    """Old in word 0 and its neighbour, the copy's complement, then word 0
+    written with new and with old in write cycles. Returns the schedule and
+    those two reference writes by name."""
+    schedule = Schedule(word_lines=HIDDEN_WORDS + 1)
+    schedule.idle(1.0)
+    schedule.write({0: case["old"], 1: case["old"]})
+    schedule.write({HIDDEN_WORDS: copy_word(case["old"])})
+    references = {"new": schedule.write({0: case["new"]}), "old": schedule.write({0: case["old"]})}
+    return schedule, references
+
+
+def hidden_write_schedule(case):
+    """Every D_HR at distances D_HR and D_HR + 1, each search writing word 0
+    with the other word; then a write in an idle cycle (key masked), one
+    with TMR high at code 0, and a last search that sees it."""
+    schedule, references = hidden_setup(case)
+    old, new, keys = case["old"], case["new"], case["keys"]
+    for dhr, key in enumerate(keys):
+        schedule.search(key, dhr, write={0: new})
+        schedule.search(key, dhr, write={0: old})
+    schedule.search("X" * BITS, 0, write={0: new})
+    schedule.search(keys[0], 0, code=0, tmr=True, write={0: old})
+    schedule.search(keys[0], 0)
+    return schedule, references
+
+
+def hidden_window_schedule(case):
+    """One write at D_HR 0 for each word-line window of the sweep, each
+    search seeing the write before it. Returns the schedule, the reference
+    writes and the swept writes as (name, write)."""
+    schedule, references = hidden_setup(case)
+    windows = ([(f"rise_{round(100 * rise):04d}", (rise, stimulus.HIDDEN_WORD_LINE_FALL))
+                for rise in case["sweep_rise"]]
+               + [(f"fall_{round(100 * fall):04d}", (stimulus.HIDDEN_WORD_LINE_RISE, fall))
+                  for fall in case["sweep_fall"]])
+    swept, data = [], case["new"]
+    for name, window in windows:
+        schedule.search(case["keys"][0], 0, write={0: data}, window=window)
+        swept.append((name, schedule.writes()[-1]))
+        data = case["old"] if data == case["new"] else case["new"]
+    schedule.search(case["keys"][0], 0)
+    return schedule, references, swept
+
+
+def hidden_nodes(case, words=HIDDEN_WORDS):
+    nodes = ["v(cpi)", "v(ig)"]
+    for word in range(words):
+        nodes += [f"v(flag{word})", f"v(xword{word}.xlatch.outn)", f"v(xword{word}.xlatch.outp)"]
+    return nodes + [f"v(xword0.{cell}.sn)" for cell in case["cells"] + [case["replica"]]]
+
+
+def hidden_deck(window=False):
+    case = load_case("hidden_write")
+    if window:
+        schedule = hidden_window_schedule(case)[0]
+        out = banner("hidden_window.sp", "word-line window of a write in a search cycle", "hidden_write")
+    else:
+        schedule = hidden_write_schedule(case)[0]
+        out = banner("hidden_write.sp", "writes in the back half of search cycles", "hidden_write")
+    out += supply_lines() + slice_rig(HIDDEN_WORDS) + [""] + sources(schedule) + [""]
+    out += latch_start([f"xword{w}" for w in range(HIDDEN_WORDS)] + ["xcopy"]) + [""]
+    out += control(hidden_nodes(case), schedule.time, "hidden_window.dat" if window else "hidden_write.dat")
+    return out
+
+
+# Supply step across a write in a search cycle, at the specification's size
+# and edge behind the supply bench's rail impedance. The step is full before
+# the word line falls at 9.0 ns and released after it, well before the next
+# interrogation.
+STEP_BEGIN = 7.5
+STEP_RELEASE = 9.5
+STEP_EDGE = 1.0
+VDD_STEP = 0.100
+GROUND_STEP = 0.050
+RAIL_OHMS = 1.0
+RAIL_HENRIES = 1e-9
+# the rails start at zero, so the rail network rings out before the first write
+RAIL_SETTLE = 20.0
+
+
+def new_keys(case):
+    """keys[d] with bit 0 matching new: distance d from new, d + 1 from old."""
+    return [key[:-1] + case["new"][-1] for key in case["keys"]]
+
+
+def hidden_supply_schedule(case):
+    """new written under the VDD-down step, every D_HR at distances D_HR
+    and D_HR + 1 of new, then old under the VDD-up step and the same for
+    old. Returns the schedule and the stepped writes as (direction, write),
+    direction 1 taking VDD down and ground up."""
+    schedule = Schedule(word_lines=HIDDEN_WORDS + 1)
+    schedule.idle(RAIL_SETTLE)
+    schedule.write({0: case["old"], 1: case["old"]})
+    schedule.write({HIDDEN_WORDS: copy_word(case["old"])})
+    stepped = []
+    for direction, data, keys, other in ((1, case["new"], new_keys(case), case["keys"]),
+                                         (-1, case["old"], case["keys"], new_keys(case))):
+        schedule.search(case["keys"][0], 0, write={0: data})
+        stepped.append((direction, schedule.writes()[-1]))
+        for dhr in range(4):
+            schedule.search(keys[dhr], dhr)
+            schedule.search(other[dhr], dhr)
+    return schedule, stepped
+
+
+def step_network(stepped):
+    """Rail sources stepped over each write of stepped, behind their
+    impedance."""
+    vdd_points, vss_points = ["0 {vdd}"], ["0 0"]
+    for direction, write in stepped:
+        begin, release = write.start + STEP_BEGIN, write.start + STEP_RELEASE
+        low = f"{{vdd{-direction * VDD_STEP:+.3f}}}"
+        ground = f"{direction * GROUND_STEP:.3f}"
+        for when, supply, earth in ((begin, "{vdd}", "0"), (begin + STEP_EDGE, low, ground),
+                                    (release, low, ground), (release + STEP_EDGE, "{vdd}", "0")):
+            vdd_points.append(f"{when:.4f}n {supply}")
+            vss_points.append(f"{when:.4f}n {earth}")
+    lines = wrap(vdd_points, "Vdd vdd_src 0 PWL(")
+    lines[-1] += ")"
+    lines += wrap(vss_points, "Vss vss_src 0 PWL(")
+    lines[-1] += ")"
+    return lines + [f"Rdd vdd_src vdd_rail {RAIL_OHMS}", f"Ldd vdd_rail vdd {RAIL_HENRIES}",
+                    f"Rss vss_src vss_rail {RAIL_OHMS}", f"Lss vss_rail vss {RAIL_HENRIES}", ""]
+
+
+def hidden_supply_deck():
+    case = load_case("hidden_write")
+    schedule, stepped = hidden_supply_schedule(case)
+    out = banner("hidden_supply.sp", "writes in search cycles under the supply step", "hidden_write")
+    out += step_network(stepped) + slice_rig(HIDDEN_WORDS)
+    out += [".include spice/macro_decap.spice", "xdecap vdd vss macro_decap", ""]
+    out += sources(schedule) + [""]
+    out += latch_start([f"xword{w}" for w in range(HIDDEN_WORDS)] + ["xcopy"]) + [""]
+    out += control(hidden_nodes(case) + ["v(vdd)", "v(vss)"], schedule.time, "hidden_supply.dat")
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Read-back
+# ------------------------------------------------------------------------------
+
+def readback_key(position, value):
+    """Every bit masked but one, bit 0 last."""
+    key = ["X"] * BITS
+    key[BITS - 1 - position] = value
+    return "".join(key)
+
+
+def readback_schedule(case):
+    """One write, the wait with the data lines at the complement, then two
+    single-bit searches per position at D_HR 0, and all of them again with
+    TMR high at code 0. Returns the schedule and the write."""
+    schedule = Schedule(word_lines=1)
+    schedule.idle(1.0)
+    write = schedule.write({0: case["word"]})
+    schedule.hold_complement(case["word"])
+    schedule.idle(write.start + stimulus.WRITE_NS + 1000 * case["wait_us"] - schedule.time)
+    for guard in (False, True):
+        for position in range(BITS):
+            for value in "01":
+                schedule.search(readback_key(position, value), 0, code=0 if guard else 4, tmr=guard)
+    return schedule, write
+
+
+READBACK_NODES = ["v(flag0)", "v(xword0.ml)", "v(xword0.rl)", "v(cpi)", "v(ig)",
+                  "v(xword0.xlatch.outn)", "v(xword0.xlatch.outp)"]
+
+
+def readback_deck():
+    case = load_case("readback")
+    schedule, _ = readback_schedule(case)
+    out = banner("readback.sp", "single-bit searches read a stored word back", "readback")
+    out += supply_lines() + slice_rig(1, copy=False) + [""] + sources(schedule) + [""]
+    out += latch_start(["xword0"]) + [""]
+    out += control(READBACK_NODES, schedule.time, "readback.dat", max_step_ns=5)
+    return out
+
+
 DECKS = {"slice": slice_deck, "settle": lambda: slice_deck(settled=True),
          "slice_late": lambda: slice_deck(key_change=LATE_KEY_CHANGE),
-         "array": array_deck, "power": power_deck, "retention": retention_deck}
+         "array": array_deck, "power": power_deck, "retention": retention_deck,
+         "hidden_write": hidden_deck, "hidden_window": lambda: hidden_deck(window=True),
+         "hidden_supply": hidden_supply_deck,
+         "readback": readback_deck}
 
 
 def render(name):

@@ -142,6 +142,11 @@ def logic(value, vdd, ground=0.0):
     return read
 
 
+def largest_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    return worst(values, lambda found: max(found, key=abs))
+
+
 def worst(values, pick):
     """The worst of a non-empty list, with pick min or max."""
     values = list(values)
@@ -421,3 +426,26 @@ def offset_from_ramp(inputs, decisions):
     if d[k] != 0 or d[k + 1] != 1:
         raise MeasureError("the decision falls as the input rises: inputs swapped")
     return float((x[k] + x[k + 1]) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Read-back
+# ------------------------------------------------------------------------------
+
+def read_bit(at_zero, at_one):
+    """A stored bit from the flags of two single-bit searches at D_HR 0, for
+    key values 0 and 1: '0', '1', 'X' for a flag at both, or None for a flag
+    at neither, which no stored state gives."""
+    if at_zero not in (0, 1) or at_one not in (0, 1):
+        raise MeasureError(f"flags {at_zero!r} and {at_one!r} are not both 0 or 1")
+    return {(1, 0): "0", (0, 1): "1", (1, 1): "X", (0, 0): None}[(at_zero, at_one)]
+
+
+def stores_one(word, cell):
+    """True when a word stores a one in the cell xbitN.xvalue or
+    xbitN.xcomplement of its slice."""
+    bit, _, side = cell.partition(".")
+    if not bit.startswith("xbit") or not bit[4:].isdigit() or side not in ("xvalue", "xcomplement"):
+        raise MeasureError(f"{cell} is not a value or complement cell of a bit")
+    char = word[len(word) - 1 - int(bit[4:])]
+    return char == ("1" if side == "xvalue" else "0")

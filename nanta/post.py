@@ -11,9 +11,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import decks, measure
+from . import decks, measure, runner, stimulus
 from .measure import MeasureError
-from .stimulus import distance, flag
+from .stimulus import BITS, distance, flag
 
 NS = 1e-9
 
@@ -193,13 +193,184 @@ def retention_figures(directory, vdd):
     show("stored_one_v", min(measure.value_at(table["time"], table[node], written * NS) for node in nodes))
 
 
+# ------------------------------------------------------------------------------
+# Writes in the back half of a search cycle
+# ------------------------------------------------------------------------------
+
+# stored level read 1.0 ns after the word line starts to fall, before the
+# data lines change for the next operation in either kind of write
+LEVEL_AFTER_FALL = 1.0
+
+
+def expected_flag(word, search):
+    """The flag of a search; with TMR high only at D_HR 0 and code 0, the
+    read-back guard, where it is the ordinary flag."""
+    if search.tmm or (search.tmr and (search.dhr, search.code) != (0, 0)):
+        raise MeasureError(f"the search at {search.start:.1f} ns has a test pin high away from the "
+                           "guard at D_HR 0 and code 0, so its flag has no expected value")
+    return int(flag(word, search.key, search.dhr))
+
+
+def wrong_searches(table, schedule, vdd, words):
+    """Start times of the searches with a wrong, undecided or late flag on
+    any of the word lines, judged against the content each search sees."""
+    wrong = []
+    for search, content in schedule.stored():
+        for word in range(words):
+            outputs = [f"v(xword{word}.xlatch.{side})" for side in ("outn", "outp")]
+            want = expected_flag(content[word], search)
+            if measure.search_errors(table, [search], [want], vdd, f"v(flag{word})", outputs, DECISION_NS)[0]:
+                wrong.append(search.start)
+    return wrong
+
+
+def stored_level(table, write, cell):
+    return measure.value_at(table["time"], table[f"v(xword0.{cell}.sn)"],
+                            (write.word_line_fall + LEVEL_AFTER_FALL) * NS)
+
+
+def level_shift(table, write, references, case):
+    """Largest difference, with its sign, over the cells between the level
+    that a write in a search cycle stored and the level of the write cycle
+    that wrote the same word."""
+    data = write.words[0]
+    reference = [ref for ref in references.values() if ref.words[0] == data]
+    if len(reference) != 1:
+        raise MeasureError(f"no single write cycle of {data} to compare with")
+    return measure.largest_magnitude([stored_level(table, write, cell) - stored_level(table, reference[0], cell)
+                                      for cell in case["cells"]])
+
+
+def data_replica(table, write, case):
+    """Largest difference, with its sign, between a stored one of the data
+    cells and the RL's replica cell, written by the same word line."""
+    ones = [cell for cell in case["cells"] if measure.stores_one(write.words[0], cell)]
+    if not ones:
+        raise MeasureError(f"{write.words[0]} stores no one in the cells read")
+    replica = stored_level(table, write, case["replica"])
+    return measure.largest_magnitude([stored_level(table, write, cell) - replica for cell in ones])
+
+
+def hidden_write_figures(directory, vdd):
+    case = decks.load_case("hidden_write")
+    schedule, references = decks.hidden_write_schedule(case)
+    table = measure.read_table(Path(directory) / "hidden_write.dat", decks.hidden_nodes(case))
+    hidden = [write for write in schedule.writes() if write.in_search]
+    show("flag_errors", len(wrong_searches(table, schedule, vdd, decks.HIDDEN_WORDS)))
+    show("flags_judged", decks.HIDDEN_WORDS * len(schedule.searches()))
+    show("level_mv", 1000 * abs(measure.largest_magnitude([level_shift(table, w, references, case) for w in hidden])))
+    show("data_replica_mv", 1000 * measure.largest_magnitude([data_replica(table, w, case) for w in hidden]))
+    show("data_replica_write_cycle_mv",
+         1000 * measure.largest_magnitude([data_replica(table, w, case) for w in references.values()]))
+
+
+def hidden_window_figures(directory, vdd):
+    """For each swept window: the wrong flags of the search in its cycle and
+    of the next, which sees its write, and the stored level against the
+    write cycle's."""
+    case = decks.load_case("hidden_write")
+    schedule, references, swept = decks.hidden_window_schedule(case)
+    table = measure.read_table(Path(directory) / "hidden_window.dat", decks.hidden_nodes(case))
+    wrong = wrong_searches(table, schedule, vdd, decks.HIDDEN_WORDS)
+    for name, write in swept:
+        seen = (write.start, write.start + stimulus.SEARCH_NS)
+        show(f"errors_{name}", sum(1 for start in wrong if start in seen))
+        show(f"level_{name}_mv", 1000 * level_shift(table, write, references, case))
+    show("flag_errors", len(wrong))
+
+
+def hidden_supply_figures(directory, vdd):
+    """Wrong flags of every search, and for each step direction the data
+    cells' stored ones against the replica, under the step and again at the
+    next search's compare, after the step is released."""
+    case = decks.load_case("hidden_write")
+    schedule, stepped = decks.hidden_supply_schedule(case)
+    table = measure.read_table(Path(directory) / "hidden_supply.dat", decks.hidden_nodes(case))
+    show("flag_errors", len(wrong_searches(table, schedule, vdd, decks.HIDDEN_WORDS)))
+    for direction, write in stepped:
+        name = {1: "down", -1: "up"}[direction]
+        ones = [cell for cell in case["cells"] if measure.stores_one(write.words[0], cell)]
+        later = next(search for search in schedule.searches() if search.start > write.start)
+        at = measure.compare_instant(table, later, vdd) / NS
+        replica = f"v(xword0.{case['replica']}.sn)"
+        show(f"data_replica_{name}_mv", 1000 * data_replica(table, write, case))
+        show(f"data_replica_{name}_after_mv", 1000 * measure.largest_magnitude(
+            [measure.value_at(table["time"], table[f"v(xword0.{cell}.sn)"] - table[replica], at * NS)
+             for cell in ones]))
+
+
+# ------------------------------------------------------------------------------
+# Read-back
+# ------------------------------------------------------------------------------
+
+def read_word(table, searches, vdd):
+    """The word read from two single-bit searches per position, bit 15
+    first, with '?' where the flags fit no stored state or were not read."""
+    flags = {}
+    for search in searches:
+        position = next(BITS - 1 - k for k, char in enumerate(search.key) if char != "X")
+        flags[(position, search.key[BITS - 1 - position])] = runner.read_decided(table, search, vdd)[0]
+    if len(flags) != 2 * BITS:
+        raise MeasureError(f"{len(flags)} single-bit searches, not two for each of {BITS} bits")
+    bits = []
+    for position in reversed(range(BITS)):
+        pair = flags[(position, "0")], flags[(position, "1")]
+        bits.append("?" if None in pair else measure.read_bit(*pair) or "?")
+    return "".join(bits)
+
+
+def guard_placement(table, normal, guard, word, vdd):
+    """For each stored zero or one: (where the guard RL sits below ML(0) as a
+    share of the step ML(0) - ML(1), ML(0) - RL and RL - ML(1) under the
+    guard, in V). The step is read at code 4 with TMR low."""
+    def at(search, node):
+        return measure.value_at(table["time"], table[node], measure.compare_instant(table, search, vdd))
+
+    def by_key(searches):
+        return {search.key: search for search in searches}
+    plain, tested = by_key(normal), by_key(guard)
+    found = []
+    for position in range(BITS):
+        stored = word[BITS - 1 - position]
+        if stored == "X":
+            continue
+        match, miss = decks.readback_key(position, stored), decks.readback_key(position, "10"[int(stored)])
+        step = at(plain[match], "v(xword0.ml)") - at(plain[miss], "v(xword0.ml)")
+        room = at(tested[match], "v(xword0.ml)") - at(tested[match], "v(xword0.rl)")
+        low = at(tested[miss], "v(xword0.rl)") - at(tested[miss], "v(xword0.ml)")
+        found.append((room / step, room, low))
+    if not found:
+        raise MeasureError(f"{word} stores no zero or one")
+    return found
+
+
+def readback_figures(directory, vdd):
+    case = decks.load_case("readback")
+    schedule, _ = decks.readback_schedule(case)
+    table = measure.read_table(Path(directory) / "readback.dat", decks.READBACK_NODES)
+    normal = [search for search in schedule.searches() if not search.tmr]
+    guard = [search for search in schedule.searches() if search.tmr]
+    word = case["word"]
+    for name, searches in (("errors", normal), ("guard_errors", guard)):
+        read = read_word(table, searches, vdd)
+        print(f"read {'with the guard' if searches is guard else 'at code 4'}: {read} (stored {word})")
+        show(name, sum(1 for got, want in zip(read, word) if got != want))
+    placement = guard_placement(table, normal, guard, word, vdd)
+    show("guard_step_min", measure.worst([share for share, _, _ in placement], min))
+    show("guard_step_max", measure.worst([share for share, _, _ in placement], max))
+    show("guard_room_mv", 1000 * measure.worst([room for _, room, _ in placement], min))
+    show("guard_low_room_mv", 1000 * measure.worst([low for _, _, low in placement], min))
+
+
 def latch_figures(directory, vdd):
     from . import latch
     latch.figures(directory, vdd)
 
 
 BENCHES = {"slice": slice_figures, "settle": settle_figures, "array": array_figures, "latch": latch_figures,
-           "power": power_figures, "retention": retention_figures}
+           "power": power_figures, "retention": retention_figures, "hidden_write": hidden_write_figures,
+           "hidden_window": hidden_window_figures, "hidden_supply": hidden_supply_figures,
+           "readback": readback_figures}
 
 
 def main(argv=None):

@@ -44,6 +44,11 @@ WORD_LINE_RISE = 0.5
 WORD_LINE_FALL = 2.5
 DATA_RELEASE = 3.0
 
+# write in the back half of a search cycle: the WP pulse gates the word select
+# after the controller has taken FLAG, and ends before the next reset
+HIDDEN_WORD_LINE_RISE = 7.0
+HIDDEN_WORD_LINE_FALL = 9.0
+
 
 def check_word(word, what="word"):
     if len(word) != BITS or set(word) - set("01X"):
@@ -123,8 +128,17 @@ class Search:
 
 @dataclass
 class Write:
+    """Words written, and the word line's rise and fall in ns from start."""
+
     words: dict
     start: float = 0.0
+    rise: float = WORD_LINE_RISE
+    fall: float = WORD_LINE_FALL
+    in_search: bool = False
+
+    @property
+    def word_line_fall(self):
+        return self.start + self.fall
 
 
 @dataclass
@@ -172,9 +186,7 @@ class Schedule:
             self.set(time, f"T{index}", level)
         self.code = code
 
-    def write(self, words):
-        """One write cycle; words maps a word line to its stored word."""
-        start = self.time
+    def _write(self, words, start, data_change, rise, fall, in_search=False):
         data = None
         for line, word in words.items():
             if not 0 <= line < self.word_lines:
@@ -183,15 +195,26 @@ class Schedule:
             if data is not None and data != word:
                 raise ValueError("words written in one cycle share the data lines")
             data = word
+        if data is None:
+            raise ValueError("a write needs at least one word")
+        if not data_change + EDGE_NS < rise < fall:
+            raise ValueError(f"word line high from {rise} to {fall} ns after data set at {data_change} ns")
         for bit, (value, complement) in enumerate(bit_levels(data)):
-            self.set(start, f"WD{bit}", value)
-            self.set(start, f"WDB{bit}", complement)
+            self.set(start + data_change, f"WD{bit}", value)
+            self.set(start + data_change, f"WDB{bit}", complement)
         for line in words:
-            self.set(start + WORD_LINE_RISE, f"WL{line}", 1)
-            self.set(start + WORD_LINE_FALL, f"WL{line}", 0)
-        self.operations.append(Write(dict(words), start))
+            self.set(start + rise, f"WL{line}", 1)
+            self.set(start + fall, f"WL{line}", 0)
+        write = Write(dict(words), start, rise, fall, in_search)
+        self.operations.append(write)
+        return write
+
+    def write(self, words):
+        """One write cycle; words maps a word line to its stored word."""
+        start = self.time
+        write = self._write(words, start, 0.0, WORD_LINE_RISE, WORD_LINE_FALL)
         self.time = start + WRITE_NS
-        return self.operations[-1]
+        return write
 
     def hold_data(self, word):
         """Drive the data lines with a word, for instance during a wait."""
@@ -209,11 +232,15 @@ class Schedule:
             self.set(self.time, f"WD{bit}", value)
             self.set(self.time, f"WDB{bit}", complement)
 
-    def search(self, key, dhr, code=None, settled=False, tmr=False, tmm=False):
+    def search(self, key, dhr, code=None, settled=False, tmr=False, tmm=False, write=None,
+               window=(HIDDEN_WORD_LINE_RISE, HIDDEN_WORD_LINE_FALL)):
         """One search cycle. A settled search holds IG long before CP, so its
         compare instant sees the lines' settled levels. tmr and tmm switch on
         the RL's and the ML's test stack for this search; both are low in
-        normal use."""
+        normal use. write, a map of word lines to words as for a write cycle,
+        also writes in the back half of the cycle, with the data lines set at
+        the key change and the word lines high over window (ns into the
+        cycle). The write follows the search in the operations."""
         start = self.time
         check_word(key, "key")
         if code is None:
@@ -234,6 +261,8 @@ class Schedule:
         self.set(search.interrogate_fall, "IG", 0)
         self.set(search.compare_fall, "CP", 0)
         self.operations.append(search)
+        if write is not None:
+            self._write(write, start, self.key_change, *window, in_search=True)
         self.time = start + search.length
         return search
 
@@ -247,6 +276,20 @@ class Schedule:
 
     def searches(self):
         return [op for op in self.operations if isinstance(op, Search)]
+
+    def writes(self):
+        return [op for op in self.operations if isinstance(op, Write)]
+
+    def stored(self):
+        """(search, {word line: word stored}) for every search, in order. A
+        write in a search cycle takes effect after that cycle's search."""
+        content, found = {}, []
+        for operation in self.operations:
+            if isinstance(operation, Write):
+                content.update(operation.words)
+            else:
+                found.append((operation, dict(content)))
+        return found
 
     def pwl(self, pin, high):
         """PWL points with EDGE_NS edges; high is the level's SPICE expression."""

@@ -170,6 +170,57 @@ def test_write_data_set_before_and_held_after_word_line():
 
 
 # ------------------------------------------------------------------------------
+# Write in a search cycle
+# ------------------------------------------------------------------------------
+
+def hidden():
+    schedule = Schedule(word_lines=2)
+    schedule.idle(1.0)
+    first = schedule.search("X" * BITS, 0, write={1: WORD})
+    second = schedule.search("X" * BITS, 0)
+    return schedule, first, second
+
+
+def test_search_write_pulses_word_line_in_back_half():
+    schedule, first, second = hidden()
+    assert schedule.events["WL1"] == [(0.0, 0), (8.0, 1), (10.0, 0)]
+    assert schedule.events["WL0"] == [(0.0, 0)]
+    assert schedule.time == 21.0
+    write = schedule.writes()[0]
+    assert (write.start, write.word_line_fall, write.in_search) == (1.0, 10.0, True)
+
+
+def test_search_write_sets_data_at_the_key_change_and_holds_it():
+    schedule, _, _ = hidden()
+    assert schedule.events["WD15"] == [(0.0, 0), (1.2, 1)]
+    assert schedule.events["WDB1"] == [(0.0, 0), (1.2, 1)]
+
+
+def test_search_write_follows_its_search():
+    schedule, first, second = hidden()
+    stored = schedule.stored()
+    assert stored[0] == (first, {})
+    assert stored[1] == (second, {1: WORD})
+
+
+def test_search_write_window_is_swept():
+    schedule = Schedule()
+    schedule.search("X" * BITS, 0, write={0: WORD}, window=(6.0, 10.5))
+    assert schedule.events["WL0"] == [(0.0, 0), (6.0, 1), (10.5, 0)]
+
+
+@pytest.mark.parametrize("window", [(9.0, 7.0), (0.25, 2.0)], ids=["reversed", "before-data"])
+def test_search_write_refuses_a_window_out_of_order(window):
+    with pytest.raises(ValueError):
+        Schedule().search("X" * BITS, 0, write={0: WORD}, window=window)
+
+
+def test_write_cycle_is_not_in_a_search():
+    _, operation = written()
+    assert operation.in_search is False
+
+
+# ------------------------------------------------------------------------------
 # Search cycle
 # ------------------------------------------------------------------------------
 
