@@ -18,8 +18,9 @@ BENCHES = ROOT / "benches"
 # Input load of one more slice on each shared line, in fF, from a 1 MHz AC probe
 # of word_slice at tt (gates at 0.6 V, everything else grounded), rounded up to
 # the inverted-channel gate capacitance where that is larger (search, trim and
-# test-stack devices). Estimates, not extracted.
-SLICE_LOAD_FF = {"sli": 3, "slbi": 3, "rfi": 3, "tri": 50, "tmi": 7, "igb": 12, "rsi": 2, "cpi": 20}
+# test-stack devices). A data line's load, one write-device drain, is taken as
+# 1 fF from the device's junction. Estimates, not extracted.
+SLICE_LOAD_FF = {"sli": 3, "slbi": 3, "wdi": 1, "rfi": 3, "tri": 50, "tmi": 7, "igb": 12, "rsi": 2, "cpi": 20}
 WIRE_FF = 40
 # FLAG's route to the controller and its input register, an estimate until
 # the macro and the controller are drawn together
@@ -78,15 +79,16 @@ def bus(prefix, count=BITS, start=0):
 
 
 def slice_ports(word_line="wl0", flag="flag"):
-    return ([word_line] + bus("wd") + bus("wdb") + bus("sli") + bus("slbi")
+    return ([word_line] + bus("wdi") + bus("wdbi") + bus("sli") + bus("slbi")
             + ["rfi1", "rfi2", "rfi3", "tri0", "tri1", "tri2", "tmri", "tmmi", "igb", "rsi", "cpi", flag,
                "vdd", "vss"])
 
 
 def driver_lines(supply="vdd", ground="vss"):
-    lines = wrap(bus("sl") + bus("slb") + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "tmr", "tmm"]
-                 + bus("sli") + bus("slbi") + ["rfi1", "rfi2", "rfi3", "tri0", "tri1", "tri2", "tmri", "tmmi",
-                                               supply, ground, "line_drivers"], "xlines ")
+    lines = wrap([supply, ground] + bus("sl") + bus("slb") + ["rf1", "rf2", "rf3", "t0", "t1", "t2", "tmr", "tmm"]
+                 + bus("wd") + bus("wdb")
+                 + bus("sli") + bus("slbi") + ["rfi1", "rfi2", "rfi3", "tri0", "tri1", "tri2", "tmri", "tmmi"]
+                 + bus("wdi") + bus("wdbi") + ["line_drivers"], "xlines ")
     lines.append(f"xclocks ig rs cp igb rsi cpi {supply} {ground} clock_drivers")
     return lines
 
@@ -103,6 +105,7 @@ def other_slices(words_present):
 
 def shared_nets():
     return ([(n, "sli") for n in bus("sli")] + [(n, "slbi") for n in bus("slbi")]
+            + [(n, "wdi") for n in bus("wdi") + bus("wdbi")]
             + [(f"rfi{i}", "rfi") for i in (1, 2, 3)] + [(f"tri{i}", "tri") for i in (0, 1, 2)]
             + [("tmri", "tmi"), ("tmmi", "tmi"), ("igb", "igb"), ("rsi", "rsi"), ("cpi", "cpi")])
 
@@ -370,34 +373,34 @@ def retention_deck():
 # Writes in the back half of a search cycle
 # ------------------------------------------------------------------------------
 
-# word 0 written, word 1 its neighbour, the copy on word line 2
-HIDDEN_WORDS = 2
+# Word 0 is the slice written; its neighbour, word 1, is the m = 15 copy,
+# which stores old here so that its flag changes with the key. The instances
+# that hold each word's latch and flag, in word-line order.
+HIDDEN_LATCHES = [("xword0", "flag0"), ("xcopy", "flag_copy")]
 
 
 def hidden_setup(case):
-    """Old in word 0 and its neighbour, the copy's complement, then word 0
-    written with new and with old in write cycles. Returns the schedule and
-    those two reference writes by name."""
-    schedule = Schedule(word_lines=HIDDEN_WORDS + 1)
+    """Old in word 0 and its neighbour, then word 0 written with new and with
+    old in write cycles. Returns the schedule and those two reference writes
+    by name."""
+    schedule = Schedule(word_lines=len(HIDDEN_LATCHES))
     schedule.idle(1.0)
     schedule.write({0: case["old"], 1: case["old"]})
-    schedule.write({HIDDEN_WORDS: copy_word(case["old"])})
     references = {"new": schedule.write({0: case["new"]}), "old": schedule.write({0: case["old"]})}
     return schedule, references
 
 
 def hidden_write_schedule(case):
-    """Every D_HR at distances D_HR and D_HR + 1, each search writing word 0
-    with the other word; then a write in an idle cycle (key masked), one
-    with TMR high at code 0, and a last search that sees it."""
+    """A write of new in an idle cycle (key masked), one of old with TMR high
+    at code 0, then every D_HR at distances D_HR and D_HR + 1, each search
+    writing word 0 with the other word but the last, which only reads."""
     schedule, references = hidden_setup(case)
     old, new, keys = case["old"], case["new"], case["keys"]
-    for dhr, key in enumerate(keys):
-        schedule.search(key, dhr, write={0: new})
-        schedule.search(key, dhr, write={0: old})
     schedule.search("X" * BITS, 0, write={0: new})
     schedule.search(keys[0], 0, code=0, tmr=True, write={0: old})
-    schedule.search(keys[0], 0)
+    for dhr, key in enumerate(keys):
+        schedule.search(key, dhr, write={0: new})
+        schedule.search(key, dhr, write={0: old} if dhr < len(keys) - 1 else None)
     return schedule, references
 
 
@@ -419,10 +422,10 @@ def hidden_window_schedule(case):
     return schedule, references, swept
 
 
-def hidden_nodes(case, words=HIDDEN_WORDS):
+def hidden_nodes(case):
     nodes = ["v(cpi)", "v(ig)"]
-    for word in range(words):
-        nodes += [f"v(flag{word})", f"v(xword{word}.xlatch.outn)", f"v(xword{word}.xlatch.outp)"]
+    for instance, flag_node in HIDDEN_LATCHES:
+        nodes += [f"v({flag_node})", f"v({instance}.xlatch.outn)", f"v({instance}.xlatch.outp)"]
     return nodes + [f"v(xword0.{cell}.sn)" for cell in case["cells"] + [case["replica"]]]
 
 
@@ -434,8 +437,8 @@ def hidden_deck(window=False):
     else:
         schedule = hidden_write_schedule(case)[0]
         out = banner("hidden_write.sp", "writes in the back half of search cycles", "hidden_write")
-    out += supply_lines() + slice_rig(HIDDEN_WORDS) + [""] + sources(schedule) + [""]
-    out += latch_start([f"xword{w}" for w in range(HIDDEN_WORDS)] + ["xcopy"]) + [""]
+    out += supply_lines() + slice_rig(1) + [""] + sources(schedule) + [""]
+    out += latch_start([instance for instance, _ in HIDDEN_LATCHES]) + [""]
     out += control(hidden_nodes(case), schedule.time, "hidden_window.dat" if window else "hidden_write.dat")
     return out
 
@@ -465,10 +468,9 @@ def hidden_supply_schedule(case):
     and D_HR + 1 of new, then old under the VDD-up step and the same for
     old. Returns the schedule and the stepped writes as (direction, write),
     direction 1 taking VDD down and ground up."""
-    schedule = Schedule(word_lines=HIDDEN_WORDS + 1)
+    schedule = Schedule(word_lines=len(HIDDEN_LATCHES))
     schedule.idle(RAIL_SETTLE)
     schedule.write({0: case["old"], 1: case["old"]})
-    schedule.write({HIDDEN_WORDS: copy_word(case["old"])})
     stepped = []
     for direction, data, keys, other in ((1, case["new"], new_keys(case), case["keys"]),
                                          (-1, case["old"], case["keys"], new_keys(case))):
@@ -504,10 +506,10 @@ def hidden_supply_deck():
     case = load_case("hidden_write")
     schedule, stepped = hidden_supply_schedule(case)
     out = banner("hidden_supply.sp", "writes in search cycles under the supply step", "hidden_write")
-    out += step_network(stepped) + slice_rig(HIDDEN_WORDS)
+    out += step_network(stepped) + slice_rig(1)
     out += [".include spice/macro_decap.spice", "xdecap vdd vss macro_decap", ""]
     out += sources(schedule) + [""]
-    out += latch_start([f"xword{w}" for w in range(HIDDEN_WORDS)] + ["xcopy"]) + [""]
+    out += latch_start([instance for instance, _ in HIDDEN_LATCHES]) + [""]
     out += control(hidden_nodes(case) + ["v(vdd)", "v(vss)"], schedule.time, "hidden_supply.dat")
     return out
 

@@ -211,15 +211,15 @@ def expected_flag(word, search):
     return int(flag(word, search.key, search.dhr))
 
 
-def wrong_searches(table, schedule, vdd, words):
-    """Start times of the searches with a wrong, undecided or late flag on
-    any of the word lines, judged against the content each search sees."""
+def wrong_searches(table, schedule, vdd):
+    """Start time of the search for every wrong, undecided or late flag of
+    the hidden-write words, judged against the content each search sees."""
     wrong = []
     for search, content in schedule.stored():
-        for word in range(words):
-            outputs = [f"v(xword{word}.xlatch.{side})" for side in ("outn", "outp")]
+        for word, (instance, flag_node) in enumerate(decks.HIDDEN_LATCHES):
+            outputs = [f"v({instance}.xlatch.{side})" for side in ("outn", "outp")]
             want = expected_flag(content[word], search)
-            if measure.search_errors(table, [search], [want], vdd, f"v(flag{word})", outputs, DECISION_NS)[0]:
+            if measure.search_errors(table, [search], [want], vdd, f"v({flag_node})", outputs, DECISION_NS)[0]:
                 wrong.append(search.start)
     return wrong
 
@@ -256,8 +256,8 @@ def hidden_write_figures(directory, vdd):
     schedule, references = decks.hidden_write_schedule(case)
     table = measure.read_table(Path(directory) / "hidden_write.dat", decks.hidden_nodes(case))
     hidden = [write for write in schedule.writes() if write.in_search]
-    show("flag_errors", len(wrong_searches(table, schedule, vdd, decks.HIDDEN_WORDS)))
-    show("flags_judged", decks.HIDDEN_WORDS * len(schedule.searches()))
+    show("flag_errors", len(wrong_searches(table, schedule, vdd)))
+    show("flags_judged", len(decks.HIDDEN_LATCHES) * len(schedule.searches()))
     show("level_mv", 1000 * abs(measure.largest_magnitude([level_shift(table, w, references, case) for w in hidden])))
     show("data_replica_mv", 1000 * measure.largest_magnitude([data_replica(table, w, case) for w in hidden]))
     show("data_replica_write_cycle_mv",
@@ -271,7 +271,7 @@ def hidden_window_figures(directory, vdd):
     case = decks.load_case("hidden_write")
     schedule, references, swept = decks.hidden_window_schedule(case)
     table = measure.read_table(Path(directory) / "hidden_window.dat", decks.hidden_nodes(case))
-    wrong = wrong_searches(table, schedule, vdd, decks.HIDDEN_WORDS)
+    wrong = wrong_searches(table, schedule, vdd)
     for name, write in swept:
         seen = (write.start, write.start + stimulus.SEARCH_NS)
         show(f"errors_{name}", sum(1 for start in wrong if start in seen))
@@ -286,7 +286,7 @@ def hidden_supply_figures(directory, vdd):
     case = decks.load_case("hidden_write")
     schedule, stepped = decks.hidden_supply_schedule(case)
     table = measure.read_table(Path(directory) / "hidden_supply.dat", decks.hidden_nodes(case))
-    show("flag_errors", len(wrong_searches(table, schedule, vdd, decks.HIDDEN_WORDS)))
+    show("flag_errors", len(wrong_searches(table, schedule, vdd)))
     for direction, write in stepped:
         name = {1: "down", -1: "up"}[direction]
         ones = [cell for cell in case["cells"] if measure.stores_one(write.words[0], cell)]

@@ -97,15 +97,23 @@ def subckt_ports(name, path):
 
 
 def test_slice_ports_follow_word_slice():
-    assert decks.slice_ports("wl", "flag") == subckt_ports("word_slice", "word_slice.spice")
+    # the slices take their data lines from the re-driven WDI and WDBI
+    ports = [port.replace("wd", "wdi", 1) if port.startswith("wd") and not port.startswith("wdb") else
+             port.replace("wdb", "wdbi", 1) if port.startswith("wdb") else port
+             for port in subckt_ports("word_slice", "word_slice.spice")]
+    assert decks.slice_ports("wl", "flag") == ports
 
 
 def test_driver_lines_follow_line_drivers():
     call = " ".join(line.lstrip("+ ") for line in decks.driver_lines()[:-1]).split()
     assert call[0] == "xlines" and call[-1] == "line_drivers"
     assert len(call[1:-1]) == len(subckt_ports("line_drivers", "line_drivers.spice"))
-    outputs = call[1 + call.index("tmm"):-3]
-    assert outputs[-2:] == ["tmri", "tmmi"] and call[call.index("tmm") - 1] == "tmr"
+    assert call[call.index("tmm") - 1] == "tmr"
+    assert call[1 + call.index("tmm"):][:32] == decks.bus("wd") + decks.bus("wdb")
+    assert call[call.index("tmmi") - 1] == "tmri"
+    assert call[1 + call.index("tmmi"):-1] == decks.bus("wdi") + decks.bus("wdbi")
+    # a port named as the vdd parameter must come early in so long a list
+    assert call[1:3] == ["vdd", "vss"]
 
 
 def test_test_pins_reach_every_slice_with_their_load():

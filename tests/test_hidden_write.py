@@ -19,11 +19,12 @@ def pin_wave(schedule, name, time_ns):
                      [float(level) for level in fields[1::2]])
 
 
-def flag_columns(schedule, time_ns, words, flipped=()):
+def flag_columns(schedule, time_ns, latches, flipped=()):
     """FLAG and StrongARM outputs of each word, each search deciding 0.45 ns
-    after CP; a (search start, word) in flipped latches the other flag."""
+    after CP; a (search start, word) in flipped latches the other flag.
+    latches names each word's latch instance and flag node."""
     columns = {}
-    for word in range(words):
+    for word, (instance, flag_node) in enumerate(latches):
         flag_points, outn, outp = [(-1.0, 0.0)], [(-1.0, VDD)], [(-1.0, VDD)]
         for search, content in schedule.stored():
             want = post.expected_flag(content[word], search)
@@ -35,8 +36,8 @@ def flag_columns(schedule, time_ns, words, flipped=()):
             side = outn if want else outp
             side += [(decide - 0.05, VDD), (decide + 0.05, 0.0),
                      (search.compare_fall + 0.05, 0.0), (search.compare_fall + 0.15, VDD)]
-        for name, points in ((f"v(flag{word})", flag_points), (f"v(xword{word}.xlatch.outn)", outn),
-                             (f"v(xword{word}.xlatch.outp)", outp)):
+        for name, points in ((f"v({flag_node})", flag_points), (f"v({instance}.xlatch.outn)", outn),
+                             (f"v({instance}.xlatch.outp)", outp)):
             times, values = zip(*sorted(points + [(1e6, points[-1][1])]))
             columns[name] = np.interp(time_ns, times, values)
     columns["v(cpi)"] = pin_wave(schedule, "CP", time_ns)
@@ -61,7 +62,7 @@ def hidden_run(directory, shifts=None, replica_offset=0.0, flipped=(), window=Fa
     case = decks.load_case("hidden_write")
     schedule = (decks.hidden_window_schedule if window else decks.hidden_write_schedule)(case)[0]
     time_ns = np.linspace(0.0, schedule.time, int(round(schedule.time / 0.025)) + 1)
-    columns = flag_columns(schedule, time_ns, decks.HIDDEN_WORDS, flipped)
+    columns = flag_columns(schedule, time_ns, decks.HIDDEN_LATCHES, flipped)
     shifts = shifts or {}
     for cell in case["cells"] + [case["replica"]]:
         points = [(-1.0, 0.0)]
@@ -108,7 +109,7 @@ def test_hidden_write_takes_the_largest_level_shift_either_order(tmp_path, capsy
 def test_hidden_write_judges_the_writing_cycle_against_the_old_word(tmp_path, capsys):
     schedule = hidden_run(tmp_path)
     # a flag that already shows the word written later in its own cycle
-    writing = schedule.searches()[0]
+    writing = schedule.searches()[2]
     hidden_run(tmp_path, flipped={(writing.start, 0)})
     post.hidden_write_figures(tmp_path, VDD)
     assert printed(capsys)["flag_errors"] == 1
@@ -174,9 +175,11 @@ def test_hidden_write_searches_see_alternate_words():
     case = decks.load_case("hidden_write")
     schedule, references = decks.hidden_write_schedule(case)
     stored = schedule.stored()
-    assert [content[0] for _, content in stored[:3]] == [case["old"], case["new"], case["old"]]
+    assert [content[0] for _, content in stored[:4]] == [case["old"], case["new"], case["old"], case["new"]]
     assert all(content[1] == case["old"] for _, content in stored)
-    assert [flag(content[0], search.key, search.dhr) for search, content in stored[:8]] == [True, False] * 4
+    assert [flag(content[0], search.key, search.dhr) for search, content in stored[2:]] == [True, False] * 4
+    assert stored[1][0].tmr and not flag(stored[1][1][0], stored[1][0].key, 0)
+    assert len(schedule.writes()) == 3 + len(stored) - 1
     assert [write.in_search for write in references.values()] == [False, False]
 
 
@@ -233,7 +236,7 @@ def readback_run(directory, weak=None, guard_share=0.8):
         reference = 1.1 - (guard_share if search.tmr else 0.5) * 0.1
         ml += [(search.start + 0.5, ml[-1][1]), (search.start + 0.6, level)]
         rl += [(search.start + 0.5, rl[-1][1]), (search.start + 0.6, reference)]
-    columns = flag_columns(schedule, time_ns, 1, flipped)
+    columns = flag_columns(schedule, time_ns, [("xword0", "flag0")], flipped)
     columns["v(xword0.ml)"] = np.interp(time_ns, *zip(*ml))
     columns["v(xword0.rl)"] = np.interp(time_ns, *zip(*rl))
     write_file(directory / "readback.dat", time_ns, columns, decks.READBACK_NODES)

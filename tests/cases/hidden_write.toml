@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 # Bit 15 first. Word 0 is written in the back half of every search cycle,
 # alternately with new and old, so each search sees the word written in the
-# cycle before it. The neighbour (word 1) keeps old. new differs from old in
-# bit 0 (one to zero), bit 2 (one to don't care) and bit 5 (don't care to
-# zero); bits 2 and 5 match or are masked in every key.
+# cycle before it. The neighbour (word 1, the m = 15 copy) keeps old. new
+# differs from old in bit 0 (one to zero), bit 2 (one to don't care) and
+# bit 5 (don't care to zero); bits 2 and 5 match or are masked in every key.
 
 old = "10X1011001X01101"
 new = "10X1011001001X00"
