@@ -14,6 +14,7 @@ CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ARRAY_RUN    := build/signoff/nanta.sim.array/spec/array/tt
 
 .PHONY: all netlists decks array layout layout-png check test signoff trim supply supply-sweep latch-sweep crossings \
+        hidden-window hidden-supply \
         model-levels model-sweep logic flow plots clean
 
 # ------------------------------------------------------------------------------
@@ -143,6 +144,19 @@ $(LATCH_SWEEP)/%.txt: | netlists
 	@mkdir -p $(LATCH_SWEEP)
 	@$(SIGNOFF) sim -j 2 signoff/nanta.toml latch_sweep --corner $* --samples 30 --at cm=$(SWEEP_CM_$*) \
 	  --out $(LATCH_SWEEP)/$* > $@.part; status=$$?; cat $@.part; test $$status = 0 && mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Write window and supply step across a write in a search cycle, once outside CI
+# ------------------------------------------------------------------------------
+# About 3.5 CPU minutes a run; the window at tt and ss, the step at ss.
+
+hidden-window: netlists decks layout
+	$(SIGNOFF) sim -j 2 signoff/nanta.toml hidden_window --corner tt,ss --samples 0 \
+	  --out build/hidden_window | tee build/hidden_window.txt
+
+hidden-supply: netlists decks layout
+	$(SIGNOFF) sim signoff/nanta.toml hidden_supply --corner ss --out build/hidden_supply \
+	  | tee build/hidden_supply.txt
 
 # ------------------------------------------------------------------------------
 # Crossing corners, once outside CI, on each block's shortest bench

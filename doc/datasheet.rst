@@ -133,7 +133,8 @@ lines.
    * - WD0 to WD15, WDB0 to WDB15
      - in
      - VDD
-     - write value and complement; both low writes don't care
+     - write value and complement, re-driven inside the macro from its own
+       VDD and VSS like SL and SLB; both low writes don't care
    * - RS, IG, CP
      - in
      - VDD
@@ -183,8 +184,23 @@ bench run with their edges at 1.4 to 1.5 ns read no wrong flag at ss (row
 ``flags_late_key``).
 
 A write cycle lasts 4 ns. RS stays high, WD and WDB are set at 0.0 ns, one word
-line is high from 0.5 to 2.5 ns, and the data is held until 3.0 ns. Searches
-and writes use separate cycles. A word's flag is undefined until the word has
+line is high from 0.5 to 2.5 ns, and the data is held until 3.0 ns.
+
+A word can also be written in the back half of a search cycle, with its word
+line high from 7.0 to 9.0 ns, after FLAG has been taken, and WD and WDB
+changed with the other pins at 0.2 ns and held to the next cycle's pin
+change. The search of that cycle reads the old word and the search of the
+next cycle the new one. The system's pulse generator would make this word
+line from a fourth pulse, WP, high from 7.0 to 9.0 ns, which gates the
+one-hot word select at the 2.5 V level shifters outside the macro. On the
+extracted slice with its m = 15 copy, such writes in a search, an idle and a
+TMR cycle gave no wrong flag in that cycle or the next, and stored within
+7.8 mV of a write cycle's level at every corner (rows ``hidden_write_flags``
+and ``hidden_write_level_mv``, ``hidden_write`` bench). A sweep of the word
+line's edges at tt and ss (``hidden_window`` bench, run once outside CI)
+kept every flag right and the level within 14 mV for a rise from 6.0 to
+7.25 ns and a fall from 8.75 to 9.5 ns. The controller of this release
+still writes in write cycles (section 4). A word's flag is undefined until the word has
 been written once, because its replica cells hold no charge before that, and
 the flags are undefined until the first compare.
 
@@ -794,10 +810,24 @@ settled before RS fell, and IG rose at least 3.30 ns before CP. The offset of ea
 is zero, or a fixed-seed normal draw when ``+offset_sigma_mv`` is given. A
 bit is stored as WL falls, and becomes X if WD or WDB changed from 0.5 ns
 before WL rose to 0.5 ns after it fell. FLAG is X for a word never written,
-for IG low or RS high at CP, for a search with a test pin not low (the model carries no test stack
-levels), for an RF code that is not a thermometer code,
-for any unknown bit that counts, and for a supply more than 5 % away from the
-table's.
+for IG low or RS high at CP, for both test pins high, for an RF code that is
+not a thermometer code, for any unknown bit that counts, and for a supply
+more than 5 % away from the table's. With TMR high the RL comes from the
+table's RL with the RL's test stack on, T_RL,TMR(D_HR, code), and with TMM
+high the ML from T_ML,TMM(n), so the model runs the trim from flags.
+
+The stored levels droop with the time t since the word's last write. Every
+level L of the word is read at the effective distance share(t) x(L), where
+x(L) is the distance at which the fresh T_ML gives L, and share(t) is the
+stacks' current relative to the fresh word, linear between 1 at the write
+and the table's entries at 5 us and 50 us. A word whose last write is older
+than the table's retention time gives X. The entries come from the retention
+bench at each corner and its own temperature, run by ``make model-levels``:
+the share at 50 us is 0.9995 at tt and 0.9976 at ff, and the retention time
+is 50 us at every corner, so the droop moves the model's margins by at most
+0.1 mV before a word gives X (``doc/model_sweep.rst``). A task ``stick_low(word, position,
+complement)`` holds one gain cell's level at zero from then on, as a
+defective cell, for the control logic's testbench.
 
 The level tables ``rtl/levels/CORNER.txt`` come from the model bench
 (``model``, ``nanta/model.py``) at each corner through ``make model-levels``.
@@ -808,7 +838,8 @@ levels at compare give T_ML, the RL levels give T_RL, and the slowest flag
 after CP gives the flag delay (0.51 ns at tt, 0.78 ns at ss, 0.40 ns at ff,
 0.63 ns at sf and 0.66 ns at fs, from the CP pin to the flag's half swing,
 ``make model-levels``).
-It then writes a second word with don't-care bits and searches it with masked
+The same 32 searches with both test pins high give T_RL,TMR from the RL and
+T_ML,TMM from the ML. It then writes a second word with don't-care bits and searches it with masked
 bits and mismatches from bit 15 downwards, at distances D_HR and D_HR + 1 for
 every D_HR, at the code that the trim rule picks from the first phase. The
 model runs in Icarus on the same writes and searches with the table of the
@@ -831,8 +862,8 @@ and its smallest margin is 20.3 mV, at ff and code 7.
    corner, from the model's level tables (``make model-sweep``; the tables
    come from the model bench on the extracted slice).
 
-8 Refresh
-=========
+8 Refresh and read-back
+=======================
 
 The storage nodes droop through the write devices and the storage gates. The
 retention bench writes a word, holds the data lines at its complement, and
@@ -845,8 +876,31 @@ so the step is read as coupling from the data lines. The schematic, without
 the drawn wiring, showed 6.1 mV of droop in 5 us in all. Leakage then takes
 about 3 mV in the next 5 us and 30 mV in 50 us. The largest droop is therefore 21.3 mV at 5 us and 49.0 mV at 50 us,
 and every flag was right at both times with 49.8 mV of margin. The plan
-budgets 50 mV of droop, so the refresh interval is 50 us at ff and 85 C. A
-refresh controller is not part of the macro.
+budgets 50 mV of droop, so the refresh interval is 50 us at ff and 85 C, and
+a refresh must rewrite every valid word at least every 25 us, which leaves a
+factor of two.
+
+A refresh must write each word from a copy kept by the controller, never
+from what the lines read back: a stored one that has drooped far enough
+reads as don't care at both values, and writing that back would lose the bit
+without a sign. The macro takes such a write in the back half of a search
+cycle (section 3), so a refresh need cost no search. The controller of this
+release keeps no copy and does not refresh, so the system must rewrite every
+valid word within 25 us (see section 9).
+
+A stored word is read back through its flags. A search at D_HR 0 with one
+unmasked bit of value v flags every word whose bit is v or don't care, so
+two searches per position read each bit as 0, 1 or X, and 32 searches read
+the whole array. The same reads with TMR high at code 0 place the reference
+further below the match level, as a guard that reports a weakened cell
+before it is lost. On the extracted slice at ff and 85 C, 25 us after the
+write, every bit of a ternary word read back right, with and without the
+guard (rows ``readback_errors`` and ``readback_guard_errors``, ``readback``
+bench). The guard sits 0.80 of a step below ML(0) at ff and 0.85 at ss and
+sf, not three quarters, so a healthy bit clears it by 31.9 mV at ff but only
+by 14.8 mV at ss and 16.2 mV at sf (``readback`` bench run once at ss and sf
+outside CI, extracted). A part that runs the guard at the slow corners can
+therefore report a healthy cell with a large latch offset.
 
 The replica of each test stack carries two storage gates on its node, so it
 leaks about twice as fast as a data cell. The trim from flags is run right
@@ -860,8 +914,17 @@ test replicas was not simulated.
 The test stack on the RL falls 3.20 mV short of half the step at D_HR 3 at
 ff, against 3 mV (row ``test_shift``, trim bench, extracted, clean-clone run
 of section 5), after the four lengths recorded in ``doc/notes.rst``, section
-8.5. The refresh from a copy of every word, with its read-back check, and
-the writes in the back half of a search cycle that it needs are not built
-yet. The plan's budgets that are not met (latch offset sigma of 5 mV, trim
+8.5.
+
+The controller does not yet keep a copy of the words, refresh them, run the
+read-back check or the trim from flags. A first controller that does was run
+in Icarus but needs 52,200 to 60,800 um2 of cells against 40,000 and did not
+finish its flow within a run's CPU limit (``doc/notes.rst``, section 9.5).
+Until it lands, the system must rewrite every valid word within 25 us, which
+with this controller's write cycles costs searches. The macro's side of the
+refresh, the write in the back half of a search cycle and the read-back, is
+built and meets its rows.
+
+The plan's budgets that are not met (latch offset sigma of 5 mV, trim
 residual of 3 mV at ff) are recorded with their figures in
 ``doc/notes.rst``, section 5.

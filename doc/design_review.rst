@@ -446,14 +446,16 @@ the plan.
      - The controller keeps a copy of every written word and refreshes from
        it; the read-back is a check against the copy and is never written
        back.
-     - Not built yet (signoff/pending, ``refresh``).
+     - Macro side met (``readback_errors``, ``readback_guard_errors``);
+       controller not built (signoff/pending, ``refresh``).
    * - S2
      - A refresh that takes search cycles leaves 95.4 MS/s with stalls of
        570 ns.
      - Search rate missed
      - A refresh writes in the back half of a search cycle, shown on
        transistors.
-     - Not built yet (signoff/pending, ``hidden_write``).
+     - Rows ``hidden_write_flags`` and ``hidden_write_level_mv``; the
+       controller that uses it not built (signoff/pending, ``refresh``).
    * - S3
      - The trim from flags cancels the test stacks' error only while both
        change codes lie in 0 to 7, but at ss and sf the centring code was
@@ -477,3 +479,134 @@ the plan.
      - The mismatch runs trim from flags in place of the level bisection;
        every bench repriced.
      - CPU table in ``doc/notes.rst``; CI time.
+
+7 Review of the refresh and controller design
+=============================================
+
+Before the refresh was built, the plan's Section 7.4 and the chosen design
+(a copy in the controller, writes in the back half of a search cycle, the
+read-back check and the trim from flags in the controller) were given to one
+reviewer whose only task was to break them with concrete failing cases. The
+reviewer read the controller, the model, the logic testbench, the stimulus,
+the slice netlists and the trim record, synthesised a copy alone, and ran no
+simulation of the macro. The findings and what covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A word is rewritten at clock 0 and searched for its new key at clock
+       1, while its physical write waits behind other words: the search
+       misses the new word and still hits the old one for up to 17 clocks,
+       with nothing to tell the host.
+     - Wrong hit
+     - A host write goes through in the back half of its own cycle, a refresh
+       slot yields to it, and a write held back by a forced refresh shows on
+       a pending output and masks the word.
+     - Write window met on transistors (``hidden_write_flags``); controller
+       not built (``signoff/pending``, ``refresh``).
+   * - R2
+     - A host write lands on the edge at which the same word's earlier write
+       is issued, and the write's clear of the word's dirty bit wins: the
+       copy holds the new data and the macro the old until the next refresh.
+     - Stored data lost
+     - A new write sets the dirty bit over a clear in the same clock, and the
+       issued data and the clear come from one copy.
+     - Controller not built (``signoff/pending``, ``refresh``).
+   * - R3
+     - A write in a search cycle can meet the supply step, and the data cells
+       were written from the controller's rail while the replicas take the
+       macro's VDD: at ss they stored 93 mV apart with VDD down and 57 mV
+       with VDD up.
+     - Margin lost until the next write
+     - WD and WDB re-driven in ``line_drivers`` from the macro's rails: 16.0
+       and -11.3 mV.
+     - ``hidden_supply`` bench at ss, run once (``doc/notes.rst``, section
+       9.2).
+   * - R4
+     - The guard (TMR high at code 0) sits 0.80 to 0.85 of a step below the
+       match level, not three quarters, so a healthy bit clears it by only
+       14.8 mV at ss and 16.2 mV at sf.
+     - Healthy cell reported
+     - The guard's placement and room are given at each corner run; the rows
+       hold the guard at ff.
+     - ``readback`` bench: rows at ff; ss and sf run once (``doc/notes.rst``,
+       section 9.3).
+   * - R5
+     - A host write just before a check, or during its first pass, is
+       compared against the new copy while the macro still holds the old
+       word.
+     - False report
+     - Only words valid, clean and not written in that search's cycle are
+       compared, and the skipped ones are counted.
+     - Controller not built (``signoff/pending``, ``readback_check``).
+   * - R6
+     - With a search on every clock the check, which takes idle clocks, never
+       runs.
+     - Check never ends
+     - The check's length in idle clocks is stated and the host must leave
+       them.
+     - Controller not built (``signoff/pending``, ``readback_check``).
+   * - R7
+     - A 512-bit latch copy with three read ports synthesises to about 30,000
+       um2, which with today's controller passes the 40,000 um2 budget.
+     - Area budget
+     - One shared word port, and a smaller check and trim.
+     - Three flow runs, 52,200 to 60,800 um2, recorded in ``doc/notes.rst``,
+       section 9.5; ``signoff/pending``, ``flow_area``.
+   * - R8
+     - A write at clock 10 and a trim request at clock 11: no word is valid
+       yet, so the trim overwrites the new word.
+     - Stored data lost
+     - The trim is refused while a word is valid or dirty or a check runs.
+     - Controller not built (``signoff/pending``, ``controller_trim``).
+   * - R9
+     - The hold of WD and WDB past the word line's fall and the gap to CP
+       falling depend on the level shifters outside the macro, which no
+       budget holds.
+     - Wrong stored data
+     - The window on transistors bounds the fall at 8.75 to 9.5 ns.
+     - ``hidden_window`` bench at tt and ss, run once (``doc/notes.rst``,
+       section 9.1).
+   * - R10
+     - A level row against a write cycle's level does not bound the data
+       cells against the replicas, nor idle and guard cycles.
+     - Margin lost unseen
+     - The hidden-write bench also writes in an idle and a TMR cycle and
+       reports data against replica.
+     - ``hidden_write_flags``, ``hidden_write_level_mv``.
+   * - R11
+     - A refresh counted in clocks stretches past 25 us below 81.92 MHz.
+     - Data lost at a slow clock
+     - A minimum clock frequency is to be stated with the refresh.
+     - Controller not built (``signoff/pending``, ``refresh``).
+   * - R12
+     - A read of a word never written returns undefined latches.
+     - Garbage read
+     - Zeros with a valid bit low.
+     - Controller not built (``signoff/pending``, ``refresh``).
+   * - R13
+     - A refresh restores a bit forced low before the check reads it, so the
+       case passes or fails by phase.
+     - Test case unreliable
+     - The model holds a defective cell stuck low (``stick_low``), so later
+       writes do not restore it.
+     - Model hook built; controller not built.
+   * - R14
+     - A trim that leaves out-of-range words out of the median biases it
+       towards the middle.
+     - Trim one code off
+     - Kept: the in-range median is exact where a censored median is not
+       (change codes 1.5, 2.5, 3.5 and one above range give 2.5 and 3.0).
+     - ``tests/test_flag_trim.py``.
+   * - R15
+     - The documents said that searches and writes use separate cycles.
+     - Documentation
+     - Datasheet section 3 gives the write window.
+     - Datasheet.

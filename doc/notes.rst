@@ -1117,3 +1117,124 @@ trim samples and latch samples, and sets the tail, and
      - OpenROAD flow and OpenSTA
      - 303 s
 
+9 Writes in a search cycle, read-back and refresh
+=================================================
+
+9.1 Write window
+----------------
+
+A word is written in the back half of a search cycle with its word line high
+from 7.0 to 9.0 ns and WD and WDB changed at 0.2 ns with the other pins. A
+sweep of the word line's edges on the extracted slice with its m = 15 copy
+(``hidden_window`` bench, once at tt and ss, outside CI) gave no wrong flag
+at any of its 16 points. The stored level, against the same data written in
+a write cycle, stayed within 6.7 mV at tt and 5.2 mV at ss for a rise from
+6.0 to 7.25 ns, and within 13.9 and 8.0 mV for a fall from 8.75 to 9.5 ns. A
+rise at 7.5 ns (a 1.5 ns pulse) lost 16.2 mV at ss, and a fall from 9.75 ns
+on lost 22 to 26 mV at tt. Falls from 9.25 ns on are read after the next
+cycle's data change at 10.2 ns, so those levels include about 14 mV of its
+coupling, and no bench separates the two yet. The window's late edge is set
+by the level and not by a flag. The ``hidden_write`` bench took 106 to 124 s
+a corner and ``hidden_window`` 216 s at tt and 172 s at ss.
+
+9.2 Data lines on the macro's rails
+-----------------------------------
+
+The replica cells of the RF, trim and test stacks are written from the
+macro's own VDD, and the data cells were written from WD, driven from the
+controller's rail. With a supply step held across the word line's fall at ss
+(``hidden_supply`` bench, outside CI), the data cells stored 93.1 mV above
+the replicas with VDD down and 56.7 mV below with VDD up, until the next
+write, although no flag went wrong. WD and WDB are now re-driven in
+``line_drivers`` from the macro's rails with the SL buffer's sizing, which
+gives 16.0 and -11.3 mV. The slice bench's margin at ss (47.35 mV) and the
+retention bench's at ff (45.86 mV) did not move, and the array at tt read no
+wrong flag.
+
+With 146 ports and VDD last, ngspice renamed the VDD port of
+``line_drivers``, as it had done for ``nanta_array``, and left the data lines
+undriven at about -0.05 V: 17 wrong flags in ``hidden_supply`` at ss and one
+at every window point. VDD and VSS are now the first ports of
+``line_drivers``.
+
+The re-drive adds 128 transistors to every bench that holds the drivers.
+Iteration counts hardly moved (slice at ss 11,855 against 11,826), but the
+retention bench at ff took 291 s against 202 s in the clean-clone run of
+section 8.10, on a busier machine, so the single-slice benches may run 20 to
+40 % longer (estimate). One inverter a line with active-low data pins would
+halve the added devices and was not tried.
+
+9.3 Read-back and its guard
+---------------------------
+
+The ``readback`` bench writes a ternary word on the extracted slice, waits
+25 us, and reads it with two single-bit searches per position at D_HR 0, then
+again with TMR high at code 0. At ff and 85 C every bit read right in both
+passes (457 s). Run once at ss and sf outside CI, it read right as well (374
+and 398 s). The guard sits 0.80 of a step below ML(0) at ff and 0.85 at ss
+and sf, against the plan's three quarters, because code 0 alone already
+places the RL about 0.3 of a step below ML(0). A healthy bit then clears the
+guard by 31.9 mV at ff, 14.8 mV at ss and 16.2 mV at sf, about three latch
+sigmas at the slow corners, so a healthy cell with a large latch offset can
+be reported. A guard nearer three quarters of a step needs about code -3 at
+ss, outside the range.
+
+9.4 Model
+---------
+
+The model bench repeats its 32 level searches with both test pins high, and
+the RL and ML of those searches give the test-stack tables. The extra
+searches doubled the bench's cost, to 353 to 388 s a corner (with other runs
+on the machine). With both pins high each test level carries the other
+pin's held-off channel, and four searches with one pin high check it: the
+model's error there is at most 7.65 mV (ss), against 5.90 mV for the plain
+levels. Exact one-pin levels would need 17 more searches.
+
+The droop's share was first taken against the level table, which gave 0.972
+at 5 and 50 us alike at tt: the retention word's masks place its lines about
+10 mV higher than the table's word, more than the droop moves them. The share
+is now taken within the retention run against its own searches at 5 us, so
+any droop before 5 us is not in the model. The model sweep's 544 searches
+span 5.4 us, so drooped levels differed between repeated reads and stopped
+its read-twice check; the sweep now runs without droop, with a separate run
+at set ages. Two ``make`` calls at once rebuilt the phony ``layout`` target
+under each other, so ``model-levels`` runs its benches from one ``make
+-j2``.
+
+9.5 Controller with a copy
+--------------------------
+
+A controller that keeps a copy of every word in 512 latches
+(``sg13g2_dlhq_1``), writes host words through in the back half of the
+cycle, refreshes one word every 128 clocks (20.48 us a word at 100 MHz) with
+a refresh slot that yields to a host write for up to 32 clocks, runs the
+read-back check in idle clocks (about 646 clocks) and the trim from flags on
+request (52 clocks), was written and run in Icarus around the model. Its
+logic bench, with level tables made for the purpose and not committed, gave
+no failure, a longest interval of 20.53 us between writes of a word, no
+search lost, a trim code within one code of the level table's centre, the
+check reporting a cell stuck low in both passes, and a word whose writes
+never reach the macro caught at 32.05 us.
+
+It is not in ``rtl/``. Three flow runs missed the 40,000 um2 cell area: a die
+of 320 um failed placement at 55,300 um2; a die of 360 um with area-driven
+synthesis reached 52,200 um2 synthesised and 76,000 um2 after clock-tree
+synthesis, with -2.7 ns on WDB0; and with WD and WDB registered, 60,800 um2
+synthesised, -0.675 ns of setup slack on WSEL12 after clock-tree synthesis,
+and the run stopped in detailed routing after over 45 CPU minutes, against
+the 15 that a run may take. A synthesis alone put the copy at 15,800 um2, its
+word port at 4,500 um2 and the read-back check at 7,800 um2, beside today's
+12,900 um2, so the budget needs a smaller check and a cheaper gating of the
+latch enables than this first cut has; the 15,000 um2 that clock-tree
+synthesis added is thought to come from the 16 gated latch enables, which
+was not confirmed. The macro's side of the refresh (the write window, the
+data lines on the macro's rails and the read-back) is built and met, and the
+controller's rows stand in ``signoff/pending``.
+
+Further failures met on the way: the first cut synthesised to 64,700 um2
+with a separate read port and 443 flip-flops; ``ready`` rose during reset
+(37 reports of the reset testbench); write bursts with gaps never forced a
+refresh, so the bench now writes on every clock; WD and WDB driven from the
+latch port missed timing by 8.9 ns, because a latch open in the clock's low
+half reached the pins.
+

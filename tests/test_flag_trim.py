@@ -144,6 +144,10 @@ def test_median_in_range_leaves_out_words_outside_it():
     assert flag_trim.median_in_range([None, 2.5]) == 2.5
     assert flag_trim.median_in_range([2.5, None, 4.5, 3.5]) == 3.5
     assert flag_trim.centre([3.5, None], [4.5, 5.5]) == pytest.approx(4.25)
+    # a word above the range is left out, not counted at 7.5, which would
+    # give 3.0 here against the in-range 2.5
+    assert flag_trim.median_in_range([1.5, 2.5, 3.5, None]) == 2.5
+    assert flag_trim.median_in_range([None, 3.5, 2.5, 1.5]) == 2.5
 
 
 @pytest.mark.parametrize("codes", [[None, None], [None, None, 3.5], [None], []])
