@@ -196,7 +196,8 @@ one-hot word select at the 2.5 V level shifters outside the macro. On the
 extracted slice with its m = 15 copy, such writes in a search, an idle and a
 TMR cycle gave no wrong flag in that cycle or the next, and stored within
 7.8 mV of a write cycle's level at every corner (rows ``hidden_write_flags``
-and ``hidden_write_level_mv``, ``hidden_write`` bench). A sweep of the word
+and ``hidden_write_level_mv``, ``hidden_write`` bench, clean-clone run of
+section 5). A sweep of the word
 line's edges at tt and ss (``hidden_window`` bench, run once outside CI)
 kept every flag right and the level within 14 mV for a rise from 6.0 to
 7.25 ns and a fall from 8.75 to 9.5 ns. The controller of this release
@@ -506,7 +507,7 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
    * - Margin at code 4, mV (trim, stretch)
      - 30
      - 54.4
-     - 46.7
+     - 46.8
      - 45.8
      - 46.6
      - 43.2
@@ -514,7 +515,7 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
    * - Margin at the code found from flags, mV (trim)
      - 30
      - 57.4
-     - 46.7
+     - 46.8
      - 52.8
      - 46.6
      - 43.2
@@ -571,9 +572,9 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - 15
      - 42.7
      - 29.8
-     - 44.7
+     - 44.6
      - 30.2
-     - 32.8
+     - 32.7
      - extracted
    * - Search time under supply steps, ns (supply, project)
      - 5
@@ -585,11 +586,38 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - extracted
    * - Macro rail noise, quiet searches, mV (supply)
      - 
-     - 28.2
-     - 19.1
-     - 38.1
-     - 23.5
-     - 19.8
+     - 28.0
+     - 19.0
+     - 38.8
+     - 23.2
+     - 19.7
+     - extracted
+   * - Wrong flags of a word written in the back half of a search cycle
+       and its neighbour, that cycle and the next (hidden_write, project)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Stored level of that write against a write cycle's, mV
+       (hidden_write, project)
+     - 20
+     - 6.9
+     - 5.5
+     - 7.8
+     - 7.1
+     - 5.7
+     - extracted
+   * - Bits read back other than written, 25 us after the write, without /
+       with the guard (readback, project)
+     - 0 / 0
+     - \-
+     - \-
+     - 0 / 0
+     - \-
+     - \-
      - extracted
    * - Wrong flags 5 us / 50 us after writing (retention, 85 C)
      - 0
@@ -603,7 +631,7 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - 
      - \-
      - \-
-     - 21.3 / 49.0
+     - 21.3 / 48.9
      - \-
      - \-
      - extracted
@@ -617,11 +645,11 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
      - extracted
    * - Model against transistors, largest level error at distances 0 to 4, mV (model)
      - 20
-     - 4.90
-     - 5.88
-     - 6.87
-     - 5.04
-     - 4.50
+     - 4.92
+     - 5.92
+     - 6.62
+     - 5.09
+     - 4.52
      - model, extracted
    * - Wrong flags of the model bench, transistors over all 40 searches /
        model over the 8 reference searches (model)
@@ -635,9 +663,9 @@ not judged. The corners are tt at 1.20 V and 27 C, ss and sf at 1.08 V and
    * - Model margin at code 4, the centre of the trim range, mV (model, project)
      - 30
      - 51.6
-     - 46.4
+     - 46.3
      - 44.1
-     - 47.0
+     - 46.9
      - 40.3
      - model
 
@@ -874,8 +902,8 @@ The stored ones step down by about 18 mV within 0.6 ns of the data lines
 going to the complement just after the write, the only event at that time,
 so the step is read as coupling from the data lines. The schematic, without
 the drawn wiring, showed 6.1 mV of droop in 5 us in all. Leakage then takes
-about 3 mV in the next 5 us and 30 mV in 50 us. The largest droop is therefore 21.3 mV at 5 us and 49.0 mV at 50 us,
-and every flag was right at both times with 49.8 mV of margin. The plan
+about 3 mV in the next 5 us and 30 mV in 50 us. The largest droop is therefore 21.3 mV at 5 us and 48.9 mV at 50 us,
+and every flag was right at both times with 45.9 mV of margin. The plan
 budgets 50 mV of droop, so the refresh interval is 50 us at ff and 85 C, and
 a refresh must rewrite every valid word at least every 25 us, which leaves a
 factor of two.

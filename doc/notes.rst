@@ -1238,3 +1238,62 @@ refresh, so the bench now writes on every clock; WD and WDB driven from the
 latch port missed timing by 8.9 ns, because a latch open in the clock's low
 half reached the pins.
 
+9.6 CPU
+-------
+
+The clean-clone run of 2026-12-21 with the write window, the read-back, the
+data-line re-drive and the model's test-stack levels ended in ``SIGNOFF
+OPEN`` on ``signoff/nanta.toml`` (only ``test_shift`` open) and ``SIGNOFF
+PASS`` on ``signoff/word_slice.toml``. The whole of ``.ci/run`` took 3,431 s
+(57.2 minutes), against 41.8 minutes before this stage and the 30-minute aim:
+the nanta spec check took 2,564 s of wall time and its faults 777 s, because
+the trim-core fault reruns the model bench, whose cost doubled. Every run
+stayed under the 15 CPU minutes that a run may take. The times of that run
+are below, each the CPU time that the bench prints or ngspice's transient
+analysis time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Bench
+     - Run
+     - CPU time
+   * - slice
+     - 5 corners
+     - 145 to 211 s (87 to 96 s in section 6)
+   * - settle
+     - ss
+     - 369 s (306 s)
+   * - array
+     - 5 corners
+     - 525 to 552 s
+   * - power
+     - tt
+     - 240 s (231 s)
+   * - retention
+     - ff
+     - 230 s (191 s)
+   * - trim
+     - 5 corners; 16 samples at tt
+     - 211 to 311 s; 164 to 275 s
+   * - supply
+     - 5 corners
+     - 626 to 682 s (548 to 602 s)
+   * - model
+     - 5 corners
+     - 415 to 456 s (147 to 203 s)
+   * - hidden_write
+     - 5 corners
+     - 95 to 112 s (new)
+   * - readback
+     - ff
+     - 368 s (new)
+
+The slice bench's rise is larger than the 128 re-drive transistors explain by
+iteration count; how much of it comes from the re-drive and how much from
+the load of the run was not separated. One inverter a data line with
+active-low pins, which halves the added devices, and a model bench that
+takes its test-stack levels in ``make model-levels`` only, are the next
+steps for CI time.
+

@@ -17,22 +17,22 @@ real-number SystemVerilog model, `nanta_model`, carries the line levels of
 every corner.
 
 ```
- SL/SLB pins  RF pins  TRIM pins  TMR TMM    IG RS CP pins
-      |          |         |        |   |          |
- +----v----------v---------v--------v---v--+ +-----v---------+
+ SL/SLB, WD/WDB  RF  TRIM  TMR TMM           IG RS CP pins
+      |          |     |     |   |                |
+ +----v----------v-----v-----v---v---------+ +----v----------+
  | line_drivers (macro VDD)                | | clock_drivers |
- +----+----------+---------+--------+---+--+ +--+----+----+--+
-      |          |         |        |   |     IGB  RSI  CPI
- WL<w> WD WDB    |         |        |   |       |    |    |
- +----v----------v---------v--------v---v-------v----v--+ |
- | ML: 16 tcam_bit, RF and trim stacks held off,         | |
- |     test_stack_ml (TMM), test_stack_rl held off       | |
- | RL: 16 mirror_bit, RF stacks, trim stack,             | |
- |     test_stack_rl (TMR), test_stack_ml held off       | |
- |     (replica cells written by WL<w>)                  | |
- +-----------+-----------------+--------------------------+ |
-             ML                RL                           |
-             +--> strongarm_latch <-------------------------+
+ +----+----------+-----+-----+---+---------+ +--+----+----+--+
+      |          |     |     |   |            IGB  RSI  CPI
+      |  WL<w>   |     |     |   |              |    |    |
+ +----v----v-----v-----v-----v---v--------------v----v--+ |
+ | ML: 16 tcam_bit, RF and trim stacks held off,        | |
+ |     test_stack_ml (TMM), test_stack_rl held off      | |
+ | RL: 16 mirror_bit, RF stacks, trim stack,            | |
+ |     test_stack_rl (TMR), test_stack_ml held off      | |
+ |     (replica cells written by WL<w>)                 | |
+ +-----------+-----------------+------------------------+ |
+             ML                RL                         |
+             +--> strongarm_latch <-----------------------+
                         |
                      FLAG<w>
 ```
@@ -40,7 +40,7 @@ every corner.
 ## Results
 
 Every figure below comes from the last `bash .ci/run` in a clean clone on
-2026-12-21 (`make check`, 41.8 minutes on 8 cores, `signoff run` on
+2026-12-21 (`make check`, 57.2 minutes on 8 cores, `signoff run` on
 `signoff/nanta.toml` and `signoff/word_slice.toml`), at the corners given.
 The worst corner is named where a row runs at several. "Extracted" means that the bench holds the drawn
 word slice as extracted by signoff (capacitance only), with the line and
@@ -70,11 +70,14 @@ specification's; rows marked (project) are the project's own budgets.
 | Latch offset sigma, 30 samples, worst common mode | 6 mV | 4.83 mV (tt), 5.95 mV (ff) | schematic | latch | tt, ff |
 | Latch offset sigma at 0.66 V and at VDD (project) | 6 mV | 3.04 and 4.75 mV | schematic | latch | tt |
 | Wrong flags 5 us and 50 us after writing | 0 | 0 and 0 | extracted | retention | ff, 85 C |
-| Storage-node droop in 5 us and 50 us | | 21.3 and 49.0 mV | extracted | retention | ff, 85 C |
+| Storage-node droop in 5 us and 50 us | | 21.3 and 48.9 mV | extracted | retention | ff, 85 C |
 | Wrong flags under supply steps, 66 searches | 0 | 0 | extracted | supply | tt, ss, ff, sf, fs |
 | Margin under supply steps | 15 mV | 29.8 mV (ss) | extracted | supply | tt, ss, ff, sf, fs |
+| Wrong flags of a word written in the back half of a search cycle and its neighbour, that cycle and the next (project) | 0 | 0 | extracted | hidden_write | tt, ss, ff, sf, fs |
+| Stored level of that write against a write cycle's (project) | 20 mV | 7.81 mV (ff) | extracted | hidden_write | tt, ss, ff, sf, fs |
+| Bits read back other than written 25 us after the write, without and with the guard (project) | 0 | 0 and 0 | extracted | readback | ff, 85 C |
 | Supply current, every word mismatching | 2.5 mA (2.0 project) | 1.67 mA | extracted | power | tt |
-| Model against transistors, largest level error at distances 0 to 4 | 20 mV | 6.87 mV (ff) | model, extracted | model | tt, ss, ff, sf, fs |
+| Model against transistors, largest level error at distances 0 to 4 | 20 mV | 6.62 mV (ff) | model, extracted | model | tt, ss, ff, sf, fs |
 | Model margin at code 4, the centre of the trim range (project) | 30 mV | 40.3 mV (fs) | model | model | tt, ss, ff, sf, fs |
 | Wrong flags of the model bench, transistors over all 40 searches and model over the 8 reference searches (project) | 0 | 0 and 0 | extracted, model | model | tt, ss, ff, sf, fs |
 | Control logic testbench failures, 81,600 checks with each of the tt and ss level tables | 0 | 0 | RTL | logic | |
@@ -86,10 +89,11 @@ specification's; rows marked (project) are the project's own budgets.
 
 The drawn slice measures 275.3 by 14.6 um. The controller has 758 cells in a
 180 by 180 um block. `signoff/pending` lists the test stack's shift at ff
-(3.20 mV against 3 mV) and the parts not built yet (the refresh with its
-read-back check, and writes in the back half of a search cycle), so that run
-ended in `SIGNOFF OPEN` on `signoff/nanta.toml` and `SIGNOFF PASS` on
-`signoff/word_slice.toml`. Only `SIGNOFF PASS` is signed off.
+(3.20 mV against 3 mV) and the parts not built yet (the controller's copy of
+the words with its refresh, read-back check and trim from flags, and their
+rows), so that run ended in `SIGNOFF OPEN` on `signoff/nanta.toml` and
+`SIGNOFF PASS` on `signoff/word_slice.toml`. Only `SIGNOFF PASS` is signed
+off.
 
 ## Commands
 
@@ -99,7 +103,7 @@ the typical corner, printing its flag table:
     make
 
 Run the tests and the sign-off on every configuration in `signoff/` (the
-command that CI runs; about 42 minutes on 8 cores):
+command that CI runs; about 57 minutes on 8 cores):
 
     make check
 
@@ -109,9 +113,12 @@ supply-sweep` (supply-step start against margin at every corner), `make
 crossings` (the corners the ranges allow beyond the five, on each block's
 shortest bench), `make trim` (the trim procedure at every corner with the
 RL at every code, into `doc/trim.rst`), `make model-levels` (the model's
-level tables from the model bench at every corner), `make model-sweep` (the
-model at every D_HR, distance and code, into `doc/model_sweep.rst`), `make
-logic`, `make flow` and `make plots` (the datasheet's figures).
+level tables from the model and retention benches at every corner), `make
+model-sweep` (the model at every D_HR, distance and code, into
+`doc/model_sweep.rst`), `make hidden-window` (the word line's edges of a
+write in a search cycle), `make hidden-supply` (a supply step across such a
+write), `make logic`, `make flow` and `make plots` (the datasheet's
+figures).
 
 ## Layout of the repository
 
@@ -123,7 +130,7 @@ logic`, `make flow` and `make plots` (the datasheet's figures).
 | `rtl/` | `nanta_ctrl.sv` (control logic), `nanta_model.sv` (real-number model) and `levels/`, the model's level table of each corner |
 | `flow/` | `config.mk` and `constraint.sdc` for the stock OpenROAD flow of `nanta_ctrl`, and its Tcl scripts |
 | `benches/` | ngspice decks (`latch.sp` and `latch_sweep.sp` are hand-written, the others are written by `nanta/decks.py` from `tests/cases/`) and the Icarus testbenches of the model and the control logic |
-| `nanta/` | Python package: stimulus, deck writer, measurements, the libngspice runner, the trim procedures (from flags and from levels) and their bench, the supply bench, records, latch post steps, model bench, logic bench and flow bench |
+| `nanta/` | Python package: stimulus, deck writer, measurements, the libngspice runner, the trim procedures (from flags and from levels) and their bench, the supply bench, records, latch post steps, model bench and the droop of its level tables, logic bench and flow bench |
 | `signoff/` | sign-off configurations, the locked limits copies, the pending list, and `crossings/` for the corners run once outside CI |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted faults) |
 | `doc/` | datasheet, design review, design notes, figures |
