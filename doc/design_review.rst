@@ -597,7 +597,8 @@ simulation of the macro. The findings and what covers each are below.
      - Test case unreliable
      - The model holds a defective cell stuck low (``stick_low``), so later
        writes do not restore it.
-     - Model hook built; controller not built.
+     - ``tests/test_model.py`` (a stuck cell reads as don't care at its
+       value); the controller's case not built.
    * - R14
      - A trim that leaves out-of-range words out of the median biases it
        towards the middle.

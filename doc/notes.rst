@@ -1134,7 +1134,9 @@ rise at 7.5 ns (a 1.5 ns pulse) lost 16.2 mV at ss, and a fall from 9.75 ns
 on lost 22 to 26 mV at tt. Falls from 9.25 ns on are read after the next
 cycle's data change at 10.2 ns, so those levels include about 14 mV of its
 coupling, and no bench separates the two yet. The window's late edge is set
-by the level and not by a flag. The ``hidden_write`` bench took 106 to 124 s
+by the level and not by a flag. The sweep, and the read-back runs at ss
+and sf of section 9.3, held the data-line re-drive of section 9.2. The
+``hidden_write`` bench took 106 to 124 s
 a corner and ``hidden_window`` 216 s at tt and 172 s at ss.
 
 9.2 Data lines on the macro's rails

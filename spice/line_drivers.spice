@@ -21,8 +21,8 @@ XMp2 Y mid VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2 m=1
 * ------------------------------------------------------------------------------
 * Drivers
 * ------------------------------------------------------------------------------
-* VDD and VSS come first: ngspice renames a port that shares its name with a
-* parameter (the corner's vdd) once a subcircuit has about 100 ports.
+* VDD and VSS come first. Placed last among 146 ports, the VDD port was renamed
+* by ngspice and the data lines were left undriven.
 .subckt line_drivers VDD VSS SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + RF1 RF2 RF3 T0 T1 T2 TMR TMM
